@@ -2,7 +2,7 @@ CELLS := ota caparray bias trimdac
 NETLISTS := $(CELLS:%=build/netlist/%.spice)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: setup netlist schematics test signoff startup-cases
+.PHONY: setup netlist test signoff startup-cases
 
 setup:
 	python3 -m pip install -q -r requirements.txt
@@ -13,9 +13,15 @@ netlist: $(NETLISTS)
 build/netlist/%.spice: cells/%.sch cells/%.sym scripts/netlist.sh
 	scripts/netlist.sh $*
 
-# cells/*.sch and *.sym are written by this script
-schematics:
-	python3 scripts/draw_cells.py
+# cells/caparray.sch and .sym are written by this script, and the array's layout by layout/caparray.py
+cells/caparray.sch cells/caparray.sym &: scripts/draw_caparray.py
+	python3 scripts/draw_caparray.py
+
+.PHONY: layout-caparray
+layout-caparray: build/layout/caparray.gds
+
+build/layout/caparray.gds: layout/caparray.py
+	$${PYTHON_EXE:-python3} layout/caparray.py $@
 
 test:
 	python3 -m pytest -q tests
