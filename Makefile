@@ -17,17 +17,41 @@ build/netlist/%.spice: cells/%.sch cells/%.sym scripts/netlist.sh
 cells/caparray.sch cells/caparray.sym &: scripts/draw_caparray.py
 	python3 scripts/draw_caparray.py
 
-.PHONY: layout-caparray
+.PHONY: layout layout-ota layout-caparray layout-filter rules
+layout: layout-ota layout-caparray layout-filter
+layout-ota: build/layout/ota.gds
 layout-caparray: build/layout/caparray.gds
+layout-filter: build/layout/filter.gds
+
+build/layout/ota.gds: layout/ota.py
+	$${PYTHON_EXE:-python3} layout/ota.py $@
 
 build/layout/caparray.gds: layout/caparray.py
 	$${PYTHON_EXE:-python3} layout/caparray.py $@
 
+build/layout/filter.gds: layout/filter.py build/layout/ota.gds build/layout/caparray.gds
+	$${PYTHON_EXE:-python3} layout/filter.py $@
+
+# own measure of LU.b and the wide-line spacing on every drawn cell
+rules: layout
+	python3 -m mintrio.rules build/layout/ota.gds:ota build/layout/caparray.gds:caparray build/layout/filter.gds:filter
+
 test:
 	python3 -m pytest -q tests
 
-signoff: netlist
+signoff: netlist layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
 startup-cases: netlist
 	python3 scripts/startup_cases.py doc/startup_cases.md
+
+.PHONY: crossings trim-sweep ota-hd3
+
+crossings: netlist
+	python3 scripts/crossings.py doc/crossings.md
+
+trim-sweep: netlist
+	python3 scripts/trim_sweep.py doc/trim_sweep.md doc/trim_sweep.png
+
+ota-hd3: netlist
+	python3 scripts/ota_hd3.py doc/ota_hd3.md

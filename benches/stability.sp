@@ -38,12 +38,35 @@ XMcg63 vbench cg_g out63 0 sg13_hv_nmos w=20u l=1u ng=2
 XMsink63 out63 sink_g 0 0 sg13_hv_nmos w=2u l=10u
 
 * DEVICES UNDER TEST
-Xdut0 iin0 out0 iref0 low low low low low low vdd 0 mintrio
-Xdut21 iin21 out21 iref21 high low high low high low vdd 0 mintrio
-Xdut63 iin63 out63 iref63 high high high high high high vdd 0 mintrio
+Xdut0 iin0 out0 iref0 low low low low low low vdd 0 mintrio_probed
+Xdut21 iin21 out21 iref21 high low high low high low vdd 0 mintrio_probed
+Xdut63 iin63 out63 iref63 high high high high high high vdd 0 mintrio_probed
 
-.include $ROOT/spice/filter.spice
-.include $ROOT/spice/mintrio.spice
+* PROBED COPIES OF THE FILTER AND TOP LEVELS
+* The drawn filter holds no probes, so this copy is built from the listed ota and caparray cells.
+* The probes are zero in operation and break the follower loops of g1 and g2 when driven.
+.subckt filter_probed n1 iout vcm vdd vss vbn vbnc vbpc
+Xg1 n1 g1n n2 iout vdd vss vbn vbnc vbpc ota
+Xg2 vcm g2n n1 vdd vdd vss vbn vbnc vbpc ota
+Xg3 n1 vcm n3 vdd vdd vss vbn vbnc vbpc ota
+Xg4 vcm n3 n1 vdd vdd vss vbn vbnc vbpc ota
+Xcaps n1 n2 n3 vss caparray
+Vlp1 n2 g1n 0
+Ilp1 0 g1n 0
+Vlp2 n1 g2n 0
+Ilp2 0 g2n 0
+.ends filter_probed
+
+.subckt mintrio_probed iin iout iref trim0 trim1 trim2 trim3 trim4 trim5 vdd vss
+Xfilter iin iout vcm vdd vss vbn vbnc vbpc filter_probed
+Xbias iref itail vrn vrnc vbn vbnc vbpc vcm vdd vss bias
+Xtrim itail vrn vrnc trim0 trim1 trim2 trim3 trim4 trim5 vdd vss trimdac
+Cwbn vbn vss 50f
+Cwbnc vbnc vss 50f
+Cwbpc vbpc vss 50f
+Cwcm vcm vss 50f
+Cwtail itail vss 20f
+.ends mintrio_probed
 
 .options method=gear reltol=1e-4
 

@@ -29,7 +29,7 @@ def run(setup):
         held = bench.ac_response(setup, result.code, viout=viout)
         figures[f"f0_iout_{end}_mhz"] = held.f0 / 1e6
         figures[f"q_iout_{end}"] = held.fit.q
-        figures[f"sat_margin_iout_{end}_mv"] = held.margin_of(bench.iout_branch) * 1e3
+        figures[f"sat_margin_iout_{end}_mv"] = held.margin_of(setup.iout_branch.__contains__) * 1e3
     return figures
 
 

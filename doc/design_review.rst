@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the faults that the review found in the Mintrio plan before design work, followed by cases found after the plan was fixed (rows 9 and 10). Each row gives the failing case, its severity, the fix or the reason there is none yet, and the test or run that covers it. Rows of ``signoff run signoff/mintrio.toml`` are judged at tt, ss_cold, ss_hot and ff_cold, and "each corner" below means those four.
+This table keeps the faults that the review found in the Mintrio plan before design work, followed by cases found after the plan was fixed (rows 9 and 10) and the findings of the review of the revised OTA (rows 11 to 13). Each row gives the failing case, its severity, the fix or the reason there is none yet, and the test or run that covers it. Rows of ``signoff run signoff/mintrio.toml`` are judged at tt, ss_cold, ss_hot and ff_cold, and "each corner" below means those four.
 
 .. list-table::
    :header-rows: 1
@@ -60,5 +60,20 @@ This table keeps the faults that the review found in the Mintrio plan before des
    * - 10
      - The four OTAs and the capacitor array are never laid out together, so an extracted f0 and Q would leave out the wiring of n1, n2 and n3. Each 100 fF on n3 lowers Q by about 1.9%.
      - serious
-     - Not built yet. When layout starts, a filter cell placing and routing four ota instances and the caparray is drawn and checked by DRC and LVS, and the f0 and Q rows are taken from its extracted netlist.
-     - Listed in ``signoff/pending``.
+     - The filter cell (``layout/filter.py``) places the four ota cells and the array with fixed paths, g3 and g4 beside the C3 resistor so that n3 carries about 25 fF. Every bench of ``signoff/mintrio.toml`` simulates the extracted filter, with bias and trimdac as schematic.
+     - DRC and LVS of ota, caparray and filter in ``signoff run signoff/core.toml``. The ``f0`` and ``q`` rows at each corner on the extracted filter.
+   * - 11
+     - The noise estimate and the output window assumed different mirror sizes. A diode and its copies share one Vsg, so halving the current at the same width cuts the copies' noise power only to 0.71, and with copies sized for noise the PMOS side needs 0.93 V at the trimmed ss_hot code and 1.19 V at code 63, beyond the 1.0 V left by iout at 2.0 V.
+     - serious
+     - The copies are half the width of the loads (B = 1/2 from equal fingers) and keep a high overdrive for noise. The cascodes are four times the width of their copies, and the cascode gate lines come from replicas of the copy and cascode at the trimmed current. The window is judged at the trimmed code of each corner.
+     - The own rows ``sat_margin``, ``sat_margin_iout_low`` and ``sat_margin_iout_high`` at each corner, and the ``noise`` row at tt, 27 C and 85 C.
+   * - 12
+     - The linearity budget left out the current gain of the resonator. At f0 g4 carries three times the input current and its HD3 reaches iout through abs(H(3 f0))/abs(H(f0)) = 0.16, so the output THD is about half of g4's HD3. At ff_cold (about 41 mV on n3) a pair at gm/Id 21.5 gives an output THD of 0.7 to 0.8%, and g4's compression moves the tone's phase by several degrees.
+     - serious
+     - The pair's gm/Id is aimed at 16 at tt and 22 at ff_cold. The 52u/0.5u pair sits at 16.3 at tt (code 21) and 22.2 at ff_cold (code 7), from the operating point of the schematic, slightly beyond both aims. The THD row, not the aim, is what binds.
+     - The ``thd`` and ``tone_phase`` rows at each corner. ``make ota-hd3`` records g4's HD3 at 41 mV peak at ff_cold at its trimmed code in ``doc/ota_hd3.md``.
+   * - 13
+     - With B = 1/2 the 10 uA ambient current is a third of g4's full output at the lowest tail, so at code 0 g4 loses about 9% of its gm and f0 moves by about 3%, at the limit.
+     - minor
+     - The trimmed code must lie at least 4 codes from either end, so that no corner trims to the bottom of the range.
+     - The own row ``trim_code`` (4 to 59) and the ``dc_f0_shift`` and ``dc_peak_drop`` rows at each corner, all at the trimmed code.

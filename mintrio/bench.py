@@ -12,7 +12,8 @@ from .trim import search
 from .spice import SimulationError
 
 ROOT = Path(__file__).resolve().parents[1]
-LEVELS = (ROOT / "spice" / "filter.spice", ROOT / "spice" / "mintrio.spice")
+LEVELS = (ROOT / "spice" / "mintrio.spice",)
+SUPPLIES = ("vdd", "vss")
 OPTIONS = ".options reltol=1e-4 method=gear"
 
 # AC sweep: 100 points a decade from 1 MHz, so 1 MHz is a point of the sweep
@@ -59,10 +60,22 @@ class Setup:
         return "\n".join(lines)
 
     @cached_property
+    def filter_devices(self):
+        """ngspice name -> terminals of every MOS in the filter, from the netlist under judgement."""
+        definitions = spice.read_definitions([self.netlist, *LEVELS])
+        return spice.flat_mos(definitions, "filter", "xdut.xfilter")
+
+    @property
     def ota_devices(self):
-        """ngspice names of every MOS in the four OTAs of the filter."""
-        subcircuits = spice.read_subcircuits([self.netlist, *LEVELS])
-        return spice.mos_devices(subcircuits, "filter", "xdut.xfilter")
+        return list(self.filter_devices)
+
+    @cached_property
+    def iout_branch(self):
+        """Copies and cascodes that drive the iout pin, found by their connections."""
+        branch = spice.series_branch(self.filter_devices, "iout", SUPPLIES)
+        if not branch:
+            raise BenchError("no device of the filter drives iout")
+        return branch
 
 
 # OPERATING POINT
@@ -147,11 +160,6 @@ def ac_response(setup, code, viout=VIOUT, idc=0.0, name=None):
 
 def trimmed(setup, viout=VIOUT):
     return search(lambda code: ac_response(setup, code, viout=viout), target=TARGET_HZ)
-
-
-def iout_branch(name):
-    """Devices of the outx branch of g1, which drives iout."""
-    return any(f".xg1.{device}." in name for device in ("xm6", "xm6c", "xm8", "xm8c"))
 
 
 # TRANSIENT

@@ -279,3 +279,69 @@ def mos_devices(subcircuits, top, prefix):
             names.extend(mos_devices(subcircuits, model, path))
     return names
 
+
+
+def read_definitions(paths):
+    """Map every subcircuit name to (ports, instances), each instance as (name, nodes, model)."""
+    definitions = {}
+    current = None
+    seen = set()
+    for path in paths:
+        for line in _logical_lines(path, seen):
+            line = re.sub(r"\s*=\s*", "=", line.lower())
+            words = line.split()
+            if words[0] == ".subckt":
+                current = words[1]
+                ports = [word for word in words[2:] if "=" not in word]
+                definitions[current] = (ports, [])
+            elif words[0] == ".ends":
+                current = None
+            elif words[0].startswith("x") and current is not None:
+                positional = [word for word in words[1:] if "=" not in word]
+                if not positional:
+                    raise SimulationError(f"instance {words[0]} in {current} names no subcircuit")
+                definitions[current][1].append((words[0], positional[:-1], positional[-1]))
+    return definitions
+
+
+def flat_mos(definitions, top, prefix):
+    """ngspice name -> (drain, gate, source, bulk) of every kit MOS below TOP, nets named as in TOP."""
+    if top not in definitions:
+        raise SimulationError(f"no subcircuit {top} in the netlist")
+    devices = {}
+
+    def walk(name, path, nets):
+        ports, instances = definitions[name]
+        for instance, nodes, model in instances:
+            mapped = tuple(nets.get(node, f"{path}.{node}".lstrip(".")) for node in nodes)
+            if model in MOS_MODELS:
+                if len(mapped) != 4:
+                    raise SimulationError(f"{instance} in {name} has {len(mapped)} terminals")
+                devices[f"n.{prefix}{path}.{instance}.n{model}"] = mapped
+            elif model in definitions:
+                child_ports = definitions[model][0]
+                if len(child_ports) != len(mapped):
+                    raise SimulationError(f"{instance} in {name} connects {len(mapped)} of the "
+                                          f"{len(child_ports)} ports of {model}")
+                walk(model, f"{path}.{instance}", dict(zip(child_ports, mapped)))
+
+    ports = definitions[top][0]
+    walk(top, "", {port: port for port in ports})
+    return devices
+
+
+def series_branch(devices, net, supplies):
+    """Devices with a channel terminal on NET, and the devices in series with them up to a supply."""
+    branch = set()
+    frontier = {net}
+    reached = set()
+    while frontier:
+        node = frontier.pop()
+        reached.add(node)
+        for name, (drain, _, source, _) in devices.items():
+            if node in (drain, source) and name not in branch:
+                branch.add(name)
+                for other in (drain, source):
+                    if other not in reached and other not in supplies:
+                        frontier.add(other)
+    return branch

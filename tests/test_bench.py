@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from mintrio import bench
+from mintrio import bench, spice
 from mintrio.spice import SimulationError
 
 
@@ -55,11 +55,65 @@ def test_value_that_is_not_a_number_is_not_printed(capsys):
     assert capsys.readouterr().out == ""
 
 
-def test_iout_branch_is_g1_outx_only():
-    assert bench.iout_branch("n.xdut.xfilter.xg1.xm6c.nsg13_hv_pmos")
-    assert bench.iout_branch("n.xdut.xfilter.xg1.xm8.nsg13_hv_nmos")
-    assert not bench.iout_branch("n.xdut.xfilter.xg1.xm5c.nsg13_hv_pmos")
-    assert not bench.iout_branch("n.xdut.xfilter.xg2.xm6c.nsg13_hv_pmos")
+OTA = """\
+.subckt ota inp inn out outx vdd vss
+XM5 p5 d1 vdd vdd sg13_hv_pmos w=6u l=0.6u
+XM5c out vbpc p5 vdd sg13_hv_pmos w=24u l=0.6u
+XM6 p6 d1 vdd vdd sg13_hv_pmos w=6u l=0.6u
+XM6c outx vbpc p6 vdd sg13_hv_pmos w=24u l=0.6u
+XM8c outx vbnc n8 vss sg13_hv_nmos w=12u l=1u
+XM8 n8 nd vss vss sg13_hv_nmos w=1.5u l=1u
+XM1 d1 inp tail vss sg13_hv_nmos w=52u l=0.5u
+.ends
+"""
+
+HIERARCHICAL = OTA + """\
+.subckt filter n1 iout vcm vdd vss
+Xg1 n1 n2 n2 iout vdd vss ota
+Xg2 vcm n1 n1 vdd vdd vss ota
+.ends
+"""
+
+# Fingers of one device come out of extraction as separate instances
+FLAT = """\
+.subckt filter n1 iout vcm vdd vss
+X0 iout vbpc xg1_p6 vdd sg13_hv_pmos w=12u l=0.6u
+X1 iout vbpc xg1_p6 vdd sg13_hv_pmos w=12u l=0.6u
+X2 xg1_p6 xg1_d1 vdd vdd sg13_hv_pmos w=6u l=0.6u
+X3 xg1_n8 vbnc iout vss sg13_hv_nmos w=12u l=1u
+X4 vss xg1_nd xg1_n8 vss sg13_hv_nmos w=1.5u l=1u
+X5 n2 vbpc xg1_p5 vdd sg13_hv_pmos w=24u l=0.6u
+X6 vss vss vss vss sg13_hv_nmos w=1.5u l=1u
+.ends
+"""
+
+
+def branch_of(tmp_path, text):
+    path = tmp_path / "filter.spice"
+    path.write_text(text)
+    devices = spice.flat_mos(spice.read_definitions([path]), "filter", "xdut.xfilter")
+    return devices, spice.series_branch(devices, "iout", bench.SUPPLIES)
+
+
+def test_iout_branch_is_g1_outx_only(tmp_path):
+    devices, branch = branch_of(tmp_path, HIERARCHICAL)
+    assert len(devices) == 14
+    assert branch == {f"n.xdut.xfilter.xg1.{name}.nsg13_hv_{kind}"
+                      for name, kind in (("xm6", "pmos"), ("xm6c", "pmos"), ("xm8c", "nmos"), ("xm8", "nmos"))}
+    assert devices["n.xdut.xfilter.xg2.xm6c.nsg13_hv_pmos"] == ("vdd", "xg2.vbpc", "xg2.p6", "vdd")
+
+
+def test_iout_branch_of_an_extracted_filter(tmp_path):
+    _, branch = branch_of(tmp_path, FLAT)
+    assert branch == {f"n.xdut.xfilter.x{index}.nsg13_hv_{kind}"
+                      for index, kind in ((0, "pmos"), (1, "pmos"), (2, "pmos"), (3, "nmos"), (4, "nmos"))}
+
+
+def test_filter_missing_or_miswired_fails(tmp_path):
+    with pytest.raises(SimulationError):
+        branch_of(tmp_path, OTA)
+    with pytest.raises(SimulationError):
+        branch_of(tmp_path, HIERARCHICAL.replace("Xg2 vcm n1 n1 vdd vdd vss ota", "Xg2 vcm n1 n1 vdd ota"))
 
 
 def test_main_exits_non_zero_on_a_failed_bench(monkeypatch, capsys):

@@ -1,6 +1,6 @@
 # Design notes
 
-Failures met while building the first cut, each with its cause and the fix taken.
+Failures met while building the design, each with its cause and the fix taken. Figures come from `signoff sim` runs of one bench at one corner on the schematic, unless a note says otherwise.
 
 ## Cascode bias diodes left no headroom
 
@@ -41,3 +41,20 @@ At tt and 85 C the trimmed code is 29 and the input-referred noise is 21.8 pA/rt
 - Attempt 1: PMOS mirrors 4u/0.8u and NMOS copies 2u/1.5u, run through the trim and noise benches on a copy of the cells at tt, 27 C and 85 C. At 27 C the least saturation margin fell to 17 mV and the untrimmed f0 to 8.6 MHz, and at 85 C the search found f0 falling between codes 49 and 58. Rejected: the mirror overdrive cannot grow inside the present output window.
 
 The row stays open in signoff/pending.
+
+## Revised OTA: closing ss_hot and the noise at 85 C
+
+The first circuit copied the pair current 1:1 into every output branch, so the branches set both the noise and the headroom at ss_hot. We moved to output mirrors at B = 1/2, a 52u/0.5u pair (gm/Id 16.3 at tt, code 21, and 22.2 at ff_cold, code 7, from the operating point of the schematic, slightly beyond the aims of 16 and 22) and cascodes four times the width of their copies. vcm now comes from a replica of one pair device (MV1, 26u/0.5u at itail) over a triode device (MV2) that holds the replica tail about 0.2 V beyond its saturation voltage. Each attempt below was run with the trim bench at tt, ss_hot and ff_cold.
+
+- Attempt 1: copies 3u/0.6u under 12u cascodes, loads 6u/0.6u, bias replicas left at their old sizes. f0 at code 21 was 9.08 MHz at tt, and ss_hot trimmed to code 56 with the PMOS cascodes 272 mV in triode. The vbpc replica (MPA 0.75u) was sized for 60 uA copies and needed 2.65 V of Vsg at 55 uA, so vbpc sat at 0.35 V.
+- Attempt 2: mirrors doubled to 12u loads, 6u copies and 24u cascodes, MPB rescaled to the cascode (24u) and MPA to 3u, capacitor unit 17.9u. The copies were left with 48 mV at tt and the NMOS diode with 17 mV at ff_cold, because the self-cascode replicas MPA and MNCA gave too little drain voltage, and the starved mirrors pulled f0 at code 21 down to 8.98 MHz. The noise at tt and 85 C was already 15.3 pA/rtHz, so the wider mirrors cost little of the noise budget.
+- Attempt 3: MPA 2u, MNCA 0.75u/1.5u, unit 17.7u, rppd 4.5u long. Every corner met f0, Q and sat_margin (codes 21, 20, 38 and 8), but iout held at 1.3 V at ss_hot left the g1 NMOS output cascode 50.5 mV. vbnc was 2.15 V there because the triode MNCA under a wide MNCB tracks the current, not the copies' saturation voltage, so the copies got 1.0 V while ff_cold got 0.39 V.
+- Fix: MNCB narrowed to 3u/1u, which keeps it in strong inversion so that vbnc follows the copies, and MNCA set to 0.75u/1u. With iout at 1.3 V the branch margin rose to 192 mV at ss_hot, and the least margin at ff_cold is 91 mV (XM10).
+
+## f0 and Q centred with the array
+
+At gm/Id 16 the pair cannot grow to lift f0 at code 21, and a larger B costs noise and headroom. We shrank the MIM unit instead, from 18.8u to 17.6u, which keeps g, the noise and the power unchanged. The phase-lead resistor was lengthened from 3u to 4.5u to bring Q at tt from 3.22 back to 3.01.
+
+## MIM unit of 17.7u left the dummies floating
+
+At 17.7u the kit's cmim PCell draws its TopMetal1 only to 17.67 um, because its via array snaps to a grid, so the dummy tabs drawn from the unit's edge no longer touched the top plate. LVS found 38 floating dummies and DRC flagged TM1.b notches. A 17.6u unit has TopMetal1 out to 17.62 um and the tabs overlap it again.
