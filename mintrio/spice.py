@@ -244,43 +244,6 @@ def _logical_lines(path, seen):
         pending = stripped
 
 
-def read_subcircuits(paths):
-    """Map every subcircuit name to its instances as (instance, subcircuit) pairs."""
-    subcircuits = {}
-    current = None
-    seen = set()
-    for path in paths:
-        for line in _logical_lines(path, seen):
-            line = re.sub(r"\s*=\s*", "=", line.lower())
-            words = line.split()
-            if words[0] == ".subckt":
-                current = words[1]
-                subcircuits[current] = []
-            elif words[0] == ".ends":
-                current = None
-            elif words[0].startswith("x") and current is not None:
-                positional = [word for word in words[1:] if "=" not in word]
-                if not positional:
-                    raise SimulationError(f"instance {words[0]} in {current} names no subcircuit")
-                subcircuits[current].append((words[0], positional[-1]))
-    return subcircuits
-
-
-def mos_devices(subcircuits, top, prefix):
-    """ngspice names of every kit MOS below subcircuit TOP placed as PREFIX (xdut.xfilter)."""
-    if top not in subcircuits:
-        raise SimulationError(f"no subcircuit {top} in the netlist")
-    names = []
-    for instance, model in subcircuits[top]:
-        path = f"{prefix}.{instance}"
-        if model in MOS_MODELS:
-            names.append(f"n.{path}.n{model}")
-        elif model in subcircuits:
-            names.extend(mos_devices(subcircuits, model, path))
-    return names
-
-
-
 def read_definitions(paths):
     """Map every subcircuit name to (ports, instances), each instance as (name, nodes, model)."""
     definitions = {}

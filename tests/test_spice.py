@@ -288,21 +288,22 @@ Rload vdd vss 10k
 """
 
 
-def test_mos_devices_walk_the_hierarchy(tmp_path):
+def test_flat_mos_walks_the_hierarchy(tmp_path):
     write(tmp_path, "cells.spice", CELLS)
-    subcircuits = spice.read_subcircuits([write(tmp_path, "top.spice", TOP)])
-    assert subcircuits["mintrio"] == [("xbias", "bias"), ("xota1", "ota")]
-    assert spice.mos_devices(subcircuits, "mintrio", "xdut") == [
-        "n.xdut.xbias.xms1.nsg13_hv_nmos",
-        "n.xdut.xota1.xm1.nsg13_hv_nmos",
-        "n.xdut.xota1.xm2.nsg13_hv_pmos",
-    ]
+    definitions = spice.read_definitions([write(tmp_path, "top.spice", TOP)])
+    assert definitions["mintrio"] == (["iin", "iout", "vdd", "vss"],
+                                      [("xbias", ["vdd", "vss"], "bias"), ("xota1", ["iin", "iout", "vdd", "vss"], "ota")])
+    assert spice.flat_mos(definitions, "mintrio", "xdut") == {
+        "n.xdut.xbias.xms1.nsg13_hv_nmos": ("vss", "vss", "vss", "vss"),
+        "n.xdut.xota1.xm1.nsg13_hv_nmos": ("iout", "iin", "vss", "vss"),
+        "n.xdut.xota1.xm2.nsg13_hv_pmos": ("iout", "iout", "vdd", "vdd"),
+    }
 
 
 def test_missing_subcircuit_or_include_raises(tmp_path):
     write(tmp_path, "cells.spice", CELLS)
-    subcircuits = spice.read_subcircuits([write(tmp_path, "top.spice", TOP)])
+    definitions = spice.read_definitions([write(tmp_path, "top.spice", TOP)])
     with pytest.raises(SimulationError):
-        spice.mos_devices(subcircuits, "filter", "xdut")
+        spice.flat_mos(definitions, "filter", "xdut")
     with pytest.raises(SimulationError, match="missing netlist"):
-        spice.read_subcircuits([write(tmp_path, "lost.spice", ".include absent.spice\n")])
+        spice.read_definitions([write(tmp_path, "lost.spice", ".include absent.spice\n")])

@@ -2,7 +2,7 @@
 
 Mintrio is a current-mode third-order band-pass filter for a modulated-light sensor, built at transistor level in IHP SG13G2 with sg13_hv MOS and cap_cmim. It takes a photodiode current, passes its 10 MHz modulation with Q = 3 and rejects ambient light. It runs from 3.0 to 3.6 V over -40 to 85 C.
 
-The filter is the BP3 structure of a dual-output OTA in the two-admittance configuration. Four identical OTAs with g = 0.4 mS and a 9:3:1 capacitor array (19.1, 6.37 and 2.12 pF) form a parallel resonator on the input node n1 (C1, the OTA resistor g2 and the simulated inductor g3, C3, g4) and a follower g1 onto C2, whose extra output is iout. A 6-bit DAC trims every tail current from 60 to 240 uA, and so every gm, to set f0.
+The filter is the BP3 structure of a dual-output OTA in the two-admittance configuration. Four identical OTAs with g = 0.4 mS and a 9:3:1 capacitor array of 17.6 um MIM units (36, 12 and 4 units, about 17, 5.7 and 1.9 pF) form a parallel resonator on the input node n1 (C1, the OTA resistor g2 and the simulated inductor g3, C3, g4) and a follower g1 onto C2, whose extra output is iout. A 6-bit DAC trims every tail current from 60 to 240 uA, and so every gm, to set f0.
 
 ```
              +------------------------------------------------------+
@@ -60,7 +60,7 @@ Rows that miss, and every part not built yet, are listed in `signoff/pending`.
 
 ## Building and sign-off
 
-The project needs the IHP SG13G2 kit under `$PDK_ROOT` (ngspice 45 with its OSDI models, xschem) and `signoff`, the sign-off command that judges the design against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+The project needs the IHP SG13G2 kit under `$PDK_ROOT` (ngspice 45 with its OSDI models, xschem, KLayout with its Python module) and `signoff`, the sign-off command that judges the design against the specification's limits. Only a run whose last line is `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 On a fresh machine, these two commands do all the set-up. The first runs the sign-off and the second passes the tests:
 
@@ -72,12 +72,18 @@ make setup test
 | Target | Does |
 |---|---|
 | `make netlist` | netlists the xschem cells into `build/netlist/` |
-| `make schematics` | redraws `cells/*.sch` and `*.sym` from `scripts/draw_cells.py` |
-| `make test` | unit tests of the fit, the measures, the trim search and the bench scripts |
+| `make layout` | draws ota, caparray and filter into `build/layout/` with their KLayout scripts |
+| `make rules` | runs the own LU.b and wide-line spacing decks (`rules/`) on every drawn cell |
+| `make test` | unit tests of the fit, the measures, the trim search, the rule decks and the bench scripts |
 | `make signoff` | `signoff run` on each configuration in `signoff/` |
 | `make startup-cases` | start-up with iref late and iref absent, written to `doc/startup_cases.md` |
+| `make crossings` | trim, startup and power at the crossings of the ranges, written to `doc/crossings.md` |
+| `make trim-sweep` | f0 and Q at all 64 codes at tt, ss_hot and ff_cold, written to `doc/trim_sweep.md` and `.png` |
+| `make ota-hd3` | HD3 of one OTA at 41 mV peak at ff_cold, written to `doc/ota_hd3.md` |
 
-`.ci/run` installs what it uses, runs `make setup test`, builds the netlists, runs `signoff run` on each configuration, and prints `signoff/pending`.
+`cells/caparray.sch` and its symbol are typed out by `scripts/draw_caparray.py`. The other schematics are edited in xschem.
+
+`.ci/run` installs what it uses, runs `make setup test`, builds the netlists and the layouts, runs the own rule decks, runs `signoff run` on each configuration, and prints `signoff/pending`.
 
 ## Layout of the project
 
@@ -85,7 +91,9 @@ make setup test
 |---|---|
 | `cells/` | xschem leaf cells: ota, caparray, bias, trimdac |
 | `spice/` | the levels above, hand-written: filter and the top level mintrio |
+| `layout/` | KLayout scripts of the drawn cells: ota, caparray, filter |
+| `rules/` | own KLayout decks for LU.b and the wide-line spacing |
 | `benches/` | ngspice decks and the command benches (trim, tone, dc, thd, noise) |
 | `mintrio/` | Python package: ngspice runner, third-order fit, trim search, measures, testbench |
-| `signoff/` | sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review table, design notes, recorded start-up cases |
+| `signoff/` | sign-off configurations (`mintrio.toml` for the IP, `core.toml` for the drawn cells), the locked limits and the pending list |
+| `doc/` | design review table, design notes, recorded runs, layout pictures |

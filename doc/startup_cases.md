@@ -2,17 +2,17 @@
 
 # Start-up cases
 
-The start-up bench (benches/startup.sp) was rerun on 2026-12-24 with iref late
+The start-up bench (benches/startup.sp) was rerun on 2026-12-25 with iref late
 and with iref absent, by the runs listed below.
 Currents are the means over the last 2 us of an 80 us run. The settling time counts from
 the start of the supply ramp, so a late iref adds its delay.
 
 | Corner | Case | Bias up | Supply current (uA) | Start-up current (uA) | Settled at (us) |
 |---|---|---|---|---|---|
-| ff_cold | iref 20 us after vdd | yes | 1291 | 4.85e-09 | 30.3 |
-| ff_cold | iref held at zero | no | 0.0004959 | 3.49e-11 | never |
-| ss_hot | iref 20 us after vdd | yes | 1309 | 1.12e-06 | 31.8 |
-| ss_hot | iref held at zero | no | 0.001397 | 2.21e-07 | never |
+| ff_cold | iref 20 us after vdd | yes | 959.6 | 5.53e-09 | 30.9 |
+| ff_cold | iref held at zero | no | 0.001025 | 3.54e-11 | never |
+| ss_hot | iref 20 us after vdd | yes | 968.6 | 1.18e-06 | 32.6 |
+| ss_hot | iref held at zero | no | 0.002481 | 2.23e-07 | never |
 
 Runs:
 
