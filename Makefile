@@ -42,16 +42,16 @@ test:
 signoff: netlist layout
 	@for config in $(CONFIGS); do echo "signoff run $$config"; signoff run $$config || exit 1; done
 
-startup-cases: netlist
+startup-cases: netlist layout
 	python3 scripts/startup_cases.py doc/startup_cases.md
 
 .PHONY: crossings trim-sweep ota-hd3
 
-crossings: netlist
+crossings: netlist layout
 	python3 scripts/crossings.py doc/crossings.md
 
-trim-sweep: netlist
+trim-sweep: netlist layout
 	python3 scripts/trim_sweep.py doc/trim_sweep.md doc/trim_sweep.png
 
-ota-hd3: netlist
+ota-hd3: netlist layout
 	python3 scripts/ota_hd3.py doc/ota_hd3.md

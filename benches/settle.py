@@ -8,7 +8,7 @@ TOLERANCE = 0.01        # of the final value
 FLOOR_V = 2e-3          # least band on a bias line
 FLOOR_A = 5e-6          # least band on the supply current
 FINAL_SPAN = 2e-6       # final value is the mean over the last 2 us
-BIAS_UP_A = 0.5e-3      # the IP draws about 1.3 mA once started
+BIAS_UP_A = 0.5e-3      # the IP draws about 0.95 mA at code 21 once started
 
 
 class SettleError(RuntimeError):

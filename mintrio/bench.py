@@ -21,8 +21,8 @@ AC_POINTS = 100
 AC_START = 1e6
 AC_STOP = 100e6
 
-# The IP draws about 1.3 mA once its bias is up
-BIAS_UP_A = 0.5e-3
+# The IP draws 0.47 mA at code 0 (ss_hot) and about 0.95 mA at code 21 once its bias is up
+BIAS_UP_A = 0.2e-3
 
 TARGET_HZ = 10e6
 

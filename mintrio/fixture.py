@@ -24,13 +24,8 @@ def trim_levels(code):
     return [(code >> bit) & 1 for bit in range(TRIM_BITS)]
 
 
-def fixture(code, idc=0.0, ac=0.0, tone=None, viout=VIOUT):
-    """Testbench around Xdut. Every variant has the same devices in the same order."""
-    if tone is None:
-        photodiode = f"Ipd iin 0 DC {idc:g} AC {ac:g}"
-    else:
-        photodiode = f"Ipd iin 0 DC {idc:g} AC {ac:g} SIN({idc:g} {tone.peak:g} {tone.freq:.9g} 0)"
-
+def supplies_and_trim(code):
+    """Supplies, the reference current through a bench mirror, and the trim bits through 1 kOhm."""
     lines = [
         "* SUPPLIES",
         "Vdd vdd 0 {vdd}",
@@ -47,6 +42,17 @@ def fixture(code, idc=0.0, ac=0.0, tone=None, viout=VIOUT):
     for index, level in enumerate(trim_levels(code)):
         lines.append(f"Vtrim{index} trim{index}_s 0 " + ("{vdd}" if level else "0"))
         lines.append(f"Rtrim{index} trim{index}_s trim{index} 1k")
+    return lines
+
+
+def fixture(code, idc=0.0, ac=0.0, tone=None, viout=VIOUT):
+    """Testbench around Xdut. Every variant has the same devices in the same order."""
+    if tone is None:
+        photodiode = f"Ipd iin 0 DC {idc:g} AC {ac:g}"
+    else:
+        photodiode = f"Ipd iin 0 DC {idc:g} AC {ac:g} SIN({idc:g} {tone.peak:g} {tone.freq:.9g} 0)"
+
+    lines = supplies_and_trim(code)
     lines += [
         "",
         "* PHOTODIODE",

@@ -1,0 +1,175 @@
+import re
+import subprocess
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+CONFIG = "benches/records.toml"
+LIMIT_FILES = ("signoff/mintrio.limits.toml", "signoff/mintrio.toml")
+PARALLEL = 2            # other work shares the machine
+SOURCES = ("cells", "spice", "mintrio", "benches", "signoff")
+
+
+class RecordError(RuntimeError):
+    pass
+
+
+@dataclass(frozen=True)
+class Run:
+    bench: str
+    corner: str
+    command: str
+    netlist: str = ""
+    figures: dict = field(default_factory=dict)
+    error: str = ""
+
+
+# READING SIGNOFF SIM
+
+def read_pairs(text, where):
+    """name = value lines, or name=value items, into a dict."""
+    figures = {}
+    for item in text:
+        name, equals, value = item.partition("=")
+        try:
+            if not equals or not name.strip():
+                raise ValueError
+            figures[name.strip()] = float(value)
+        except ValueError:
+            raise RecordError(f"{where}: '{item.strip()}' is not a figure") from None
+    return figures
+
+
+def figures_of(output, bench, corner, folder=None):
+    """Figures from the line 'BENCH CORNER: name=value, ...' that signoff sim prints.
+
+    signoff sim shortens a long line to its first figures and 'and N more'. The whole list is
+    then read from the command's log in FOLDER, and the figures shown must agree with it.
+    """
+    match = re.search(rf"^{re.escape(bench)} {re.escape(corner)}: (.*)$", output, re.MULTILINE)
+    if not match:
+        raise RecordError(f"signoff sim printed no {bench} figures at {corner}")
+    line = match.group(1).strip()
+    more = re.search(r" and (\d+) more$", line)
+    try:
+        items = (line[:more.start()] if more else line).split(", ")
+        shown = read_pairs(items, f"{bench} at {corner}")
+    except RecordError:
+        raise RecordError(f"{bench} at {corner}: {line}") from None
+    if not more:
+        return shown
+    if folder is None:
+        raise RecordError(f"{bench} at {corner} printed more figures than the line shows")
+
+    log = Path(folder) / "spec" / bench / corner / "command.log"
+    if not log.is_file():
+        raise RecordError(f"missing {log}")
+    figures = read_pairs(log.read_text().splitlines(), str(log))
+    if len(figures) != len(shown) + int(more.group(1)):
+        raise RecordError(f"{log} holds {len(figures)} figures, not {len(shown) + int(more.group(1))}")
+    for name, value in shown.items():
+        if name not in figures or abs(figures[name] - value) > 1e-4 * abs(value):
+            raise RecordError(f"{log} does not agree with the printed {name}={value:g}")
+    return figures
+
+
+def netlist_of(output, folder, bench, corner):
+    """Which cells ran extracted and which from the schematic, in words.
+
+    signoff sim names the schematic cells ('Not a sign-off. Schematic of bias, trimdac; ...'), and
+    the netlist that it hands the bench marks each extracted cell in a comment.
+    """
+    match = re.search(r"^Not a sign-off\.(?: Schematic of ([^;]+);)?", output, re.MULTILINE)
+    if not match:
+        raise RecordError("signoff sim did not say which netlist it simulated")
+    schematic = match.group(1).split(", ") if match.group(1) else []
+    cells = Path(folder) / "spec" / bench / corner / "cells.spice"
+    if not cells.is_file():
+        raise RecordError(f"missing {cells}")
+    extracted = re.findall(r"^\* (\w+), extracted by", cells.read_text(), re.MULTILINE)
+    if not schematic and not extracted:
+        raise RecordError(f"{cells} names no cell")
+    parts = []
+    if extracted:
+        parts.append("the extracted " + series(extracted))
+    if schematic:
+        parts.append("the schematic " + series(schematic))
+    return " with ".join(parts)
+
+
+def series(names):
+    names = list(names)
+    return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
+
+
+# RUNNING
+
+def simulate(bench, corner):
+    out = f"build/signoff/records.{bench}.{corner}"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", out]
+    process = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
+    output = process.stdout + process.stderr
+    text = " ".join(command)
+    try:
+        figures = figures_of(output, bench, corner, ROOT / out)
+        netlist = netlist_of(output, ROOT / out, bench, corner)
+        if process.returncode != 0:
+            raise RecordError(f"signoff sim exited with {process.returncode}")
+    except RecordError as error:
+        return Run(bench, corner, text, error=str(error))
+    return Run(bench, corner, text, netlist, figures)
+
+
+def simulate_all(jobs):
+    """Run (bench, corner) pairs, two at a time, in the order given."""
+    with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
+        return list(pool.map(lambda job: simulate(*job), jobs))
+
+
+def corners():
+    """Corners of the records configuration by name."""
+    with open(ROOT / CONFIG, "rb") as file:
+        return {corner["name"]: corner for corner in tomllib.load(file)["corner"]}
+
+
+def load_limits(root=ROOT):
+    """min and max of every specification row by name."""
+    limits = {}
+    for name in LIMIT_FILES:
+        with open(root / name, "rb") as file:
+            for row in tomllib.load(file).get("spec", []):
+                limits[row["name"]] = (row.get("min"), row.get("max"))
+    return limits
+
+
+def describe(corner):
+    passives = corner.get("res", "typ")
+    if corner.get("cap", "typ") != passives:
+        passives = f"res {passives}, cap {corner.get('cap', 'typ')}"
+    return f"{corner['process']}, {corner['vdd']:.1f} V, {corner['temp']} C, passives {passives}"
+
+
+def today():
+    process = subprocess.run(["date", "+%Y-%m-%d"], capture_output=True, text=True)
+    if process.returncode != 0 or not process.stdout.strip():
+        raise RecordError("date gave no date")
+    return process.stdout.strip()
+
+
+def revision():
+    """Short commit of the checkout, with any changed file that the figures depend on."""
+    process = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                             capture_output=True, text=True)
+    if process.returncode != 0:
+        raise RecordError("the project is not a git checkout")
+    commit = process.stdout.strip()
+    changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no", "--",
+                              *SOURCES], cwd=ROOT, capture_output=True, text=True).stdout
+    names = [line[3:] for line in changed.splitlines() if line.strip()]
+    return f"{commit} with local changes to {', '.join(names)}" if names else commit
+
+
+def number(value, digits=4):
+    return f"{value:.{digits}g}"
