@@ -24,13 +24,33 @@ H(s) = iout/iin = -(g1/C1) s^2 / ((s + g1/C2)(s^2 + s g2/C1 + g3 g4/(C1 C3))), w
 
 | Port | Direction | Description |
 |---|---|---|
-| iin | input | photodiode cathode (node n1), held at the internal vcm of about 1.7 V |
+| iin | input | photodiode cathode (node n1), held at the internal vcm (1.24 V at tt, about 1.2 to 1.5 V over the corners) |
 | iout | output | band-pass current into the next stage's low-impedance input, which must hold iout between 1.3 V and 2.0 V |
 | iref | input | 10 uA reference current sourced into the pin |
 | trim0 to trim5 | input | static trim code at 0 or vdd, trim5 is the MSB, nominal code 21 |
 | vdd, vss | supply | 3.0 to 3.6 V |
 
-The iout range is to hold at every corner and trimmed code. The trim bench repeats the trimmed response with iout held at 1.3 V and at 2.0 V, and rows of the project's own hold f0, Q and the saturation margin of the iout branch there. These rows pass at tt, ss_cold and ff_cold and miss at ss_hot, where the output stage runs out of headroom (see `signoff/pending`).
+The iout range holds at every corner and trimmed code. The trim bench repeats the trimmed response with iout held at 1.3 V and at 2.0 V, and own rows hold f0, Q and the saturation margin of the iout branch there.
+
+## Circuit
+
+Every OTA is one cell. The NMOS pair (52u/0.5u, gm/Id near 16 at tt) sits on a single tail device, with PMOS diode loads. Each output branch copies the pair's current at B = 1/2 through a PMOS copy and an NMOS mirror, each under a cascode four times the copy's width, so the OTA's gm is about 0.4 mS at the nominal tail of 120 uA. The copies run at a high overdrive, which keeps their noise low, and the wide cascodes give the headroom back. g2, g3 and g4 leave outx on vdd.
+
+The bias generator copies the trimmed DAC current itail (a quarter of one tail) into the tail gate line vbn and into replicas that set the cascode gate lines vbnc and vbpc. vcm is the gate of a replica of one pair device, carrying itail over a triode device that holds the replica tail about 0.2 V beyond saturation, and it is filtered by an RC before it reaches the filter. A start-up acts only while iref flows and the vbn-vbpc loop is off.
+
+The array holds 36, 12 and 4 MIM units of 17.6 um for C1, C2 and C3, and C3 reaches n3 through a 2u/4.5u rppd resistor whose phase lead centres Q.
+
+## Layout
+
+ota, caparray and filter are drawn by the KLayout scripts in `layout/` with the kit's PCells and fixed paths. `signoff run signoff/core.toml` checks DRC and LVS of each, and every bench of `signoff/mintrio.toml` simulates the extracted filter, with bias and trimdac as schematic.
+
+| Cell | Size | Contents |
+|---|---|---|
+| ota | 28.3 x 55.7 um | pair in common centroid (ABBA BAAB) with end dummies, loads and copies from equal fingers with dummies, tap rows |
+| caparray | 298.8 x 144.8 um | 13 x 4 block of active units in a 9:3:1 common centroid with C3 in the middle column, a ring of 38 dummies, the rppd under C3 |
+| filter | 299.3 x 259.0 um | the array, g3 and g4 beside the C3 resistor (n3 carries 25 fF), g1 above the C2 bus, bias lines and supplies along the bottom edge |
+
+![filter layout](doc/filter_layout.png)
 
 ## Results
 
