@@ -54,27 +54,33 @@ ota, caparray and filter are drawn by the KLayout scripts in `layout/` with the 
 
 ## Results
 
-Figures are on the schematic with estimated wire loads, from the CI run of `.ci/run` on a clean clone on 2026-12-24 (`signoff run signoff/mintrio.toml`, verdict SIGNOFF OPEN). Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (3.6 V, -40 C), with the passives at their matching corners.
+Figures from the CI run of `.ci/run` on a clean clone of commit 2c11ab7 on 2026-12-25 (`signoff run signoff/mintrio.toml`, verdict SIGNOFF OPEN, open only on the model and the error budget, which are not built yet). Every bench simulates the filter extracted by Magic from the drawn ota, caparray and filter cells, with bias and trimdac as schematic with estimated wire loads on the bias lines. signoff's table labels each figure of this kind of configuration "on the schematic"; the netlists it simulated are the extracted ones (`build/signoff/mintrio/netlists/`). Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (3.6 V, -40 C), with the passives at their matching corners.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| trimmed code | | 22 | 23 | 47 (highest f0 found) | 9 |
-| f0 before trim (code 21) | reported | 9.93 MHz | 9.71 MHz | 7.97 MHz | 12.39 MHz |
-| f0 after trim | 9.7 to 10.3 MHz | 10.07 | 9.98 | 9.52 (missed) | 10.07 |
-| Q | 2.55 to 3.45 | 3.00 | 2.80 | 2.24 (missed) | 3.15 |
-| fit error | at most 1 dB | 0.46 | 0.43 | 0.87 | 0.46 |
-| rejection at 1 MHz | at least 25 dB | 47.3 | 46.6 | 44.4 | 47.6 |
-| tone gain against the fit | at most 1 dB | 0.12 | 0.09 | 0.41 | 0.12 |
-| tone phase against the fit | at most 10 degrees | 2.2 | 2.0 | 3.1 | 2.3 |
-| f0 shift with 10 uA DC | at most 3% | 0.22 | 0.22 | 0.22 | 0.48 |
-| peak drop with 10 uA DC | at most 1 dB | 0.007 | 0.010 | 0.060 | 0.002 |
-| THD, 5 uA peak at f0 | at most 1% | 0.16 | 0.14 | 0.14 | 0.25 |
-| settling after the supply ramp | at most 20 us | 11.2 | 14.3 | 12.4 | 10.3 |
-| phase margin, g1 and g2 loops | at least 45 degrees | 85.4 | 87.8 | 86.4 | 84.3 |
-| largest gain of the bias loop | at most -6 dB (own) | -21.2 | -22.2 | -21.9 | -20.7 |
-| least saturation margin in the OTAs | at least 50 mV (own) | 141 | 151 | -290 (missed) | 101 |
+| trimmed code | 4 to 59 (own) | 20 | 19 | 37 | 7 |
+| f0 error before trim (code 21) | reported | 1.6% | 3.4% | 19.1% | 31.0% |
+| f0 after trim | 9.7 to 10.3 MHz | 9.995 | 10.016 | 10.047 | 9.945 |
+| Q | 2.55 to 3.45 | 3.07 | 2.86 | 2.88 | 3.27 |
+| fit error | at most 1 dB | 0.43 | 0.41 | 0.42 | 0.45 |
+| rejection at 1 MHz | at least 25 dB | 47.2 | 46.7 | 46.8 | 47.6 |
+| tone gain against the fit | at most 1 dB | 0.16 | 0.14 | 0.15 | 0.16 |
+| tone phase against the fit | at most 10 degrees | 2.1 | 1.9 | 2.0 | 2.4 |
+| f0 shift with 10 uA DC | at most 3% | 0.83 | 0.87 | 0.39 | 1.92 |
+| peak drop with 10 uA DC | at most 1 dB | 0.018 | 0.024 | 0.026 | 0.036 |
+| THD, 5 uA peak at f0 | at most 1% | 0.35 | 0.32 | 0.18 | 0.75 |
+| settling after the supply ramp | at most 20 us | 11.9 | 14.8 | 13.0 | 11.0 |
+| settling with iref 20 us late | at most 40 us (own) | 31.7 | 33.8 | 32.6 | 30.9 |
+| phase margin, g1 and g2 loops | at least 45 degrees | 84.0 | 86.7 | 85.1 | 82.5 |
+| largest gain of the bias loop | at most -6 dB (own) | -30.7 | -31.3 | -29.8 | -31.4 |
+| least saturation margin in the OTAs | at least 50 mV (own) | 133 | 122 | 188 | 88 |
+| f0 with iout at 1.3 V / 2.0 V | 9.7 to 10.3 MHz (own) | 9.994 / 9.995 | 10.016 / 10.016 | 10.045 / 10.045 | 9.944 / 9.946 |
+| Q with iout at 1.3 V / 2.0 V | 2.55 to 3.45 (own) | 3.07 / 3.07 | 2.86 / 2.86 | 2.88 / 2.88 | 3.27 / 3.27 |
+| iout branch margin at 1.3 V / 2.0 V | at least 50 mV (own) | 134 / 132 | 123 / 121 | 190 / 186 | 91 / 95 |
 
-At tt alone, the main-function row passes the f0 tone with 0.12 dB of gain error. Power is 4.29 mW at code 21 and 8.71 mW at code 63 (limit 9 mW at code 21). The input-referred noise at f0 is 19.9 pA/rtHz at 27 C and 21.8 pA/rtHz at 85 C, which misses the 20 pA/rtHz limit. Over 10 mismatch samples at tt, the trimmed f0 spans 9.95 to 10.07 MHz and Q 2.97 to 3.03, and f0 before trim has a relative sigma of 0.96%.
+At tt alone, the main-function row passes the f0 tone with 0.16 dB of gain error. Power at tt is 3.18 mW at code 21 (limit 9 mW) and 6.49 mW at code 63. The input-referred noise at f0 is 13.6 pA/rtHz at 27 C and 15.0 pA/rtHz at 85 C (limit 20; the 10 pA/rtHz stretch row is missed, as the plan expected). Over 10 mismatch samples at tt, the trimmed f0 spans 9.93 to 10.08 MHz and Q 2.93 to 3.11; the relative sigma of f0 before trim is 0.87% and that of Q 1.71%. The drawn cells measure 1578 um2 (ota) and 43254 um2 (caparray).
+
+iout is guaranteed from 1.3 V to 2.0 V at every corner and trimmed code: f0, Q and the margin of the iout branch are held with iout at both ends. The least margin is at ff_cold, 91 mV at 1.3 V and 95 mV at 2.0 V, so at that corner the branch keeps 50 mV beyond saturation over about 1.26 V to 2.05 V. This window is an estimate that moves each end by its margin beyond 50 mV; it was not simulated beyond the two held ends.
 
 Rows that miss, and every part not built yet, are listed in `signoff/pending`.
 
