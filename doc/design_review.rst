@@ -31,7 +31,7 @@ This table keeps the faults that the review found in the Mintrio plan before des
      - At ss_hot the trim range may run out before 10 MHz. Capacitors at +10%, gm at -25% and 4% lost to the photodiode and wiring leave the untrimmed f0 at 0.65 of 10 MHz, which needs 1.47 times the gm. In strong inversion gm follows the square root of the tail current, so code 63 gives only 1.41 and f0 stops at 9.2 to 9.6 MHz.
      - serious
      - The spread is taken as -32% to +39%. The pair runs in moderate inversion (gm near the 0.6 power of the tail current), and tt at code 21 is centred on 10 MHz with the wiring estimate included. An end code is flagged by the search rather than taken as a match.
-     - The trim bench reports ``code``, ``at_end``, ``rising`` (0 when f0 falls with the code) and ``f0_error_untrimmed_pct`` at each corner, and ``tests/test_trim.py`` checks the nearest code with both neighbours evaluated and end codes flagged as ``at_end``. A corner whose trimmed code lies within 4 codes of an end, or where f0 stops rising short of 10 MHz, is listed in ``signoff/pending``.
+     - The trim bench reports ``code``, ``at_end``, ``rising`` (0 when f0 falls with the code) and ``f0_error_untrimmed_pct`` at each corner, and ``tests/test_trim.py`` checks the nearest code with both neighbours evaluated and end codes flagged as ``at_end``. The own row ``trim_code`` holds the trimmed code 4 codes or more from either end at each corner, and ``make trim-sweep`` records f0 and Q at all 64 codes at tt, ss_hot and ff_cold in ``doc/trim_sweep.md``.
    * - 5
      - The Q budget was too small and relied on a phase lag that cannot be designed below 0.5 degrees. The photodiode raises f0/BW by 6.9% (not 4%), n1 is loaded by both g2 and g4, and an hv mirror lags about 1.3 degrees at 10 MHz with 1 um length and 0.54 degrees at the 0.45 um minimum, where matching is poorer. The worst case, at ff_cold, used 13.4% of the 15% window.
      - serious
