@@ -55,3 +55,9 @@ trim-sweep: netlist layout
 
 ota-hd3: netlist layout
 	python3 scripts/ota_hd3.py doc/ota_hd3.md
+
+.PHONY: curves
+
+curves: netlist layout
+	python3 scripts/curves.py doc
+

@@ -63,7 +63,7 @@ def figures_of(output, bench, corner, folder=None):
     if folder is None:
         raise RecordError(f"{bench} at {corner} printed more figures than the line shows")
 
-    log = Path(folder) / "spec" / bench / corner / "command.log"
+    log = run_folder(folder, bench, corner) / "command.log"
     if not log.is_file():
         raise RecordError(f"missing {log}")
     figures = read_pairs(log.read_text().splitlines(), str(log))
@@ -85,7 +85,7 @@ def netlist_of(output, folder, bench, corner):
     if not match:
         raise RecordError("signoff sim did not say which netlist it simulated")
     schematic = match.group(1).split(", ") if match.group(1) else []
-    cells = Path(folder) / "spec" / bench / corner / "cells.spice"
+    cells = run_folder(folder, bench, corner) / "cells.spice"
     if not cells.is_file():
         raise RecordError(f"missing {cells}")
     extracted = re.findall(r"^\* (\w+), extracted by", cells.read_text(), re.MULTILINE)
@@ -99,6 +99,11 @@ def netlist_of(output, folder, bench, corner):
     return " with ".join(parts)
 
 
+def run_folder(folder, bench, corner):
+    """Folder of one run; a corner with settings ('tt temp=85.0') has them joined by underscores."""
+    return Path(folder) / "spec" / bench / re.sub(r"[ =]", "_", corner)
+
+
 def series(names):
     names = list(names)
     return names[0] if len(names) == 1 else ", ".join(names[:-1]) + " and " + names[-1]
@@ -106,12 +111,24 @@ def series(names):
 
 # RUNNING
 
-def simulate(bench, corner):
+def simulate(bench, corner, at=None):
+    """One bench at one corner; AT ('temp=85') is handed to --at, and the run is then named as
+    signoff sim prints it ('tt temp=85.0')."""
     out = f"build/signoff/records.{bench}.{corner}"
+    if at:
+        out += "." + re.sub(r"\W", "_", at)
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", out]
+    if at:
+        command += ["--at", at]
     process = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     output = process.stdout + process.stderr
     text = " ".join(command)
+    if at:
+        match = re.search(rf"^{re.escape(bench)} ({re.escape(corner)} [^:]+): ", output, re.MULTILINE)
+        if not match:
+            return Run(bench, f"{corner} {at}", text, error=f"signoff sim printed no {bench} figures "
+                       f"at {corner} with {at}")
+        corner = match.group(1)
     try:
         figures = figures_of(output, bench, corner, ROOT / out)
         netlist = netlist_of(output, ROOT / out, bench, corner)
@@ -123,7 +140,7 @@ def simulate(bench, corner):
 
 
 def simulate_all(jobs):
-    """Run (bench, corner) pairs, two at a time, in the order given."""
+    """Run (bench, corner) or (bench, corner, at) jobs, two at a time, in the order given."""
     with ThreadPoolExecutor(max_workers=PARALLEL) as pool:
         return list(pool.map(lambda job: simulate(*job), jobs))
 

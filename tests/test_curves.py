@@ -1,0 +1,188 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from benches.ac_curve import bode
+from benches.noise_curve import spectrum
+from mintrio.bench import BenchError
+from mintrio.fit import bp3_response
+from mintrio.spice import SimulationError
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import curves  # noqa: E402
+from records import RecordError, Run, figures_of, load_limits, run_folder  # noqa: E402
+
+W0 = 2 * np.pi * 10e6
+FREQ = np.logspace(6, 8, 201)
+
+
+# BODE
+
+def test_phase_at_f0_is_minus_135_for_the_inverting_filter():
+    h = bp3_response(FREQ, -W0 / 9, W0, W0, 3.0)
+    gain, phase = bode(FREQ, h, 10e6)
+    assert phase[100] == pytest.approx(-135, abs=0.01)
+    assert phase[0] == pytest.approx(np.degrees(np.angle(h[0])), abs=0.01)
+    assert -20 < phase[0] < 0
+    assert phase[-1] < -250
+    assert gain[100] == pytest.approx(20 * np.log10(abs(h[100])))
+
+
+def test_swapped_sign_moves_the_phase_by_half_a_turn():
+    h = bp3_response(FREQ, W0 / 9, W0, W0, 3.0)
+    assert bode(FREQ, h, 10e6)[1][100] == pytest.approx(45, abs=0.01)
+
+
+def test_factor_of_two_in_gain_is_6_db():
+    h = bp3_response(FREQ, -W0 / 9, W0, W0, 3.0)
+    assert bode(FREQ, 2 * h, 10e6)[0][100] - bode(FREQ, h, 10e6)[0][100] == pytest.approx(6.0206)
+
+
+def test_phase_is_continuous_across_a_turn():
+    h = bp3_response(FREQ, -W0 / 9, W0, W0, 3.0)
+    phase = bode(FREQ, h, 10e6)[1]
+    assert np.max(np.abs(np.diff(phase))) < 10
+
+
+@pytest.mark.parametrize("freq, h", [
+    (FREQ[:10], np.ones(11)),
+    (FREQ[:10], np.r_[np.ones(9), 0.0]),
+    (FREQ[:10], np.r_[np.ones(9), np.nan]),
+    (FREQ[:10][::-1], np.ones(10)),
+])
+def test_garbled_response_fails(freq, h):
+    with pytest.raises(BenchError):
+        bode(freq, h, 10e6)
+
+
+# NOISE SPECTRUM
+
+NOISE_RAW = """Title: noise
+Date: today
+Plotname: Noise Spectral Density Curves - (V^2 or A^2)/Hz
+Flags: real
+No. Variables: 2
+No. Points: 3
+Variables:
+	0	frequency	frequency
+	1	inoise_spectrum	current
+Values:
+ 0	1.000000e+06
+	1.4e-09
+ 1	1.000000e+07
+	1.5e-11
+ 2	1.000000e+08
+	3.2e-10
+"""
+
+
+def test_spectrum_is_read(tmp_path):
+    path = tmp_path / "noise.raw"
+    path.write_text(NOISE_RAW)
+    freq, noise = spectrum(path)
+    assert list(freq) == [1e6, 1e7, 1e8]
+    assert noise[1] == pytest.approx(1.5e-11)
+
+
+def test_missing_or_garbled_spectrum_fails(tmp_path):
+    path = tmp_path / "noise.raw"
+    with pytest.raises(SimulationError):
+        spectrum(path)
+    path.write_text(NOISE_RAW.replace("1.5e-11", "1.5x-11"))
+    with pytest.raises(SimulationError):
+        spectrum(path)
+    path.write_text(NOISE_RAW.replace("inoise_spectrum", "onoise_spectrum"))
+    with pytest.raises(SimulationError):
+        spectrum(path)
+    path.write_text(NOISE_RAW.replace("1.5e-11", "-1.5e-11"))
+    with pytest.raises(BenchError):
+        spectrum(path)
+
+
+# RECORDED CURVES
+
+def ac_run(corner="tt", points=5, **changes):
+    figures = {"code": 20, "f0_mhz": 9.99, "q": 3.07, "peak_db": -3.07, "points": points}
+    for index in range(int(points)):
+        figures[f"freq_mhz_{index}"] = 10 ** (index / (points - 1) * 2)
+        figures[f"gain_db_{index}"] = -50 + index
+        figures[f"phase_deg_{index}"] = -12 - 60 * index
+    figures.update(changes)
+    return Run("ac_curve", corner, f"signoff sim ac_curve {corner}", "the extracted filter", figures)
+
+
+def noise_run(corner="tt temp=27.0", f0=9.99, at_f0=13.6):
+    figures = {"code": 20, "f0_mhz": f0, "noise_f0_pa": at_f0, "points": 3,
+               "freq_mhz_0": 1.0, "freq_mhz_1": 10.0, "freq_mhz_2": 100.0,
+               "noise_pa_0": 1400.0, "noise_pa_1": at_f0, "noise_pa_2": 320.0}
+    return Run("noise_curve", corner, f"signoff sim noise_curve {corner}", "the extracted filter",
+               figures)
+
+
+def test_curve_is_read_in_order():
+    table = curves.curve(ac_run(), ("freq_mhz", "gain_db", "phase_deg"))
+    assert table["freq_mhz"] == [1.0, pytest.approx(10 ** 0.5), 10.0, pytest.approx(10 ** 1.5), 100.0]
+    assert table["phase_deg"][-1] == -252
+
+
+@pytest.mark.parametrize("run", [
+    ac_run(points=0),
+    ac_run(points=3.5),
+    ac_run(freq_mhz_2=1.0),
+    ac_run(freq_mhz_5=200.0),
+    Run("ac_curve", "tt", "signoff sim ac_curve tt", error="ngspice failed"),
+])
+def test_short_garbled_or_failed_curve_fails(run):
+    with pytest.raises(RecordError):
+        curves.curve(run, ("freq_mhz", "gain_db", "phase_deg"))
+
+
+def test_curve_missing_a_point_fails():
+    run = ac_run()
+    del run.figures["gain_db_3"]
+    with pytest.raises(RecordError):
+        curves.curve(run, ("freq_mhz", "gain_db", "phase_deg"))
+
+
+def test_note_and_record_name_every_run():
+    ac_runs = [ac_run(corner) for corner in curves.AC_CORNERS]
+    noise_runs = [noise_run(), noise_run("tt temp=85.0", 10.05, 15.0)]
+    text = curves.document(ac_runs, noise_runs, load_limits(), "2026-12-25", "abc1234")
+    assert text.startswith("<!-- Generated by scripts/curves.py")
+    assert "| noise spectrum | tt temp=85.0 | `signoff sim noise_curve tt temp=85.0` | 2026-12-25 | abc1234 |" in text
+    assert "| 85 C | 20 | 10.05 | 15 |" in text
+    record = curves.record(ac_runs, noise_runs, "2026-12-25", "abc1234")
+    assert record.startswith("# Generated by scripts/curves.py")
+    assert len(record.splitlines()) == 2 + len(ac_runs) + len(noise_runs)
+
+
+def test_note_with_runs_on_different_netlists_fails():
+    ac_runs = [ac_run(corner) for corner in curves.AC_CORNERS]
+    noise_runs = [noise_run(), noise_run("tt temp=85.0")]
+    ac_runs[2] = Run("ac_curve", "ss_hot", "c", "the schematic filter", ac_runs[2].figures)
+    with pytest.raises(RecordError):
+        curves.document(ac_runs, noise_runs, load_limits(), "2026-12-25", "abc1234")
+
+
+def test_plots_are_small(tmp_path):
+    curves.plot_response([ac_run(corner) for corner in curves.AC_CORNERS], tmp_path / "ac.png")
+    curves.plot_noise([noise_run(), noise_run("tt temp=85.0", 10.05, 15.0)], 20, tmp_path / "n.png")
+    for name in ("ac.png", "n.png"):
+        data = (tmp_path / name).read_bytes()
+        assert data[:4] == b"\x89PNG" and len(data) < 100_000
+
+
+# RUNS WITH SETTINGS
+
+def test_run_with_a_temperature_is_read_from_its_folder(tmp_path):
+    corner = "tt temp=85.0"
+    assert run_folder(tmp_path, "noise_curve", corner) == tmp_path / "spec/noise_curve/tt_temp_85.0"
+    log = run_folder(tmp_path, "noise_curve", corner) / "command.log"
+    log.parent.mkdir(parents=True)
+    log.write_text("code = 28\nf0_mhz = 10.0509\nnoise_f0_pa = 15.0127\n")
+    output = "noise_curve tt temp=85.0: code=28, f0_mhz=10.051 and 1 more\n"
+    assert figures_of(output, "noise_curve", corner, tmp_path)["noise_f0_pa"] == 15.0127
+    with pytest.raises(RecordError):
+        figures_of(output, "noise_curve", "tt", tmp_path)
