@@ -56,8 +56,18 @@ trim-sweep: netlist layout
 ota-hd3: netlist layout
 	python3 scripts/ota_hd3.py doc/ota_hd3.md
 
-.PHONY: curves
+.PHONY: curves datasheet record-signoff
 
 curves: netlist layout
 	python3 scripts/curves.py doc
 
+datasheet:
+	python3 scripts/datasheet.py doc
+
+# Records a whole sign-off run of the committed tree. A FAIL is recorded too, and still fails here.
+record-signoff: netlist layout
+	@test -z "$$(git status --porcelain)" || { echo "record-signoff: the tree has uncommitted changes" >&2; exit 1; }
+	signoff run signoff/mintrio.toml; status=$$?; \
+	python3 scripts/record_signoff.py build/signoff/mintrio doc/runs/signoff_mintrio.csv \
+	    --commit $$(git rev-parse --short HEAD) --command "make record-signoff (signoff run signoff/mintrio.toml)" \
+	    && exit $$status

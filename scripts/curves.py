@@ -6,6 +6,7 @@ from pathlib import Path
 import matplotlib
 matplotlib.use("Agg")
 from matplotlib import pyplot  # noqa: E402
+from matplotlib.ticker import FuncFormatter  # noqa: E402
 
 from records import (RecordError, corners, describe, load_limits, number, revision, simulate_all,
                      today)
@@ -13,6 +14,7 @@ from records import (RecordError, corners, describe, load_limits, number, revisi
 AC_CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 NOISE_CORNER = "tt"
 NOISE_TEMPERATURES = (27, 85)
+PLAIN = FuncFormatter(lambda value, _: f"{value:g}")
 RECORD_FIELDS = ("curve", "corner", "command", "date", "commit", "netlist", "code", "f0_mhz", "q",
                  "peak_db", "noise_f0_pa")
 
@@ -57,6 +59,7 @@ def plot_response(runs, path):
     bottom.set_ylabel("phase (degrees)")
     bottom.set_xlabel("frequency (MHz)")
     bottom.set_xlim(1, 100)
+    bottom.xaxis.set_major_formatter(PLAIN)
     bottom.set_yticks(range(-315, 1, 45))
     for axis in (top, bottom):
         axis.grid(True, which="both", linewidth=0.3)
@@ -81,6 +84,8 @@ def plot_noise(runs, limit, path):
     axis.annotate(f"limit at f0, {limit:g} pA/rtHz", (centre * 1.12, limit), xytext=(4, 4),
                   textcoords="offset points", color="red", fontsize="small")
     axis.set_xlim(1, 100)
+    axis.xaxis.set_major_formatter(PLAIN)
+    axis.yaxis.set_major_formatter(PLAIN)
     axis.set_xlabel("frequency (MHz)")
     axis.set_ylabel("input-referred noise (pA/rtHz)")
     axis.grid(True, which="both", linewidth=0.3)
@@ -126,8 +131,8 @@ def document(ac_runs, noise_runs, limits, date, commit):
         "",
         "# Recorded curves",
         "",
-        "These curves are the datasheet's. Each run trims the whole IP with the project's trim "
-        "search and then sweeps it from 1 to 100 MHz at the trimmed code.",
+        "We record these curves for the datasheet. Each run trims the whole IP with the project's "
+        "trim search and then sweeps it from 1 to 100 MHz at the trimmed code.",
         "",
         f"Every run is on {netlists[0]}, from `make curves` on {date} with the design at commit "
         f"{commit}.",
@@ -161,7 +166,7 @@ def document(ac_runs, noise_runs, limits, date, commit):
     ]
     for run, temperature in zip(noise_runs, NOISE_TEMPERATURES):
         lines.append(f"| {temperature} C | {int(value_of(run, 'code'))} | "
-                     f"{number(value_of(run, 'f0_mhz'))} | {number(value_of(run, 'noise_f0_pa'), 3)} |")
+                     f"{number(value_of(run, 'f0_mhz'))} | {number(value_of(run, 'noise_f0_pa'))} |")
     lines += [
         "",
         "## Runs",

@@ -1,0 +1,557 @@
+import csv
+import io
+import re
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+import matplotlib
+matplotlib.use("Agg")
+from matplotlib import pyplot  # noqa: E402
+from matplotlib.patches import Polygon  # noqa: E402
+
+from record_signoff import read_record  # noqa: E402
+from records import LIMIT_FILES, RecordError, describe, number, series  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+SIGNOFF_RECORD = "runs/signoff_mintrio.csv"
+CURVES_RECORD = "runs/curves.csv"
+PENDING = "signoff/pending"
+LAYOUT_PICTURES = (("ota", "ota_layout.png"), ("caparray", "caparray_layout.png"),
+                   ("filter", "filter_layout.png"))
+SOURCES = {
+    "extracted": "the simulated netlist named above",
+    "model": "the Verilog-A model of the OTA in the filter, from the model bench",
+    "budget": "the Monte Carlo error budget of f0 and Q, from the budget bench",
+    "layout": "the bounding box of the drawn cell",
+}
+
+
+@dataclass(frozen=True)
+class SpecRow:
+    name: str
+    figure: str
+    low: float | None
+    high: float | None
+    unit: str
+    about: str
+    stretch: bool
+    own: bool
+
+
+# LIMITS AND PENDING ROWS
+
+def read_toml(path):
+    if not path.is_file():
+        raise RecordError(f"missing {path}")
+    try:
+        with open(path, "rb") as file:
+            return tomllib.load(file)
+    except tomllib.TOMLDecodeError as error:
+        raise RecordError(f"{path} is garbled: {error}") from None
+
+
+def spec_rows(root=ROOT):
+    """Every [[spec]] row of the locked limits and of the project's own configuration, in order."""
+    rows = []
+    for index, name in enumerate(LIMIT_FILES):
+        path = Path(root) / name
+        for entry in read_toml(path).get("spec", []):
+            if not entry.get("name") or not entry.get("figure"):
+                raise RecordError(f"{path} has a [[spec]] row without a name or a figure")
+            rows.append(SpecRow(entry["name"], entry["figure"], entry.get("min"), entry.get("max"),
+                                entry.get("unit", ""), entry.get("about", entry["name"]),
+                                bool(entry.get("stretch")), own=index > 0))
+    if not rows:
+        raise RecordError("no [[spec]] row in the limits files")
+    return rows
+
+
+def sign_off_corners(root=ROOT):
+    path = Path(root) / LIMIT_FILES[0]
+    found = read_toml(path).get("corner", [])
+    if not found:
+        raise RecordError(f"{path} lists no corner")
+    return {corner["name"]: corner for corner in found}
+
+
+def read_pending(path):
+    """(key, reason) of every row of the pending list."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"missing {path}")
+    rows = []
+    for line in path.read_text().splitlines():
+        if not line.strip() or line.lstrip().startswith("#"):
+            continue
+        parts = line.split(None, 1)
+        if len(parts) != 2:
+            raise RecordError(f"{path}: '{line.strip()}' gives no reason")
+        rows.append((parts[0], parts[1].strip()))
+    return rows
+
+
+# WORST VALUES
+
+def worst(values, low=None, high=None):
+    """Index of the value nearest its limit, or of the greatest value when the row has none."""
+    if not values:
+        raise RecordError("no value to pick from")
+
+    def margin(value):
+        margins = []
+        if low is not None:
+            margins.append(value - low)
+        if high is not None:
+            margins.append(high - value)
+        return min(margins) if margins else -value
+
+    return min(range(len(values)), key=lambda index: margin(values[index]))
+
+
+def value_text(value):
+    return f"{value:.0f}" if abs(value) >= 1e4 else number(value)
+
+
+def limit_text(row):
+    unit = f" {row.unit}" if row.unit else ""
+    if row.low is not None and row.high is not None:
+        text = f"{row.low:g} to {row.high:g}{unit}"
+    elif row.low is not None:
+        text = f"at least {row.low:g}{unit}"
+    elif row.high is not None:
+        text = f"at most {row.high:g}{unit}"
+    else:
+        text = f"reported{' in ' + row.unit if row.unit else ''}"
+    marks = [mark for mark, flag in (("own", row.own), ("stretch", row.stretch)) if flag]
+    return text + (f" ({', '.join(marks)})" if marks else "")
+
+
+def source_of(row):
+    bench = row.figure.split(".", 1)[0]
+    if bench in ("model", "budget"):
+        return bench
+    if row.figure.endswith((".area_um2", ".width_um", ".height_um")):
+        return "layout"
+    return "extracted"
+
+
+def readable(where):
+    return re.sub(r"temp=(-?\d+)(?:\.0)?\b", r"\1 C", where)
+
+
+def split_where(where, corners):
+    """(corner, the rest) of a place such as 'tt temp=85' or 'tt, sigma/mean', or (None, where)."""
+    match = re.match(r"(\w+)(?:,?\s+(.*))?$", where)
+    if match and match.group(1) in corners:
+        return match.group(1), match.group(2) or ""
+    return None, where
+
+
+def corner_cell(entries):
+    if not entries:
+        return ""
+    if len(entries) == 1:
+        return value_text(entries[0][1])
+    if len(entries) <= 3:
+        return ", ".join(f"{value_text(value)} ({readable(rest)})" for rest, value in entries)
+    values = [value for _, value in entries]
+    return f"{value_text(min(values))} to {value_text(max(values))} ({len(values)} values)"
+
+
+def results_table(rows, record, corners, link):
+    """Markdown lines of the results table, and the names of the rows that the record lacks."""
+    by_row = {}
+    for entry in record:
+        by_row.setdefault(entry["row"], []).append(entry)
+    unknown = set(by_row) - {row.name for row in rows}
+    if unknown:
+        raise RecordError(f"the record holds rows that no limits file has: {', '.join(sorted(unknown))}")
+
+    lines = ["| Row | Limit | " + " | ".join(corners) + " | Worst | Where | Source | Run |",
+             "|---|---|" + "---|" * len(corners) + "---|---|---|---|"]
+    missing = []
+    for row in rows:
+        entries = by_row.get(row.name, [])
+        for entry in entries:
+            if entry["unit"] != row.unit:
+                raise RecordError(f"{row.name} is recorded in '{entry['unit']}', not '{row.unit}'")
+        cells = {corner: [] for corner in corners}
+        for entry in entries:
+            corner, rest = split_where(entry["where"], corners)
+            if corner:
+                cells[corner].append((rest, entry["value"]))
+        if entries:
+            index = worst([entry["value"] for entry in entries], row.low, row.high)
+            worst_text = value_text(entries[index]["value"])
+            where = readable(entries[index]["where"])
+        else:
+            missing.append(row.name)
+            worst_text, where = "not measured", ""
+        lines.append(f"| {row.about} (`{row.name}`) | {limit_text(row)} | "
+                     + " | ".join(corner_cell(cells[corner]) for corner in corners)
+                     + f" | {worst_text} | {where} | {source_of(row)} | {link} |")
+    return lines, missing
+
+
+# CURVES AND PICTURES
+
+CURVE_FIELDS = ("curve", "corner", "command", "date", "commit", "netlist", "code", "f0_mhz", "q",
+                "peak_db", "noise_f0_pa")
+
+
+def read_curves(path):
+    """Runs of the curve record by curve name, each a dict of its columns."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"missing record {path}")
+    lines = path.read_text().splitlines()
+    if not lines or not lines[0].startswith("# Generated by scripts/curves.py"):
+        raise RecordError(f"{path} is not a curve record")
+    reader = csv.DictReader(io.StringIO("\n".join(lines[1:])))
+    if tuple(reader.fieldnames or ()) != CURVE_FIELDS:
+        raise RecordError(f"{path} does not have the columns {','.join(CURVE_FIELDS)}")
+    runs = {}
+    for row in reader:
+        if None in row or any(not row[name] for name in CURVE_FIELDS[:8]):
+            raise RecordError(f"{path}: a row is garbled")
+        try:
+            row["code"] = int(row["code"])
+            row["f0_mhz"] = float(row["f0_mhz"])
+        except ValueError:
+            raise RecordError(f"{path}: a code or an f0 is not a number") from None
+        runs.setdefault(row["curve"], []).append(row)
+    for curve in ("ac_response", "noise_spectrum"):
+        if curve not in runs:
+            raise RecordError(f"{path} holds no {curve} run")
+    return runs
+
+
+def curve_runs(runs):
+    """One sentence naming the runs of a curve: where, when and at which commit."""
+    places = series(readable(run["corner"]) for run in runs)
+    dates = sorted({run["date"] for run in runs})
+    commits = sorted({run["commit"] for run in runs})
+    netlists = sorted({run["netlist"] for run in runs})
+    return (f"Recorded by `make curves` ({runs[0]['command'].split(' --corner')[0]}) at {places} "
+            f"on {', '.join(dates)} with the design at commit {', '.join(commits)}, on "
+            f"{'; '.join(netlists)}.")
+
+
+def trim_sweep_run(path):
+    """Date, commit and corners of the recorded trim sweep, from its note."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"missing {path}")
+    text = path.read_text()
+    match = re.search(r"from `make trim-sweep` on (\d{4}-\d{2}-\d{2}) with the design at commit "
+                      r"([0-9a-f]{7,40})", text)
+    corners = re.findall(r"^\| (\w+) \| \w+, [\d.]+ V, ", text, re.MULTILINE)
+    if not match or not corners:
+        raise RecordError(f"{path} does not name its run")
+    return match.group(1), match.group(2), corners
+
+
+def git_commit(path):
+    """Short commit and date of the last commit that changed PATH."""
+    process = subprocess.run(["git", "log", "-1", "--format=%h %ad", "--date=short", "--", str(path)],
+                             cwd=ROOT, capture_output=True, text=True)
+    if process.returncode != 0 or not process.stdout.strip():
+        raise RecordError(f"{path} is not committed")
+    commit, date = process.stdout.split()
+    return commit, date
+
+
+# BLOCK DIAGRAM
+
+def draw_ota(axis, x, y, name, pins, facing=1):
+    """Triangle of an OTA at (x, y), pointing right (facing 1) or left (-1); pins top, bottom."""
+    back = x - 0.7 * facing
+    axis.add_patch(Polygon([(back, y + 0.75), (back, y - 0.75), (x + 0.7 * facing, y)],
+                           closed=True, fill=False, linewidth=1.2))
+    axis.text(x - 0.15 * facing, y, name, ha="center", va="center", fontsize=9)
+    for offset, sign in zip((0.35, -0.35), pins):
+        axis.text(back + 0.15 * facing, y + offset, sign, ha="center", va="center", fontsize=7)
+    return (back, y + 0.35), (back, y - 0.35), (x + 0.7 * facing, y)
+
+
+def draw_capacitor(axis, x, top, name):
+    axis.plot([x, x], [top, top - 0.75], color="black", linewidth=1)
+    axis.plot([x - 0.35, x + 0.35], [top - 0.75] * 2, color="black", linewidth=2)
+    axis.plot([x - 0.35, x + 0.35], [top - 0.95] * 2, color="black", linewidth=2)
+    axis.plot([x, x], [top - 0.95, top - 1.6], color="black", linewidth=1)
+    draw_ground(axis, x, top - 1.6)
+    axis.text(x + 0.45, top - 0.85, name, va="center", fontsize=8)
+
+
+def draw_ground(axis, x, y):
+    for width, drop in ((0.3, 0.0), (0.2, 0.1), (0.1, 0.2)):
+        axis.plot([x - width, x + width], [y - drop] * 2, color="black", linewidth=1)
+
+
+def wire(axis, *points):
+    xs, ys = zip(*points)
+    axis.plot(xs, ys, color="black", linewidth=1)
+
+
+def dot(axis, x, y):
+    axis.plot(x, y, "o", color="black", markersize=3)
+
+
+def block_diagram(path):
+    chart, axis = pyplot.subplots(figsize=(7.6, 4.2))
+    bus = 8.0
+
+    # n1 and the input
+    wire(axis, (0.6, bus), (12.2, bus))
+    axis.text(0.4, bus + 0.35, "n1", fontsize=9)
+    axis.annotate("", xy=(0.6, bus - 1.4), xytext=(0.6, bus - 0.2),
+                  arrowprops={"arrowstyle": "->", "linewidth": 1})
+    axis.text(0.75, bus - 0.9, "iin", fontsize=9)
+    wire(axis, (0.6, bus), (0.6, bus - 0.2))
+    draw_capacitor(axis, 2.0, bus, "C1\n36 units")
+
+    # g2, the resistor
+    minus, plus, out = draw_ota(axis, 4.2, 5.0, "g2", ("-", "+"))
+    wire(axis, (3.2, bus), (3.2, minus[1]), minus)
+    wire(axis, (2.9, plus[1]), plus)
+    axis.text(2.85, plus[1], "vcm", ha="right", va="center", fontsize=8)
+    wire(axis, out, (5.3, out[1]), (5.3, bus))
+
+    # g3, C3 and g4, the inductor
+    positive, negative, n3 = draw_ota(axis, 7.6, 5.0, "g3", ("+", "-"))
+    wire(axis, (6.6, bus), (6.6, positive[1]), positive)
+    wire(axis, (6.3, negative[1]), negative)
+    axis.text(6.25, negative[1], "vcm", ha="right", va="center", fontsize=8)
+    wire(axis, n3, (9.6, n3[1]))
+    axis.text(8.9, n3[1] + 0.2, "n3", fontsize=9)
+    draw_capacitor(axis, 9.6, n3[1], "C3\n4 units")
+    minus, plus, out = draw_ota(axis, 7.6, 1.8, "g4", ("-", "+"), facing=-1)
+    wire(axis, (9.0, n3[1]), (9.0, minus[1]), minus)
+    dot(axis, 9.0, n3[1])
+    wire(axis, (8.9, plus[1]), plus)
+    axis.text(9.05, plus[1], "vcm", ha="left", va="center", fontsize=8)
+    wire(axis, out, (5.8, out[1]), (5.8, bus))
+
+    # g1 onto C2, with the output
+    positive, negative, n2 = draw_ota(axis, 13.2, bus - 0.35, "g1", ("+", "-"))
+    wire(axis, (12.2, bus), positive)
+    wire(axis, n2, (15.0, n2[1]))
+    axis.text(14.3, n2[1] + 0.2, "n2", fontsize=9)
+    draw_capacitor(axis, 15.0, n2[1], "C2\n12 units")
+    wire(axis, (14.4, n2[1]), (14.4, 6.0), (12.2, 6.0), (12.2, negative[1]), negative)
+    dot(axis, 14.4, n2[1])
+    wire(axis, (13.6, bus - 0.15), (13.6, 9.6))
+    axis.annotate("", xy=(13.6, 10.0), xytext=(13.6, 9.5),
+                  arrowprops={"arrowstyle": "->", "linewidth": 1})
+    axis.text(13.75, 9.75, "iout (extra output of g1)", va="center", fontsize=9)
+    for x in (2.0, 3.2, 5.3, 5.8, 6.6):
+        dot(axis, x, bus)
+
+    # bias and trim
+    axis.text(8.2, -0.6, "bias and 6-bit trim DAC (iref, trim0 to trim5): tail currents of g1 to g4 "
+              "and vcm", ha="center", va="center", fontsize=8,
+              bbox={"boxstyle": "square", "fill": False, "linewidth": 0.8})
+
+    axis.set_xlim(-0.2, 16.8)
+    axis.set_ylim(-1.2, 10.6)
+    axis.set_aspect("equal")
+    axis.axis("off")
+    chart.tight_layout()
+    chart.savefig(path, dpi=100, metadata={
+        "Title": "Mintrio filter: four OTAs and three capacitors",
+        "Description": "Generated by scripts/datasheet.py (make datasheet)"})
+    pyplot.close(chart)
+
+
+# DOCUMENT
+
+PORTS = [
+    "| Port | Direction | Range | Description |",
+    "|---|---|---|---|",
+    "| iin | input | held at vcm | photodiode cathode, node n1 (the photodiode's current leaves n1) |",
+    "| iout | output | 1.3 to 2.0 V | band-pass current into the next stage's low-impedance input, "
+    "which must hold iout within this range |",
+    "| iref | input | 10 uA | reference current sourced into the pin |",
+    "| trim0 to trim5 | input | 0 or vdd | static trim code, trim5 is the MSB, nominal code 21 |",
+    "| vdd, vss | supply | 3.0 to 3.6 V | supply, over -40 to 85 C |",
+]
+
+
+def run_sentence(info, record):
+    return (f"{info['command']} at commit {info['commit']} on {info['date']}, verdict "
+            f"SIGNOFF {info['verdict']} (record [{Path(record).name}]({record}))")
+
+
+def curve_table(runs, columns):
+    lines = ["| " + " | ".join(title for title, _ in columns) + " |",
+             "|" + "---|" * len(columns)]
+    for run in runs:
+        lines.append("| " + " | ".join(str(render(run)) for _, render in columns) + " |")
+    return lines
+
+
+def document(info, record, rows, corners, curves, sweep, pending, pictures, thd_note):
+    link = f"[{info['commit']}]({SIGNOFF_RECORD})"
+    table, missing = results_table(rows, record, list(corners), link)
+    lines = [
+        "<!-- Generated by scripts/datasheet.py (make datasheet) from the recorded runs in doc/runs "
+        "and the recorded curves beside this file; do not edit. -->",
+        "",
+        "# Mintrio datasheet",
+        "",
+        "Mintrio is a current-mode third-order band-pass filter for a modulated-light sensor, built "
+        "at transistor level in IHP SG13G2 with sg13_hv MOS and cap_cmim capacitors. It takes a "
+        "photodiode current, passes its 10 MHz modulation with Q = 3 and rejects ambient light. It "
+        "runs from 3.0 to 3.6 V over -40 to 85 C.",
+        "",
+        "The filter is the BP3 structure of a dual-output OTA in the two-admittance configuration. "
+        "Four identical OTAs (g1 to g4) and a 9:3:1 array of MIM units (36, 12 and 4 units for C1, C2 "
+        "and C3) form a parallel resonator on the input node n1 and a follower g1 onto C2, whose "
+        "extra output is iout. A 6-bit DAC trims the tail current of every OTA from 60 to 240 uA, "
+        "and so every gm, to set f0.",
+        "",
+        "## Block diagram",
+        "",
+        "![The filter's four OTAs and three capacitors](block_diagram.png)",
+        "",
+        "g2 is a resistor on n1, and g3, C3 and g4 form a grounded inductor. With iin leaving n1 and "
+        "iout leaving the pin,",
+        "",
+        "    H(s) = iout/iin = -(g1/C1) s^2 / ((s + g1/C2)(s^2 + s g2/C1 + g3 g4/(C1 C3)))",
+        "",
+        "f0 is (wr wp^2)^(1/3)/2pi from the fitted real pole wr and complex pair wp, and Q is f0 over "
+        "the -3 dB bandwidth of the fitted response.",
+        "",
+        "## Ports",
+        "",
+        *PORTS,
+        "",
+        "The iout range is held by the own rows f0_iout_low, f0_iout_high, q_iout_low, q_iout_high "
+        "and the two margins of the iout branch below, which repeat the trimmed response with iout "
+        "at 1.3 V and at 2.0 V.",
+        "",
+        "## Results",
+        "",
+        f"Figures come from {run_sentence(info, SIGNOFF_RECORD)}. Every bench simulated "
+        f"{info['netlists']}. signoff labels every figure of this kind of configuration "
+        "\"schematic\" in its own table, and the netlists named here are the ones it simulated.",
+        "",
+        "| Corner | Conditions |",
+        "|---|---|",
+        *[f"| {name} | {describe(corner)} |" for name, corner in corners.items()],
+        "",
+        "The worst value is the one nearest its limit, or the greatest where a row has no limit. "
+        "Rows marked own are the project's, and the others are the specification's. Stretch rows "
+        "are printed and gate nothing. The source is one of:",
+        "",
+        *[f"- {name}: {words}" for name, words in SOURCES.items()],
+        "",
+        *table,
+        "",
+    ]
+    if missing:
+        lines += [f"Not measured in this run: {', '.join(missing)}. They stand in the open items "
+                  "below.", ""]
+
+    # curves
+    ac_runs, noise_runs = curves["ac_response"], curves["noise_spectrum"]
+    sweep_date, sweep_commit, sweep_corners = sweep
+    lines += [
+        "## Curves",
+        "",
+        "### AC response",
+        "",
+        "iout/iin from 1 to 100 MHz at the trimmed code. " + curve_runs(ac_runs),
+        "",
+        "![AC response](ac_response.png)",
+        "",
+        *curve_table(ac_runs, [("Corner", lambda run: run["corner"]),
+                               ("Code", lambda run: run["code"]),
+                               ("f0 (MHz)", lambda run: number(run["f0_mhz"])),
+                               ("Q", lambda run: run["q"]),
+                               ("Peak (dB)", lambda run: run["peak_db"])]),
+        "",
+        "### f0 and Q against the trim code",
+        "",
+        f"All 64 codes at {series(sweep_corners)}, recorded by `make trim-sweep` on {sweep_date} "
+        f"with the design at commit {sweep_commit} ([trim_sweep.md](trim_sweep.md)). The shaded "
+        "bands are the f0 and Q limits.",
+        "",
+        "![f0 and Q against the trim code](trim_sweep.png)",
+        "",
+        "### Noise spectrum",
+        "",
+        "Input-referred current noise from `.noise` at each temperature's own trimmed code. The red "
+        "bar is the limit, which holds at f0 only. " + curve_runs(noise_runs),
+        "",
+        "![Noise spectrum](noise_spectrum.png)",
+        "",
+        *curve_table(noise_runs, [("Corner", lambda run: readable(run["corner"])),
+                                  ("Code", lambda run: run["code"]),
+                                  ("f0 (MHz)", lambda run: number(run["f0_mhz"])),
+                                  ("Noise at f0 (pA/rtHz)", lambda run: run["noise_f0_pa"])]),
+        "",
+        "### THD against the input amplitude",
+        "",
+    ]
+    if thd_note is None:
+        lines += ["THD against the input amplitude is not recorded yet. Like every record too long "
+                  "for CI, it will come from the Verilog-A model. The results above give THD at "
+                  "5 uA peak only.", ""]
+    else:
+        lines += [f"Recorded from the Verilog-A model. The run is named in [{thd_note}]({thd_note}).",
+                  "", "![THD against the input amplitude](thd_amplitude.png)", ""]
+
+    lines += ["### Layout", ""]
+    for cell, picture in LAYOUT_PICTURES:
+        commit, date = pictures[picture]
+        lines += [f"The {cell} cell as drawn by `layout/{cell}.py`, in a picture committed at "
+                  f"{commit} on {date}.", "", f"![{cell} layout]({picture})", ""]
+
+    lines += ["## Open items", ""]
+    if pending:
+        lines += ["Every row of the pending list (`signoff/pending`) stands open, with its reason.",
+                  "", "| Item | Reason |", "|---|---|"]
+        lines += [f"| `{key}` | {reason.replace('|', '/')} |" for key, reason in pending]
+    else:
+        lines.append("The pending list is empty.")
+    return "\n".join(lines) + "\n"
+
+
+def main():
+    if len(sys.argv) != 2:
+        print("usage: datasheet.py DOC_FOLDER", file=sys.stderr)
+        return 2
+    folder = Path(sys.argv[1])
+    try:
+        info, record = read_record(folder / SIGNOFF_RECORD)
+        rows = spec_rows()
+        corners = sign_off_corners()
+        curves = read_curves(folder / CURVES_RECORD)
+        sweep = trim_sweep_run(folder / "trim_sweep.md")
+        pending = read_pending(ROOT / PENDING)
+        pictures = {}
+        for _, picture in LAYOUT_PICTURES:
+            pictures[picture] = git_commit(folder / picture)
+        thd_note = None
+        if (folder / "thd_amplitude.png").is_file():
+            thd_note = "thd_amplitude.md"
+            if not (folder / thd_note).is_file():
+                raise RecordError(f"{folder / 'thd_amplitude.png'} has no note {thd_note} naming its run")
+        for name in ("ac_response.png", "noise_spectrum.png", "trim_sweep.png"):
+            if not (folder / name).is_file():
+                raise RecordError(f"missing {folder / name}")
+        text = document(info, record, rows, corners, curves, sweep, pending, pictures, thd_note)
+    except RecordError as error:
+        print(f"datasheet: {error}", file=sys.stderr)
+        return 1
+    block_diagram(folder / "block_diagram.png")
+    (folder / "datasheet.md").write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
