@@ -200,6 +200,7 @@ def results_table(rows, record, corners, link):
 
 CURVE_FIELDS = ("curve", "corner", "command", "date", "commit", "netlist", "code", "f0_mhz", "q",
                 "peak_db", "noise_f0_pa")
+CURVE_FIGURES = {"ac_response": ("q", "peak_db"), "noise_spectrum": ("noise_f0_pa",)}
 
 
 def read_curves(path):
@@ -223,9 +224,12 @@ def read_curves(path):
         except ValueError:
             raise RecordError(f"{path}: a code or an f0 is not a number") from None
         runs.setdefault(row["curve"], []).append(row)
-    for curve in ("ac_response", "noise_spectrum"):
+    for curve, names in CURVE_FIGURES.items():
         if curve not in runs:
             raise RecordError(f"{path} holds no {curve} run")
+        for row in runs[curve]:
+            if any(not row[name] for name in names):
+                raise RecordError(f"{path}: the {curve} run at {row['corner']} lacks a figure")
     return runs
 
 
@@ -448,6 +452,9 @@ def document(info, record, rows, corners, curves, sweep, pending, pictures, thd_
         "are printed and gate nothing. The source is one of:",
         "",
         *[f"- {name}: {words}" for name, words in SOURCES.items()],
+        "",
+        "The stability bench wires the extracted ota and caparray into its own copy of the filter "
+        "level, which holds its loop probes.",
         "",
         *table,
         "",

@@ -262,6 +262,8 @@ def test_curve_record_is_read(tmp_path):
     ("ac_response,", "ac,"),
     (",2026-12-25,f1e139c,the extracted filter,20", ",,f1e139c,the extracted filter,20"),
     ("peak_db,noise_f0_pa", "peak_db"),
+    ("3.07,-3.07,", "3.07,,"),
+    (",,15.01", ",,"),
 ])
 def test_garbled_curve_record_fails(tmp_path, old, new):
     path = tmp_path / "curves.csv"

@@ -46,6 +46,8 @@ The worst value is the one nearest its limit, or the greatest where a row has no
 - budget: the Monte Carlo error budget of f0 and Q, from the budget bench
 - layout: the bounding box of the drawn cell
 
+The stability bench wires the extracted ota and caparray into its own copy of the filter level, which holds its loop probes.
+
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Worst | Where | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
 | f0 error at the nominal code, before trim (`f0_untrimmed_error`) | reported in % (stretch) | 1.616 | 3.449 | 19.11 | 30.97 | 30.97 | ff_cold | extracted | [2c11ab7](runs/signoff_mintrio.csv) |
