@@ -55,3 +55,17 @@ trim-sweep: netlist layout
 
 ota-hd3: netlist layout
 	python3 scripts/ota_hd3.py doc/ota_hd3.md
+
+.PHONY: model model-params
+
+model: build/model/ota.osdi
+
+build/model/ota.osdi: model/ota.va
+	mkdir -p build/model
+	openvaf model/ota.va -o $@
+
+model-params: netlist layout model
+	python3 scripts/model_params.py doc/model_params.md
+
+# [spice] osdi of signoff/mintrio.toml and benches/records.toml names the compiled model
+signoff startup-cases crossings trim-sweep ota-hd3: model

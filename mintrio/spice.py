@@ -34,6 +34,32 @@ def kit_root():
     return root
 
 
+def handed_osdi():
+    """Compiled models beyond the kit's that signoff names in its start-up file ([spice] osdi).
+
+    signoff puts them in the .spiceinit of $SPICE_USERINIT_DIR, but ngspice reads the .spiceinit of
+    the run folder in its place, so they are repeated there.
+    """
+    folder = os.environ.get("SPICE_USERINIT_DIR")
+    if not folder:
+        return []
+    path = Path(folder) / ".spiceinit"
+    if not path.is_file():
+        raise SimulationError(f"SPICE_USERINIT_DIR names {folder}, which holds no .spiceinit")
+    kit = (kit_root() / "libs.tech" / "ngspice" / "osdi").resolve()
+    models = []
+    for line in path.read_text().splitlines():
+        words = line.split(None, 1)
+        if len(words) != 2 or words[0] != "osdi":
+            continue
+        model = Path(words[1].strip().strip("'\""))
+        if not model.is_file():
+            raise SimulationError(f"{path} names a missing OSDI model {model}")
+        if model.resolve().parent != kit:
+            models.append(model)
+    return models
+
+
 def write_spiceinit(folder, osdi=True):
     lines = ["set num_threads=1"]
     if osdi:
@@ -43,6 +69,7 @@ def write_spiceinit(folder, osdi=True):
             if not path.is_file():
                 raise SimulationError(f"missing OSDI model {path}")
             lines.append(f"osdi '{path}'")
+        lines += [f"osdi '{path}'" for path in handed_osdi()]
     (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
 
 

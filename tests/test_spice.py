@@ -253,15 +253,60 @@ def test_missing_osdi_model_raises(tmp_path, monkeypatch):
         spice.write_spiceinit(tmp_path)
 
 
-def test_spiceinit_loads_osdi_models(tmp_path, monkeypatch):
-    osdi = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
+def fake_kit(root):
+    osdi = root / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     osdi.mkdir(parents=True)
-    for model in spice.OSDI_MODELS:
+    for model in (*spice.OSDI_MODELS, "mosvar.osdi"):
         (osdi / model).write_bytes(b"")
+    return osdi
+
+
+def test_spiceinit_loads_osdi_models(tmp_path, monkeypatch):
+    osdi = fake_kit(tmp_path)
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
     spice.write_spiceinit(tmp_path)
     lines = (tmp_path / ".spiceinit").read_text().splitlines()
     assert lines == ["set num_threads=1"] + [f"osdi '{osdi / model}'" for model in spice.OSDI_MODELS]
+
+
+def handed(tmp_path, monkeypatch, text):
+    folder = tmp_path / "signoff"
+    folder.mkdir()
+    (folder / ".spiceinit").write_text(text)
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(folder))
+
+
+def test_models_handed_by_signoff_are_loaded_beside_the_kit(tmp_path, monkeypatch):
+    osdi = fake_kit(tmp_path)
+    own = tmp_path / "build" / "ota.osdi"
+    own.parent.mkdir()
+    own.write_bytes(b"")
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    handed(tmp_path, monkeypatch, "set num_threads=1\n"
+           f"osdi {osdi / 'mosvar.osdi'}\nosdi {osdi / 'psp103.osdi'}\nosdi '{own}'\n"
+           "setcs sourcepath = ( $sourcepath '/project' )\n")
+    assert spice.handed_osdi() == [own]
+    spice.write_spiceinit(tmp_path)
+    lines = (tmp_path / ".spiceinit").read_text().splitlines()
+    assert lines[-1] == f"osdi '{own}'"
+    assert len(lines) == 2 + len(spice.OSDI_MODELS)
+
+
+def test_missing_handed_model_or_start_up_file_fails(tmp_path, monkeypatch):
+    fake_kit(tmp_path)
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path))
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path / "nowhere"))
+    with pytest.raises(SimulationError, match="no .spiceinit"):
+        spice.handed_osdi()
+    handed(tmp_path, monkeypatch, f"osdi '{tmp_path / 'missing.osdi'}'\n")
+    with pytest.raises(SimulationError, match="missing OSDI model"):
+        spice.handed_osdi()
+
+
+def test_nothing_is_handed_outside_signoff(monkeypatch):
+    monkeypatch.delenv("SPICE_USERINIT_DIR", raising=False)
+    assert spice.handed_osdi() == []
 
 
 # NETLIST HIERARCHY

@@ -52,6 +52,10 @@ ota, caparray and filter are drawn by the KLayout scripts in `layout/` with the 
 
 ![filter layout](doc/filter_layout.png)
 
+## Model
+
+`model/ota.va` describes one OTA by its gm behind two real poles, the conductance and capacitance of out and outx, and the input capacitance across and beside the inputs. At every corner the model bench takes these parameters from one extracted OTA at the trimmed code, with its own bias and trim DAC, builds the filter from four model OTAs and the extracted capacitor array, and holds its f0 within 3% of the transistors'. `doc/model_params.md` records the parameters at the four sign-off corners.
+
 ## Results
 
 Figures from the CI run of `.ci/run` on a clean clone of commit 2c11ab7 on 2026-12-25 (`signoff run signoff/mintrio.toml`, verdict SIGNOFF OPEN, open only on the model and the error budget, which are not built yet). Every bench simulates the filter extracted by Magic from the drawn ota, caparray and filter cells, with bias and trimdac as schematic with estimated wire loads on the bias lines. signoff's table labels each figure of this kind of configuration "on the schematic"; the netlists it simulated are the extracted ones (`build/signoff/mintrio/netlists/`). Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (3.6 V, -40 C), with the passives at their matching corners.
@@ -106,6 +110,8 @@ make setup test
 | `make crossings` | trim, startup and power at the crossings of the ranges, written to `doc/crossings.md` |
 | `make trim-sweep` | f0 and Q at all 64 codes at tt, ss_hot and ff_cold, written to `doc/trim_sweep.md` and `.png` |
 | `make ota-hd3` | HD3 of one OTA at 41 mV peak at ff_cold, written to `doc/ota_hd3.md` |
+| `make model` | compiles the OTA's Verilog-A model `model/ota.va` with OpenVAF into `build/model/` |
+| `make model-params` | the model bench at the four sign-off corners, written to `doc/model_params.md` |
 
 `cells/caparray.sch` and its symbol are typed out by `scripts/draw_caparray.py`. The other schematics are edited in xschem.
 
@@ -118,6 +124,7 @@ make setup test
 | `cells/` | xschem leaf cells: ota, caparray, bias, trimdac |
 | `spice/` | the levels above, hand-written: filter and the top level mintrio |
 | `layout/` | KLayout scripts of the drawn cells: ota, caparray, filter |
+| `model/` | Verilog-A model of one OTA |
 | `rules/` | own KLayout decks for LU.b and the wide-line spacing |
 | `benches/` | ngspice decks and the command benches (trim, tone, dc, thd, noise) |
 | `mintrio/` | Python package: ngspice runner, third-order fit, trim search, measures, testbench |
