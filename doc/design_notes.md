@@ -58,3 +58,12 @@ At gm/Id 16 the pair cannot grow to lift f0 at code 21, and a larger B costs noi
 ## MIM unit of 17.7u left the dummies floating
 
 At 17.7u the kit's cmim PCell draws its TopMetal1 only to 17.67 um, because its via array snaps to a grid, so the dummy tabs drawn from the unit's edge no longer touched the top plate. LVS found 38 floating dummies and DRC flagged TM1.b notches. A 17.6u unit has TopMetal1 out to 17.62 um and the tabs overlap it again.
+
+## Model input capacitance and the vcm line
+
+The first model put the whole input capacitance of the OTA, 81 fF, from each input to vss. At tt (code 20) the filter of four model OTAs gave f0 = 10.17 MHz and Q = 3.23, against 9.995 MHz and 3.07 for the extracted filter, so f0 was 1.7% high and Q 5% high. This and the figures below come from hand-run copies of the model bench's decks at tt on the extracted netlist of commit 4795976, on 2026-12-25.
+
+- Cause: replacing one model OTA at a time with the extracted cell showed that g4 alone moved the result. Its inn sits on n3, which carries three times the swing of n1, and the pair's gate capacitance reaches its inp through the tail. inp is on vcm, which at 10 MHz is held only by the RC filter in bias (about 9.6 pF), so vcm moves and feeds g2, g3 and g4. Four extracted OTA cells with the array, wired as spice/filter.spice, gave 10.007 MHz and Q 3.06, and with 1 uF added on vcm 10.16 MHz and Q 3.24, close to the first model.
+- Fix: the model splits the input capacitance into cid between inp and inn (46 fF at tt) and cic from each input to vss (36 fF). Both come from the gm sweep, from the currents of the two input sources. The model's f0 is then within 0.17% of the transistors' at the four sign-off corners, and its Q within 0.12% (`signoff sim signoff/mintrio.toml model --corner X --samples 0` at tt, ss_cold, ss_hot and ff_cold, commit 4e04b7e, 2026-12-25).
+
+Note that the vcm line takes part in the resonance. It lowers f0 by about 1.5% and Q by about 5%, and the Q budget of the architecture has no line for it. A larger vcm capacitor would raise Q.
