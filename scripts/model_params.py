@@ -107,10 +107,11 @@ def document(runs, limits, date, commit):
         "",
         "rout is the lesser of 1/gout and 1/goutx. Its least value is "
         f"{number(least_rout.figures['rout_mohm'], 3)} MOhm at {least_rout.corner}, {rout_words} "
-        f"the {rout_limit:g} MOhm that the Q budget allows each OTA output.",
+        f"the {rout_limit:g} MOhm that the Q budget asks of each OTA output.",
         "",
         *table(runs, CAPACITANCES),
         "",
+        "The quiescent level voutx0 of outx is the load's 1.65 V at every corner. "
         "The gm fit error is the largest |ln(fitted/measured)| of gm(f) up to 100 MHz. Where "
         "fp1 equals fp2, the best pair of real poles is a double pole, because the measured phase "
         "lags more than two real poles with the same droop in magnitude would give.",
