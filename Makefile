@@ -71,3 +71,17 @@ record-signoff: netlist layout
 	python3 scripts/record_signoff.py build/signoff/mintrio doc/runs/signoff_mintrio.csv \
 	    --commit $$(git rev-parse --short HEAD) --command "make record-signoff (signoff run signoff/mintrio.toml)" \
 	    && exit $$status
+
+.PHONY: model model-params
+
+model: build/model/ota.osdi
+
+build/model/ota.osdi: model/ota.va
+	mkdir -p build/model
+	openvaf model/ota.va -o $@
+
+model-params: netlist layout model
+	python3 scripts/model_params.py doc/model_params.md
+
+# [spice] osdi of signoff/mintrio.toml and benches/records.toml names the compiled model
+signoff startup-cases crossings trim-sweep ota-hd3 curves record-signoff: model
