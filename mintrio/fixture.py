@@ -24,25 +24,36 @@ def trim_levels(code):
     return [(code >> bit) & 1 for bit in range(TRIM_BITS)]
 
 
-def supplies_and_trim(code):
-    """Supplies, the reference current through a bench mirror, and the trim bits through 1 kOhm."""
-    lines = [
+def supplies():
+    return [
         "* SUPPLIES",
         "Vdd vdd 0 {vdd}",
         "Vss vss 0 0",
         "Vbench vbench 0 {vdd}",
-        "",
-        "* REFERENCE CURRENT",
-        f"Iiref iref_g 0 {IREF:g}",
-        "XMirefd iref_g iref_g vbench vbench sg13_hv_pmos w=4u l=4u",
-        "XMiref iref iref_g vbench vbench sg13_hv_pmos w=4u l=4u",
-        "",
-        "* TRIM CODE",
     ]
+
+
+def reference_mirror(suffix=""):
+    """The bench's PMOS mirror that sources IREF into node iref, each name followed by SUFFIX."""
+    return [
+        f"Iiref{suffix} iref_g{suffix} 0 {IREF:g}",
+        f"XMirefd{suffix} iref_g{suffix} iref_g{suffix} vbench vbench sg13_hv_pmos w=4u l=4u",
+        f"XMiref{suffix} iref{suffix} iref_g{suffix} vbench vbench sg13_hv_pmos w=4u l=4u",
+    ]
+
+
+def trim_sources(code):
+    lines = []
     for index, level in enumerate(trim_levels(code)):
         lines.append(f"Vtrim{index} trim{index}_s 0 " + ("{vdd}" if level else "0"))
         lines.append(f"Rtrim{index} trim{index}_s trim{index} 1k")
     return lines
+
+
+def supplies_and_trim(code):
+    """Supplies, the reference current through a bench mirror, and the trim bits through 1 kOhm."""
+    return (supplies() + ["", "* REFERENCE CURRENT"] + reference_mirror()
+            + ["", "* TRIM CODE"] + trim_sources(code))
 
 
 def fixture(code, idc=0.0, ac=0.0, tone=None, viout=VIOUT):
