@@ -119,7 +119,7 @@ make setup test
 | `spice/` | the levels above, hand-written: filter and the top level mintrio |
 | `layout/` | KLayout scripts of the drawn cells: ota, caparray, filter |
 | `rules/` | own KLayout decks for LU.b and the wide-line spacing |
-| `benches/` | ngspice decks and the command benches (trim, tone, dc, thd, noise) |
+| `benches/` | ngspice decks and the command benches (trim, tone, dc, thd, noise, budget) |
 | `mintrio/` | Python package: ngspice runner, third-order fit, trim search, measures, testbench |
 | `signoff/` | sign-off configurations (`mintrio.toml` for the IP, `core.toml` for the drawn cells), the locked limits and the pending list |
 | `doc/` | design review table, design notes, recorded runs, layout pictures |
