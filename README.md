@@ -131,7 +131,7 @@ make setup test
 | `layout/` | KLayout scripts of the drawn cells: ota, caparray, filter |
 | `model/` | Verilog-A model of one OTA |
 | `rules/` | own KLayout decks for LU.b and the wide-line spacing |
-| `benches/` | ngspice decks and the command benches (trim, tone, dc, thd, noise) |
+| `benches/` | ngspice decks and the command benches (trim, tone, dc, thd, noise, budget) |
 | `mintrio/` | Python package: ngspice runner, third-order fit, trim search, measures, testbench |
 | `signoff/` | sign-off configurations (`mintrio.toml` for the IP, `core.toml` for the drawn cells), the locked limits and the pending list |
 | `doc/` | design review table, design notes, recorded runs, layout pictures |
