@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the faults that the review found in the Mintrio plan before design work, followed by cases found after the plan was fixed (rows 9 and 10) and the findings of the review of the revised OTA (rows 11 to 13). Each row gives the failing case, its severity, the fix or the reason there is none yet, and the test or run that covers it. Rows of ``signoff run signoff/mintrio.toml`` are judged at tt, ss_cold, ss_hot and ff_cold, and "each corner" below means those four.
+This table keeps the faults that the review found in the Mintrio plan before design work, followed by cases found after the plan was fixed (rows 9 and 10), the findings of the review of the revised OTA (rows 11 to 13) and one case found while building the OTA model (row 14). Each row gives the failing case, its severity, the fix or the reason there is none yet, and the test or run that covers it. Rows of ``signoff run signoff/mintrio.toml`` are judged at tt, ss_cold, ss_hot and ff_cold, and "each corner" below means those four.
 
 .. list-table::
    :header-rows: 1
@@ -77,3 +77,9 @@ This table keeps the faults that the review found in the Mintrio plan before des
      - minor
      - The trimmed code must lie at least 4 codes from either end, so that no corner trims to the bottom of the range.
      - The own row ``trim_code`` (4 to 59) and the ``dc_f0_shift`` and ``dc_peak_drop`` rows at each corner, all at the trimmed code.
+   * - 14
+     - The Q budget had no line for the vcm line. At 10 MHz vcm is held only by the RC filter in bias (about 9.6 pF), and the pair's gate capacitance of g4, whose inn sits on n3, reaches vcm through the tail. vcm then moves with the resonance and feeds g2, g3 and g4, which lowers f0 by about 1.5% and Q by about 5% at tt. A model with all of the input capacitance to ground put f0 1.7% and Q 5% high.
+     - minor
+     - No circuit change, since Q holds at every corner with the vcm line as drawn. The model splits the OTA's input capacitance into a part across the inputs (cid) and a part to ground (cic), both measured at each corner.
+     - The ``q`` row at each corner on the extracted filter, and ``model_f0`` (within 0.17% of the transistors at every corner, ``doc/model_params.md``).
+

@@ -28,7 +28,7 @@ In one mismatch sample at tt the fit's window, f0/3 to 3 f0, moved by less than 
 
 ## No trimmed code at ss_hot
 
-At ss_hot (3.0 V, 85 C, slow process, capacitors at their upper corner) the untrimmed f0 is 7.97 MHz. f0 rises with the code only up to 9.52 MHz at code 47 and falls beyond it, to 8.80 MHz at code 63, while Q drops from 2.91 at code 21 to 2.24 at code 47 (signoff sim trim at ss_hot, 2026-12-24). The cause is headroom. At twice the nominal tail current the PMOS output cascodes XM5c of all four OTAs sit 290 mV inside triode, because vdd less the outputs, which sit near vcm, leaves too little for the PMOS copy and its cascode. The fix is open and listed in signoff/pending. It needs a lower vcm at high codes or wider PMOS mirrors, and both move the noise below.
+At ss_hot (3.0 V, 85 C, slow process, capacitors at their upper corner) the untrimmed f0 is 7.97 MHz. f0 rises with the code only up to 9.52 MHz at code 47 and falls beyond it, to 8.80 MHz at code 63, while Q drops from 2.91 at code 21 to 2.24 at code 47 (signoff sim trim at ss_hot, 2026-12-24). The cause is headroom. At twice the nominal tail current the PMOS output cascodes XM5c of all four OTAs sit 290 mV inside triode, because vdd less the outputs, which sit near vcm, leaves too little for the PMOS copy and its cascode. The fix needed a lower vcm at high codes or wider PMOS mirrors, and both move the noise below.
 
 ## Trim search stopped on a falling f0
 
@@ -40,7 +40,7 @@ At tt and 85 C the trimmed code is 29 and the input-referred noise is 21.8 pA/rt
 
 - Attempt 1: PMOS mirrors 4u/0.8u and NMOS copies 2u/1.5u, run through the trim and noise benches on a copy of the cells at tt, 27 C and 85 C. At 27 C the least saturation margin fell to 17 mV and the untrimmed f0 to 8.6 MHz, and at 85 C the search found f0 falling between codes 49 and 58. Rejected: the mirror overdrive cannot grow inside the present output window.
 
-The row stays open in signoff/pending.
+The row stayed open until the revised OTA below closed it.
 
 ## Revised OTA: closing ss_hot and the noise at 85 C
 
