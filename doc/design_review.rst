@@ -36,7 +36,7 @@ This table keeps the faults that the review found in the Mintrio plan before des
      - The Q budget was too small and relied on a phase lag that cannot be designed below 0.5 degrees. The photodiode raises f0/BW by 6.9% (not 4%), n1 is loaded by both g2 and g4, and an hv mirror lags about 1.3 degrees at 10 MHz with 1 um length and 0.54 degrees at the 0.45 um minimum, where matching is poorer. The worst case, at ff_cold, used 13.4% of the 15% window.
      - serious
      - The Q budget is corrected. A series rppd resistor with C3 adds phase lead (about 65 Ohm for each 0.5 degree) and is the means of centring Q. Lowering g2 by 3% is dropped because the four OTAs are one cell on one bias line.
-     - The ``q`` row at each corner and the ``q_mismatch`` row over 10 mismatch samples.
+     - The ``q`` row at each corner and the ``q_mismatch`` row over 10 mismatch samples. The own row ``model_rout`` holds each OTA output to 2 MOhm, and the planted fault ``tests/faults/ota_cascode_gate_on_out.patch`` (an output cascode's gate on its drain) must fail both ``q`` and ``model_rout``. ``doc/error_budget.md`` gives the sensitivity of Q to each gm and capacitor.
    * - 6
      - The phase of the tone had no sign convention. With iin leaving n1 and iout leaving the pin, the response at f0 sits at -135 degrees, while a magnitude fit with a positive gain gives +45 degrees, so ``tone_phase`` would read 180 degrees at each corner.
      - minor
@@ -46,7 +46,7 @@ This table keeps the faults that the review found in the Mintrio plan before des
      - Neither iref case of the start-up could be met, and neither was simulated. A start-up that senses only the loop stays on with iref at zero, so the IP draws more than leakage, and the start-up bench ramped vdd with iref already flowing.
      - minor
      - The start-up is enabled only while iref is present and the bias loop has not started.
-     - ``make startup-cases`` runs iref arriving 20 us after vdd and iref held at zero at ff_cold and ss_hot, and records the supply and start-up currents after settling in ``doc/startup_cases.md``. The ``startup`` row (``startup.settle_us``) at each corner. The self-biased vbn-vbpc loop in bias is broken at its probe by the stability bench, and the own row ``bias_loop_gain`` holds its loop gain below -6 dB at every frequency.
+     - ``make startup-cases`` runs iref arriving 20 us after vdd and iref held at zero at ff_cold and ss_hot, and records the supply and start-up currents after settling in ``doc/startup_cases.md``. The ``startup`` row (``startup.settle_us``) at each corner. The self-biased vbn-vbpc loop in bias is broken at its probe by the stability bench, and the own row ``bias_loop_gain`` holds its loop gain below -6 dB at every frequency. The own row ``startup_iref_late`` holds the settling with iref 20 us late, and the planted fault ``tests/faults/startup_gate_on_vss.patch`` (the start-up gate on vss) must fail it.
    * - 8
      - A 2Id/gm floor of 0.2 V cannot hold at ff_cold, where the trim sets the tails near 65 uA and 2Id/gm falls to 0.13 to 0.15 V whatever the sizing. The THD there is still estimated at 0.2%.
      - minor
@@ -61,7 +61,7 @@ This table keeps the faults that the review found in the Mintrio plan before des
      - The four OTAs and the capacitor array are never laid out together, so an extracted f0 and Q would leave out the wiring of n1, n2 and n3. Each 100 fF on n3 lowers Q by about 1.9%.
      - serious
      - The filter cell (``layout/filter.py``) places the four ota cells and the array with fixed paths, g3 and g4 beside the C3 resistor so that n3 carries about 25 fF. Every bench of ``signoff/mintrio.toml`` simulates the extracted filter, with bias and trimdac as schematic.
-     - DRC and LVS of ota, caparray and filter in ``signoff run signoff/core.toml``. The ``f0`` and ``q`` rows at each corner on the extracted filter.
+     - DRC and LVS of ota, caparray and filter in ``signoff run signoff/core.toml``, where the planted fault ``tests/faults/c3_unit_on_c2.patch`` must fail LVS. The ``f0`` and ``q`` rows at each corner on the extracted filter.
    * - 11
      - The noise estimate and the output window assumed different mirror sizes. A diode and its copies share one Vsg, so halving the current at the same width cuts the copies' noise power only to 0.71, and with copies sized for noise the PMOS side needs 0.93 V at the trimmed ss_hot code and 1.19 V at code 63, beyond the 1.0 V left by iout at 2.0 V.
      - serious
