@@ -56,6 +56,10 @@ ota, caparray and filter are drawn by the KLayout scripts in `layout/` with the 
 
 `model/ota.va` describes one OTA by its gm behind two real poles, the conductance and capacitance of out and outx, and the input capacitance across and beside the inputs. At every corner the model bench takes these parameters from one extracted OTA at the trimmed code, with its own bias and trim DAC, builds the filter from four model OTAs and the extracted capacitor array, and holds its f0 within 3% of the transistors'. `doc/model_params.md` records the parameters at the four sign-off corners.
 
+## Error budget
+
+The budget bench measures, in block runs of the netlist under judgement at each mismatch sample, the own and common mismatch of the OTAs' gm (six copies of the reference mirror, bias, trim DAC and four OTAs) and the unit capacitor's mismatch from the kit's model. It combines them in a Monte Carlo with a fixed seed, through the specification's sensitivities of f0 and through sensitivities of Q computed from a nodal model of the filter with its parasitics. `doc/error_budget.md` gives the method and the figures.
+
 ## Results
 
 Figures from the CI run of `.ci/run` on a clean clone of commit 2c11ab7 on 2026-12-25 (`signoff run signoff/mintrio.toml`, verdict SIGNOFF OPEN, open only on the model and the error budget, which are not built yet). Every bench simulates the filter extracted by Magic from the drawn ota, caparray and filter cells, with bias and trimdac as schematic with estimated wire loads on the bias lines. signoff's table labels each figure of this kind of configuration "on the schematic"; the netlists it simulated are the extracted ones (`build/signoff/mintrio/netlists/`). Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (3.6 V, -40 C), with the passives at their matching corners.
