@@ -69,6 +69,58 @@ def spec_rows(root=ROOT):
     return rows
 
 
+@dataclass(frozen=True)
+class Goal:
+    figure: str
+    numerator: str
+    denominator: str
+    low: float | None
+    high: float | None
+
+
+def goal_rows(root=ROOT):
+    """Every [[goal]] of the locked limits. Only ratios of two spec rows are known here."""
+    path = Path(root) / LIMIT_FILES[0]
+    goals = []
+    for entry in read_toml(path).get("goal", []):
+        match = re.fullmatch(r"\s*spec\.(\w+)\s*/\s*spec\.(\w+)\s*", entry.get("value", ""))
+        if not entry.get("figure") or not match:
+            raise RecordError(f"{path} has a goal that is not a ratio of two rows: {entry}")
+        goals.append(Goal(entry["figure"], *match.groups(), entry.get("min"), entry.get("max")))
+    return goals
+
+
+def goal_value(goal, record):
+    """The goal's ratio from the one recorded value of each of its rows, or None if one is missing."""
+    values = []
+    for name in (goal.numerator, goal.denominator):
+        found = [entry["value"] for entry in record if entry["row"] == name]
+        if not found:
+            return None
+        if len(found) != 1:
+            raise RecordError(f"goal {goal.figure} needs one value of {name}, the record has {len(found)}")
+        values.append(found[0])
+    if values[1] == 0:
+        raise RecordError(f"goal {goal.figure} divides by a zero {goal.denominator}")
+    return values[0] / values[1]
+
+
+def goals_table(goals, record, link):
+    lines = ["| Goal | Value | Bounds | Status | Run |", "|---|---|---|---|---|"]
+    for goal in goals:
+        ratio = goal_value(goal, record)
+        bounds = SpecRow(goal.figure, "", goal.low, goal.high, "", "", False, False)
+        if ratio is None:
+            value, status = "not measured", "open"
+        else:
+            inside = ((goal.low is None or ratio >= goal.low)
+                      and (goal.high is None or ratio <= goal.high))
+            value, status = number(ratio), "met" if inside else "missed"
+        lines.append(f"| {goal.figure} = {goal.numerator} / {goal.denominator} | {value} | "
+                     f"{limit_text(bounds)} | {status} | {link} |")
+    return lines
+
+
 def sign_off_corners(root=ROOT):
     path = Path(root) / LIMIT_FILES[0]
     found = read_toml(path).get("corner", [])
@@ -397,7 +449,7 @@ def curve_table(runs, columns):
     return lines
 
 
-def document(info, record, rows, corners, curves, sweep, pending, pictures, thd_note):
+def document(info, record, rows, corners, curves, sweep, pending, pictures, thd_note, goals=()):
     link = f"[{info['commit']}]({SIGNOFF_RECORD})"
     table, missing = results_table(rows, record, list(corners), link)
     lines = [
@@ -462,6 +514,10 @@ def document(info, record, rows, corners, curves, sweep, pending, pictures, thd_
     if missing:
         lines += [f"Not measured in this run: {', '.join(missing)}. They stand in the open items "
                   "below.", ""]
+    if goals:
+        lines += ["The goals of the specification compare the error budget with the 10-sample "
+                  "transistor run. Each is the ratio of two recorded rows.", "",
+                  *goals_table(goals, record, link), ""]
 
     # curves
     ac_runs, noise_runs = curves["ac_response"], curves["noise_spectrum"]
@@ -551,7 +607,8 @@ def main():
         for name in ("ac_response.png", "noise_spectrum.png", "trim_sweep.png"):
             if not (folder / name).is_file():
                 raise RecordError(f"missing {folder / name}")
-        text = document(info, record, rows, corners, curves, sweep, pending, pictures, thd_note)
+        text = document(info, record, rows, corners, curves, sweep, pending, pictures, thd_note,
+                        goal_rows())
     except RecordError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

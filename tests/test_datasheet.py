@@ -298,3 +298,45 @@ def test_datasheet_names_its_runs_and_ends_with_every_open_item(tmp_path):
     assert "THD against the input amplitude is not recorded yet" in text
     assert text.rstrip().endswith("| `budget` | not built yet |")
     assert "| `mintrio:spec:model_f0` | the model is not built yet |" in text
+
+
+# GOALS
+
+def goal_record(f0_budget, f0_run):
+    return [{"row": "budget_f0_sigma", "value": f0_budget}, {"row": "f0_sigma", "value": f0_run}]
+
+
+def test_goals_of_the_locked_limits_are_ratios():
+    goals = {goal.figure: goal for goal in datasheet.goal_rows()}
+    assert goals["budget_f0_ratio"].numerator == "budget_f0_sigma"
+    assert goals["budget_f0_ratio"].denominator == "f0_sigma"
+    assert (goals["budget_q_ratio"].low, goals["budget_q_ratio"].high) == (0.5, 2.0)
+
+
+def test_goal_value_is_numerator_over_denominator():
+    goal = datasheet.Goal("budget_f0_ratio", "budget_f0_sigma", "f0_sigma", 0.5, 2.0)
+    assert datasheet.goal_value(goal, goal_record(0.011, 0.0088)) == pytest.approx(1.25)
+    assert datasheet.goal_value(goal, goal_record(0.0088, 0.011)) == pytest.approx(0.8)
+    assert datasheet.goal_value(goal, goal_record(0.011, 0.0088)[:1]) is None
+
+
+@pytest.mark.parametrize("ratio, status", [(2.5, "missed"), (0.4, "missed"), (1.0, "met")])
+def test_goal_outside_its_bounds_is_missed(ratio, status):
+    goal = datasheet.Goal("budget_f0_ratio", "budget_f0_sigma", "f0_sigma", 0.5, 2.0)
+    line = datasheet.goals_table([goal], goal_record(ratio * 0.01, 0.01), "run")[-1]
+    assert f"| {status} |" in line
+
+
+def test_goal_with_two_values_of_a_row_fails():
+    goal = datasheet.Goal("budget_f0_ratio", "budget_f0_sigma", "f0_sigma", 0.5, 2.0)
+    record = goal_record(0.01, 0.01) + [{"row": "f0_sigma", "value": 0.02}]
+    with pytest.raises(RecordError):
+        datasheet.goal_value(goal, record)
+
+
+def test_goal_that_is_no_ratio_fails(tmp_path):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "mintrio.limits.toml").write_text(
+        '[[goal]]\nfigure = "budget_f0_ratio"\nvalue = "spec.a * 2"\nmin = 0.5\n')
+    with pytest.raises(RecordError):
+        datasheet.goal_rows(tmp_path)
