@@ -85,3 +85,18 @@ model-params: netlist layout model
 
 # [spice] osdi of signoff/mintrio.toml and benches/records.toml names the compiled model
 signoff startup-cases crossings trim-sweep ota-hd3 curves record-signoff: model
+
+# Records from the OTA model. Each writes its note even when a corner fails, and then fails.
+.PHONY: model-records thd-amplitude ambient-step model-sweep
+
+model-records:
+	@status=0; for record in thd-amplitude ambient-step model-sweep; do $(MAKE) $$record || status=1; done; exit $$status
+
+thd-amplitude: netlist layout model
+	python3 scripts/thd_amplitude.py doc/thd_amplitude.md doc/thd_amplitude.png
+
+ambient-step: netlist layout model
+	python3 scripts/ambient_step.py doc/ambient_step.md doc/ambient_step.png
+
+model-sweep: netlist layout model
+	python3 scripts/model_sweep.py doc/model_sweep.md doc/model_sweep.png

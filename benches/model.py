@@ -1,12 +1,12 @@
 import math
 import re
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 from mintrio import bench, spice
 from mintrio.fit import fit_bp3
 from mintrio.fixture import VIOUT, fixture, supplies_and_trim
-from mintrio.ota_fit import admittance, at_point, fit_gm
+from mintrio.ota_fit import OtaFitError, admittance, at_point, fit_compression, fit_gm
 
 MODULE = "ota_va"
 OSDI = "ota.osdi"
@@ -22,6 +22,11 @@ FIT_TOP_HZ = 100e6      # the poles are fitted over the filter's band and a deca
 LEAST_GM = 0.1e-3       # about 0.34 mS at the lowest trimmed tail
 DC_TOLERANCE = 10e-3    # n1 to n3 of the model filter against vcm
 
+# DC sweep of the differential input, out to where the pair is steered fully to one side
+TRANSFER_SPAN = 0.25
+TRANSFER_STEP = 2.5e-3
+GM_AGREEMENT = 0.05     # DC slope against the fitted gm
+
 
 @dataclass(frozen=True)
 class OtaParameters:
@@ -36,6 +41,8 @@ class OtaParameters:
     cic: float
     vout0: float
     voutx0: float
+    ilim: float = 1.0   # linear unless the transfer was fitted
+    knee: float = 0.0
 
     def card(self, name):
         values = " ".join(f"{field}={getattr(self, field):.9g}" for field in self.__dataclass_fields__)
@@ -54,12 +61,12 @@ def ota_ports(netlist):
     return ports
 
 
-def ota_fixture(code, ports, drive):
+def ota_fixture(code, ports, drive=None):
     """One OTA with its own bias and trim DAC, inputs at vcm, out at vcm and outx at the load's level.
 
-    DRIVE names the source that carries the AC signal: inp, out or outx.
+    DRIVE names the source that carries the AC signal: inp, out, outx, or None for a DC sweep.
     """
-    if drive not in ("inp", "out", "outx"):
+    if drive not in ("inp", "out", "outx", None):
         raise ValueError(f"no source drives {drive}")
 
     def ac(name):
@@ -110,6 +117,24 @@ def sweep(setup, code, ports, drive):
     return vcm_of(setup.folder / f"{name}.op"), plot
 
 
+def transfer_control(name):
+    return "\n".join([
+        f"dc vinp {-TRANSFER_SPAN:g} {TRANSFER_SPAN:g} {TRANSFER_STEP:g}",
+        "set filetype=ascii",
+        f"write {name}.raw i(vout)",
+    ])
+
+
+def transfer(setup, code, ports):
+    """Output current of out against the differential input, from a DC sweep of the + input."""
+    name = f"ota_dc_{code}"
+    text = setup.deck(f"Mintrio OTA transfer at code {code}", ota_fixture(code, ports),
+                      transfer_control(name))
+    spice.run(setup.folder, name, text, outputs=(f"{name}.raw",))
+    plot = spice.read_raw(setup.folder / f"{name}.raw")[-1]
+    return plot["v(v-sweep)"].real, plot["i(vout)"].real
+
+
 def vcm_of(path):
     values = spice.read_prints(path)
     if "v(vcm)" not in values:
@@ -122,9 +147,10 @@ class Characterisation:
     parameters: OtaParameters
     gm_at: complex          # gm at AT_HZ
     gm_fit_error: float
+    compression: object = None     # CompressionFit of the DC sweep, when it was made
 
 
-def characterise(setup, code):
+def characterise(setup, code, large_signal=True):
     ports = ota_ports(setup.netlist)
 
     # gm, and the input capacitances from the currents of both input sources
@@ -147,15 +173,27 @@ def characterise(setup, code):
 
     parameters = OtaParameters(gm=fit.gm, fp1=fit.fp1, fp2=fit.fp2, gout=gout, goutx=goutx,
                                cout=cout, coutx=coutx, cid=cid, cic=cic, vout0=vcm, voutx0=VIOUT)
+
+    # Compression from the DC transfer, applied to the AC gm
+    compression = None
+    if large_signal:
+        try:
+            compression = fit_compression(*transfer(setup, code, ports))
+        except OtaFitError as error:
+            raise bench.BenchError(f"transfer of the OTA at code {code}: {error}") from None
+        if abs(compression.gm / fit.gm - 1) > GM_AGREEMENT:
+            raise bench.BenchError(f"DC slope {compression.gm * 1e3:.4g} mS against a fitted gm of "
+                                   f"{fit.gm * 1e3:.4g} mS")
+        parameters = replace(parameters, ilim=compression.ilim, knee=compression.knee)
     check(parameters)
-    return Characterisation(parameters, complex(at_point(freq, gm, AT_HZ)), fit.error)
+    return Characterisation(parameters, complex(at_point(freq, gm, AT_HZ)), fit.error, compression)
 
 
 def check(parameters):
     """The model takes no negative conductance or capacitance, and the bench passes none on."""
-    for name in ("gout", "goutx", "cout", "coutx", "cid", "cic"):
+    for name in ("gout", "goutx", "cout", "coutx", "cid", "cic", "ilim", "knee"):
         value = getattr(parameters, name)
-        least_ok = value > 0 if name.startswith("g") else value >= 0
+        least_ok = value > 0 if name in ("gout", "goutx", "ilim") else value >= 0
         if not (math.isfinite(value) and least_ok):
             raise bench.BenchError(f"{name} of the OTA is {value:.4g}")
 
@@ -187,19 +225,24 @@ def model_levels(parameters, ports):
     top_text = rename(top_text, r"^(x\S*\s.*\s)filter[ \t]*$", r"\1filter_model", 1,
                       "filter instances in spice/mintrio.spice")
 
-    wrapper = [
+    return model_wrapper(parameters, ports) + "\n" + "\n".join(
+        [filter_text.strip(), "", top_text.strip()]) + "\n"
+
+
+def model_wrapper(parameters, ports):
+    """Subcircuit ota_model, with the ports of the ota cell, around one Verilog-A OTA."""
+    return "\n".join([
         "* OTA MODEL",
         parameters.card("ota_card"),
         f".subckt ota_model {' '.join(ports)}",
         "Nota inp inn out outx vss ota_card",
         ".ends ota_model",
-    ]
-    return "\n".join(wrapper + ["", filter_text.strip(), "", top_text.strip()]) + "\n"
+    ]) + "\n"
 
 
-def model_fixture(code):
-    return rename(fixture(code, ac=1.0), r"^(xdut\s.*\s)mintrio[ \t]*$", r"\1mintrio_model", 1,
-                  "instances of mintrio in the fixture")
+def model_fixture(code, ac=1.0, tone=None):
+    return rename(fixture(code, ac=ac, tone=tone), r"^(xdut\s.*\s)mintrio[ \t]*$",
+                  r"\1mintrio_model", 1, "instances of mintrio in the fixture")
 
 
 def model_control(name):
@@ -224,9 +267,13 @@ def dc_check(values, where):
             raise bench.BenchError(f"{node} of the model filter sits at {level:.4g} V, vcm at {vcm:.4g} V")
 
 
-def model_response(setup, code, parameters):
+def needs_model():
     if not any(path.name == OSDI for path in spice.handed_osdi()):
         raise bench.BenchError(f"signoff handed no {OSDI}: [spice] osdi must name the compiled model")
+
+
+def model_response(setup, code, parameters):
+    needs_model()
     name = f"model_{code}"
     body = model_levels(parameters, ota_ports(setup.netlist)) + "\n" + model_fixture(code)
     text = setup.deck(f"Mintrio filter of model OTAs at code {code}", body, model_control(name))
@@ -236,15 +283,38 @@ def model_response(setup, code, parameters):
     return fit_bp3(plot["frequency"].real, plot["i(vmeas)"])
 
 
+def model_transient(setup, code, parameters, name, tone, cycles, steps_per_cycle, extra=(),
+                    probes=()):
+    """Transient of the model filter with a tone on the photodiode; returns time and iout, and
+    the PROBES vectors after them.
+
+    EXTRA lines are added to the fixture, for example a second source on iin.
+    """
+    needs_model()
+    stop = cycles / tone.freq
+    step = 1 / (tone.freq * steps_per_cycle)
+    vectors = " ".join(("i(vmeas)",) + tuple(probes))
+    control = "\n".join([
+        f"save {vectors}",
+        f"tran {step:.6g} {stop:.6g} 0 {step:.6g}",
+        "set filetype=ascii",
+        f"write {name}.raw {vectors}",
+    ])
+    body = "\n".join([model_levels(parameters, ota_ports(setup.netlist)),
+                      model_fixture(code, ac=0.0, tone=tone), *extra]) + "\n"
+    text = setup.deck(f"Mintrio filter of model OTAs with a tone at code {code}", body, control)
+    spice.run(setup.folder, name, text, outputs=(f"{name}.raw",))
+    plot = spice.read_raw(setup.folder / f"{name}.raw")[-1]
+    return (plot["time"].real, plot["i(vmeas)"].real, *(plot[probe].real for probe in probes))
+
+
 # BENCH
 
-def run(setup):
-    trim = bench.trimmed(setup)
+def figures(trim, ota, model):
+    """Figures of the transistors' trimmed filter, of the OTA there, and of the model filter."""
     transistors = trim.result.fit
-    ota = characterise(setup, trim.code)
-    model = model_response(setup, trim.code, ota.parameters)
     parameters = ota.parameters
-    return {
+    values = {
         "code": trim.code,
         "f0_mhz": transistors.f0 / 1e6,
         "f0_model_mhz": model.f0 / 1e6,
@@ -266,6 +336,27 @@ def run(setup):
         "cin_cm_ff": parameters.cic * 1e15,
         "vcm_v": parameters.vout0,
     }
+    if ota.compression is not None:
+        values.update({
+            "gm_dc_ms": ota.compression.gm * 1e3,
+            "ilim_ua": parameters.ilim * 1e6,
+            "knee": parameters.knee,
+            "offset_mv": ota.compression.offset_v * 1e3,
+            "transfer_fit_error_pct": ota.compression.error * 100,
+            "transfer_span_mv": TRANSFER_SPAN * 1e3,
+        })
+    return values
+
+
+def stand(setup):
+    """Trim the transistors, characterise one OTA at the trimmed code, and fit the model filter."""
+    trim = bench.trimmed(setup)
+    ota = characterise(setup, trim.code)
+    return trim, ota, model_response(setup, trim.code, ota.parameters)
+
+
+def run(setup):
+    return figures(*stand(setup))
 
 
 if __name__ == "__main__":

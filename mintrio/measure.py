@@ -1,4 +1,5 @@
 import math
+from dataclasses import dataclass
 
 import numpy as np
 
@@ -156,3 +157,83 @@ def noise_shares(noise, groups, tolerance=0.01):
         power = sum(value ** 2 for name, value in totals.items() if member(name))
         shares[group] = 100 * power / total
     return shares
+
+
+# STEP UNDER A TONE
+
+def moving_average(time, signal, freq, samples_per_cycle=256):
+    """Mean over one period of FREQ, at the centre of each window, on a uniform grid.
+
+    A tone at FREQ and its harmonics average out exactly, so what is left is the baseline.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    if time.shape != signal.shape or len(time) < 2:
+        raise MeasureError("time and signal differ in shape")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasureError("the waveform holds a value that is not a number")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    period = 1.0 / freq
+    count = int(math.floor((time[-1] - time[0]) / period * samples_per_cycle)) + 1
+    if count <= samples_per_cycle:
+        raise MeasureError("the waveform is shorter than one cycle")
+    uniform = time[0] + np.arange(count) * (period / samples_per_cycle)
+    values = np.interp(uniform, time, signal)
+    sums = np.concatenate([[0.0], np.cumsum(values)])
+    means = (sums[samples_per_cycle:] - sums[:-samples_per_cycle]) / samples_per_cycle
+    centres = uniform[:len(means)] + period * (samples_per_cycle - 1) / (2 * samples_per_cycle)
+    return centres, means
+
+
+@dataclass(frozen=True)
+class StepResponse:
+    baseline_before: float  # mean over the cycles before the step
+    baseline_after: float   # mean over the last cycles
+    peak: float             # baseline's largest departure from baseline_before, signed
+    peak_time: float        # from the step
+    excursion: float        # largest |signal - baseline_before| after the step
+    settle_time: float      # from the step until the baseline stays within the band of its end
+    settled: bool           # False when the baseline leaves the band within the last cycles
+    tone_before: float      # amplitude over the cycles before the step
+    tone_after: float       # amplitude over the last cycles
+
+
+def step_response(time, signal, freq, start, cycles, band_fraction, samples_per_cycle=256):
+    """Baseline and tone of SIGNAL, a tone at FREQ with a step at START, over CYCLES before it and
+    the last CYCLES of the run. The baseline settles once it stays within BAND_FRACTION of the tone's
+    amplitude before the step."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    period = 1.0 / freq
+    if not time[0] + cycles * period <= start <= time[-1] - 2 * cycles * period:
+        raise MeasureError(f"the step needs {cycles} cycles before it and {2 * cycles} after it")
+
+    # Tone and baseline before the step, over whole cycles that end at the step
+    before = time <= start
+    before_time = np.append(time[before], start) if time[before][-1] < start else time[before]
+    before_signal = np.interp(before_time, time, signal)
+    tone_before = abs(tone_phasor(before_time, before_signal, freq, cycles, samples_per_cycle))
+    _, values = _last_cycles(before_time, before_signal, freq, cycles, samples_per_cycle)
+    baseline_before = float(values.mean())
+
+    # Tone and baseline at the end
+    tone_after = abs(tone_phasor(time, signal, freq, cycles, samples_per_cycle))
+    _, values = _last_cycles(time, signal, freq, cycles, samples_per_cycle)
+    baseline_after = float(values.mean())
+    if tone_before == 0:
+        raise MeasureError("no tone before the step")
+
+    # Baseline after the step
+    centres, means = moving_average(time, signal, freq, samples_per_cycle)
+    after = centres >= start - period / 2
+    centres, means = centres[after], means[after]
+    departure = means - baseline_before
+    top = int(np.argmax(np.abs(departure)))
+    outside = np.nonzero(np.abs(means - baseline_after) > band_fraction * tone_before)[0]
+    last = centres[outside[-1]] if len(outside) else start
+    settled = last < time[-1] - cycles * period
+    excursion = float(np.max(np.abs(signal[time >= start] - baseline_before)))
+    return StepResponse(baseline_before, baseline_after, float(departure[top]),
+                        float(centres[top] - start), excursion, float(max(last - start, 0.0)),
+                        bool(settled), float(tone_before), float(tone_after))

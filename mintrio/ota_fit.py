@@ -109,3 +109,77 @@ def admittance(freq, source_current, at, volts=1.0):
     current = -at_point(freq, source_current, at)
     value = current / volts
     return float(value.real), float(value.imag / (2 * math.pi * at))
+
+
+# LARGE SIGNAL
+
+SLOPE_SPAN = 20e-3      # V either side of the centre for the small-signal slope
+LEAST_COMPRESSION = 1e-2    # ilim at most 100 times the largest current seen
+
+
+def compression(v, gm, ilim, knee):
+    """ilim tanh(u + knee u^3) with u = gm v / ilim, the model's large-signal transconductance."""
+    drive = gm * np.asarray(v, dtype=float) / ilim
+    return ilim * np.tanh(drive + knee * drive ** 3)
+
+
+@dataclass(frozen=True)
+class CompressionFit:
+    gm: float           # slope at the centre (S)
+    ilim: float         # output current limit (A)
+    knee: float
+    offset_v: float     # input at which the output crosses its centre
+    offset_a: float     # output current there
+    error: float        # largest |fitted - measured| over ilim
+    points: int
+
+    def current(self, v):
+        return self.offset_a + compression(np.asarray(v) - self.offset_v, self.gm, self.ilim,
+                                           self.knee)
+
+
+def fit_compression(v, current, span=SLOPE_SPAN):
+    """Fit the model's compression to a DC sweep of the output current against the input.
+
+    gm is held at the sweep's own slope at the centre, taken from a cubic over +/-SPAN, so that
+    only the limit, the knee and the offsets are left to the fit.
+    """
+    v = np.asarray(v, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if v.ndim != 1 or v.shape != current.shape:
+        raise OtaFitError("input and output current differ in shape")
+    if not (np.all(np.isfinite(v)) and np.all(np.isfinite(current))):
+        raise OtaFitError("the sweep holds a value that is not a number")
+    if len(v) < MIN_POINTS or np.any(np.diff(v) <= 0):
+        raise OtaFitError("the input does not rise over enough points")
+    if not (v[0] < -span and v[-1] > span):
+        raise OtaFitError(f"the sweep does not reach {span:g} V on both sides of the centre")
+
+    centre = np.abs(v) <= span
+    if centre.sum() < 5:
+        raise OtaFitError(f"fewer than 5 points within {span:g} V of the centre")
+    gm = float(np.polyfit(v[centre], current[centre], 3)[-2])
+    if gm <= 0:
+        raise OtaFitError(f"the slope at the centre is {gm:.4g} S: the current leaves the output "
+                          "when the + input rises")
+
+    largest = float(np.max(np.abs(current)))
+    start_offset = float(current[np.argmin(np.abs(v))])
+
+    def residual(params):
+        ilim, knee, offset_v, offset_a = params
+        fitted = offset_a + compression(v - offset_v, gm, ilim, knee)
+        return (fitted - current) / largest
+
+    low = [0.5 * largest, 0.0, -span, -largest]
+    high = [largest / LEAST_COMPRESSION, 10.0, span, largest]
+    result = least_squares(residual, [1.2 * largest, 0.1, 0.0, start_offset], bounds=(low, high),
+                           x_scale=[largest, 0.1, span, largest], xtol=1e-12, ftol=1e-12,
+                           gtol=1e-12, max_nfev=5000)
+    if not result.success:
+        raise OtaFitError("the compression fit did not converge")
+    ilim, knee, offset_v, offset_a = (float(value) for value in result.x)
+    if ilim > 0.5 * high[0]:
+        raise OtaFitError("the sweep shows no compression of the output current")
+    error = float(np.max(np.abs(result.fun))) * largest / ilim
+    return CompressionFit(gm, ilim, knee, offset_v, offset_a, error, len(v))

@@ -19,9 +19,24 @@ module ota_va(inp, inn, out, outx, vss);
     parameter real vout0 = 1.25 from (-inf:inf);    // quiescent level of out (V)
     parameter real voutx0 = 1.65 from (-inf:inf);   // quiescent level of outx (V)
 
+    // LARGE SIGNAL
+    parameter real ilim = 1 from (0:inf);           // output current limit (A), 1 A is linear
+    parameter real knee = 0 from [0:inf);           // cubic term of the limit's argument
+
     // INPUTS
     parameter real cid = 0 from [0:inf);            // inp to inn (F)
     parameter real cic = 0 from [0:inf);            // each input to vss (F)
+
+    // limit tanh(u + cubic u^3) with u = current / limit has a slope of 1 at the centre whatever
+    // the limit, so the small-signal gm stays as fitted. It is a function because the installed
+    // OpenVAF dropped the cid branch below when module-level variables carried this expression.
+    analog function real compressed;
+        input current, limit, cubic;
+        real current, limit, cubic;
+        begin
+            compressed = limit * tanh(current / limit + cubic * pow(current / limit, 3));
+        end
+    endfunction
 
     analog begin
         // Each internal node holds 1 S and 1/(2 pi fp) F, so it follows the node before it
@@ -29,9 +44,11 @@ module ota_va(inp, inn, out, outx, vss);
         I(p1, vss) <+ V(p1, vss) - V(inp, inn) + ddt(V(p1, vss)) / (`M_TWO_PI * fp1);
         I(p2, vss) <+ V(p2, vss) - V(p1, vss) + ddt(V(p2, vss)) / (`M_TWO_PI * fp2);
 
-        // Both outputs source gm V(p2) into their nets
-        I(out, vss) <+ -gm * V(p2, vss) + gout * (V(out, vss) - vout0) + cout * ddt(V(out, vss));
-        I(outx, vss) <+ -gm * V(p2, vss) + goutx * (V(outx, vss) - voutx0) + coutx * ddt(V(outx, vss));
+        // Both outputs source the compressed gm V(p2) into their nets
+        I(out, vss) <+ -compressed(gm * V(p2, vss), ilim, knee)
+                       + gout * (V(out, vss) - vout0) + cout * ddt(V(out, vss));
+        I(outx, vss) <+ -compressed(gm * V(p2, vss), ilim, knee)
+                        + goutx * (V(outx, vss) - voutx0) + coutx * ddt(V(outx, vss));
 
         // The pair's gate capacitance reaches the other input through the tail, so part of it
         // sits across the inputs, where it lets n3 move the vcm line through g4.

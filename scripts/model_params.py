@@ -32,6 +32,13 @@ CAPACITANCES = (
     ("vcm_v", "vout0 = vcm (V)", 4),
     ("gm_fit_error_pct", "gm fit error (%)", 2),
 )
+LARGE_SIGNAL = (
+    ("gm_dc_ms", "DC slope (mS)", 4),
+    ("ilim_ua", "ilim (uA)", 4),
+    ("knee", "knee", 3),
+    ("offset_mv", "Centre (mV)", 3),
+    ("transfer_fit_error_pct", "Transfer fit error (% of ilim)", 2),
+)
 
 
 def table(runs, columns):
@@ -47,7 +54,8 @@ def checked(runs):
     for run in runs:
         if run.error:
             raise RecordError(f"model at {run.corner}: {run.error}")
-        needed = [name for name, _, _ in COMPARISON + PARAMETERS + CAPACITANCES]
+        needed = [name for name, _, _ in COMPARISON + PARAMETERS + CAPACITANCES + LARGE_SIGNAL]
+        needed.append("transfer_span_mv")
         missing = [name for name in needed if name not in run.figures]
         if missing:
             raise RecordError(f"model at {run.corner} printed no {', '.join(missing)}")
@@ -76,7 +84,9 @@ def document(runs, limits, date, commit):
         "real poles fp1 and fp2, the conductance and capacitance of each output about its quiescent "
         "level, and the capacitance of the inputs, split into cid between inp and inn and cic from "
         "each input to vss. Both outputs carry the same signal current, which flows into out and "
-        "outx when inp rises above inn.",
+        "outx when inp rises above inn. That current is ilim tanh(u + knee u^3) with u = gm v / ilim, "
+        "where v is the input behind the two poles, so it compresses as the pair does and "
+        "saturates at ilim, while its slope at the centre stays gm.",
         "",
         "The model bench takes these parameters at each corner from one OTA of the netlist under "
         "judgement, at the code that the trim search finds there, with its own bias generator "
@@ -84,7 +94,11 @@ def document(runs, limits, date, commit):
         "up to 100 MHz. The conductances and capacitances are the admittance of each pin at 10 MHz, "
         "each output driven at its level in the filter while the other is held. The bench then "
         "builds the filter of spice/filter.spice from four model OTAs, the same capacitor array, "
-        "photodiode and load, and compares its fitted f0 with the trimmed f0 of the transistors.",
+        "photodiode and load, and compares its fitted f0 with the trimmed f0 of the transistors. "
+        "ilim and knee come from a DC sweep of the differential input over "
+        f"+/-{number(runs[0].figures['transfer_span_mv'])} mV with out held "
+        "at vcm, fitted with gm held at the sweep's own slope at the centre. They leave the AC "
+        "response unchanged and serve the records too long for CI.",
         "",
         f"Figures are on {netlist}, from `make model-params` on {date} with the design at "
         f"commit {commit}.",
@@ -115,6 +129,16 @@ def document(runs, limits, date, commit):
         "The gm fit error is the largest |ln(fitted/measured)| of gm(f) up to 100 MHz. Where "
         "fp1 equals fp2, the best pair of real poles is a double pole, because the measured phase "
         "lags more than two real poles with the same droop in magnitude would give.",
+        "",
+        "## Large signal",
+        "",
+        *table(runs, LARGE_SIGNAL),
+        "",
+        "The DC slope is the slope of the swept transfer at the centre, which the bench requires to "
+        "lie within 5% of the fitted gm. The centre is the input at which the fitted transfer "
+        "crosses its middle, the OTA's own offset, which the model leaves out. The transfer fit "
+        "error is the largest difference between the fitted and the simulated current over the "
+        "sweep.",
         "",
         "## Runs",
         "",

@@ -9,7 +9,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "benches/records.toml"
 LIMIT_FILES = ("signoff/mintrio.limits.toml", "signoff/mintrio.toml")
 PARALLEL = 2            # other work shares the machine
-SOURCES = ("cells", "spice", "mintrio", "benches", "signoff")
+SOURCES = ("cells", "spice", "model", "mintrio", "benches", "signoff")
 
 
 class RecordError(RuntimeError):
@@ -111,12 +111,16 @@ def series(names):
 
 # RUNNING
 
+def out_folder(bench, corner, at=None):
+    """Folder of signoff sim's output for one record run, from the project's root."""
+    out = f"build/signoff/records.{bench}.{corner}"
+    return out + "." + re.sub(r"\W", "_", at) if at else out
+
+
 def simulate(bench, corner, at=None):
     """One bench at one corner; AT ('temp=85') is handed to --at, and the run is then named as
     signoff sim prints it ('tt temp=85.0')."""
-    out = f"build/signoff/records.{bench}.{corner}"
-    if at:
-        out += "." + re.sub(r"\W", "_", at)
+    out = out_folder(bench, corner, at)
     command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "--out", out]
     if at:
         command += ["--at", at]

@@ -220,3 +220,82 @@ def test_noise_without_total_raises():
     del partial["spectrum"]
     with pytest.raises(MeasureError, match="total"):
         measure.noise_shares(partial, groups())
+
+
+# STEP UNDER A TONE
+
+STEP_FREQ = 10e6
+STEP_START = 20 / STEP_FREQ
+TAU = 0.3e-6
+
+
+def stepped(time, kick=0.5e-6, tau=TAU):
+    """A 3.65 uA tone that becomes 3.5 uA at the step, and a baseline that jumps by KICK there and
+    decays with TAU."""
+    after = time >= STEP_START
+    tone = np.where(after, 3.5e-6, 3.65e-6) * np.sin(2 * np.pi * STEP_FREQ * time)
+    since = np.clip(time - STEP_START, 0, None)
+    return tone + np.where(after, kick * np.exp(-since / tau), 0.0) + 1e-9
+
+
+def step_time(cycles=120, per_cycle=400):
+    return np.arange(cycles * per_cycle + 1) / (per_cycle * STEP_FREQ)
+
+
+def test_moving_average_removes_the_tone_and_keeps_the_level():
+    time = step_time(30)
+    centres, means = measure.moving_average(time, 2e-6 + 5e-6 * np.sin(2 * np.pi * STEP_FREQ * time)
+                                            + 1e-6 * np.sin(6 * np.pi * STEP_FREQ * time), STEP_FREQ)
+    assert np.max(np.abs(means - 2e-6)) < 1e-10
+    assert centres[0] == pytest.approx(0.5 / STEP_FREQ, rel=1e-2)
+
+
+def test_step_response_of_a_known_decay():
+    time = step_time()
+    response = measure.step_response(time, stepped(time), STEP_FREQ, STEP_START, 10, 0.01)
+    assert response.tone_before == pytest.approx(3.65e-6, rel=1e-3)
+    assert response.tone_after == pytest.approx(3.5e-6, rel=1e-3)
+    assert response.baseline_before == pytest.approx(1e-9, abs=1e-11)
+    assert response.baseline_after == pytest.approx(1e-9, abs=1e-11)
+
+    # The one-period mean of the decay peaks half a period after the step, a little below the kick
+    assert 0.4e-6 < response.peak < 0.5e-6
+    assert response.settled
+
+    # The mean of 0.5 uA e^(-t / tau) falls to 1% of the tone, 36.5 nA, at tau ln(13.7)
+    assert response.settle_time == pytest.approx(TAU * math.log(0.5e-6 / 36.5e-9), rel=0.02)
+    assert response.excursion == pytest.approx(0.5e-6 + 3.5e-6, rel=0.1)
+
+
+def test_step_response_halved_tau_and_swapped_sign():
+    time = step_time()
+    slow = measure.step_response(time, stepped(time), STEP_FREQ, STEP_START, 10, 0.01)
+    fast = measure.step_response(time, stepped(time, tau=TAU / 2), STEP_FREQ, STEP_START, 10, 0.01)
+    assert fast.settle_time == pytest.approx(slow.settle_time / 2, rel=0.05)
+    falling = measure.step_response(time, stepped(time, kick=-0.5e-6), STEP_FREQ, STEP_START, 10, 0.01)
+    assert falling.peak == pytest.approx(-slow.peak, rel=1e-3)
+    assert falling.settle_time == pytest.approx(slow.settle_time, rel=1e-3)
+
+
+def test_baseline_that_is_still_moving_is_not_settled():
+    # 20 uA decaying with 2 us still moves by 88 nA over the last 10 cycles, beyond the 36.5 nA band
+    time = step_time()
+    drifting = measure.step_response(time, stepped(time, kick=20e-6, tau=2e-6), STEP_FREQ,
+                                     STEP_START, 10, 0.01)
+    assert not drifting.settled
+    assert drifting.settle_time > 9e-6
+
+
+def test_step_without_room_or_with_a_garbled_waveform_fails():
+    time = step_time()
+    signal = stepped(time)
+    with pytest.raises(MeasureError):
+        measure.step_response(time, signal, STEP_FREQ, 5 / STEP_FREQ, 10, 0.01)
+    with pytest.raises(MeasureError):
+        measure.step_response(time, signal, STEP_FREQ, 110 / STEP_FREQ, 10, 0.01)
+    broken = signal.copy()
+    broken[9000] = np.nan
+    with pytest.raises(MeasureError):
+        measure.step_response(time, broken, STEP_FREQ, STEP_START, 10, 0.01)
+    with pytest.raises(MeasureError):
+        measure.moving_average(time[:100], signal[:100], STEP_FREQ)

@@ -1,10 +1,13 @@
 import re
 import shutil
+from types import SimpleNamespace
 
 import pytest
 
 from benches import model
 from mintrio import bench
+from mintrio.fixture import Tone
+from mintrio.ota_fit import CompressionFit
 from mintrio.spice import SimulationError
 
 PORTS = ["inp", "inn", "out", "outx", "vdd", "vss", "vbn", "vbnc", "vbpc"]
@@ -43,6 +46,14 @@ def test_unknown_drive_fails():
         model.ota_fixture(20, PORTS, "inn")
 
 
+def test_transfer_sweeps_the_plus_input_with_no_ac_source():
+    text = model.ota_fixture(7, PORTS)
+    assert not [line for line in text.splitlines() if " AC " in line]
+    control = model.transfer_control("ota_dc_7")
+    assert "dc vinp -0.25 0.25 0.0025" in control
+    assert "write ota_dc_7.raw i(vout)" in control
+
+
 def test_vcm_is_read_and_a_missing_or_garbled_print_fails(tmp_path):
     path = tmp_path / "ota.op"
     path.write_text("v(vcm) = 1.236674e+00\n")
@@ -58,7 +69,7 @@ def test_vcm_is_read_and_a_missing_or_garbled_print_fails(tmp_path):
 
 
 @pytest.mark.parametrize("name, value", [("gout", -1e-9), ("goutx", 0.0), ("cid", -1e-15),
-                                         ("cic", float("nan"))])
+                                         ("cic", float("nan")), ("ilim", 0.0), ("knee", -0.1)])
 def test_negative_or_garbled_parameter_fails(name, value):
     model.check(PARAMETERS)
     values = dict(PARAMETERS.__dict__, **{name: value})
@@ -75,7 +86,10 @@ def test_card_names_every_parameter():
     assert float(values["gm"]) == pytest.approx(0.39e-3)
     assert float(values["fp2"]) == pytest.approx(520e6)
     assert float(values["cid"]) == pytest.approx(46e-15)
-    assert len(values) == 11
+    assert float(values["ilim"]) == 1.0 and float(values["knee"]) == 0.0
+    assert len(values) == 13
+    card = model.OtaParameters(**dict(PARAMETERS.__dict__, ilim=33.5e-6, knee=0.12)).card("c")
+    assert "ilim=3.35e-05 knee=0.12" in card
 
 
 def test_filter_of_model_otas_is_wired_as_the_filter():
@@ -106,6 +120,31 @@ def test_fixture_drives_the_model_top_level():
     assert re.search(r"(?m)^Xdut .* mintrio_model$", text)
     assert "Ipd iin 0 DC 0 AC 1" in text
     assert "Cpd iin 0 2e-12" in text
+    text = model.model_fixture(20, ac=0.0, tone=Tone(5e-6, 9.96e6))
+    assert "Ipd iin 0 DC 0 AC 0 SIN(0 5e-06 9960000 0)" in text
+
+
+def test_figures_add_the_compression_only_when_it_was_fitted():
+    trim = SimpleNamespace(code=7, result=SimpleNamespace(fit=SimpleNamespace(f0=9.9452e6, q=3.27)))
+    fit = SimpleNamespace(f0=9.9619e6, q=3.268)
+    ota = model.Characterisation(PARAMETERS, complex(0.39e-3, -0.016e-3), 0.02)
+    figures = model.figures(trim, ota, fit)
+    assert figures["f0_error_pct"] == pytest.approx(0.1679, rel=1e-3)
+    assert figures["rout_mohm"] == pytest.approx(12.5, rel=1e-9)
+    assert "ilim_ua" not in figures
+    compressed = model.OtaParameters(**dict(PARAMETERS.__dict__, ilim=33.5e-6, knee=0.12))
+    transfer = CompressionFit(0.355e-3, 33.5e-6, 0.12, 0.7e-3, 2e-7, 0.004, 201)
+    figures = model.figures(trim, model.Characterisation(compressed, 0.39e-3, 0.02, transfer), fit)
+    assert figures["ilim_ua"] == pytest.approx(33.5)
+    assert figures["knee"] == pytest.approx(0.12)
+    assert figures["offset_mv"] == pytest.approx(0.7)
+    assert figures["transfer_fit_error_pct"] == pytest.approx(0.4)
+
+
+def test_one_model_ota_keeps_the_cell_ports():
+    text = model.model_wrapper(PARAMETERS, PORTS)
+    assert ".subckt ota_model inp inn out outx vdd vss vbn vbnc vbpc" in text
+    assert "Nota inp inn out outx vss ota_card" in text
 
 
 def test_dc_point_of_the_model_filter():
@@ -123,3 +162,5 @@ def test_model_run_needs_the_compiled_model(tmp_path, monkeypatch):
     setup = bench.Setup(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
     with pytest.raises(bench.BenchError, match="ota.osdi"):
         model.model_response(setup, 20, PARAMETERS)
+    with pytest.raises(bench.BenchError, match="ota.osdi"):
+        model.model_transient(setup, 20, PARAMETERS, "tone", Tone(5e-6, 10e6), 40, 400)

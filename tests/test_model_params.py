@@ -11,7 +11,8 @@ LINE = ("model tt: code=20, f0_mhz=9.9948, f0_model_mhz=10.009, f0_error_pct=0.1
         "q_model=3.0625, gm_ms=0.39257, gm_phase_deg=-2.3364, gm_fit_ms=0.39325, "
         "gm_fit_error_pct=1.7128, fp1_mhz=488.43, fp2_mhz=488.43, gout_out_us=0.079927, "
         "gout_outx_us=0.063048, rout_mohm=12.511, cout_out_ff=15.233, cout_outx_ff=11.739, "
-        "cin_diff_ff=45.925, cin_cm_ff=35.557, vcm_v=1.2367\n")
+        "cin_diff_ff=45.925, cin_cm_ff=35.557, vcm_v=1.2367, gm_dc_ms=0.39251, ilim_ua=52.7, "
+        "knee=0.131, offset_mv=0.52, transfer_fit_error_pct=0.35, transfer_span_mv=250\n")
 NETLIST = "the extracted ota, caparray and filter with the schematic bias and trimdac"
 
 
@@ -33,6 +34,7 @@ def test_document_gives_a_row_for_each_corner():
     assert "commit 4795976" in text and "2026-12-25" in text
     assert "within the specification's 3%" in text
     assert "12.5 MOhm at tt, above the 2 MOhm" in text
+    assert f"| {model_params.CORNERS[-1]} | 0.3925 | 52.7 | 0.131 | 0.52 | 0.35 |" in text
 
 
 def test_worst_corner_is_named_in_either_order():

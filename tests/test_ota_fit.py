@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from mintrio import spice
-from mintrio.ota_fit import FASTEST_POLE_HZ, OtaFitError, admittance, at_point, fit_gm, two_pole
+from mintrio.ota_fit import (FASTEST_POLE_HZ, OtaFitError, admittance, at_point, compression,
+                              fit_compression, fit_gm, two_pole)
 
 FREQ = np.logspace(5, 9, 81)
 TOP = 100e6
@@ -107,3 +108,54 @@ def test_conductance_sign_from_ngspice(tmp_path):
     conductance, capacitance = admittance(plot["frequency"].real, plot["i(vout)"], 10e6)
     assert conductance == pytest.approx(1e-7, rel=1e-6)
     assert capacitance == pytest.approx(15e-15, rel=1e-6)
+
+
+# COMPRESSION
+
+SWEEP = np.linspace(-0.25, 0.25, 201)
+
+
+@pytest.mark.parametrize("ilim, knee", [(33.5e-6, 0.12), (60e-6, 0.0), (20e-6, 0.4)])
+def test_known_compression_is_recovered(ilim, knee):
+    current = 2e-7 + compression(SWEEP - 0.7e-3, 0.355e-3, ilim, knee)
+    fit = fit_compression(SWEEP, current)
+    assert fit.gm == pytest.approx(0.355e-3, rel=2e-3)
+    assert fit.ilim == pytest.approx(ilim, rel=1e-2)
+    assert fit.knee == pytest.approx(knee, abs=1e-2)
+    assert fit.offset_v == pytest.approx(0.7e-3, abs=2e-5)
+    assert fit.error < 1e-3
+    assert fit.points == 201
+
+
+def test_compression_keeps_the_slope_and_saturates_at_the_limit():
+    assert compression(1e-6, 0.4e-3, 30e-6, 0.1) == pytest.approx(0.4e-9, rel=1e-6)
+    assert compression(10.0, 0.4e-3, 30e-6, 0.1) == pytest.approx(30e-6, rel=1e-9)
+    assert compression(-10.0, 0.4e-3, 30e-6, 0.1) == pytest.approx(-30e-6, rel=1e-9)
+    # A sharper knee compresses less at small inputs
+    assert compression(0.05, 0.4e-3, 30e-6, 0.3) > compression(0.05, 0.4e-3, 30e-6, 0.0)
+
+
+def test_halved_limit_is_not_taken_for_the_true_one():
+    fit = fit_compression(SWEEP, compression(SWEEP, 0.355e-3, 17e-6, 0.12))
+    assert fit.ilim == pytest.approx(17e-6, rel=1e-2)
+
+
+def test_straight_or_inverted_transfer_fails():
+    with pytest.raises(OtaFitError, match="no compression"):
+        fit_compression(SWEEP, 0.355e-3 * SWEEP)
+    with pytest.raises(OtaFitError, match="leaves the output"):
+        fit_compression(SWEEP, -compression(SWEEP, 0.355e-3, 33.5e-6, 0.12))
+
+
+def test_garbled_or_short_sweep_fails():
+    current = compression(SWEEP, 0.355e-3, 33.5e-6, 0.12)
+    broken = current.copy()
+    broken[7] = np.nan
+    with pytest.raises(OtaFitError):
+        fit_compression(SWEEP, broken)
+    with pytest.raises(OtaFitError):
+        fit_compression(SWEEP[:-1], current)
+    with pytest.raises(OtaFitError):
+        fit_compression(SWEEP[::-1], current[::-1])
+    with pytest.raises(OtaFitError, match="both sides"):
+        fit_compression(SWEEP[100:], current[100:])

@@ -56,6 +56,8 @@ ota, caparray and filter are drawn by the KLayout scripts in `layout/` with the 
 
 `model/ota.va` describes one OTA by its gm behind two real poles, the conductance and capacitance of out and outx, and the input capacitance across and beside the inputs. At every corner the model bench takes these parameters from one extracted OTA at the trimmed code, with its own bias and trim DAC, builds the filter from four model OTAs and the extracted capacitor array, and holds its f0 within 3% of the transistors'. `doc/model_params.md` records the parameters at the four sign-off corners.
 
+The model's output current compresses as ilim tanh(u + knee u^3), with u = gm v / ilim, so its slope at the centre stays gm. ilim and knee are fitted to a DC sweep of the same extracted OTA's differential input. The records too long for CI use this model: THD against the input amplitude (`doc/thd_amplitude.md`), the response to a 10 uA ambient step (`doc/ambient_step.md`), and f0 and Q at all 64 codes at the four corners (`doc/model_sweep.md`). Each names the transistor runs it stands on.
+
 ## Results
 
 Figures from the CI run of `.ci/run` on a clean clone of commit 2c11ab7 on 2026-12-25 (`signoff run signoff/mintrio.toml`, verdict SIGNOFF OPEN, open only on the model and the error budget, which are not built yet). Every bench simulates the filter extracted by Magic from the drawn ota, caparray and filter cells, with bias and trimdac as schematic with estimated wire loads on the bias lines. signoff's table labels each figure of this kind of configuration "on the schematic"; the netlists it simulated are the extracted ones (`build/signoff/mintrio/netlists/`). Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (3.6 V, -40 C), with the passives at their matching corners.
@@ -117,6 +119,10 @@ make setup test
 | `make ota-hd3` | HD3 of one OTA at 41 mV peak at ff_cold, written to `doc/ota_hd3.md` |
 | `make model` | compiles the OTA's Verilog-A model `model/ota.va` with OpenVAF into `build/model/` |
 | `make model-params` | the model bench at the four sign-off corners, written to `doc/model_params.md` |
+| `make thd-amplitude` | THD from 1 to 20 uA peak at f0 at the four corners from the OTA model, written to `doc/thd_amplitude.md` and `.png` |
+| `make ambient-step` | a 10 uA ambient step under the 5 uA tone at the four corners from the OTA model, written to `doc/ambient_step.md` and `.png` |
+| `make model-sweep` | f0 and Q at all 64 codes at the four corners from the OTA model, written to `doc/model_sweep.md` and `.png` |
+| `make model-records` | the three records above, each written even when a corner fails |
 
 `cells/caparray.sch` and its symbol are typed out by `scripts/draw_caparray.py`. The other schematics are edited in xschem.
 
