@@ -2,11 +2,11 @@
 
 # OTA model parameters
 
-The Verilog-A model `model/ota.va` describes one OTA by a transconductance gm behind two real poles fp1 and fp2, the conductance and capacitance of each output about its quiescent level, and the capacitance of the inputs, split into cid between inp and inn and cic from each input to vss. Both outputs carry the same signal current, which flows into out and outx when inp rises above inn.
+The Verilog-A model `model/ota.va` describes one OTA by a transconductance gm behind two real poles fp1 and fp2, the conductance and capacitance of each output about its quiescent level, and the capacitance of the inputs, split into cid between inp and inn and cic from each input to vss. Both outputs carry the same signal current, which flows into out and outx when inp rises above inn. That current is ilim tanh(u + knee u^3) with u = gm v / ilim, where v is the input behind the two poles, so it compresses as the pair does and saturates at ilim, while its slope at the centre stays gm.
 
-The model bench takes these parameters at each corner from one OTA of the netlist under judgement, at the code that the trim search finds there, with its own bias generator and trim DAC. gm(f) is swept with out held at vcm and outx at the load's 1.65 V, and fitted up to 100 MHz. The conductances and capacitances are the admittance of each pin at 10 MHz, each output driven at its level in the filter while the other is held. The bench then builds the filter of spice/filter.spice from four model OTAs, the same capacitor array, photodiode and load, and compares its fitted f0 with the trimmed f0 of the transistors.
+The model bench takes these parameters at each corner from one OTA of the netlist under judgement, at the code that the trim search finds there, with its own bias generator and trim DAC. gm(f) is swept with out held at vcm and outx at the load's 1.65 V, and fitted up to 100 MHz. The conductances and capacitances are the admittance of each pin at 10 MHz, each output driven at its level in the filter while the other is held. The bench then builds the filter of spice/filter.spice from four model OTAs, the same capacitor array, photodiode and load, and compares its fitted f0 with the trimmed f0 of the transistors. ilim and knee come from a DC sweep of the differential input over +/-250 mV with out held at vcm, fitted with gm held at the sweep's own slope at the centre. They leave the AC response unchanged and serve the records too long for CI.
 
-Figures are on the extracted ota, caparray and filter with the schematic bias and trimdac, from `make model-params` on 2026-12-25 with the design at commit 5d1badc.
+Figures are on the extracted ota, caparray and filter with the schematic bias and trimdac, from `make model-params` on 2026-12-25 with the design at commit 14438ae.
 
 | Corner | Conditions |
 |---|---|
@@ -45,6 +45,17 @@ rout is the lesser of 1/gout and 1/goutx. Its least value is 10.1 MOhm at ss_hot
 | ff_cold | 14.7 | 11.2 | 45 | 35.4 | 1.061 | 2.2 |
 
 The quiescent level voutx0 of outx is the load's 1.65 V at every corner. The gm fit error is the largest |ln(fitted/measured)| of gm(f) up to 100 MHz. Where fp1 equals fp2, the best pair of real poles is a double pole, because the measured phase lags more than two real poles with the same droop in magnitude would give.
+
+## Large signal
+
+| Corner | DC slope (mS) | ilim (uA) | knee | Centre (mV) | Transfer fit error (% of ilim) |
+|---|---|---|---|---|---|
+| tt | 0.3926 | 49.9 | 0.129 | 0.868 | 0.1 |
+| ss_cold | 0.4289 | 47.71 | 0.144 | 0.799 | 0.16 |
+| ss_hot | 0.4309 | 71.96 | 0.135 | 0.958 | 0.15 |
+| ff_cold | 0.3551 | 33.54 | 0.12 | 0.734 | 0.39 |
+
+The DC slope is the slope of the swept transfer at the centre, which the bench requires to lie within 5% of the fitted gm. The centre is the input at which the fitted transfer crosses its middle, the OTA's own offset, which the model leaves out. The transfer fit error is the largest difference between the fitted and the simulated current over the sweep.
 
 ## Runs
 
