@@ -162,9 +162,10 @@ def noise_shares(noise, groups, tolerance=0.01):
 # STEP UNDER A TONE
 
 def moving_average(time, signal, freq, samples_per_cycle=256):
-    """Mean over one period of FREQ, at the centre of each window, on a uniform grid.
+    """Mean over the period of FREQ that ends at each point of a uniform grid.
 
-    A tone at FREQ and its harmonics average out exactly, so what is left is the baseline.
+    A tone at FREQ and its harmonics average out exactly, so what is left is the baseline. Each
+    mean is placed at the end of its window, so that nothing after a step shows before it.
     """
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
@@ -182,8 +183,7 @@ def moving_average(time, signal, freq, samples_per_cycle=256):
     values = np.interp(uniform, time, signal)
     sums = np.concatenate([[0.0], np.cumsum(values)])
     means = (sums[samples_per_cycle:] - sums[:-samples_per_cycle]) / samples_per_cycle
-    centres = uniform[:len(means)] + period * (samples_per_cycle - 1) / (2 * samples_per_cycle)
-    return centres, means
+    return uniform[samples_per_cycle - 1:], means
 
 
 @dataclass(frozen=True)
@@ -191,7 +191,7 @@ class StepResponse:
     baseline_before: float  # mean over the cycles before the step
     baseline_after: float   # mean over the last cycles
     peak: float             # baseline's largest departure from baseline_before, signed
-    peak_time: float        # from the step
+    peak_time: float        # end of that window, from the step
     excursion: float        # largest |signal - baseline_before| after the step
     settle_time: float      # from the step until the baseline stays within the band of its end
     settled: bool           # False when the baseline leaves the band within the last cycles
@@ -225,15 +225,15 @@ def step_response(time, signal, freq, start, cycles, band_fraction, samples_per_
         raise MeasureError("no tone before the step")
 
     # Baseline after the step
-    centres, means = moving_average(time, signal, freq, samples_per_cycle)
-    after = centres >= start - period / 2
-    centres, means = centres[after], means[after]
+    ends, means = moving_average(time, signal, freq, samples_per_cycle)
+    after = ends >= start
+    ends, means = ends[after], means[after]
     departure = means - baseline_before
     top = int(np.argmax(np.abs(departure)))
     outside = np.nonzero(np.abs(means - baseline_after) > band_fraction * tone_before)[0]
-    last = centres[outside[-1]] if len(outside) else start
+    last = ends[outside[-1]] if len(outside) else start
     settled = last < time[-1] - cycles * period
     excursion = float(np.max(np.abs(signal[time >= start] - baseline_before)))
     return StepResponse(baseline_before, baseline_after, float(departure[top]),
-                        float(centres[top] - start), excursion, float(max(last - start, 0.0)),
+                        float(ends[top] - start), excursion, float(last - start),
                         bool(settled), float(tone_before), float(tone_after))

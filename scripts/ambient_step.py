@@ -122,9 +122,10 @@ def document(every_run, date, commit, image):
         "and knee from a DC sweep of its differential input. The model filter then runs 20 cycles "
         "of the tone, the step, and 100 more cycles.",
         "",
-        "- The baseline is the mean of iout over one period of the tone, which removes the tone "
-        "and its harmonics. Its peak is its largest departure from its level over the 10 cycles "
-        "before the step, and the time of that peak is counted from the step.",
+        "- The baseline at each instant is the mean of iout over the period of the tone that ends "
+        "there, which removes the tone and its harmonics. Its peak is its largest departure from "
+        "its level over the 10 cycles before the step, and the time of that peak is counted from "
+        "the step.",
         "- The baseline has settled once it stays within 1% of the tone's amplitude before the "
         "step around its level over the last 10 cycles. The settling time runs from the step.",
         "- The tone's amplitude is fitted over the 10 cycles before the step and over the last 10.",

@@ -78,6 +78,22 @@ def differences(model, transistors):
             max(q, q_low, key=lambda item: abs(item[0])), shared)
 
 
+def side(difference):
+    return "the model higher" if difference > 0 else "the model lower"
+
+
+def outside_q(corner, table, limits):
+    """A sentence naming the codes at which the model's Q leaves the limits, or an empty string."""
+    low, high = limits
+    codes = [code for code, q in enumerate(table["q"]) if not low <= q <= high]
+    if not codes:
+        return ""
+    span = f"code {codes[0]}" if len(codes) == 1 else f"codes {codes[0]} to {codes[-1]}"
+    extreme = min(table["q"]) if table["q"][codes[0]] < low else max(table["q"])
+    return (f"At {corner}, Q lies outside {low:g} to {high:g} at {len(codes)} codes ({span}), "
+            f"reaching {number(extreme, 3)}. The Q rows hold at the trimmed code only.")
+
+
 # PLOT
 
 def plot(model, transistors, limits, path):
@@ -109,7 +125,7 @@ def plot(model, transistors, limits, path):
 
 # NOTE
 
-def document(every_run, transistor_sweep, changed, date, commit, image):
+def document(every_run, transistor_sweep, changed, limits, date, commit, image):
     runs, failed = split(every_run)
     model = {run.corner: curves(run) for run in runs}
     transistors, sweep_commit = transistor_sweep
@@ -149,8 +165,9 @@ def document(every_run, transistor_sweep, changed, date, commit, image):
             "",
             f"The transistor sweep (`make trim-sweep`, design at commit {sweep_commit}) covers "
             f"{', '.join(shared)}. {design} Over those corners and all 64 codes, the model's f0 "
-            f"differs from the transistors' by at most {number(f0_gap, 2)}% ({f0_corner}, code "
-            f"{f0_code}), and its Q by at most {number(q_gap, 2)} ({q_corner}, code {q_code}). "
+            f"differs from the transistors' by at most {number(abs(f0_gap), 2)}% ({side(f0_gap)}, "
+            f"{f0_corner}, code {f0_code}), and its Q by at most {number(abs(q_gap), 2)} "
+            f"({side(q_gap)}, {q_corner}, code {q_code}). "
             "The transistor sweep is recorded to four digits in f0 and three in Q, which bounds "
             "how small a difference can show.",
             "",
@@ -158,13 +175,17 @@ def document(every_run, transistor_sweep, changed, date, commit, image):
         if missing:
             lines += [f"No transistor sweep was recorded at {', '.join(missing)}, so the model stands "
                       "alone there.", ""]
-        lines += ["| Corner | Largest f0 difference (%) | Largest Q difference |", "|---|---|---|"]
+        lines += ["The table gives the model less the transistors, at the code where it is largest.",
+                  "", "| Corner | f0 (%) | Q |", "|---|---|---|"]
         for corner in shared:
             f0_values = [(model[corner]["f0_mhz"][code] / transistors[corner]["f0_mhz"][code] - 1) * 100
                          for code in range(CODES)]
             q_values = [model[corner]["q"][code] - transistors[corner]["q"][code] for code in range(CODES)]
             lines.append(f"| {corner} | {number(max(f0_values, key=abs), 2)} | "
                          f"{number(max(q_values, key=abs), 2)} |")
+        lines.append("")
+        lines += [outside_q(corner, table, limits["q"]) for corner, table in model.items()
+                  if outside_q(corner, table, limits["q"])]
         lines.append("")
         header = "| Code | " + " | ".join(model) + " |"
         rule = "|---|" + "---|" * len(model)
@@ -192,7 +213,7 @@ def main():
         date = today()
         commit = revision()
         every_run = simulate_all([(BENCH, corner) for corner in CORNERS])
-        text = document(every_run, transistor_sweep, changed, date, commit, image.name)
+        text = document(every_run, transistor_sweep, changed, limits, date, commit, image.name)
         runs, failed = split(every_run)
         if runs:
             plot({run.corner: curves(run) for run in runs}, transistor_sweep[0], limits, image)

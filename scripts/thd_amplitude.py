@@ -67,7 +67,7 @@ def plot(tables, transistors, limit, path):
     axis.plot([LIMIT_AMPLITUDE_UA / 1.15, LIMIT_AMPLITUDE_UA * 1.15], [limit, limit], color="red",
               linewidth=2)
     axis.annotate(f"limit {limit:g}% at {LIMIT_AMPLITUDE_UA} uA", (LIMIT_AMPLITUDE_UA * 1.15, limit),
-                  xytext=(4, -12), textcoords="offset points", color="red", fontsize="small")
+                  xytext=(4, 2), textcoords="offset points", color="red", fontsize="small")
     axis.xaxis.set_major_formatter(PLAIN)
     axis.yaxis.set_major_formatter(PLAIN)
     axis.set_xlabel("input amplitude at f0 (uA peak)")
@@ -97,7 +97,7 @@ def comparison(tables, transistors, hd3_runs, hd3_transistors, signoff_info):
             f"10 MHz on the + input, code {int(hd3_run.figures['code'])} at {HD3_CORNER}) gives HD3 "
             f"of {number(model_hd3, 3)}%, against {number(hd3_value, 4)}% on the transistors "
             f"(`make ota-hd3`, design at commit {hd3_commit}), a ratio of "
-            f"{number(model_hd3 / hd3_value, 3)}. The model's transfer is odd, so it leaves out the "
+            f"{model_hd3 / hd3_value:.3f}. The model's transfer is odd, so it leaves out the "
             f"transistors' HD2 (the model gives {percent(hd3_run.figures['g4_hd2_pct'])}).",
             "",
         ]
@@ -191,8 +191,9 @@ def document(every_run, limits, signoff, hd3_transistors, date, commit):
         floors = ", ".join(f"{number(run.figures['thd_linear_pct'], 2)}% at {run.corner}" for run in runs)
         share = max(run.figures["thd_linear_pct"] / at_limit(tables[run.corner]) for run in runs)
         lines += [f"With the compression removed (ilim of 1 A), the same runs give THD of {floors} at "
-                  f"{LIMIT_AMPLITUDE_UA} uA peak. This is what the bias, the load and the time step "
-                  f"add, at most {number(share * 100, 2)}% of the model's THD there.", ""]
+                  f"{LIMIT_AMPLITUDE_UA} uA peak. This part does not come from the OTAs' transfer, "
+                  "since the bias, the trim DAC and the load stay transistors, and it is at most "
+                  f"{number(share * 100, 2)}% of the model's THD there.", ""]
         lines += comparison(tables, transistors, by_corner, hd3_transistors, signoff_info)
         lines += ["## Transistor runs", "",
                   "Each record stands on these runs of the extracted OTA, made in the same record run. "

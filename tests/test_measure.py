@@ -247,7 +247,7 @@ def test_moving_average_removes_the_tone_and_keeps_the_level():
     centres, means = measure.moving_average(time, 2e-6 + 5e-6 * np.sin(2 * np.pi * STEP_FREQ * time)
                                             + 1e-6 * np.sin(6 * np.pi * STEP_FREQ * time), STEP_FREQ)
     assert np.max(np.abs(means - 2e-6)) < 1e-10
-    assert centres[0] == pytest.approx(0.5 / STEP_FREQ, rel=1e-2)
+    assert centres[0] == pytest.approx(1 / STEP_FREQ, rel=1e-2)
 
 
 def test_step_response_of_a_known_decay():
@@ -258,12 +258,15 @@ def test_step_response_of_a_known_decay():
     assert response.baseline_before == pytest.approx(1e-9, abs=1e-11)
     assert response.baseline_after == pytest.approx(1e-9, abs=1e-11)
 
-    # The one-period mean of the decay peaks half a period after the step, a little below the kick
+    # The one-period mean of the decay peaks one period after the step, a little below the kick
     assert 0.4e-6 < response.peak < 0.5e-6
+    assert response.peak_time == pytest.approx(1 / STEP_FREQ, rel=0.02)
     assert response.settled
 
-    # The mean of 0.5 uA e^(-t / tau) falls to 1% of the tone, 36.5 nA, at tau ln(13.7)
-    assert response.settle_time == pytest.approx(TAU * math.log(0.5e-6 / 36.5e-9), rel=0.02)
+    # The mean of 0.5 uA e^(-t / tau) falls to 1% of the tone, 36.5 nA, about tau ln(13.7) after
+    # the step, and its window ends half a period later
+    assert response.settle_time == pytest.approx(TAU * math.log(0.5e-6 / 36.5e-9) + 0.5 / STEP_FREQ,
+                                                 rel=0.02)
     assert response.excursion == pytest.approx(0.5e-6 + 3.5e-6, rel=0.1)
 
 
@@ -271,7 +274,9 @@ def test_step_response_halved_tau_and_swapped_sign():
     time = step_time()
     slow = measure.step_response(time, stepped(time), STEP_FREQ, STEP_START, 10, 0.01)
     fast = measure.step_response(time, stepped(time, tau=TAU / 2), STEP_FREQ, STEP_START, 10, 0.01)
-    assert fast.settle_time == pytest.approx(slow.settle_time / 2, rel=0.05)
+    half_period = 0.5 / STEP_FREQ
+    assert fast.settle_time - half_period == pytest.approx((slow.settle_time - half_period) / 2,
+                                                           rel=0.05)
     falling = measure.step_response(time, stepped(time, kick=-0.5e-6), STEP_FREQ, STEP_START, 10, 0.01)
     assert falling.peak == pytest.approx(-slow.peak, rel=1e-3)
     assert falling.settle_time == pytest.approx(slow.settle_time, rel=1e-3)

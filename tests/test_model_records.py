@@ -242,13 +242,24 @@ def test_sweep_note_states_the_largest_difference_and_the_corner_without_transis
                    "6d8445e")
     runs = [sweep_run("tt", 1.005), sweep_run("ss_cold"), sweep_run("ss_hot", 0.99, 0.02),
             sweep_run("ff_cold")]
-    text = model_sweep.document(runs, transistors, [], "2026-12-26", "abc1234", "model_sweep.png")
-    assert "by at most -1% (ss_hot, code" in text
-    assert "Q by at most 0.02 (ss_hot" in text
+    text = model_sweep.document(runs, transistors, [], load_limits(), "2026-12-26", "abc1234",
+                                "model_sweep.png")
+    assert "by at most 1% (the model lower, ss_hot, code" in text
+    assert "Q by at most 0.02 (the model higher, ss_hot" in text
     assert "unchanged since that commit" in text
     assert "No transistor sweep was recorded at ss_cold" in text
-    text = model_sweep.document(runs, transistors, ["cells/ota.sch"], "d", "c", "x.png")
+    assert "lies outside" not in text
+    text = model_sweep.document(runs, transistors, ["cells/ota.sch"], load_limits(), "d", "c", "x.png")
     assert "changed since that commit (cells/ota.sch)" in text
+
+
+def test_sweep_note_names_the_codes_where_q_leaves_its_limits():
+    runs = [sweep_run("tt"), sweep_run("ss_cold", q_offset=-0.5)]
+    transistors = ({"tt": model_sweep.curves(sweep_run("tt"))}, "6d8445e")
+    text = model_sweep.document(runs, transistors, [], load_limits(), "d", "c", "x.png")
+    # Q of ss_cold runs from 2.77 down by 0.01 a code, so it passes 2.55 after code 22
+    assert "At ss_cold, Q lies outside 2.55 to 3.45 at 41 codes (codes 23 to 63), reaching 2.14" in text
+    assert "At tt" not in text
 
 
 def test_sweep_plot_is_small(tmp_path):
