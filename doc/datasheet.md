@@ -84,10 +84,11 @@ The stability bench wires the extracted ota and caparray into its own copy of th
 | Q at the trimmed code with iout held at 2.0 V (`q_iout_high`) | 2.55 to 3.45 (own) | 3.066 | 2.86 | 2.878 | 3.271 | 3.271 | ff_cold | extracted | [2c11ab7](runs/signoff_mintrio.csv) |
 | least saturation margin of the iout branch with iout held at 1.3 V (`sat_margin_iout_low`) | at least 50 mV (own) | 133.9 | 123.2 | 189.6 | 91.49 | 91.49 | ff_cold | extracted | [2c11ab7](runs/signoff_mintrio.csv) |
 | least saturation margin of the iout branch with iout held at 2.0 V (`sat_margin_iout_high`) | at least 50 mV (own) | 131.9 | 121.1 | 186 | 95.1 | 95.1 | ff_cold | extracted | [2c11ab7](runs/signoff_mintrio.csv) |
+| least output resistance of out and outx of one OTA at 10 MHz and the trimmed code, each output at its level in the filter (`model_rout`) | at least 2 MOhm (own) |  |  |  |  | not measured |  | model | [2c11ab7](runs/signoff_mintrio.csv) |
 | bias settled within 20 us of iref arriving 20 us after the supply ramp began (`startup_iref_late`) | at most 40 us (own) | 31.73 | 33.81 | 32.63 | 30.93 | 33.81 | ss_cold iref_delay=20u | extracted | [2c11ab7](runs/signoff_mintrio.csv) |
 | largest loop gain of the self-biased vbn-vbpc loop in bias, at codes 0, 21 and 63 (`bias_loop_gain`) | at most -6 dB (own) | -30.68 | -31.3 | -29.83 | -31.37 | -29.83 | ss_hot | extracted | [2c11ab7](runs/signoff_mintrio.csv) |
 
-Not measured in this run: model_f0, budget_f0_sigma, budget_q_sigma. They stand in the open items below.
+Not measured in this run: model_f0, budget_f0_sigma, budget_q_sigma, model_rout. They stand in the open items below.
 
 ## Curves
 
@@ -123,7 +124,9 @@ Input-referred current noise from `.noise` at each temperature's own trimmed cod
 
 ### THD against the input amplitude
 
-THD against the input amplitude is not recorded yet. Like every record too long for CI, it will come from the Verilog-A model. The results above give THD at 5 uA peak only.
+Recorded from the Verilog-A model. The run is named in [thd_amplitude.md](thd_amplitude.md).
+
+![THD against the input amplitude](thd_amplitude.png)
 
 ### Layout
 
@@ -145,11 +148,8 @@ Every row of the pending list (`signoff/pending`) stands open, with its reason.
 
 | Item | Reason |
 |---|---|
-| `mintrio:spec:model_f0` | the Verilog-A model and its bench are not built yet |
 | `mintrio:goals:budget_f0_ratio` | the Monte Carlo error budget is not built yet |
 | `mintrio:goals:budget_q_ratio` | the Monte Carlo error budget is not built yet |
-| `model` | Verilog-A model of one OTA under OpenVAF, with gm, output conductance and two poles from OTA benches at each corner, not built yet |
 | `budget` | Monte Carlo error budget of f0 and Q from the sensitivities, and its rows budget_f0_sigma and budget_q_sigma, not built yet |
 | `own-rules` | tool: signoff refuses [decks] own in a kind analog configuration ("unknown setting decks"), so rules/lu_b.drc and rules/wide_space.drc run on every drawn cell through `make rules` in .ci/run instead of as own/NAME/RULE items of signoff/core.toml |
 | `faults` | the OTA cascode-gate fault (a PMOS output cascode gate of the OTA on the wrong net, failing the q row and moving the model's output conductance) waits for the model |
-| `datasheet` | THD against the input amplitude, a curve of the datasheet recorded from the Verilog-A model (doc/thd_amplitude.png), is not recorded yet |
