@@ -56,6 +56,8 @@ ota, caparray and filter are drawn by the KLayout scripts in `layout/` with the 
 
 `model/ota.va` describes one OTA by its gm behind two real poles, the conductance and capacitance of out and outx, and the input capacitance across and beside the inputs. At every corner the model bench takes these parameters from one extracted OTA at the trimmed code, with its own bias and trim DAC, builds the filter from four model OTAs and the extracted capacitor array, and holds its f0 within 3% of the transistors'. `doc/model_params.md` records the parameters at the four sign-off corners.
 
+The model's output current compresses as ilim tanh(u + knee u^3), with u = gm v / ilim, so its slope at the centre stays gm. ilim and knee are fitted to a DC sweep of the same extracted OTA's differential input. The records too long for CI use this model: THD against the input amplitude (`doc/thd_amplitude.md`), the response to a 10 uA ambient step (`doc/ambient_step.md`), and f0 and Q at all 64 codes at the four corners (`doc/model_sweep.md`). Each names the transistor runs it stands on.
+
 ## Error budget
 
 The budget bench measures, in block runs of the netlist under judgement at each mismatch sample, the own and common mismatch of the OTAs' gm (six copies of the reference mirror, bias, trim DAC and four OTAs) and the unit capacitor's mismatch from the kit's model. It combines them in a Monte Carlo with a fixed seed, through the specification's sensitivities of f0 and through sensitivities of Q computed from a nodal model of the filter with its parasitics. `doc/error_budget.md` gives the method and the figures.
@@ -121,6 +123,10 @@ make setup test
 | `make ota-hd3` | HD3 of one OTA at 41 mV peak at ff_cold, written to `doc/ota_hd3.md` |
 | `make model` | compiles the OTA's Verilog-A model `model/ota.va` with OpenVAF into `build/model/` |
 | `make model-params` | the model bench at the four sign-off corners, written to `doc/model_params.md` |
+| `make thd-amplitude` | THD from 1 to 20 uA peak at f0 at the four corners from the OTA model, written to `doc/thd_amplitude.md` and `.png` |
+| `make ambient-step` | a 10 uA ambient step under the 5 uA tone at the four corners from the OTA model, written to `doc/ambient_step.md` and `.png` |
+| `make model-sweep` | f0 and Q at all 64 codes at the four corners from the OTA model, written to `doc/model_sweep.md` and `.png` |
+| `make model-records` | the three records above, each written even when a corner fails |
 
 `cells/caparray.sch` and its symbol are typed out by `scripts/draw_caparray.py`. The other schematics are edited in xschem.
 
