@@ -8,7 +8,7 @@ from pathlib import Path
 import numpy as np
 
 MOS_MODELS = ("sg13_hv_nmos", "sg13_hv_pmos")
-OSDI_MODELS = ("psp103.osdi", "r3_cmc.osdi")
+OSDI_MODELS = ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi")
 
 # Phrases in a log that void a run even when ngspice exits 0
 FAILURE_PATTERNS = (

@@ -248,6 +248,7 @@ def test_missing_osdi_model_raises(tmp_path, monkeypatch):
     osdi = tmp_path / "ihp-sg13g2" / "libs.tech" / "ngspice" / "osdi"
     osdi.mkdir(parents=True)
     (osdi / "psp103.osdi").write_bytes(b"")
+    (osdi / "psp103_nqs.osdi").write_bytes(b"")
     monkeypatch.setenv("PDK_ROOT", str(tmp_path))
     with pytest.raises(SimulationError, match="r3_cmc.osdi"):
         spice.write_spiceinit(tmp_path)

@@ -67,3 +67,10 @@ The first model put the whole input capacitance of the OTA, 81 fF, from each inp
 - Fix: the model splits the input capacitance into cid between inp and inn (46 fF at tt) and cic from each input to vss (36 fF). Both come from the gm sweep, from the currents of the two input sources. The model's f0 is then within 0.17% of the transistors' at the four sign-off corners, and its Q within 0.12% (`signoff sim signoff/mintrio.toml model --corner X --samples 0` at tt, ss_cold, ss_hot and ff_cold, commit 4e04b7e, 2026-12-25).
 
 Note that the vcm line takes part in the resonance. It lowers f0 by about 1.5% and Q by about 5%, and the Q budget of the architecture has no line for it. A larger vcm capacitor would raise Q.
+
+## Model compression and a dropped branch in OpenVAF
+
+The first large-signal model kept ilim tanh(u + knee u^3) in module-level `real` variables of `model/ota.va`. OpenVAF compiled it without an error, but the compiled model lost the cid branch between the inputs, and the model filter's f0 moved from 9.962 to 10.232 MHz at ff_cold (model bench decks on the extracted netlist, 2026-12-25).
+
+- Cause: the installed OpenVAF drops a contribution when module-level variables carry the expression before it. No message says so.
+- Fix: the compression is an analog function. `tests/test_ota_model.py` compiles the model and checks the input capacitances, gm and the transfer curve in ngspice, so that a dropped branch fails the tests.
