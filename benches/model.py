@@ -5,7 +5,7 @@ from dataclasses import dataclass, replace
 
 from mintrio import bench, spice
 from mintrio.fit import fit_bp3
-from mintrio.fixture import VIOUT, fixture, supplies_and_trim
+from mintrio.fixture import VIOUT, bias_and_trim, fixture, supplies_and_trim
 from mintrio.ota_fit import OtaFitError, admittance, at_point, fit_compression, fit_gm
 
 MODULE = "ota_va"
@@ -72,17 +72,8 @@ def ota_fixture(code, ports, drive=None):
     def ac(name):
         return " AC 1" if name == drive else ""
 
-    lines = supplies_and_trim(code)
+    lines = supplies_and_trim(code) + bias_and_trim()
     lines += [
-        "",
-        "* BIAS AND TRIM DAC",
-        "Xbias iref itail vrn vrnc vbn vbnc vbpc vcm vdd vss bias",
-        "Xtrim itail vrn vrnc trim0 trim1 trim2 trim3 trim4 trim5 vdd vss trimdac",
-        "Cwbn vbn vss 50f",
-        "Cwbnc vbnc vss 50f",
-        "Cwbpc vbpc vss 50f",
-        "Cwcm vcm vss 50f",
-        "Cwtail itail vss 20f",
         "",
         "* INPUTS AND HELD OUTPUTS",
         "* A buffered copy of vcm sets the levels, so that vcm carries no signal current.",

@@ -1,7 +1,7 @@
 import sys
 
 from mintrio import bench, measure, spice
-from mintrio.fixture import supplies_and_trim
+from mintrio.fixture import bias_and_trim, supplies_and_trim
 from mintrio.harmonics import harmonic_ratios
 
 PEAK_V = 41e-3          # n3 at the trimmed ff_cold code with 5 uA peak at the input
@@ -27,17 +27,8 @@ def pair_and_tail(netlist):
 
 
 def fixture(code):
-    lines = supplies_and_trim(code)
+    lines = supplies_and_trim(code) + bias_and_trim()
     lines += [
-        "",
-        "* BIAS AND TRIM DAC",
-        "Xbias iref itail vrn vrnc vbn vbnc vbpc vcm vdd vss bias",
-        "Xtrim itail vrn vrnc trim0 trim1 trim2 trim3 trim4 trim5 vdd vss trimdac",
-        "Cwbn vbn vss 50f",
-        "Cwbnc vbnc vss 50f",
-        "Cwbpc vbpc vss 50f",
-        "Cwcm vcm vss 50f",
-        "Cwtail itail vss 20f",
         "",
         "* INPUT AND HELD OUTPUT",
         "* Buffered copies of vcm drive the + input and hold out, so that vcm carries no signal current.",

@@ -56,6 +56,21 @@ def supplies_and_trim(code):
             + ["", "* TRIM CODE"] + trim_sources(code))
 
 
+def bias_and_trim():
+    """Bias generator and trim DAC as the top level wires them, with its wire loads."""
+    return [
+        "",
+        "* BIAS AND TRIM DAC",
+        "Xbias iref itail vrn vrnc vbn vbnc vbpc vcm vdd vss bias",
+        "Xtrim itail vrn vrnc trim0 trim1 trim2 trim3 trim4 trim5 vdd vss trimdac",
+        "Cwbn vbn vss 50f",
+        "Cwbnc vbnc vss 50f",
+        "Cwbpc vbpc vss 50f",
+        "Cwcm vcm vss 50f",
+        "Cwtail itail vss 20f",
+    ]
+
+
 def fixture(code, idc=0.0, ac=0.0, tone=None, viout=VIOUT):
     """Testbench around Xdut. Every variant has the same devices in the same order."""
     if tone is None:
