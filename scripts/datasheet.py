@@ -449,7 +449,43 @@ def curve_table(runs, columns):
     return lines
 
 
-def document(info, record, rows, corners, curves, sweep, pending, pictures, thd_note, goals=()):
+RECORDS = (
+    ("model_params.md", "OTA model parameters and the model against the transistors, four corners"),
+    ("error_budget.md", "Monte Carlo error budget of f0 and Q"),
+    ("thd_amplitude.md", "THD against the input amplitude from the model, four corners"),
+    ("ambient_step.md", "response to a 10 uA ambient step from the model, four corners"),
+    ("model_sweep.md", "f0 and Q at all 64 codes from the model, four corners"),
+    ("trim_sweep.md", "f0 and Q at all 64 codes on the transistors, tt, ss_hot and ff_cold"),
+    ("crossings.md", "trim, start-up and power at the crossings of the ranges"),
+    ("ota_hd3.md", "HD3 of g4 at 41 mV peak at ff_cold on the transistors"),
+)
+RUN = re.compile(r"on (\d{4}-\d{2}-\d{2})(?:,| with [^.]*?| at)? commit ([0-9a-f]{7,40})")
+
+
+def record_run(path):
+    """Date and commit of the run that a record names, taken from its Runs section if it has one."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"missing {path}")
+    text = path.read_text()
+    runs = re.search(r"^## Runs?\s*$", text, re.MULTILINE)
+    match = RUN.search(text[runs.start():]) if runs else None
+    match = match or RUN.search(text)
+    if not match:
+        raise RecordError(f"{path} names no run with its date and commit")
+    return match.groups()
+
+
+def records_table(folder):
+    lines = ["| Record | Contents | Run |", "|---|---|---|"]
+    for name, contents in RECORDS:
+        date, commit = record_run(Path(folder) / name)
+        lines.append(f"| [{name}]({name}) | {contents} | {date}, commit {commit} |")
+    return lines
+
+
+def document(info, record, rows, corners, curves, sweep, pending, pictures, thd_note, goals=(),
+             records=()):
     link = f"[{info['commit']}]({SIGNOFF_RECORD})"
     table, missing = results_table(rows, record, list(corners), link)
     lines = [
@@ -574,6 +610,12 @@ def document(info, record, rows, corners, curves, sweep, pending, pictures, thd_
         lines += [f"The {cell} cell as drawn by `layout/{cell}.py`, in a picture committed at "
                   f"{commit} on {date}.", "", f"![{cell} layout]({picture})", ""]
 
+    if records:
+        lines += ["## Records", "",
+                  "Records too long for CI are made by make targets outside it, and each document "
+                  "names its commands. Those from the model stand on characterisations of the "
+                  "extracted OTA in the same runs.", "", *records, ""]
+
     lines += ["## Open items", ""]
     if pending:
         lines += ["Every row of the pending list (`signoff/pending`) stands open, with its reason.",
@@ -608,7 +650,7 @@ def main():
             if not (folder / name).is_file():
                 raise RecordError(f"missing {folder / name}")
         text = document(info, record, rows, corners, curves, sweep, pending, pictures, thd_note,
-                        goal_rows())
+                        goal_rows(), records_table(folder))
     except RecordError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

@@ -340,3 +340,33 @@ def test_goal_that_is_no_ratio_fails(tmp_path):
         '[[goal]]\nfigure = "budget_f0_ratio"\nvalue = "spec.a * 2"\nmin = 0.5\n')
     with pytest.raises(RecordError):
         datasheet.goal_rows(tmp_path)
+
+
+# RECORDS
+
+def test_record_run_prefers_the_runs_section(tmp_path):
+    path = tmp_path / "note.md"
+    path.write_text("Compared with a sweep on 2026-12-24 at commit 1111111.\n\n## Runs\n\n"
+                    "- `make x` on 2026-12-25, commit 2222222\n")
+    assert datasheet.record_run(path) == ("2026-12-25", "2222222")
+
+
+def test_record_run_without_a_runs_section(tmp_path):
+    path = tmp_path / "note.md"
+    path.write_text("Figures from `make x` on 2026-12-25 with the design at commit abcdef1.\n")
+    assert datasheet.record_run(path) == ("2026-12-25", "abcdef1")
+
+
+@pytest.mark.parametrize("text", ["No run here.\n", "on 2026-12-25 with the design at commit XYZ.\n"])
+def test_record_without_its_run_fails(tmp_path, text):
+    path = tmp_path / "note.md"
+    path.write_text(text)
+    with pytest.raises(RecordError):
+        datasheet.record_run(path)
+    with pytest.raises(RecordError):
+        datasheet.record_run(tmp_path / "missing.md")
+
+
+def test_committed_records_name_their_runs():
+    lines = datasheet.records_table(datasheet.ROOT / "doc")
+    assert len(lines) == 2 + len(datasheet.RECORDS)

@@ -30,7 +30,7 @@ The iout range is held by the own rows f0_iout_low, f0_iout_high, q_iout_low, q_
 
 ## Results
 
-Figures come from signoff run signoff/mintrio.toml in .ci/run on a clean clone at commit 2c11ab7 on 2026-12-25, verdict SIGNOFF OPEN (record [signoff_mintrio.csv](runs/signoff_mintrio.csv)). Every bench simulated the extracted caparray, filter and ota with the schematic bias and trimdac. signoff labels every figure of this kind of configuration "schematic" in its own table, and the netlists named here are the ones it simulated.
+Figures come from make record-signoff (signoff run signoff/mintrio.toml) at commit 1224f4d on 2026-12-25, verdict SIGNOFF PASS (record [signoff_mintrio.csv](runs/signoff_mintrio.csv)). Every bench simulated the extracted caparray, filter and ota with the schematic bias and trimdac. signoff labels every figure of this kind of configuration "schematic" in its own table, and the netlists named here are the ones it simulated.
 
 | Corner | Conditions |
 |---|---|
@@ -50,45 +50,50 @@ The stability bench wires the extracted ota and caparray into its own copy of th
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Worst | Where | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| f0 error at the nominal code, before trim (`f0_untrimmed_error`) | reported in % (stretch) | 1.616 | 3.449 | 19.11 | 30.97 | 30.97 | ff_cold | extracted | [2c11ab7](runs/signoff_mintrio.csv) |
-| f0 after trim, fitted from AC (`f0`) | 9.7 to 10.3 MHz | 9.995 | 10.02 | 10.05 | 9.945 | 9.945 | ff_cold | extracted | [2c11ab7](runs/signoff_mintrio.csv) |
-| Q, f0 over the -3 dB bandwidth of the fitted response (`q`) | 2.55 to 3.45 | 3.065 | 2.86 | 2.877 | 3.271 | 3.271 | ff_cold | extracted | [2c11ab7](runs/signoff_mintrio.csv) |
-| AC magnitude against the fitted third-order response, f0/3 to 3 f0 (`fit`) | at most 1 dB | 0.432 | 0.4061 | 0.4244 | 0.4505 | 0.4505 | ff_cold | extracted | [2c11ab7](runs/signoff_mintrio.csv) |
-| rejection at 1 MHz below the peak (`rejection`) | at least 25 dB | 47.18 | 46.7 | 46.8 | 47.58 | 46.7 | ss_cold | extracted | [2c11ab7](runs/signoff_mintrio.csv) |
-| whole IP passes the f0 tone at typical, gain against the AC fit (`main_tt`) | at most 1 dB | 0.1558 |  |  |  | 0.1558 | tt | extracted | [2c11ab7](runs/signoff_mintrio.csv) |
-| 100-cycle transient peak gain against the AC fit (`tone_gain`) | at most 1 dB | 0.1558 | 0.1404 | 0.1487 | 0.1645 | 0.1645 | ff_cold | extracted | [2c11ab7](runs/signoff_mintrio.csv) |
-| 100-cycle transient phase against the AC fit (`tone_phase`) | at most 10 deg | 2.108 | 1.944 | 1.98 | 2.419 | 2.419 | ff_cold | extracted | [2c11ab7](runs/signoff_mintrio.csv) |
-| f0 shift with 10 uA DC input (`dc_f0_shift`) | at most 3 % | 0.8286 | 0.8685 | 0.3867 | 1.918 | 1.918 | ff_cold | extracted | [2c11ab7](runs/signoff_mintrio.csv) |
-| peak gain drop with 10 uA DC input (`dc_peak_drop`) | at most 1 dB | 0.01844 | 0.02417 | 0.02582 | 0.03637 | 0.03637 | ff_cold | extracted | [2c11ab7](runs/signoff_mintrio.csv) |
-| THD for a 5 uA peak input at f0 (`thd`) | at most 1 % | 0.349 | 0.3177 | 0.1802 | 0.7524 | 0.7524 | ff_cold | extracted | [2c11ab7](runs/signoff_mintrio.csv) |
-| input-referred current noise at f0 (`noise`) | at most 20 pA/rtHz | 13.64 (27 C), 15.01 (85 C) |  |  |  | 15.01 | tt 85 C | extracted | [2c11ab7](runs/signoff_mintrio.csv) |
-| input-referred current noise at f0, stretch (`noise_stretch`) | at most 10 pA/rtHz (stretch) | 13.64 (27 C), 15.01 (85 C) |  |  |  | 15.01 | tt 85 C | extracted | [2c11ab7](runs/signoff_mintrio.csv) |
-| supply power at the nominal code (`power`) | at most 9 mW | 3.182 |  |  |  | 3.182 | tt | extracted | [2c11ab7](runs/signoff_mintrio.csv) |
-| supply power at the top code (`power_top`) | reported in mW (stretch) | 6.49 |  |  |  | 6.49 | tt | extracted | [2c11ab7](runs/signoff_mintrio.csv) |
-| bias and tails settled after the supply ramp (`startup`) | at most 20 us | 11.87 | 14.83 | 12.95 | 10.95 | 14.83 | ss_cold | extracted | [2c11ab7](runs/signoff_mintrio.csv) |
-| least phase margin of the feedback amplifiers (`stability`) | at least 45 deg | 84.01 | 86.66 | 85.14 | 82.52 | 82.52 | ff_cold | extracted | [2c11ab7](runs/signoff_mintrio.csv) |
-| f0 after trim, every mismatch sample (`f0_mismatch`) | 9.7 to 10.3 MHz | 9.929 to 10.08 (10 values) |  |  |  | 10.08 | tt sample 2 | extracted | [2c11ab7](runs/signoff_mintrio.csv) |
-| Q, every mismatch sample (`q_mismatch`) | 2.55 to 3.45 | 2.93 to 3.114 (10 values) |  |  |  | 3.114 | tt sample 1 | extracted | [2c11ab7](runs/signoff_mintrio.csv) |
-| relative sigma of f0 before trim, mismatch run (`f0_sigma`) | reported (stretch) | 0.008731 |  |  |  | 0.008731 | tt, sigma/mean of 10 samples | extracted | [2c11ab7](runs/signoff_mintrio.csv) |
-| relative sigma of Q, mismatch run (`q_sigma`) | reported (stretch) | 0.01709 |  |  |  | 0.01709 | tt, sigma/mean of 10 samples | extracted | [2c11ab7](runs/signoff_mintrio.csv) |
-| Verilog-A model f0 against the transistors (`model_f0`) | at most 3 % |  |  |  |  | not measured |  | model | [2c11ab7](runs/signoff_mintrio.csv) |
-| relative sigma of f0 from the Monte Carlo error budget (`budget_f0_sigma`) | reported (stretch) |  |  |  |  | not measured |  | budget | [2c11ab7](runs/signoff_mintrio.csv) |
-| relative sigma of Q from the Monte Carlo error budget (`budget_q_sigma`) | reported (stretch) |  |  |  |  | not measured |  | budget | [2c11ab7](runs/signoff_mintrio.csv) |
-| OTA cell area (`area_ota`) | reported in um2 (stretch) |  |  |  |  | 1578 | the bounding box of ota | layout | [2c11ab7](runs/signoff_mintrio.csv) |
-| capacitor array area (`area_caparray`) | reported in um2 (stretch) |  |  |  |  | 43254 | the bounding box of caparray | layout | [2c11ab7](runs/signoff_mintrio.csv) |
-| least saturation margin of the OTA devices at the trimmed code (`sat_margin`) | at least 50 mV (own) | 132.9 | 122.2 | 188.3 | 88.43 | 88.43 | ff_cold | extracted | [2c11ab7](runs/signoff_mintrio.csv) |
-| trimmed code, at least 4 codes from either end of the range (`trim_code`) | 4 to 59 (own) | 20 | 19 | 37 | 7 | 7 | ff_cold | extracted | [2c11ab7](runs/signoff_mintrio.csv) |
-| f0 at the trimmed code with iout held at 1.3 V (`f0_iout_low`) | 9.7 to 10.3 MHz (own) | 9.994 | 10.02 | 10.04 | 9.944 | 9.944 | ff_cold | extracted | [2c11ab7](runs/signoff_mintrio.csv) |
-| f0 at the trimmed code with iout held at 2.0 V (`f0_iout_high`) | 9.7 to 10.3 MHz (own) | 9.995 | 10.02 | 10.05 | 9.946 | 9.946 | ff_cold | extracted | [2c11ab7](runs/signoff_mintrio.csv) |
-| Q at the trimmed code with iout held at 1.3 V (`q_iout_low`) | 2.55 to 3.45 (own) | 3.065 | 2.86 | 2.877 | 3.27 | 3.27 | ff_cold | extracted | [2c11ab7](runs/signoff_mintrio.csv) |
-| Q at the trimmed code with iout held at 2.0 V (`q_iout_high`) | 2.55 to 3.45 (own) | 3.066 | 2.86 | 2.878 | 3.271 | 3.271 | ff_cold | extracted | [2c11ab7](runs/signoff_mintrio.csv) |
-| least saturation margin of the iout branch with iout held at 1.3 V (`sat_margin_iout_low`) | at least 50 mV (own) | 133.9 | 123.2 | 189.6 | 91.49 | 91.49 | ff_cold | extracted | [2c11ab7](runs/signoff_mintrio.csv) |
-| least saturation margin of the iout branch with iout held at 2.0 V (`sat_margin_iout_high`) | at least 50 mV (own) | 131.9 | 121.1 | 186 | 95.1 | 95.1 | ff_cold | extracted | [2c11ab7](runs/signoff_mintrio.csv) |
-| least output resistance of out and outx of one OTA at 10 MHz and the trimmed code, each output at its level in the filter (`model_rout`) | at least 2 MOhm (own) |  |  |  |  | not measured |  | model | [2c11ab7](runs/signoff_mintrio.csv) |
-| bias settled within 20 us of iref arriving 20 us after the supply ramp began (`startup_iref_late`) | at most 40 us (own) | 31.73 | 33.81 | 32.63 | 30.93 | 33.81 | ss_cold iref_delay=20u | extracted | [2c11ab7](runs/signoff_mintrio.csv) |
-| largest loop gain of the self-biased vbn-vbpc loop in bias, at codes 0, 21 and 63 (`bias_loop_gain`) | at most -6 dB (own) | -30.68 | -31.3 | -29.83 | -31.37 | -29.83 | ss_hot | extracted | [2c11ab7](runs/signoff_mintrio.csv) |
+| f0 error at the nominal code, before trim (`f0_untrimmed_error`) | reported in % (stretch) | 1.616 | 3.449 | 19.11 | 30.97 | 30.97 | ff_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
+| f0 after trim, fitted from AC (`f0`) | 9.7 to 10.3 MHz | 9.995 | 10.02 | 10.05 | 9.945 | 9.945 | ff_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
+| Q, f0 over the -3 dB bandwidth of the fitted response (`q`) | 2.55 to 3.45 | 3.065 | 2.86 | 2.877 | 3.271 | 3.271 | ff_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
+| AC magnitude against the fitted third-order response, f0/3 to 3 f0 (`fit`) | at most 1 dB | 0.432 | 0.4061 | 0.4244 | 0.4505 | 0.4505 | ff_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
+| rejection at 1 MHz below the peak (`rejection`) | at least 25 dB | 47.18 | 46.7 | 46.8 | 47.58 | 46.7 | ss_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
+| whole IP passes the f0 tone at typical, gain against the AC fit (`main_tt`) | at most 1 dB | 0.1558 |  |  |  | 0.1558 | tt | extracted | [1224f4d](runs/signoff_mintrio.csv) |
+| 100-cycle transient peak gain against the AC fit (`tone_gain`) | at most 1 dB | 0.1558 | 0.1404 | 0.1487 | 0.1645 | 0.1645 | ff_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
+| 100-cycle transient phase against the AC fit (`tone_phase`) | at most 10 deg | 2.108 | 1.944 | 1.98 | 2.419 | 2.419 | ff_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
+| f0 shift with 10 uA DC input (`dc_f0_shift`) | at most 3 % | 0.8286 | 0.8685 | 0.3867 | 1.918 | 1.918 | ff_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
+| peak gain drop with 10 uA DC input (`dc_peak_drop`) | at most 1 dB | 0.01844 | 0.02417 | 0.02582 | 0.03637 | 0.03637 | ff_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
+| THD for a 5 uA peak input at f0 (`thd`) | at most 1 % | 0.349 | 0.3177 | 0.1802 | 0.7524 | 0.7524 | ff_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
+| input-referred current noise at f0 (`noise`) | at most 20 pA/rtHz | 13.64 (27 C), 15.01 (85 C) |  |  |  | 15.01 | tt 85 C | extracted | [1224f4d](runs/signoff_mintrio.csv) |
+| input-referred current noise at f0, stretch (`noise_stretch`) | at most 10 pA/rtHz (stretch) | 13.64 (27 C), 15.01 (85 C) |  |  |  | 15.01 | tt 85 C | extracted | [1224f4d](runs/signoff_mintrio.csv) |
+| supply power at the nominal code (`power`) | at most 9 mW | 3.182 |  |  |  | 3.182 | tt | extracted | [1224f4d](runs/signoff_mintrio.csv) |
+| supply power at the top code (`power_top`) | reported in mW (stretch) | 6.49 |  |  |  | 6.49 | tt | extracted | [1224f4d](runs/signoff_mintrio.csv) |
+| bias and tails settled after the supply ramp (`startup`) | at most 20 us | 11.87 | 14.83 | 12.95 | 10.95 | 14.83 | ss_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
+| least phase margin of the feedback amplifiers (`stability`) | at least 45 deg | 84.01 | 86.66 | 85.14 | 82.52 | 82.52 | ff_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
+| f0 after trim, every mismatch sample (`f0_mismatch`) | 9.7 to 10.3 MHz | 9.929 to 10.08 (10 values) |  |  |  | 10.08 | tt sample 2 | extracted | [1224f4d](runs/signoff_mintrio.csv) |
+| Q, every mismatch sample (`q_mismatch`) | 2.55 to 3.45 | 2.93 to 3.114 (10 values) |  |  |  | 3.114 | tt sample 1 | extracted | [1224f4d](runs/signoff_mintrio.csv) |
+| relative sigma of f0 before trim, mismatch run (`f0_sigma`) | reported (stretch) | 0.008731 |  |  |  | 0.008731 | tt, sigma/mean of 10 samples | extracted | [1224f4d](runs/signoff_mintrio.csv) |
+| relative sigma of Q, mismatch run (`q_sigma`) | reported (stretch) | 0.01709 |  |  |  | 0.01709 | tt, sigma/mean of 10 samples | extracted | [1224f4d](runs/signoff_mintrio.csv) |
+| Verilog-A model f0 against the transistors (`model_f0`) | at most 3 % | 0.1402 | 0.1283 | 0.1183 | 0.1685 | 0.1685 | ff_cold | model | [1224f4d](runs/signoff_mintrio.csv) |
+| relative sigma of f0 from the Monte Carlo error budget (`budget_f0_sigma`) | reported (stretch) | 0.01112 |  |  |  | 0.01112 | tt, mean of 4 samples | budget | [1224f4d](runs/signoff_mintrio.csv) |
+| relative sigma of Q from the Monte Carlo error budget (`budget_q_sigma`) | reported (stretch) | 0.0105 |  |  |  | 0.0105 | tt, mean of 4 samples | budget | [1224f4d](runs/signoff_mintrio.csv) |
+| OTA cell area (`area_ota`) | reported in um2 (stretch) |  |  |  |  | 1578 | the bounding box of ota | layout | [1224f4d](runs/signoff_mintrio.csv) |
+| capacitor array area (`area_caparray`) | reported in um2 (stretch) |  |  |  |  | 43254 | the bounding box of caparray | layout | [1224f4d](runs/signoff_mintrio.csv) |
+| least saturation margin of the OTA devices at the trimmed code (`sat_margin`) | at least 50 mV (own) | 132.9 | 122.2 | 188.3 | 88.43 | 88.43 | ff_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
+| trimmed code, at least 4 codes from either end of the range (`trim_code`) | 4 to 59 (own) | 20 | 19 | 37 | 7 | 7 | ff_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
+| f0 at the trimmed code with iout held at 1.3 V (`f0_iout_low`) | 9.7 to 10.3 MHz (own) | 9.994 | 10.02 | 10.04 | 9.944 | 9.944 | ff_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
+| f0 at the trimmed code with iout held at 2.0 V (`f0_iout_high`) | 9.7 to 10.3 MHz (own) | 9.995 | 10.02 | 10.05 | 9.946 | 9.946 | ff_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
+| Q at the trimmed code with iout held at 1.3 V (`q_iout_low`) | 2.55 to 3.45 (own) | 3.065 | 2.86 | 2.877 | 3.27 | 3.27 | ff_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
+| Q at the trimmed code with iout held at 2.0 V (`q_iout_high`) | 2.55 to 3.45 (own) | 3.066 | 2.86 | 2.878 | 3.271 | 3.271 | ff_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
+| least saturation margin of the iout branch with iout held at 1.3 V (`sat_margin_iout_low`) | at least 50 mV (own) | 133.9 | 123.2 | 189.6 | 91.49 | 91.49 | ff_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
+| least saturation margin of the iout branch with iout held at 2.0 V (`sat_margin_iout_high`) | at least 50 mV (own) | 131.9 | 121.1 | 186 | 95.1 | 95.1 | ff_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
+| least output resistance of out and outx of one OTA at 10 MHz and the trimmed code, each output at its level in the filter (`model_rout`) | at least 2 MOhm (own) | 12.51 | 11.95 | 10.09 | 13.02 | 10.09 | ss_hot | model | [1224f4d](runs/signoff_mintrio.csv) |
+| bias settled within 20 us of iref arriving 20 us after the supply ramp began (`startup_iref_late`) | at most 40 us (own) | 31.73 | 33.81 | 32.63 | 30.93 | 33.81 | ss_cold iref_delay=20u | extracted | [1224f4d](runs/signoff_mintrio.csv) |
+| largest loop gain of the self-biased vbn-vbpc loop in bias, at codes 0, 21 and 63 (`bias_loop_gain`) | at most -6 dB (own) | -30.68 | -31.3 | -29.83 | -31.37 | -29.83 | ss_hot | extracted | [1224f4d](runs/signoff_mintrio.csv) |
 
-Not measured in this run: model_f0, budget_f0_sigma, budget_q_sigma, model_rout. They stand in the open items below.
+The goals of the specification compare the error budget with the 10-sample transistor run. Each is the ratio of two recorded rows.
+
+| Goal | Value | Bounds | Status | Run |
+|---|---|---|---|---|
+| budget_f0_ratio = budget_f0_sigma / f0_sigma | 1.274 | 0.5 to 2 | met | [1224f4d](runs/signoff_mintrio.csv) |
+| budget_q_ratio = budget_q_sigma / q_sigma | 0.614 | 0.5 to 2 | met | [1224f4d](runs/signoff_mintrio.csv) |
 
 ## Curves
 
@@ -142,14 +147,25 @@ The filter cell as drawn by `layout/filter.py`, in a picture committed at 9e0ef3
 
 ![filter layout](filter_layout.png)
 
+## Records
+
+Records too long for CI are made by make targets outside it, and each document names its commands. Those from the model stand on characterisations of the extracted OTA in the same runs.
+
+| Record | Contents | Run |
+|---|---|---|
+| [model_params.md](model_params.md) | OTA model parameters and the model against the transistors, four corners | 2026-12-25, commit 14438ae |
+| [error_budget.md](error_budget.md) | Monte Carlo error budget of f0 and Q | 2026-12-25, commit 1562bce |
+| [thd_amplitude.md](thd_amplitude.md) | THD against the input amplitude from the model, four corners | 2026-12-25, commit 85a6f74 |
+| [ambient_step.md](ambient_step.md) | response to a 10 uA ambient step from the model, four corners | 2026-12-25, commit 85a6f74 |
+| [model_sweep.md](model_sweep.md) | f0 and Q at all 64 codes from the model, four corners | 2026-12-25, commit 85a6f74 |
+| [trim_sweep.md](trim_sweep.md) | f0 and Q at all 64 codes on the transistors, tt, ss_hot and ff_cold | 2026-12-25, commit 6d8445e |
+| [crossings.md](crossings.md) | trim, start-up and power at the crossings of the ranges | 2026-12-25, commit 6d8445e |
+| [ota_hd3.md](ota_hd3.md) | HD3 of g4 at 41 mV peak at ff_cold on the transistors | 2026-12-25, commit 6d8445e |
+
 ## Open items
 
 Every row of the pending list (`signoff/pending`) stands open, with its reason.
 
 | Item | Reason |
 |---|---|
-| `mintrio:goals:budget_f0_ratio` | the Monte Carlo error budget is not built yet |
-| `mintrio:goals:budget_q_ratio` | the Monte Carlo error budget is not built yet |
-| `budget` | Monte Carlo error budget of f0 and Q from the sensitivities, and its rows budget_f0_sigma and budget_q_sigma, not built yet |
 | `own-rules` | tool: signoff refuses [decks] own in a kind analog configuration ("unknown setting decks"), so rules/lu_b.drc and rules/wide_space.drc run on every drawn cell through `make rules` in .ci/run instead of as own/NAME/RULE items of signoff/core.toml |
-| `faults` | the OTA cascode-gate fault (a PMOS output cascode gate of the OTA on the wrong net, failing the q row and moving the model's output conductance) waits for the model |
