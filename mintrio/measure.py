@@ -48,7 +48,7 @@ def rejection_db(freq, h, at=1e6):
 
 # TRANSIENT
 
-def _last_cycles(time, signal, freq, cycles, samples_per_cycle):
+def _waveform(time, signal):
     time = np.asarray(time, dtype=float)
     signal = np.asarray(signal, dtype=float)
     if time.shape != signal.shape or len(time) < 2:
@@ -57,6 +57,11 @@ def _last_cycles(time, signal, freq, cycles, samples_per_cycle):
         raise MeasureError("the waveform holds a value that is not a number")
     if np.any(np.diff(time) <= 0):
         raise MeasureError("time does not increase")
+    return time, signal
+
+
+def _last_cycles(time, signal, freq, cycles, samples_per_cycle):
+    time, signal = _waveform(time, signal)
     period = 1.0 / freq
     start = time[-1] - cycles * period
     if start < time[0]:
@@ -167,14 +172,7 @@ def moving_average(time, signal, freq, samples_per_cycle=256):
     A tone at FREQ and its harmonics average out exactly, so what is left is the baseline. Each
     mean is placed at the end of its window, so that nothing after a step shows before it.
     """
-    time = np.asarray(time, dtype=float)
-    signal = np.asarray(signal, dtype=float)
-    if time.shape != signal.shape or len(time) < 2:
-        raise MeasureError("time and signal differ in shape")
-    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
-        raise MeasureError("the waveform holds a value that is not a number")
-    if np.any(np.diff(time) <= 0):
-        raise MeasureError("time does not increase")
+    time, signal = _waveform(time, signal)
     period = 1.0 / freq
     count = int(math.floor((time[-1] - time[0]) / period * samples_per_cycle)) + 1
     if count <= samples_per_cycle:

@@ -9,6 +9,7 @@ from matplotlib import pyplot  # noqa: E402
 from model_records import (CORNERS, MODEL, conditions, design_changed, failure_lines,  # noqa: E402
                            one_netlist, points, run_table, split)
 from records import ROOT, RecordError, load_limits, number, revision, simulate_all, today  # noqa: E402
+from trim_sweep import finish_axes  # noqa: E402
 
 BENCH = "model_sweep"
 CODES = 64
@@ -108,14 +109,7 @@ def plot(model, transistors, limits, path):
             bottom.plot(codes[::3], transistors[corner]["q"][::3], ".", color=line.get_color(),
                         markersize=4)
     top.plot([], [], ".", color="0.3", label="transistors, every third code")
-    for axis, row, label in ((top, "f0", "f0 (MHz)"), (bottom, "q", "Q")):
-        low, high = limits[row]
-        axis.axhspan(low, high, color="0.9", zorder=0)
-        axis.set_ylabel(label)
-        axis.grid(True, linewidth=0.3)
-    top.legend(loc="upper left", fontsize="small")
-    bottom.set_xlabel("trim code")
-    bottom.set_xlim(0, CODES - 1)
+    finish_axes(top, bottom, limits)
     chart.tight_layout()
     chart.savefig(path, dpi=100, metadata={
         "Title": "f0 and Q against the trim code, from the OTA model",

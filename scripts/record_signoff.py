@@ -7,7 +7,7 @@ import re
 import sys
 from pathlib import Path
 
-from records import RecordError, series, today
+from records import RecordError, netlist_words, today
 
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
 VERDICTS = ("PASS", "OPEN", "FAIL")
@@ -73,12 +73,7 @@ def read_netlists(folder):
             raise RecordError(f"{path} is neither an extraction nor a schematic")
     if not extracted and not schematic:
         raise RecordError(f"{folder} holds no netlist")
-    parts = []
-    if extracted:
-        parts.append("the extracted " + series(extracted))
-    if schematic:
-        parts.append("the schematic " + series(schematic))
-    return " with ".join(parts)
+    return netlist_words(extracted, schematic)
 
 
 # THE RECORD

@@ -75,6 +75,16 @@ def figures_of(output, bench, corner, folder=None):
     return figures
 
 
+def netlist_words(extracted, schematic):
+    """'the extracted a and b with the schematic c', from lists of cell names."""
+    parts = []
+    if extracted:
+        parts.append("the extracted " + series(extracted))
+    if schematic:
+        parts.append("the schematic " + series(schematic))
+    return " with ".join(parts)
+
+
 def netlist_of(output, folder, bench, corner):
     """Which cells ran extracted and which from the schematic, in words.
 
@@ -91,12 +101,7 @@ def netlist_of(output, folder, bench, corner):
     extracted = re.findall(r"^\* (\w+), extracted by", cells.read_text(), re.MULTILINE)
     if not schematic and not extracted:
         raise RecordError(f"{cells} names no cell")
-    parts = []
-    if extracted:
-        parts.append("the extracted " + series(extracted))
-    if schematic:
-        parts.append("the schematic " + series(schematic))
-    return " with ".join(parts)
+    return netlist_words(extracted, schematic)
 
 
 def run_folder(folder, bench, corner):

@@ -56,12 +56,8 @@ def summary(corner, table, limits):
     return words
 
 
-def plot(tables, limits, path):
-    figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
-    codes = range(CODES)
-    for corner, table in tables.items():
-        top.plot(codes, table["f0_mhz"], marker=".", linewidth=1, label=corner)
-        bottom.plot(codes, table["q"], marker=".", linewidth=1, label=corner)
+def finish_axes(top, bottom, limits):
+    """Limit bands, labels and the code axis of an f0 and Q chart."""
     for axis, row, label in ((top, "f0", "f0 (MHz)"), (bottom, "q", "Q")):
         low, high = limits[row]
         axis.axhspan(low, high, color="0.9", zorder=0)
@@ -70,6 +66,15 @@ def plot(tables, limits, path):
     top.legend(loc="upper left", fontsize="small")
     bottom.set_xlabel("trim code")
     bottom.set_xlim(0, CODES - 1)
+
+
+def plot(tables, limits, path):
+    figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
+    codes = range(CODES)
+    for corner, table in tables.items():
+        top.plot(codes, table["f0_mhz"], marker=".", linewidth=1, label=corner)
+        bottom.plot(codes, table["q"], marker=".", linewidth=1, label=corner)
+    finish_axes(top, bottom, limits)
     figure.tight_layout()
     figure.savefig(path, dpi=100, metadata={
         "Title": "f0 and Q against the trim code",
