@@ -74,3 +74,10 @@ The first large-signal model kept ilim tanh(u + knee u^3) in module-level `real`
 
 - Cause: the installed OpenVAF drops a contribution when module-level variables carry the expression before it. No message says so.
 - Fix: the compression is an analog function. `tests/test_ota_model.py` compiles the model and checks the input capacitances, gm and the transfer curve in ngspice, so that a dropped branch fails the tests.
+
+## Planted cascode-gate fault that Q did not see
+
+The first choices for the planted OTA fault moved the gate of the output cascode XM5c to vbnc, to vss or to d1. None of them failed the q row. With the trim bench on the schematic (`signoff sim signoff/mintrio.toml trim --corner X --samples 0 --schematic`, 2026-12-25), Q at ss_cold went from 2.859 to 2.890, 2.860 and 2.912, and at ff_cold d1 gave 3.357 against 3.271.
+
+- Cause: a wide PMOS cascode keeps cascoding over a wide range of gate voltage. With its gate on vss the copy XM5 sits at a larger Vsd, where its own output conductance at ff_cold falls from about 4.9 to 0.39 uS (operating-point prints of g3 in those runs), so the output resistance of out stays high.
+- Fix: the fault wires the gate to the cascode's own drain, out. The cascode then becomes a diode, out sees the copy's output resistance of about 0.13 MOhm, and Q at ss_hot falls to 2.10 on the extracted filter. The fault is `tests/faults/ota_cascode_gate_on_out.patch`, and it fails q and model_rout.
