@@ -23,14 +23,18 @@ layout-ota: build/layout/ota.gds
 layout-caparray: build/layout/caparray.gds
 layout-filter: build/layout/filter.gds
 
+# The kit's PCell library writes its preprocessed modules under fixed names in the temp folder,
+# so each drawing gets a folder of its own to let two builds run side by side.
+DRAW = mkdir -p build/tmp/$(notdir $@) && TMPDIR=build/tmp/$(notdir $@) $${PYTHON_EXE:-python3}
+
 build/layout/ota.gds: layout/ota.py
-	$${PYTHON_EXE:-python3} layout/ota.py $@
+	$(DRAW) layout/ota.py $@
 
 build/layout/caparray.gds: layout/caparray.py
-	$${PYTHON_EXE:-python3} layout/caparray.py $@
+	$(DRAW) layout/caparray.py $@
 
 build/layout/filter.gds: layout/filter.py build/layout/ota.gds build/layout/caparray.gds
-	$${PYTHON_EXE:-python3} layout/filter.py $@
+	$(DRAW) layout/filter.py $@
 
 # own measure of LU.b and the wide-line spacing on every drawn cell
 rules: layout

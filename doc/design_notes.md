@@ -81,3 +81,10 @@ The first choices for the planted OTA fault moved the gate of the output cascode
 
 - Cause: a wide PMOS cascode keeps cascoding over a wide range of gate voltage. With its gate on vss the copy XM5 sits at a larger Vsd, where its own output conductance at ff_cold falls from about 4.9 to 0.39 uS (operating-point prints of g3 in those runs), so the output resistance of out stays high.
 - Fix: the fault wires the gate to the cascode's own drain, out. The cascode then becomes a diode, out sees the copy's output resistance of about 0.13 MOhm, and Q at ss_hot falls to 2.10 on the extracted filter. The fault is `tests/faults/ota_cascode_gate_on_out.patch`, and it fails q and model_rout.
+
+## Two fault builds drawing at once
+
+The two entries of the cascode-gate fault build their copies side by side. In one CI run on a clean clone (commit 218bb59, 2026-12-25) the build of ota_cascode_gate_q stopped in layout/filter.py with "No such file or directory: /tmp/bondpad_code_pre.py", so signoff counted the fault as not caught.
+
+- Cause: the kit's PCell library writes each preprocessed module to the temp folder under a fixed name and deletes it after loading, so two KLayout runs at the same moment remove each other's file.
+- Fix: the Makefile gives every drawing its own temp folder under build/tmp (TMPDIR), which each fault copy holds apart.
