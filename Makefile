@@ -90,6 +90,13 @@ model-params: netlist layout model
 # [spice] osdi of signoff/mintrio.toml and benches/records.toml names the compiled model
 signoff startup-cases crossings trim-sweep ota-hd3 curves record-signoff: model
 
+# One OTA on its own bias in iref and track mode over temperature. The note is written even when
+# a run fails, and then the target fails.
+.PHONY: track-sweep
+
+track-sweep: netlist layout model
+	python3 scripts/track_sweep.py doc/track_sweep.md doc/track_sweep.png
+
 # Records from the OTA model. Each writes its note even when a corner fails, and then fails.
 .PHONY: model-records thd-amplitude ambient-step model-sweep
 

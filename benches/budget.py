@@ -5,7 +5,8 @@ import sys
 import numpy as np
 
 from mintrio import bench, budget, spice
-from mintrio.fixture import NOMINAL_CODE, PHOTODIODE_CAP, VIOUT, reference_mirror, supplies, trim_sources
+from mintrio.fixture import (NOMINAL_CODE, PHOTODIODE_CAP, VIOUT, mode_sources, reference_mirror,
+                             supplies, trim_sources)
 
 COPIES = 6              # reference mirror, bias, trim DAC and four OTAs each
 ROLES = 4               # g1..g4 of the filter
@@ -38,7 +39,7 @@ def subckt_lines(paths):
     found = {}
     current = None
     seen = set()
-    lines = (line for path in paths for line in spice._logical_lines(path, seen))
+    lines = (line for path in paths for line in spice.logical_lines(path, seen))
     for line in lines:
         words = re.sub(r"\s*=\s*", "=", line.lower()).split()
         if words[0] == ".subckt":
@@ -119,7 +120,7 @@ def ota_name(copy, role):
 
 
 def ota_fixture(copies=COPIES):
-    lines = supplies() + ["", "* TRIM CODE"] + trim_sources(NOMINAL_CODE)
+    lines = supplies() + ["", "* TRIM CODE"] + trim_sources(NOMINAL_CODE) + ["", "* MODE"] + mode_sources()
     lines += [
         "",
         "* AC DRIVES",
@@ -133,7 +134,7 @@ def ota_fixture(copies=COPIES):
         lines += ["", f"* COPY {copy}"] + reference_mirror(f"_{copy}")
         lines += [
             f"Xbias_{copy} iref_{copy} itail_{copy} vrn_{copy} vrnc_{copy} vbn_{copy} vbnc_{copy} "
-            f"vbpc_{copy} vcm_{copy} vdd vss bias",
+            f"vbpc_{copy} vcm_{copy} vss track pd vdd vss bias",
             f"Xtrim_{copy} itail_{copy} vrn_{copy} vrnc_{copy} trim0 trim1 trim2 trim3 trim4 trim5 "
             "vdd vss trimdac",
         ]

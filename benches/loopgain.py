@@ -1,24 +1,62 @@
 import math
-import os
-import sys
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from mintrio.bench import report
 from mintrio.spice import read_raw
 
 CODES = (0, 21, 63)
-PROBES = {
-    "g1": ("lp1", "v(xdut{code}.xfilter.n2)", "v(xdut{code}.xfilter.g1n)", "i(v.xdut{code}.xfilter.vlp1)"),
-    "g2": ("lp2", "v(iin{code})", "v(xdut{code}.xfilter.g2n)", "i(v.xdut{code}.xfilter.vlp2)"),
-}
-BIAS_PROBE = ("lpb", "v(xdut{code}.vbpc)", "v(xdut{code}.xbias.vbpcb)", "i(v.xdut{code}.xbias.vlpb)")
 
 
 class LoopError(RuntimeError):
     pass
 
+
+def tag(code, track=0):
+    """Suffix of the device under test at CODE, with a t when it runs with track = 1."""
+    return f"{code}t" if track else f"{code}"
+
+
+IREF_TAGS = tuple(tag(code) for code in CODES)
+TRACK_TAGS = tuple(tag(code, 1) for code in CODES)
+
+
+@dataclass(frozen=True)
+class LoopProbe:
+    name: str       # sources v{name} and i{name}
+    scope: str      # instance path of the sources
+    driver: str     # node on the driving side
+    load: str       # node on the loaded side
+
+    def voltages(self, tag):
+        return f"v({self.driver.format(tag=tag)})", f"v({self.load.format(tag=tag)})"
+
+    def current(self, tag):
+        return f"i(v.{self.scope.format(tag=tag)}.v{self.name})"
+
+    def sources(self, tag):
+        scope = self.scope.format(tag=tag)
+        return f"@v.{scope}.v{self.name}[acmag]", f"@i.{scope}.i{self.name}[acmag]"
+
+
+PROBES = {
+    "g1": LoopProbe("lp1", "xdut{tag}.xfilter", "xdut{tag}.xfilter.n2", "xdut{tag}.xfilter.g1n"),
+    "g2": LoopProbe("lp2", "xdut{tag}.xfilter", "iin{tag}", "xdut{tag}.xfilter.g2n"),
+}
+BIAS_PROBE = LoopProbe("lpb", "xdut{tag}.xbias", "xdut{tag}.vbpc", "xdut{tag}.xbias.vbpcb")
+REFERENCE_PROBE = LoopProbe("lpt", "xdut{tag}.xbias", "xdut{tag}.xbias.tp", "xdut{tag}.xbias.tpb")
+
+# Probe and the devices under test at which it is driven
+RUNS = (
+    (PROBES["g1"], IREF_TAGS),
+    (PROBES["g2"], IREF_TAGS),
+    (BIAS_PROBE, IREF_TAGS + TRACK_TAGS),
+    (REFERENCE_PROBE, TRACK_TAGS),
+)
+
+
+# LOOP-GAIN MATHS
 
 def loop_gain(tv, ti):
     """Loop gain from the voltage ratio -v(driver)/v(load) and the current ratio -i/(i + 1).
@@ -59,45 +97,50 @@ def peak_gain_db(gain):
     return float(20 * np.log10(np.max(np.abs(gain))))
 
 
-def probe_gains(folder, probe, driver, load, source):
-    """Frequency and the loop gain at each code, from the two runs of one probe."""
-    voltage = read_raw(folder / f"{probe}_v.raw")[-1]
-    current = read_raw(folder / f"{probe}_i.raw")[-1]
+def peak_gain(freq, gain):
+    """Largest |T| in dB and the frequency where it lies."""
+    freq = np.asarray(freq, dtype=float)
+    gain = np.asarray(gain, dtype=complex)
+    if freq.shape != gain.shape:
+        raise LoopError("loop gain and frequency differ in shape")
+    level = peak_gain_db(gain)
+    return level, float(freq[np.argmax(np.abs(gain))])
+
+
+# READING THE RUNS
+
+def probe_gains(folder, probe, tags):
+    """Frequency and the loop gain at each device under test, from the two runs of one probe."""
+    voltage = read_raw(Path(folder) / f"{probe.name}_v.raw")[-1]
+    current = read_raw(Path(folder) / f"{probe.name}_i.raw")[-1]
     freq = voltage["frequency"].real
-    if not np.allclose(freq, current["frequency"].real):
-        raise LoopError(f"the two runs of probe {probe} differ in frequency")
+    if freq.shape != current["frequency"].shape or not np.allclose(freq, current["frequency"].real):
+        raise LoopError(f"the two runs of probe {probe.name} differ in frequency")
     gains = {}
-    for code in CODES:
-        tv = -voltage[driver.format(code=code)] / voltage[load.format(code=code)]
-        ti = current_ratio(current[source.format(code=code)])
-        gains[code] = loop_gain(tv, ti)
+    for name in tags:
+        driver, load = probe.voltages(name)
+        tv = -voltage[driver] / voltage[load]
+        ti = current_ratio(current[probe.current(name)])
+        gains[name] = loop_gain(tv, ti)
     return freq, gains
 
 
 def margins(folder):
-    folder = Path(folder)
     figures = {}
     for loop, probe in PROBES.items():
-        freq, gains = probe_gains(folder, *probe)
+        freq, gains = probe_gains(folder, probe, IREF_TAGS)
         for code in CODES:
-            figures[f"pm_{loop}_code{code}_deg"] = phase_margin(freq, gains[code])
+            figures[f"pm_{loop}_code{code}_deg"] = phase_margin(freq, gains[tag(code)])
     for loop in PROBES:
         figures[f"pm_{loop}_deg"] = min(figures[f"pm_{loop}_code{code}_deg"] for code in CODES)
     figures["phase_margin_deg"] = min(figures[f"pm_{loop}_deg"] for loop in PROBES)
 
-    _, gains = probe_gains(folder, *BIAS_PROBE)
-    figures["bias_loop_gain_db"] = max(peak_gain_db(gains[code]) for code in CODES)
+    _, gains = probe_gains(folder, BIAS_PROBE, IREF_TAGS + TRACK_TAGS)
+    figures["bias_loop_gain_db"] = max(peak_gain_db(gains[name]) for name in IREF_TAGS)
+    figures["track_bias_loop_gain_db"] = max(peak_gain_db(gains[name]) for name in TRACK_TAGS)
+
+    freq, gains = probe_gains(folder, REFERENCE_PROBE, TRACK_TAGS)
+    level, where = max(peak_gain(freq, gains[name]) for name in TRACK_TAGS)
+    figures["track_loop_gain_db"] = level
+    figures["track_loop_peak_khz"] = where / 1e3
     return figures
-
-
-def main():
-    try:
-        report(margins(os.environ.get("SIGNOFF_DIR", ".")))
-    except RuntimeError as error:
-        print(f"loopgain: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

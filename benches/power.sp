@@ -27,6 +27,13 @@ Rc63b3 high c63b3 1k
 Rc63b4 high c63b4 1k
 Rc63b5 high c63b5 1k
 
+* MODE PINS
+* iref mode, powered
+Rtrack21 0 track21 1k
+Rpd21 0 pd21 1k
+Rtrack63 0 track63 1k
+Rpd63 0 pd63 1k
+
 * PHOTODIODES
 Cpd21 iin21 0 2p
 Cpd63 iin63 0 2p
@@ -46,8 +53,8 @@ XMcg63 vbench cg_g out63 0 sg13_hv_nmos w=20u l=1u ng=2
 XMsink63 out63 sink_g 0 0 sg13_hv_nmos w=2u l=10u
 
 * DEVICES UNDER TEST
-Xdut21 iin21 out21 iref21 c21b0 c21b1 c21b2 c21b3 c21b4 c21b5 vdd21 0 mintrio
-Xdut63 iin63 out63 iref63 c63b0 c63b1 c63b2 c63b3 c63b4 c63b5 vdd63 0 mintrio
+Xdut21 iin21 out21 iref21 c21b0 c21b1 c21b2 c21b3 c21b4 c21b5 track21 pd21 vdd21 0 mintrio
+Xdut63 iin63 out63 iref63 c63b0 c63b1 c63b2 c63b3 c63b4 c63b5 track63 pd63 vdd63 0 mintrio
 
 .include $ROOT/spice/filter.spice
 .include $ROOT/spice/mintrio.spice

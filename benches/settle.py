@@ -74,16 +74,21 @@ def summarise(table):
     }
 
 
-def main():
+def post(name, figures_of):
+    """Print the figures that FIGURES_OF reads from the run folder, or fail with its error."""
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
-        figures = summarise(read_table(folder / "startup.txt"))
+        figures = figures_of(folder)
     except SettleError as error:
-        print(f"settle: {error}", file=sys.stderr)
+        print(f"{name}: {error}", file=sys.stderr)
         return 1
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    for figure, value in figures.items():
+        print(f"{figure} = {value:.6g}")
     return 0
+
+
+def main():
+    return post("settle", lambda folder: summarise(read_table(folder / "startup.txt")))
 
 
 if __name__ == "__main__":

@@ -1,6 +1,6 @@
 Mintrio start-up from a supply ramp
 
-.param iref_delay=0 iref_on=1
+.param iref_delay=0 iref_on=1 track=0
 
 * SUPPLIES
 * 10 us ramps from zero, iref follows the bench supply unless delayed
@@ -20,6 +20,12 @@ Rtrim3 0 trim3 1k
 Rtrim4 vdd trim4 1k
 Rtrim5 0 trim5 1k
 
+* MODE PINS
+* track follows the supply ramp when set, pd is held low
+Vtrack track_s 0 PWL(0 0 10u {vdd*track})
+Rtrack track_s track 1k
+Rpd 0 pd 1k
+
 * PHOTODIODE
 Cpd iin 0 2p
 
@@ -35,7 +41,7 @@ XMcg vbench cg_g iout 0 sg13_hv_nmos w=20u l=1u ng=2
 XMsink iout sink_g 0 0 sg13_hv_nmos w=2u l=10u
 
 * DEVICE UNDER TEST
-Xdut iin iout iref trim0 trim1 trim2 trim3 trim4 trim5 vdd 0 mintrio
+Xdut iin iout iref trim0 trim1 trim2 trim3 trim4 trim5 track pd vdd 0 mintrio
 
 .include $ROOT/spice/filter.spice
 .include $ROOT/spice/mintrio.spice

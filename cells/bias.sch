@@ -4,12 +4,61 @@ K {}
 V {}
 S {}
 E {}
+T {MODE LOGIC} 80 1740 0 0 0.4 0.4 {layer=4}
+T {pdb} 160 1876 0 0 0.25 0.25 {layer=8}
+T {refoff = not (track and pdb)} 580 1876 0 0 0.25 0.25 {layer=8}
+T {refon} 1420 1876 0 0 0.25 0.25 {layer=8}
+T {trackb} 1840 1876 0 0 0.25 0.25 {layer=8}
+T {IREF STEERING} 2600 1740 0 0 0.4 0.4 {layer=4}
+T {passes the iref pin in iref mode} 2680 1876 0 0 0.25 0.25 {layer=8}
+T {sinks the iref pin in track mode} 3100 1876 0 0 0.25 0.25 {layer=8}
+T {holds ir, the DAC and the
+start-up off in pd} 3520 1876 0 0 0.25 0.25 {layer=8}
+T {CONSTANT-GM REFERENCE} 80 2340 0 0 0.4 0.4 {layer=4}
+T {twice MP2, so MG1 runs at
+twice the current of MG2} 160 2476 0 0 0.25 0.25 {layer=8}
+T {mirror diode, long for
+matching} 580 2476 0 0 0.25 0.25 {layer=8}
+T {2/3 of MG1 into ir, 10 uA
+at tt and 27 C} 1000 2476 0 0 0.25 0.25 {layer=8}
+T {feeds the cascode gate} 1420 2476 0 0 0.25 0.25 {layer=8}
+T {cascodes hold MG1 and MG2 at
+equal drain voltage, so no
+DIBL term enters I R} 160 2676 0 0 0.25 0.25 {layer=8}
+T {a quarter of one pair device,
+at the pair's density at code 21} 160 2876 0 0 0.25 0.25 {layer=8}
+T {8 times MG1 at half its
+current, ln 16 in I R} 580 2876 0 0 0.25 0.25 {layer=8}
+T {sets gm of MG1 to 1/R times
+a fixed factor, 13.5 kOhm} 580 3036 0 0 0.25 0.25 {layer=8}
+T {0.65 kOhm, sets the TC of
+RG1 + RG2 near +60 ppm/K, which
+holds f0 at one code} 580 3196 0 0 0.25 0.25 {layer=8}
+T {cascode gate about 0.35 V
+above tn} 1420 2676 0 0 0.25 0.25 {layer=8}
+T {0.6 pF, dominant pole on tp
+keeps the loop gain low at
+every frequency} 1820 2516 0 0 0.25 0.25 {layer=8}
+T {REFERENCE START-UP} 2600 2340 0 0 0.4 0.4 {layer=4}
+T {weak pull-up, off while the
+reference is disabled} 2680 2476 0 0 0.25 0.25 {layer=8}
+T {pulls tp down until vct is up} 3100 2476 0 0 0.25 0.25 {layer=8}
+T {ends the start-up once vct is up} 2680 2676 0 0 0.25 0.25 {layer=8}
+T {holds the start-up off} 3100 2676 0 0 0.25 0.25 {layer=8}
+T {tp to vdd while disabled} 3520 2476 0 0 0.25 0.25 {layer=8}
+T {tn to vss while disabled} 3520 2676 0 0 0.25 0.25 {layer=8}
+T {POWER-DOWN} 80 3340 0 0 0.4 0.4 {layer=4}
+T {tail line off} 160 3476 0 0 0.25 0.25 {layer=8}
+T {NMOS cascode line off} 580 3476 0 0 0.25 0.25 {layer=8}
+T {PMOS cascode line off} 1000 3476 0 0 0.25 0.25 {layer=8}
+T {vcm off} 1420 3476 0 0 0.25 0.25 {layer=8}
+T {itail copies off} 1840 3476 0 0 0.25 0.25 {layer=8}
+T {holds the bias start-up off} 2260 3476 0 0 0.25 0.25 {layer=8}
+T {holds n1 near vss, so ambient
+light can't pull it below
+ground, about 0.5 kOhm} 2680 3476 0 0 0.25 0.25 {layer=8}
 T {diode for the trimmed current,
 same unit as every itail copy} 270 -24 0 1 0.25 0.25 {layer=8}
-T {loop probe for the stability bench,
-zero in operation: Vlpb breaks the
-vbn-vbpc loop, Ilpb injects on the
-MBc side} 600 310 0 0 0.25 0.25 {layer=8}
 T {1:1 copy of itail,
 long for mirror matching} 1030 -24 0 0 0.25 0.25 {layer=8}
 T {cascode on vbpc,
@@ -45,7 +94,7 @@ T {PMOS CASCODE GATE LINE} 2320 -200 0 0 0.4 0.4 {layer=4}
 T {pulls vbpc down until vbn
 is up, small and long} 270 1136 0 1 0.25 0.25 {layer=8}
 T {weak pull-up, draws little
-current once MS3 is on} 930 976 0 0 0.25 0.25 {layer=8}
+current once MS3 is on, off in pd} 930 976 0 0 0.25 0.25 {layer=8}
 T {turns the start-up off once
 vbn is up, overrides MS4} 930 1136 0 0 0.25 0.25 {layer=8}
 T {pulls itail down until vbn
@@ -96,12 +145,7 @@ N 920 220 980 220 {lab=vbn}
 N 860 320 880 320 {lab=vbn}
 N 860 260 860 320 {lab=vbn}
 N 860 260 920 260 {lab=vbn}
-N 800 160 880 160 {lab=vbpcb}
-N 720 160 800 160 {lab=vbpcb}
-N 800 160 800 190 {lab=vbpcb}
-N 800 250 800 270 {lab=vbpc}
-N 720 160 720 190 {lab=vbpcb}
-N 720 250 720 270 {lab=vss}
+N 800 160 880 160 {lab=vbpc}
 N 1420 0 1460 0 {lab=vdd}
 N 1420 160 1460 160 {lab=vdd}
 N 1420 320 1460 320 {lab=vss}
@@ -124,7 +168,7 @@ N 1920 0 1960 0 {lab=vdd}
 N 1920 160 1960 160 {lab=vdd}
 N 1920 320 1960 320 {lab=vss}
 N 1920 -100 1920 -30 {lab=vdd}
-N 1920 30 1920 130 {lab=pd}
+N 1920 30 1920 130 {lab=pdc}
 N 1920 190 1920 220 {lab=vrnc}
 N 1920 220 1920 260 {lab=vrnc}
 N 1920 260 1920 290 {lab=vrnc}
@@ -173,7 +217,7 @@ N 380 1090 380 1130 {lab=vbpc}
 N 380 1190 380 1240 {lab=s1}
 N 820 1000 860 1000 {lab=vdd}
 N 820 1160 860 1160 {lab=vss}
-N 760 1000 780 1000 {lab=vss}
+N 760 1000 780 1000 {lab=pd}
 N 760 1160 780 1160 {lab=vbn}
 N 820 900 820 970 {lab=vdd}
 N 820 1030 820 1070 {lab=sense}
@@ -196,18 +240,18 @@ N 380 1240 1260 1240 {lab=s1}
 N 1740 1320 1780 1320 {lab=vss}
 N 1740 1480 1780 1480 {lab=vss}
 N 1680 1480 1700 1480 {lab=vdd}
-N 1650 1320 1700 1320 {lab=iref}
-N 1650 1260 1650 1320 {lab=iref}
-N 1650 1260 1740 1260 {lab=iref}
-N 1300 1320 1650 1320 {lab=iref}
-N 1740 1090 1740 1160 {lab=iref}
-N 1740 1160 1740 1260 {lab=iref}
-N 1740 1260 1740 1290 {lab=iref}
-N 1680 1090 1740 1090 {lab=iref}
+N 1650 1320 1700 1320 {lab=ir}
+N 1650 1260 1650 1320 {lab=ir}
+N 1650 1260 1740 1260 {lab=ir}
+N 1300 1320 1650 1320 {lab=ir}
+N 1740 1090 1740 1160 {lab=ir}
+N 1740 1160 1740 1260 {lab=ir}
+N 1740 1260 1740 1290 {lab=ir}
+N 1680 1090 1740 1090 {lab=ir}
 N 1740 1350 1740 1450 {lab=sr}
 N 1740 1510 1740 1580 {lab=vss}
-N 1740 1160 2140 1160 {lab=iref}
-N 2140 1160 2140 1190 {lab=iref}
+N 1740 1160 2140 1160 {lab=ir}
+N 2140 1160 2140 1190 {lab=ir}
 N 2140 1250 2140 1300 {lab=vrn}
 N 2140 1300 2200 1300 {lab=vrn}
 N 2820 1000 2860 1000 {lab=vdd}
@@ -279,15 +323,7 @@ C {devices/lab_pin.sym} 960 0 0 1 {name=p3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 960 160 0 1 {name=p4 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 960 320 0 1 {name=p5 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 920 100 0 1 {name=p6 sig_type=std_logic lab=pb}
-C {devices/lab_wire.sym} 840 160 0 0 {name=p8 sig_type=std_logic lab=vbpcb}
-C {devices/vsource.sym} 800 220 2 0 {name=Vlpb
-value=0
-}
-C {devices/isource.sym} 720 220 2 0 {name=Ilpb
-value=0
-}
-C {devices/lab_pin.sym} 800 270 0 0 {name=p9 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 720 270 0 0 {name=p10 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 800 160 0 0 {name=p8 sig_type=std_logic lab=vbpc}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 0 0 0 {name=MC
 l=1.2u
 w=12u
@@ -354,7 +390,7 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1960 0 0 1 {name=p19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1960 160 0 1 {name=p20 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1960 320 0 1 {name=p21 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1920 100 0 1 {name=p22 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1920 100 0 1 {name=p22 sig_type=std_logic lab=pdc}
 C {devices/lab_pin.sym} 1860 160 0 0 {name=p24 sig_type=std_logic lab=vbpc}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=MPA
 l=0.6u
@@ -413,7 +449,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 860 1000 0 1 {name=p35 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 860 1160 0 1 {name=p36 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 760 1000 0 0 {name=p37 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 760 1000 0 0 {name=p37 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 760 1160 0 0 {name=p38 sig_type=std_logic lab=vbn}
 C {devices/lab_pin.sym} 820 1085 0 1 {name=p39 sig_type=std_logic lab=sense}
 C {devices/lab_pin.sym} 820 1210 0 1 {name=p40 sig_type=std_logic lab=vss}
@@ -525,7 +561,7 @@ spiceprefix=X
 C {devices/lab_wire.sym} 3080 1220 0 1 {name=p59 sig_type=std_logic lab=vraw}
 C {devices/lab_pin.sym} 740 900 0 0 {name=p61 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 1580 0 0 {name=p62 sig_type=std_logic lab=vss}
-C {devices/iopin.sym} 1680 1090 0 1 {name=p48 lab=iref}
+C {devices/lab_pin.sym} 1680 1090 0 0 {name=p48 sig_type=std_logic lab=ir}
 C {devices/iopin.sym} 320 120 0 1 {name=p2 lab=itail}
 C {devices/opin.sym} 2200 1300 0 0 {name=p50 lab=vrn}
 C {devices/opin.sym} 1980 220 0 0 {name=p23 lab=vrnc}
@@ -535,3 +571,612 @@ C {devices/opin.sym} 2480 220 0 0 {name=p29 lab=vbpc}
 C {devices/opin.sym} 3440 1350 0 0 {name=p60 lab=vcm}
 C {devices/iopin.sym} 300 -100 0 1 {name=p31 lab=vdd}
 C {devices/iopin.sym} 300 580 0 1 {name=p32 lab=vss}
+N 100 1800 140 1800 {lab=track}
+N 300 1800 340 1800 {lab=pd}
+N 120 1870 120 1850 {lab=vdd}
+N 120 1930 120 1950 {lab=pdb}
+N 80 1900 60 1900 {lab=pd}
+N 120 1900 140 1900 {lab=vdd}
+N 120 2030 120 2010 {lab=pdb}
+N 120 2090 120 2110 {lab=vss}
+N 80 2060 60 2060 {lab=pd}
+N 120 2060 140 2060 {lab=vss}
+N 540 1870 540 1850 {lab=vdd}
+N 540 1930 540 1950 {lab=refoff}
+N 500 1900 480 1900 {lab=track}
+N 540 1900 560 1900 {lab=vdd}
+N 960 1870 960 1850 {lab=vdd}
+N 960 1930 960 1950 {lab=refoff}
+N 920 1900 900 1900 {lab=pdb}
+N 960 1900 980 1900 {lab=vdd}
+N 540 2030 540 2010 {lab=refoff}
+N 540 2090 540 2110 {lab=nx}
+N 500 2060 480 2060 {lab=track}
+N 540 2060 560 2060 {lab=vss}
+N 540 2190 540 2170 {lab=nx}
+N 540 2250 540 2270 {lab=vss}
+N 500 2220 480 2220 {lab=pdb}
+N 540 2220 560 2220 {lab=vss}
+N 1380 1870 1380 1850 {lab=vdd}
+N 1380 1930 1380 1950 {lab=refon}
+N 1340 1900 1320 1900 {lab=refoff}
+N 1380 1900 1400 1900 {lab=vdd}
+N 1380 2030 1380 2010 {lab=refon}
+N 1380 2090 1380 2110 {lab=vss}
+N 1340 2060 1320 2060 {lab=refoff}
+N 1380 2060 1400 2060 {lab=vss}
+N 1800 1870 1800 1850 {lab=vdd}
+N 1800 1930 1800 1950 {lab=trackb}
+N 1760 1900 1740 1900 {lab=track}
+N 1800 1900 1820 1900 {lab=vdd}
+N 1800 2030 1800 2010 {lab=trackb}
+N 1800 2090 1800 2110 {lab=vss}
+N 1760 2060 1740 2060 {lab=track}
+N 1800 2060 1820 2060 {lab=vss}
+N 2520 1800 2560 1800 {lab=iref}
+N 2640 1870 2640 1850 {lab=iref}
+N 2640 1930 2640 1950 {lab=ir}
+N 2600 1900 2580 1900 {lab=trackb}
+N 2640 1900 2660 1900 {lab=vss}
+N 3060 1870 3060 1850 {lab=iref}
+N 3060 1930 3060 1950 {lab=vss}
+N 3020 1900 3000 1900 {lab=track}
+N 3060 1900 3080 1900 {lab=vss}
+N 3480 1870 3480 1850 {lab=ir}
+N 3480 1930 3480 1950 {lab=vss}
+N 3440 1900 3420 1900 {lab=pd}
+N 3480 1900 3500 1900 {lab=vss}
+N 120 2470 120 2450 {lab=vdd}
+N 120 2530 120 2550 {lab=tn}
+N 80 2500 60 2500 {lab=tp}
+N 120 2500 140 2500 {lab=vdd}
+N 540 2470 540 2450 {lab=vdd}
+N 540 2530 540 2550 {lab=tp}
+N 500 2500 480 2500 {lab=tp}
+N 540 2500 560 2500 {lab=vdd}
+N 960 2470 960 2450 {lab=vdd}
+N 960 2530 960 2550 {lab=ir}
+N 920 2500 900 2500 {lab=tp}
+N 960 2500 980 2500 {lab=vdd}
+N 1380 2470 1380 2450 {lab=vdd}
+N 1380 2530 1380 2550 {lab=vct}
+N 1340 2500 1320 2500 {lab=tp}
+N 1380 2500 1400 2500 {lab=vdd}
+N 120 2670 120 2650 {lab=tn}
+N 120 2730 120 2750 {lab=tg1}
+N 80 2700 60 2700 {lab=vct}
+N 120 2700 140 2700 {lab=vss}
+N 120 2870 120 2850 {lab=tg1}
+N 120 2930 120 2950 {lab=vss}
+N 80 2900 60 2900 {lab=tn}
+N 120 2900 140 2900 {lab=vss}
+N 540 2670 540 2650 {lab=tp}
+N 540 2730 540 2750 {lab=tg2}
+N 500 2700 480 2700 {lab=vct}
+N 540 2700 560 2700 {lab=vss}
+N 540 2870 540 2850 {lab=tg2}
+N 540 2930 540 2950 {lab=tr}
+N 500 2900 480 2900 {lab=tn}
+N 540 2900 560 2900 {lab=vss}
+N 540 3030 540 3010 {lab=tr}
+N 540 3090 540 3110 {lab=tx}
+N 540 3190 540 3170 {lab=tx}
+N 540 3250 540 3270 {lab=vss}
+N 1380 2670 1380 2650 {lab=vct}
+N 1380 2730 1380 2750 {lab=vss}
+N 1340 2700 1320 2700 {lab=vct}
+N 1380 2700 1400 2700 {lab=vss}
+N 1780 2510 1780 2490 {lab=tp}
+N 1780 2570 1780 2590 {lab=vdd}
+N 2640 2470 2640 2450 {lab=vdd}
+N 2640 2530 2640 2550 {lab=tsu}
+N 2600 2500 2580 2500 {lab=refoff}
+N 2640 2500 2660 2500 {lab=vdd}
+N 3060 2470 3060 2450 {lab=tp}
+N 3060 2530 3060 2550 {lab=vss}
+N 3020 2500 3000 2500 {lab=tsu}
+N 3060 2500 3080 2500 {lab=vss}
+N 2640 2670 2640 2650 {lab=tsu}
+N 2640 2730 2640 2750 {lab=vss}
+N 2600 2700 2580 2700 {lab=vct}
+N 2640 2700 2660 2700 {lab=vss}
+N 3060 2670 3060 2650 {lab=tsu}
+N 3060 2730 3060 2750 {lab=vss}
+N 3020 2700 3000 2700 {lab=refoff}
+N 3060 2700 3080 2700 {lab=vss}
+N 3480 2470 3480 2450 {lab=vdd}
+N 3480 2530 3480 2550 {lab=tp}
+N 3440 2500 3420 2500 {lab=refon}
+N 3480 2500 3500 2500 {lab=vdd}
+N 3480 2670 3480 2650 {lab=tn}
+N 3480 2730 3480 2750 {lab=vss}
+N 3440 2700 3420 2700 {lab=refoff}
+N 3480 2700 3500 2700 {lab=vss}
+N 100 3400 140 3400 {lab=n1}
+N 120 3470 120 3450 {lab=vbn}
+N 120 3530 120 3550 {lab=vss}
+N 80 3500 60 3500 {lab=pd}
+N 120 3500 140 3500 {lab=vss}
+N 540 3470 540 3450 {lab=vbnc}
+N 540 3530 540 3550 {lab=vss}
+N 500 3500 480 3500 {lab=pd}
+N 540 3500 560 3500 {lab=vss}
+N 960 3470 960 3450 {lab=vdd}
+N 960 3530 960 3550 {lab=vbpc}
+N 920 3500 900 3500 {lab=pdb}
+N 960 3500 980 3500 {lab=vdd}
+N 1380 3470 1380 3450 {lab=vcm}
+N 1380 3530 1380 3550 {lab=vss}
+N 1340 3500 1320 3500 {lab=pd}
+N 1380 3500 1400 3500 {lab=vss}
+N 1800 3470 1800 3450 {lab=vdd}
+N 1800 3530 1800 3550 {lab=itail}
+N 1760 3500 1740 3500 {lab=pdb}
+N 1800 3500 1820 3500 {lab=vdd}
+N 2220 3470 2220 3450 {lab=sense}
+N 2220 3530 2220 3550 {lab=vss}
+N 2180 3500 2160 3500 {lab=pd}
+N 2220 3500 2240 3500 {lab=vss}
+N 2640 3470 2640 3450 {lab=n1}
+N 2640 3530 2640 3550 {lab=vss}
+N 2600 3500 2580 3500 {lab=pd}
+N 2640 3500 2660 3500 {lab=vss}
+C {devices/ipin.sym} 100 1800 0 1 {name=p101 lab=track}
+C {devices/lab_pin.sym} 140 1800 0 1 {name=p102 sig_type=std_logic lab=track}
+C {devices/ipin.sym} 300 1800 0 1 {name=p103 lab=pd}
+C {devices/lab_pin.sym} 340 1800 0 1 {name=p104 sig_type=std_logic lab=pd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 1900 0 0 {name=MLP1
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 1850 0 1 {name=p105 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 120 1950 0 1 {name=p106 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 60 1900 0 0 {name=p107 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 140 1900 0 1 {name=p108 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 2060 0 0 {name=MLN1
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 2010 0 1 {name=p109 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 120 2110 0 1 {name=p110 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 60 2060 0 0 {name=p111 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 140 2060 0 1 {name=p112 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 1900 0 0 {name=MLP2
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 1850 0 1 {name=p113 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 540 1950 0 1 {name=p114 sig_type=std_logic lab=refoff}
+C {devices/lab_pin.sym} 480 1900 0 0 {name=p115 sig_type=std_logic lab=track}
+C {devices/lab_pin.sym} 560 1900 0 1 {name=p116 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 1900 0 0 {name=MLP3
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 960 1850 0 1 {name=p117 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 960 1950 0 1 {name=p118 sig_type=std_logic lab=refoff}
+C {devices/lab_pin.sym} 900 1900 0 0 {name=p119 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 980 1900 0 1 {name=p120 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 2060 0 0 {name=MLN2
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 2010 0 1 {name=p121 sig_type=std_logic lab=refoff}
+C {devices/lab_pin.sym} 540 2110 0 1 {name=p122 sig_type=std_logic lab=nx}
+C {devices/lab_pin.sym} 480 2060 0 0 {name=p123 sig_type=std_logic lab=track}
+C {devices/lab_pin.sym} 560 2060 0 1 {name=p124 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 2220 0 0 {name=MLN3
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 2170 0 1 {name=p125 sig_type=std_logic lab=nx}
+C {devices/lab_pin.sym} 540 2270 0 1 {name=p126 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 480 2220 0 0 {name=p127 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 560 2220 0 1 {name=p128 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 1900 0 0 {name=MLP4
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 1850 0 1 {name=p129 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1380 1950 0 1 {name=p130 sig_type=std_logic lab=refon}
+C {devices/lab_pin.sym} 1320 1900 0 0 {name=p131 sig_type=std_logic lab=refoff}
+C {devices/lab_pin.sym} 1400 1900 0 1 {name=p132 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 2060 0 0 {name=MLN4
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 2010 0 1 {name=p133 sig_type=std_logic lab=refon}
+C {devices/lab_pin.sym} 1380 2110 0 1 {name=p134 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 2060 0 0 {name=p135 sig_type=std_logic lab=refoff}
+C {devices/lab_pin.sym} 1400 2060 0 1 {name=p136 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1780 1900 0 0 {name=MLP5
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1800 1850 0 1 {name=p137 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1800 1950 0 1 {name=p138 sig_type=std_logic lab=trackb}
+C {devices/lab_pin.sym} 1740 1900 0 0 {name=p139 sig_type=std_logic lab=track}
+C {devices/lab_pin.sym} 1820 1900 0 1 {name=p140 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1780 2060 0 0 {name=MLN5
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1800 2010 0 1 {name=p141 sig_type=std_logic lab=trackb}
+C {devices/lab_pin.sym} 1800 2110 0 1 {name=p142 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1740 2060 0 0 {name=p143 sig_type=std_logic lab=track}
+C {devices/lab_pin.sym} 1820 2060 0 1 {name=p144 sig_type=std_logic lab=vss}
+C {devices/iopin.sym} 2520 1800 0 1 {name=p145 lab=iref}
+C {devices/lab_pin.sym} 2560 1800 0 1 {name=p146 sig_type=std_logic lab=iref}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2620 1900 0 0 {name=MIP
+l=0.45u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2640 1850 0 1 {name=p147 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 2640 1950 0 1 {name=p148 sig_type=std_logic lab=ir}
+C {devices/lab_pin.sym} 2580 1900 0 0 {name=p149 sig_type=std_logic lab=trackb}
+C {devices/lab_pin.sym} 2660 1900 0 1 {name=p150 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3040 1900 0 0 {name=MIT
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3060 1850 0 1 {name=p151 sig_type=std_logic lab=iref}
+C {devices/lab_pin.sym} 3060 1950 0 1 {name=p152 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3000 1900 0 0 {name=p153 sig_type=std_logic lab=track}
+C {devices/lab_pin.sym} 3080 1900 0 1 {name=p154 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3460 1900 0 0 {name=MIH
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3480 1850 0 1 {name=p155 sig_type=std_logic lab=ir}
+C {devices/lab_pin.sym} 3480 1950 0 1 {name=p156 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3420 1900 0 0 {name=p157 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 3500 1900 0 1 {name=p158 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 2500 0 0 {name=MP1
+l=2u
+w=12u
+ng=6
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 2450 0 1 {name=p159 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 120 2550 0 1 {name=p160 sig_type=std_logic lab=tn}
+C {devices/lab_pin.sym} 60 2500 0 0 {name=p161 sig_type=std_logic lab=tp}
+C {devices/lab_pin.sym} 140 2500 0 1 {name=p162 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 520 2500 0 0 {name=MP2
+l=2u
+w=6u
+ng=3
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 2450 0 1 {name=p163 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 540 2550 0 1 {name=p164 sig_type=std_logic lab=tp}
+C {devices/lab_pin.sym} 480 2500 0 0 {name=p165 sig_type=std_logic lab=tp}
+C {devices/lab_pin.sym} 560 2500 0 1 {name=p166 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 2500 0 0 {name=MP3
+l=2u
+w=8u
+ng=4
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 960 2450 0 1 {name=p167 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 960 2550 0 1 {name=p168 sig_type=std_logic lab=ir}
+C {devices/lab_pin.sym} 900 2500 0 0 {name=p169 sig_type=std_logic lab=tp}
+C {devices/lab_pin.sym} 980 2500 0 1 {name=p170 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1360 2500 0 0 {name=MP4
+l=2u
+w=4u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 2450 0 1 {name=p171 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1380 2550 0 1 {name=p172 sig_type=std_logic lab=vct}
+C {devices/lab_pin.sym} 1320 2500 0 0 {name=p173 sig_type=std_logic lab=tp}
+C {devices/lab_pin.sym} 1400 2500 0 1 {name=p174 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 2700 0 0 {name=MC1
+l=0.5u
+w=13u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 2650 0 1 {name=p175 sig_type=std_logic lab=tn}
+C {devices/lab_pin.sym} 120 2750 0 1 {name=p176 sig_type=std_logic lab=tg1}
+C {devices/lab_pin.sym} 60 2700 0 0 {name=p177 sig_type=std_logic lab=vct}
+C {devices/lab_pin.sym} 140 2700 0 1 {name=p178 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 2900 0 0 {name=MG1
+l=0.5u
+w=13u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 2850 0 1 {name=p179 sig_type=std_logic lab=tg1}
+C {devices/lab_pin.sym} 120 2950 0 1 {name=p180 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 60 2900 0 0 {name=p181 sig_type=std_logic lab=tn}
+C {devices/lab_pin.sym} 140 2900 0 1 {name=p182 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 2700 0 0 {name=MC2
+l=0.5u
+w=52u
+ng=8
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 2650 0 1 {name=p183 sig_type=std_logic lab=tp}
+C {devices/lab_pin.sym} 540 2750 0 1 {name=p184 sig_type=std_logic lab=tg2}
+C {devices/lab_pin.sym} 480 2700 0 0 {name=p185 sig_type=std_logic lab=vct}
+C {devices/lab_pin.sym} 560 2700 0 1 {name=p186 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 2900 0 0 {name=MG2
+l=0.5u
+w=104u
+ng=16
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 2850 0 1 {name=p187 sig_type=std_logic lab=tg2}
+C {devices/lab_pin.sym} 540 2950 0 1 {name=p188 sig_type=std_logic lab=tr}
+C {devices/lab_pin.sym} 480 2900 0 0 {name=p189 sig_type=std_logic lab=tn}
+C {devices/lab_pin.sym} 560 2900 0 1 {name=p190 sig_type=std_logic lab=vss}
+C {sg13g2_pr/rppd.sym} 540 3060 0 0 {name=RG1
+w=2u
+l=104u
+model=rppd
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 540 3010 0 1 {name=p191 sig_type=std_logic lab=tr}
+C {devices/lab_pin.sym} 540 3110 0 1 {name=p192 sig_type=std_logic lab=tx}
+C {sg13g2_pr/rhigh.sym} 540 3220 0 0 {name=RG2
+w=4u
+l=1.9u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {devices/lab_pin.sym} 540 3170 0 1 {name=p193 sig_type=std_logic lab=tx}
+C {devices/lab_pin.sym} 540 3270 0 1 {name=p194 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 2700 0 0 {name=MGC
+l=4u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 2650 0 1 {name=p195 sig_type=std_logic lab=vct}
+C {devices/lab_pin.sym} 1380 2750 0 1 {name=p196 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 2700 0 0 {name=p197 sig_type=std_logic lab=vct}
+C {devices/lab_pin.sym} 1400 2700 0 1 {name=p198 sig_type=std_logic lab=vss}
+C {sg13g2_pr/cap_cmim.sym} 1780 2540 0 0 {name=CT
+model=cap_cmim
+w=20u
+l=20u
+m=1
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1780 2490 0 1 {name=p199 sig_type=std_logic lab=tp}
+C {devices/lab_pin.sym} 1780 2590 0 1 {name=p200 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2620 2500 0 0 {name=MTS2
+l=20u
+w=0.5u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2640 2450 0 1 {name=p201 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2640 2550 0 1 {name=p202 sig_type=std_logic lab=tsu}
+C {devices/lab_pin.sym} 2580 2500 0 0 {name=p203 sig_type=std_logic lab=refoff}
+C {devices/lab_pin.sym} 2660 2500 0 1 {name=p204 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3040 2500 0 0 {name=MTS1
+l=1u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3060 2450 0 1 {name=p205 sig_type=std_logic lab=tp}
+C {devices/lab_pin.sym} 3060 2550 0 1 {name=p206 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3000 2500 0 0 {name=p207 sig_type=std_logic lab=tsu}
+C {devices/lab_pin.sym} 3080 2500 0 1 {name=p208 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2620 2700 0 0 {name=MTS3
+l=1u
+w=2u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2640 2650 0 1 {name=p209 sig_type=std_logic lab=tsu}
+C {devices/lab_pin.sym} 2640 2750 0 1 {name=p210 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2580 2700 0 0 {name=p211 sig_type=std_logic lab=vct}
+C {devices/lab_pin.sym} 2660 2700 0 1 {name=p212 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3040 2700 0 0 {name=MTS4
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3060 2650 0 1 {name=p213 sig_type=std_logic lab=tsu}
+C {devices/lab_pin.sym} 3060 2750 0 1 {name=p214 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3000 2700 0 0 {name=p215 sig_type=std_logic lab=refoff}
+C {devices/lab_pin.sym} 3080 2700 0 1 {name=p216 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3460 2500 0 0 {name=MTO1
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3480 2450 0 1 {name=p217 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 3480 2550 0 1 {name=p218 sig_type=std_logic lab=tp}
+C {devices/lab_pin.sym} 3420 2500 0 0 {name=p219 sig_type=std_logic lab=refon}
+C {devices/lab_pin.sym} 3500 2500 0 1 {name=p220 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3460 2700 0 0 {name=MTO2
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 3480 2650 0 1 {name=p221 sig_type=std_logic lab=tn}
+C {devices/lab_pin.sym} 3480 2750 0 1 {name=p222 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3420 2700 0 0 {name=p223 sig_type=std_logic lab=refoff}
+C {devices/lab_pin.sym} 3500 2700 0 1 {name=p224 sig_type=std_logic lab=vss}
+C {devices/iopin.sym} 100 3400 0 1 {name=p225 lab=n1}
+C {devices/lab_pin.sym} 140 3400 0 1 {name=p226 sig_type=std_logic lab=n1}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 3500 0 0 {name=MH1
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 120 3450 0 1 {name=p227 sig_type=std_logic lab=vbn}
+C {devices/lab_pin.sym} 120 3550 0 1 {name=p228 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 60 3500 0 0 {name=p229 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 140 3500 0 1 {name=p230 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 520 3500 0 0 {name=MH2
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 540 3450 0 1 {name=p231 sig_type=std_logic lab=vbnc}
+C {devices/lab_pin.sym} 540 3550 0 1 {name=p232 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 480 3500 0 0 {name=p233 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 560 3500 0 1 {name=p234 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 940 3500 0 0 {name=MH3
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 960 3450 0 1 {name=p235 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 960 3550 0 1 {name=p236 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 900 3500 0 0 {name=p237 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 980 3500 0 1 {name=p238 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1360 3500 0 0 {name=MH4
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1380 3450 0 1 {name=p239 sig_type=std_logic lab=vcm}
+C {devices/lab_pin.sym} 1380 3550 0 1 {name=p240 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 3500 0 0 {name=p241 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 1400 3500 0 1 {name=p242 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1780 3500 0 0 {name=MH5
+l=0.45u
+w=2u
+ng=1
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1800 3450 0 1 {name=p243 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 1800 3550 0 1 {name=p244 sig_type=std_logic lab=itail}
+C {devices/lab_pin.sym} 1740 3500 0 0 {name=p245 sig_type=std_logic lab=pdb}
+C {devices/lab_pin.sym} 1820 3500 0 1 {name=p246 sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 3500 0 0 {name=MSH
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2220 3450 0 1 {name=p247 sig_type=std_logic lab=sense}
+C {devices/lab_pin.sym} 2220 3550 0 1 {name=p248 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2160 3500 0 0 {name=p249 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 2240 3500 0 1 {name=p250 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2620 3500 0 0 {name=MN1
+l=0.45u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2640 3450 0 1 {name=p251 sig_type=std_logic lab=n1}
+C {devices/lab_pin.sym} 2640 3550 0 1 {name=p252 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2580 3500 0 0 {name=p253 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 2660 3500 0 1 {name=p254 sig_type=std_logic lab=vss}

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the faults that the review found in the Mintrio plan before design work, followed by cases found after the plan was fixed (rows 9 and 10), the findings of the review of the revised OTA (rows 11 to 13) and one case found while building the OTA model (row 14). Each row gives the failing case, its severity, the fix or the reason there is none yet, and the test or run that covers it. Rows of ``signoff run signoff/mintrio.toml`` are judged at tt, ss_cold, ss_hot and ff_cold, and "each corner" below means those four. The rows, goals and planted faults named below were last judged in the sign-off run recorded in ``doc/runs/signoff_mintrio.csv`` (``make record-signoff`` at commit 1224f4d on 2026-12-25, SIGNOFF PASS), and the records named below give their own runs.
+This table keeps the faults that the review found in the Mintrio plan before design work, followed by cases found after the plan was fixed (rows 9 and 10), the findings of the review of the revised OTA (rows 11 to 13) one case found while building the OTA model (row 14), and the findings of the review of the modes beyond the specification that this work builds (rows 15 to 18). That review's findings on supply rejection and the programmable Q belong to the OTA's revision, which is not built yet. Each row gives the failing case, its severity, the fix or the reason there is none yet, and the test or run that covers it. Rows of ``signoff run signoff/mintrio.toml`` are judged at tt, ss_cold, ss_hot and ff_cold, and "each corner" below means those four. The rows, goals and planted faults named below were last judged in the sign-off run recorded in ``doc/runs/signoff_mintrio.csv`` (``make record-signoff`` at commit 1224f4d on 2026-12-25, SIGNOFF PASS), and the records named below give their own runs.
 
 .. list-table::
    :header-rows: 1
@@ -82,4 +82,23 @@ This table keeps the faults that the review found in the Mintrio plan before des
      - minor
      - No circuit change, since Q holds at every corner with the vcm line as drawn. The model splits the OTA's input capacitance into a part across the inputs (cid) and a part to ground (cic), both measured at each corner.
      - The ``q`` row at each corner on the extracted filter, and ``model_f0`` (within 0.17% of the transistors at every corner, ``doc/model_params.md``).
-
+   * - 15
+     - Track mode spent its one-code budget before the fit. The plan counted only the coefficient of rppd (+1.1% of R at 85 C, -1.0% at -40 C). Trim quantisation at 27 C adds 1.2% at the ff code (near 9, one step 2.4%), a beta multiplier at the pair's density leaves gm +1.8% at -40 C and -1.65% at 85 C (+3.4% and -2.7% in weak inversion), and at ff_cold the total reached 3.0 to 4.6%.
+     - serious
+     - The gm device MG1 of the constant-gm reference is a quarter of one pair device (NMOS, 0.5 um long) at the pair's density at code 21. NMOS cascodes hold MG1 and MG2 at equal drain voltage, and the series rhigh section RG2 sets the resistor's coefficient from the measured drift of f0, not from the resistors alone (``doc/design_notes.md``, Constant-gm reference for track mode). Quantisation and drift together are budgeted at 2%.
+     - The own rows ``track_f0`` and ``track_q`` at each corner, with the code trimmed at 27 C on the corner's process, supply and passives (``one_code`` bench). The one-OTA sweep of both modes at codes 9, 21 and 33 (``make track-sweep``, ``doc/track_sweep.md``).
+   * - 16
+     - In power-down the 10 uA ambient current pulls n1 about half a volt below vss, where the drains on n1 forward-bias into the substrate, and the current sourced into iref keeps flowing.
+     - minor
+     - MN1 holds n1 at vss while pd is high. The iref pin's current is sunk to vss through MIP and MIH, so it does not flow in the IP's supply, and the README states where it goes.
+     - The own rows ``pd_n1`` (n1 at least -100 mV with 10 uA ambient) and ``pd_idd`` (at most 1 uA) at each corner.
+   * - 17
+     - In track mode the ends of the code range follow the reference, about 50 uA of tail at code 0 at ff_cold and 270 uA at code 63 at ss_hot, so the 60 uA floor of the specification no longer holds at code 0.
+     - minor
+     - The least tail is judged at the trimmed code, where it stays above 60 uA, and the tails at codes 0 and 63 are printed beside it.
+     - The own row ``track_tail`` at each corner, with ``one_code.track_tail_code0_ua`` and ``one_code.track_tail_code63_ua`` printed.
+   * - 18
+     - The bias start-up is gated by the reference node. If the reference's current entered elsewhere, the vbn-vbpc loop would never start without iref in track mode, or the tails would double with both currents present.
+     - minor
+     - The reference's output copy MP3 drives the node ir that the start-up watches (the gate of MS1), and MIP detaches the iref pin from it in track mode while MIT sinks the pin's current to vss.
+     - The own rows ``track_startup`` (supply ramp with iref applied) and ``pd_wake`` in both modes at each corner, and ``track_tail`` at each corner.

@@ -1,5 +1,6 @@
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass
 from functools import cached_property
@@ -53,9 +54,12 @@ class Setup:
                 raise BenchError(f"{name} names a missing file {values[name]}")
         return cls(folder, values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"])
 
-    def deck(self, title, body, control):
+    def deck(self, title, body, control, temp=None):
+        """A deck under the sign-off header; TEMP, when given, overrides the corner's temperature."""
         lines = [title, f".include {self.header}", f".include {self.netlist}"]
         lines += [f".include {level}" for level in LEVELS]
+        if temp is not None:
+            lines.append(f".temp {temp:g}")
         lines += ["", body, OPTIONS, "", ".control", control.strip(), ".endc", ".end", ""]
         return "\n".join(lines)
 
@@ -68,6 +72,11 @@ class Setup:
     @property
     def ota_devices(self):
         return list(self.filter_devices)
+
+    @cached_property
+    def tail_devices(self):
+        """Tail node -> the filter's devices whose gate is on vbn, one node for each OTA."""
+        return measure.tail_groups(self.filter_devices, "vbn", "vss")
 
     @cached_property
     def iout_branch(self):
@@ -102,6 +111,21 @@ def read_op(path, devices):
     return idd, table
 
 
+def temperatures(log):
+    """Every temperature at which the log says ngspice ran an analysis."""
+    return [float(value) for value in re.findall(r"Doing analysis at TEMP\s*=\s*(\S+)", log)]
+
+
+def temperature_check(log, temp, where):
+    """Raise unless every analysis in the log ran at TEMP (in C)."""
+    seen = temperatures(log)
+    if not seen:
+        raise BenchError(f"{where}: the log names no analysis temperature")
+    wrong = [value for value in seen if abs(value - temp) > 1e-6]
+    if wrong:
+        raise BenchError(f"{where}: ran at {wrong[0]:g} C, not {temp:g} C")
+
+
 def bias_check(idd):
     if idd < BIAS_UP_A:
         raise BenchError(f"supply current {idd * 1e3:.3g} mA: the bias did not come up")
@@ -130,9 +154,14 @@ class AcResult:
         return self.fit.f0
 
 
-def ac_response(setup, code, viout=VIOUT, idc=0.0, name=None):
-    """One AC run of the whole IP at a trim code, fitted."""
-    name = name or f"ac_{code}_{viout:g}_{idc:g}".replace(".", "p")
+def ac_response(setup, code, viout=VIOUT, idc=0.0, name=None, track=0, temp=None):
+    """One AC run of the whole IP at a trim code, fitted. TEMP overrides the corner's temperature."""
+    if name is None:
+        name = f"ac_{code}_{viout:g}_{idc:g}".replace(".", "p")
+        if track:
+            name += "_track"
+        if temp is not None:
+            name += f"_at_{temp:g}".replace("-", "m")
     devices = setup.ota_devices
     control = "\n".join([
         op_control(devices, f"{name}.op"),
@@ -141,8 +170,10 @@ def ac_response(setup, code, viout=VIOUT, idc=0.0, name=None):
         f"write {name}.raw i(vmeas)",
     ])
     text = setup.deck(f"Mintrio AC response at code {code}",
-                      fixture(code, idc=idc, ac=1.0, viout=viout), control)
-    spice.run(setup.folder, name, text, outputs=(f"{name}.op", f"{name}.raw"))
+                      fixture(code, idc=idc, ac=1.0, viout=viout, track=track), control, temp=temp)
+    log = spice.run(setup.folder, name, text, outputs=(f"{name}.op", f"{name}.raw"))
+    if temp is not None:
+        temperature_check(log, temp, name)
 
     idd, table = read_op(setup.folder / f"{name}.op", devices)
     bias_check(idd)
@@ -158,8 +189,24 @@ def ac_response(setup, code, viout=VIOUT, idc=0.0, name=None):
                     margin_device=device, op=table)
 
 
-def trimmed(setup, viout=VIOUT):
-    return search(lambda code: ac_response(setup, code, viout=viout), target=TARGET_HZ)
+def operating_point(setup, code, track=0, temp=None, name=None):
+    """Supply current and the operating point of every OTA device at a trim code."""
+    name = name or f"op_{code}" + ("_track" if track else "") + (
+        "" if temp is None else f"_at_{temp:g}".replace("-", "m"))
+    devices = setup.ota_devices
+    text = setup.deck(f"Mintrio operating point at code {code}",
+                      fixture(code, track=track), op_control(devices, f"{name}.op"), temp=temp)
+    log = spice.run(setup.folder, name, text, outputs=(f"{name}.op",))
+    if temp is not None:
+        temperature_check(log, temp, name)
+    idd, table = read_op(setup.folder / f"{name}.op", devices)
+    bias_check(idd)
+    return idd, table
+
+
+def trimmed(setup, viout=VIOUT, track=0, temp=None):
+    return search(lambda code: ac_response(setup, code, viout=viout, track=track, temp=temp),
+                  target=TARGET_HZ)
 
 
 # TRANSIENT

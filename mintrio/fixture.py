@@ -50,18 +50,33 @@ def trim_sources(code):
     return lines
 
 
-def supplies_and_trim(code):
-    """Supplies, the reference current through a bench mirror, and the trim bits through 1 kOhm."""
+def mode_sources(track=0, pd=0):
+    """The static mode pins, at 0 or vdd through 1 kOhm like the trim bits."""
+    lines = []
+    for name, level in (("track", track), ("pd", pd)):
+        if level not in (0, 1):
+            raise ValueError(f"{name} must be 0 or 1, not {level}")
+        lines.append(f"V{name} {name}_s 0 " + ("{vdd}" if level else "0"))
+        lines.append(f"R{name} {name}_s {name} 1k")
+    return lines
+
+
+def supplies_and_trim(code, track=0):
+    """Supplies, the reference current through a bench mirror, the trim bits and the mode pins."""
     return (supplies() + ["", "* REFERENCE CURRENT"] + reference_mirror()
-            + ["", "* TRIM CODE"] + trim_sources(code))
+            + ["", "* TRIM CODE"] + trim_sources(code)
+            + ["", "* MODE"] + mode_sources(track))
 
 
 def bias_and_trim():
-    """Bias generator and trim DAC as the top level wires them, with its wire loads."""
+    """Bias generator and trim DAC as the top level wires them, with its wire loads.
+
+    No filter sits on the power-down clamp, so its drain is tied to vss.
+    """
     return [
         "",
         "* BIAS AND TRIM DAC",
-        "Xbias iref itail vrn vrnc vbn vbnc vbpc vcm vdd vss bias",
+        "Xbias iref itail vrn vrnc vbn vbnc vbpc vcm vss track pd vdd vss bias",
         "Xtrim itail vrn vrnc trim0 trim1 trim2 trim3 trim4 trim5 vdd vss trimdac",
         "Cwbn vbn vss 50f",
         "Cwbnc vbnc vss 50f",
@@ -71,14 +86,14 @@ def bias_and_trim():
     ]
 
 
-def fixture(code, idc=0.0, ac=0.0, tone=None, viout=VIOUT):
+def fixture(code, idc=0.0, ac=0.0, tone=None, viout=VIOUT, track=0):
     """Testbench around Xdut. Every variant has the same devices in the same order."""
     if tone is None:
         photodiode = f"Ipd iin 0 DC {idc:g} AC {ac:g}"
     else:
         photodiode = f"Ipd iin 0 DC {idc:g} AC {ac:g} SIN({idc:g} {tone.peak:g} {tone.freq:.9g} 0)"
 
-    lines = supplies_and_trim(code)
+    lines = supplies_and_trim(code, track)
     lines += [
         "",
         "* PHOTODIODE",
@@ -100,6 +115,6 @@ def fixture(code, idc=0.0, ac=0.0, tone=None, viout=VIOUT):
         "Ccg cg_g 0 100p",
         "",
         "* DEVICE UNDER TEST",
-        "Xdut iin iout iref trim0 trim1 trim2 trim3 trim4 trim5 vdd vss mintrio",
+        "Xdut iin iout iref trim0 trim1 trim2 trim3 trim4 trim5 track pd vdd vss mintrio",
     ]
     return "\n".join(lines) + "\n"

@@ -235,3 +235,31 @@ def step_response(time, signal, freq, start, cycles, band_fraction, samples_per_
     return StepResponse(baseline_before, baseline_after, float(departure[top]),
                         float(ends[top] - start), excursion, float(last - start),
                         bool(settled), float(tone_before), float(tone_after))
+
+
+# TAIL CURRENTS
+
+def tail_groups(devices, gate, supply):
+    """Tail node -> names of the devices with their gate on GATE between that node and SUPPLY.
+
+    A drawn tail is several finger devices, so they are grouped by the node they share.
+    """
+    groups = {}
+    for name, (drain, gate_net, source, _) in devices.items():
+        if gate_net != gate:
+            continue
+        if (drain == supply) == (source == supply):
+            raise MeasureError(f"{name} has its gate on {gate} but does not sit between a node and {supply}")
+        node = source if drain == supply else drain
+        groups.setdefault(node, []).append(name)
+    if not groups:
+        raise MeasureError(f"no device has its gate on {gate}")
+    return groups
+
+
+def tail_currents(groups, currents):
+    """Tail node -> the summed magnitude of its devices' currents."""
+    try:
+        return {node: sum(abs(currents[name]) for name in names) for node, names in groups.items()}
+    except KeyError as missing:
+        raise MeasureError(f"no current for {missing.args[0]}") from None

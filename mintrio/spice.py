@@ -241,7 +241,7 @@ def read_prints(path):
 
 # NETLIST HIERARCHY
 
-def _logical_lines(path, seen):
+def logical_lines(path, seen):
     path = Path(path).resolve()
     if path in seen:
         return
@@ -266,7 +266,7 @@ def _logical_lines(path, seen):
             target = Path(words[1].strip("'\""))
             if not target.is_absolute():
                 target = path.parent / target
-            yield from _logical_lines(target, seen)
+            yield from logical_lines(target, seen)
             continue
         pending = stripped
 
@@ -277,7 +277,7 @@ def read_definitions(paths):
     current = None
     seen = set()
     for path in paths:
-        for line in _logical_lines(path, seen):
+        for line in logical_lines(path, seen):
             line = re.sub(r"\s*=\s*", "=", line.lower())
             words = line.split()
             if words[0] == ".subckt":

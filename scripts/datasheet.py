@@ -426,7 +426,21 @@ PORTS = [
     "which must hold iout within this range |",
     "| iref | input | 10 uA | reference current sourced into the pin |",
     "| trim0 to trim5 | input | 0 or vdd | static trim code, trim5 is the MSB, nominal code 21 |",
+    "| track | input | 0 or vdd | static mode pin: 0 for tails that follow iref, 1 for tails from "
+    "the on-chip constant-gm reference |",
+    "| pd | input | 0 or vdd | static power-down pin: 1 turns every current off |",
     "| vdd, vss | supply | 3.0 to 3.6 V | supply, over -40 to 85 C |",
+]
+
+MODES = [
+    "| track | pd | Mode |",
+    "|---|---|---|",
+    "| 0 | 0 | iref mode, as specified: the tails follow the 10 uA into iref, and the code is "
+    "trimmed at each temperature |",
+    "| 1 | 0 | track mode: the trim DAC's input comes from the constant-gm reference in bias, and one "
+    "code trimmed at 27 C holds f0 over -40 to 85 C. The current sourced into iref is sunk to vss. |",
+    "| x | 1 | power-down: every current off, n1 clamped to vss, and the current sourced into iref "
+    "sunk to vss inside bias. The IP starts again through its start-ups when pd falls. |",
 ]
 
 
@@ -450,6 +464,8 @@ RECORDS = (
     ("ambient_step.md", "response to a 10 uA ambient step from the model, four corners"),
     ("model_sweep.md", "f0 and Q at all 64 codes from the model, four corners"),
     ("trim_sweep.md", "f0 and Q at all 64 codes on the transistors, tt, ss_hot and ff_cold"),
+    ("track_sweep.md", "gm and tail of one OTA against temperature in both modes, codes 9, 21 "
+     "and 33, tt, ss and ff"),
     ("crossings.md", "trim, start-up and power at the crossings of the ranges"),
     ("ota_hd3.md", "HD3 of g4 at 41 mV peak at ff_cold on the transistors"),
 )
@@ -462,7 +478,7 @@ def records_table(folder):
 
 
 def document(info, record, rows, corners, curves, sweep, pending, pictures, thd_note, goals=(),
-             records=()):
+             records=(), track_sweep=("unknown", "unknown")):
     link = f"[{info['commit']}]({SIGNOFF_RECORD})"
     table, missing = results_table(rows, record, list(corners), link)
     lines = [
@@ -502,6 +518,13 @@ def document(info, record, rows, corners, curves, sweep, pending, pictures, thd_
         "and the two margins of the iout branch below, which repeat the trimmed response with iout "
         "at 1.3 V and at 2.0 V.",
         "",
+        "## Modes",
+        "",
+        "Every row of the specification is judged with track = 0 and pd = 0. The rows of track "
+        "mode and power-down are the project's own.",
+        "",
+        *MODES,
+        "",
         "## Results",
         "",
         f"Figures come from {run_sentence(info, SIGNOFF_RECORD)}. Every bench simulated "
@@ -519,7 +542,7 @@ def document(info, record, rows, corners, curves, sweep, pending, pictures, thd_
         *[f"- {name}: {words}" for name, words in SOURCES.items()],
         "",
         "The stability bench wires the extracted ota and caparray into its own copy of the filter "
-        "level, which holds its loop probes.",
+        "level and builds a copy of bias from its netlist, and these copies hold its loop probes.",
         "",
         *table,
         "",
@@ -535,6 +558,7 @@ def document(info, record, rows, corners, curves, sweep, pending, pictures, thd_
     # curves
     ac_runs, noise_runs = curves["ac_response"], curves["noise_spectrum"]
     sweep_date, sweep_commit, sweep_corners = sweep
+    track_date, track_commit = track_sweep
     lines += [
         "## Curves",
         "",
@@ -557,6 +581,16 @@ def document(info, record, rows, corners, curves, sweep, pending, pictures, thd_
         "bands are the f0 and Q limits.",
         "",
         "![f0 and Q against the trim code](trim_sweep.png)",
+        "",
+        "### f0 at one code against temperature",
+        "",
+        f"One extracted OTA on its own bias and trim DAC in both modes, recorded by `make "
+        f"track-sweep` on {track_date} with the design at commit {track_commit} "
+        "([track_sweep.md](track_sweep.md)). The f0 change is read as the change of the OTA's gm "
+        "from 27 C, since f0 follows the common gm of the four OTAs at fixed capacitors. The "
+        "filter's own figures with one code trimmed at 27 C are the track rows above.",
+        "",
+        "![f0 at one code against temperature](track_sweep.png)",
         "",
         "### Noise spectrum",
         "",
@@ -614,6 +648,7 @@ def main():
         corners = sign_off_corners()
         curves = read_curves(folder / CURVES_RECORD)
         sweep = trim_sweep_run(folder / "trim_sweep.md")
+        track_sweep = record_run(folder / "track_sweep.md")
         pending = read_pending(ROOT / PENDING)
         pictures = {}
         for _, picture in LAYOUT_PICTURES:
@@ -623,11 +658,11 @@ def main():
             thd_note = "thd_amplitude.md"
             if not (folder / thd_note).is_file():
                 raise RecordError(f"{folder / 'thd_amplitude.png'} has no note {thd_note} naming its run")
-        for name in ("ac_response.png", "noise_spectrum.png", "trim_sweep.png"):
+        for name in ("ac_response.png", "noise_spectrum.png", "trim_sweep.png", "track_sweep.png"):
             if not (folder / name).is_file():
                 raise RecordError(f"missing {folder / name}")
         text = document(info, record, rows, corners, curves, sweep, pending, pictures, thd_note,
-                        goal_rows(), records_table(folder))
+                        goal_rows(), records_table(folder), track_sweep)
     except RecordError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

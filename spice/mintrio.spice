@@ -1,6 +1,6 @@
-.subckt mintrio iin iout iref trim0 trim1 trim2 trim3 trim4 trim5 vdd vss
+.subckt mintrio iin iout iref trim0 trim1 trim2 trim3 trim4 trim5 track pd vdd vss
 Xfilter iin iout vcm vdd vss vbn vbnc vbpc filter
-Xbias iref itail vrn vrnc vbn vbnc vbpc vcm vdd vss bias
+Xbias iref itail vrn vrnc vbn vbnc vbpc vcm iin track pd vdd vss bias
 Xtrim itail vrn vrnc trim0 trim1 trim2 trim3 trim4 trim5 vdd vss trimdac
 
 * WIRE LOADS

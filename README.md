@@ -28,7 +28,17 @@ H(s) = iout/iin = -(g1/C1) s^2 / ((s + g1/C2)(s^2 + s g2/C1 + g3 g4/(C1 C3))), w
 | iout | output | band-pass current into the next stage's low-impedance input, which must hold iout between 1.3 V and 2.0 V |
 | iref | input | 10 uA reference current sourced into the pin |
 | trim0 to trim5 | input | static trim code at 0 or vdd, trim5 is the MSB, nominal code 21 |
+| track | input | static mode pin at 0 or vdd, 0 for the tails from iref, 1 for the tails from the on-chip constant-gm reference |
+| pd | input | static power-down pin at 0 or vdd, 1 turns every current off |
 | vdd, vss | supply | 3.0 to 3.6 V |
+
+Both mode pins default to the specification's behaviour at 0, and every row of the specification is judged there.
+
+| track | pd | Mode |
+|---|---|---|
+| 0 | 0 | iref mode: the tails follow the 10 uA into iref, and the system trims the code at its working temperature |
+| 1 | 0 | track mode: the trim DAC takes its input from the constant-gm reference in bias, so one code trimmed at 27 C holds f0 from -40 to 85 C. The current sourced into iref is sunk to vss, and iref may be left unpowered. |
+| 0 or 1 | 1 | power-down: every current is off and n1 is clamped to vss. The current sourced into iref is sunk to vss inside bias, so it does not flow in vdd, and the pin sits within a few mV of vss. The IP starts again through its start-ups when pd falls. |
 
 The iout range holds at every corner and trimmed code. The trim bench repeats the trimmed response with iout held at 1.3 V and at 2.0 V, and own rows hold f0, Q and the saturation margin of the iout branch there.
 
@@ -37,6 +47,10 @@ The iout range holds at every corner and trimmed code. The trim bench repeats th
 Every OTA is one cell. The NMOS pair (52u/0.5u, gm/Id near 16 at tt) sits on a single tail device, with PMOS diode loads. Each output branch copies the pair's current at B = 1/2 through a PMOS copy and an NMOS mirror, each under a cascode four times the copy's width, so the OTA's gm is about 0.4 mS at the nominal tail of 120 uA. The copies run at a high overdrive, which keeps their noise low, and the wide cascodes give the headroom back. g2, g3 and g4 leave outx on vdd.
 
 The bias generator copies the trimmed DAC current itail (a quarter of one tail) into the tail gate line vbn and into replicas that set the cascode gate lines vbnc and vbpc. vcm is the gate of a replica of one pair device, carrying itail over a triode device that holds the replica tail about 0.2 V beyond saturation, and it is filtered by an RC before it reaches the filter. A start-up acts only while iref flows and the vbn-vbpc loop is off.
+
+In track mode the DAC's input comes from a beta multiplier in bias instead of the iref pin. Its gm device MG1 is a quarter of one pair device (13u/0.5u) at the pair's current density at code 21, and MG2 is eight times wider at half the current, over 13.5 kOhm of rppd in series with 0.65 kOhm of rhigh. gm then follows the resistor instead of the mobility, and the rhigh section sets the resistor's temperature coefficient so that f0 stays within about 1.3% of its 27 C value from -40 to 85 C. NMOS cascodes hold MG1 and MG2 at one drain voltage, and a 0.6 pF capacitor on the PMOS mirror's gate line keeps the loop gain under -8 dB. The reference has its own start-up and feeds the node ir that the bias start-up watches, with the iref pin detached from it.
+
+In power-down the tail line vbn, the NMOS cascode line vbnc and vcm are pulled to vss, vbpc and itail to vdd, and ir to vss, which turns the DAC and the reference off. Both start-ups are held, and an NMOS switch holds n1 at vss so that the ambient current cannot pull it below ground. The mode logic and the n1 switch sit in bias, and the IP then draws leakage only.
 
 The array holds 36, 12 and 4 MIM units of 17.6 um for C1, C2 and C3, and C3 reaches n3 through a 2u/4.5u rppd resistor whose phase lead centres Q.
 
@@ -121,6 +135,7 @@ make setup test
 | `make crossings` | trim, startup and power at the crossings of the ranges, written to `doc/crossings.md` |
 | `make trim-sweep` | f0 and Q at all 64 codes at tt, ss_hot and ff_cold, written to `doc/trim_sweep.md` and `.png` |
 | `make ota-hd3` | HD3 of one OTA at 41 mV peak at ff_cold, written to `doc/ota_hd3.md` |
+| `make track-sweep` | gm and tail current of one OTA on its own bias in iref and track mode from -40 to 85 C at codes 9, 21 and 33 at tt, ss and ff, written to `doc/track_sweep.md` and `.png` |
 | `make model` | compiles the OTA's Verilog-A model `model/ota.va` with OpenVAF into `build/model/` |
 | `make model-params` | the model bench at the four sign-off corners, written to `doc/model_params.md` |
 | `make thd-amplitude` | THD from 1 to 20 uA peak at f0 at the four corners from the OTA model, written to `doc/thd_amplitude.md` and `.png` |
@@ -141,7 +156,7 @@ make setup test
 | `layout/` | KLayout scripts of the drawn cells: ota, caparray, filter |
 | `model/` | Verilog-A model of one OTA |
 | `rules/` | own KLayout decks for LU.b and the wide-line spacing |
-| `benches/` | ngspice decks and the command benches (trim, tone, dc, thd, noise, budget) |
+| `benches/` | ngspice decks (power, startup, pd) and the command benches (trim, tone, dc, thd, noise, model, budget, one_code, track_noise, stability) |
 | `mintrio/` | Python package: ngspice runner, third-order fit, trim search, measures, testbench |
 | `signoff/` | sign-off configurations (`mintrio.toml` for the IP, `core.toml` for the drawn cells), the locked limits and the pending list |
 | `doc/` | design review table, design notes, recorded runs, layout pictures |

@@ -88,3 +88,11 @@ The two entries of the cascode-gate fault build their copies side by side. In on
 
 - Cause: the kit's PCell library writes each preprocessed module to the temp folder under a fixed name and deletes it after loading, so two KLayout runs at the same moment remove each other's file.
 - Fix: the Makefile gives every drawing its own temp folder under build/tmp (TMPDIR), which each fault copy holds apart.
+
+## Constant-gm reference for track mode
+
+In track mode the trim DAC takes its input current from a beta multiplier in bias instead of the iref pin. Its gm device MG1 is a quarter of one pair device (13u/0.5u in two fingers of 6.5 um) at the pair's current density at code 21, and MG2 is eight times wider at half the current, over the series resistor RG1 (rppd) plus RG2 (rhigh). The figures of the first three attempts come from hand-run decks on 2026-12-25 at tt: a deck of the reference alone with one 52u/0.5u pair device fed at four times the current of MG1 (drain 1.7 V, gate 1.24 V), and AC runs of the whole IP through `mintrio.bench.ac_response` at code 21 on the extracted netlist of the filter. One code is budgeted at 2% over -40 to 85 C for trim quantisation and drift together.
+
+- Attempt 1, no cascodes, MG2 four times MG1 at equal current, RG2 a third of the resistance. The pair device's gm moved by +5.5% at -40 C and -4.8% at 85 C from 27 C, although the resistance itself moved by under 0.7%. Cause: MG2's drain sits near 2.2 V and MG1's at its own gate voltage (0.7 V), and the difference in drain-induced barrier lowering adds a voltage to I R that does not scale with temperature. Fix: the NMOS cascodes MC1 and MC2 on a common gate line (vct, from MGC) hold both drains near 0.3 V. The pair device's gm then moved by +0.6% and -1.4%.
+- Attempt 2, cascodes added. The loop gain read -5.3 dB at DC and rose to -3.5 dB near 100 MHz, against -6 dB. Cause: in moderate inversion the degeneration is weaker than ln K predicts, and at high frequency the source capacitance of MG2 bypasses RG1. Fix: MP1 is twice MP2, so MG1 carries twice the current of MG2 and I R holds ln 16, and CT (0.6 pF) puts the dominant pole on tp. The loop gain is then -8.3 dB at DC and falls with frequency.
+- Attempt 3, RG2 at 12% of the resistance (1.7 kOhm), which held the pair device's gm within 0.8% from -40 to 85 C. The IP at code 21 then gave f0 = 10.03, 10.25 and 10.27 MHz at -40, 27 and 85 C, which is -2.1% and +0.3%. Cause: beyond the pair's gm, f0 rises with temperature by about 0.02% per kelvin in the rest of the filter. Fix: RG2 is cut to 0.65 kOhm (4.6%) and RG1 lengthened to 13.5 kOhm, which gives the pair's gm a slope of about -0.02% per kelvin. The same runs then gave -0.96% and -0.62% at tt (code 21), -1.24% and -0.61% at ss with 3.0 V and the wcs passives (code 33), and -0.52% and -0.71% at ff with 3.6 V and the bcs passives (code 9). The curvature that is left keeps both ends below 27 C by about 1%.
