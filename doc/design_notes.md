@@ -96,3 +96,12 @@ In track mode the trim DAC takes its input current from a beta multiplier in bia
 - Attempt 1, no cascodes, MG2 four times MG1 at equal current, RG2 a third of the resistance. The pair device's gm moved by +5.5% at -40 C and -4.8% at 85 C from 27 C, although the resistance itself moved by under 0.7%. Cause: MG2's drain sits near 2.2 V and MG1's at its own gate voltage (0.7 V), and the difference in drain-induced barrier lowering adds a voltage to I R that does not scale with temperature. Fix: the NMOS cascodes MC1 and MC2 on a common gate line (vct, from MGC) hold both drains near 0.3 V. The pair device's gm then moved by +0.6% and -1.4%.
 - Attempt 2, cascodes added. The loop gain read -5.3 dB at DC and rose to -3.5 dB near 100 MHz, against -6 dB. Cause: in moderate inversion the degeneration is weaker than ln K predicts, and at high frequency the source capacitance of MG2 bypasses RG1. Fix: MP1 is twice MP2, so MG1 carries twice the current of MG2 and I R holds ln 16, and CT (0.6 pF) puts the dominant pole on tp. The loop gain is then -8.3 dB at DC and falls with frequency.
 - Attempt 3, RG2 at 12% of the resistance (1.7 kOhm), which held the pair device's gm within 0.8% from -40 to 85 C. The IP at code 21 then gave f0 = 10.03, 10.25 and 10.27 MHz at -40, 27 and 85 C, which is -2.1% and +0.3%. Cause: beyond the pair's gm, f0 rises with temperature by about 0.02% per kelvin in the rest of the filter. Fix: RG2 is cut to 0.65 kOhm (4.6%) and RG1 lengthened to 13.5 kOhm, which gives the pair's gm a slope of about -0.02% per kelvin. The same runs then gave -0.96% and -0.62% at tt (code 21), -1.24% and -0.61% at ss with 3.0 V and the wcs passives (code 33), and -0.52% and -0.71% at ff with 3.6 V and the bcs passives (code 9). The curvature that is left keeps both ends below 27 C by about 1%.
+
+The first two attempts were judged on the reference with one pair device, before the filter used it. The one-OTA sweep of both modes (`make track-sweep`) then ran on the values of attempt 3, where it gave -2.15% and +0.36% at tt and code 21, and on the final values, whose figures are in `doc/track_sweep.md`. The drift that is left is bowed, about -2e-4 % per kelvin squared at every process, so the rhigh section can move only its slope. With the code trimmed at 27 C the track rows of the sign-off run keep quantisation and drift together within 2% of 10 MHz at every corner (see the README's results).
+
+## Start-up fault run that stalled at ff_cold
+
+In the sign-off run of commit 476e18a (`make record-signoff`, 2026-12-25) every row passed, but the planted start-up fault (MS1's gate on vss) was not counted as caught. Its startup_iref_late run at ff_cold stopped with "Timestep too small" on iref_g, the gate of the bench's reference mirror, at 30.9 us, while the three other corners gave 33.7, 55.4 and 34.0 us.
+
+- Cause: with the start-up held off, the vbn-vbpc loop at ff_cold comes up on its own about 10 us after iref arrives, and the fast edge of that start couples into the mirror's gate, which only the diode held. A run that gives no value voids the fault's judgement, even where another corner fails the row.
+- Fix: the start-up bench gives its reference mirror a 1 pF gate capacitor (Ciref), as a real current reference has. The faulted deck then runs to its end, and the unfaulted rows at ff_cold stay at 11.1, 31.0 and 10.0 us (`signoff sim signoff/mintrio.toml startup --corner ff_cold --samples 0`).
