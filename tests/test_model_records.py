@@ -1,3 +1,4 @@
+import csv
 import re
 import sys
 from pathlib import Path
@@ -108,8 +109,13 @@ def test_thd_plot_is_small(tmp_path):
 
 
 def test_recorded_figures_are_read_and_a_garbled_note_fails(tmp_path):
-    info, values = thd_amplitude.transistor_thd(ROOT / thd_amplitude.SIGNOFF_RECORD)
-    assert values["ff_cold"] == pytest.approx(0.752398)
+    record = ROOT / thd_amplitude.SIGNOFF_RECORD
+    info, values = thd_amplitude.transistor_thd(record)
+    lines = [line for line in record.read_text().splitlines() if not line.startswith("#")]
+    recorded = next(float(row["value"]) for row in csv.DictReader(lines)
+                    if row["row"] == "thd" and row["where"] == "ff_cold")
+    assert values["ff_cold"] == pytest.approx(recorded)
+    assert 0.1 < values["ff_cold"] < 1.0
     assert re.fullmatch(r"[0-9a-f]{7,40}", info["commit"])
     value, commit = model_records.recorded_figure(ROOT / thd_amplitude.HD3_NOTE, thd_amplitude.HD3_WORDS)
     assert value == pytest.approx(1.022) and commit == "6d8445e"

@@ -78,7 +78,7 @@ The budget bench measures, in block runs of the netlist under judgement at each 
 
 ## Results
 
-Figures from `make record-signoff` (`signoff run signoff/mintrio.toml`) at commit 1224f4d on 2026-12-25, verdict SIGNOFF PASS, recorded in `doc/runs/signoff_mintrio.csv`. The datasheet (`doc/datasheet.md`) is generated from that record and gives every row with its limit, worst value and source; this table repeats its main rows. Every bench simulates the filter extracted by Magic from the drawn ota, caparray and filter cells, with bias and trimdac as schematic with estimated wire loads on the bias lines, and the model rows compare the Verilog-A model with those transistors. signoff's table labels each figure of this kind of configuration "on the schematic"; the netlists it simulated are the extracted ones (`build/signoff/mintrio/netlists/`). Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (3.6 V, -40 C), with the passives at their matching corners.
+Figures from `make record-signoff` (`signoff run signoff/mintrio.toml`) at commit a8e92dd on 2026-12-25, verdict SIGNOFF PASS, recorded in `doc/runs/signoff_mintrio.csv`. The datasheet (`doc/datasheet.md`) is generated from that record and gives every row with its limit, worst value and source; this table repeats its main rows. Every row of the specification is judged with track = 0 and pd = 0. Every bench simulates the filter extracted by Magic from the drawn ota, caparray and filter cells, with bias and trimdac as schematic with estimated wire loads on the bias lines, and the model rows compare the Verilog-A model with those transistors. signoff's table labels each figure of this kind of configuration "on the schematic"; the netlists it simulated are the extracted ones (`build/signoff/mintrio/netlists/`). Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (3.6 V, -40 C), with the passives at their matching corners.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -93,8 +93,8 @@ Figures from `make record-signoff` (`signoff run signoff/mintrio.toml`) at commi
 | f0 shift with 10 uA DC | at most 3% | 0.83 | 0.87 | 0.39 | 1.92 |
 | peak drop with 10 uA DC | at most 1 dB | 0.018 | 0.024 | 0.026 | 0.036 |
 | THD, 5 uA peak at f0 | at most 1% | 0.35 | 0.32 | 0.18 | 0.75 |
-| settling after the supply ramp | at most 20 us | 11.9 | 14.8 | 13.0 | 11.0 |
-| settling with iref 20 us late | at most 40 us (own) | 31.7 | 33.8 | 32.6 | 30.9 |
+| settling after the supply ramp | at most 20 us | 12.2 | 15.9 | 13.6 | 11.1 |
+| settling with iref 20 us late | at most 40 us (own) | 31.8 | 34.0 | 32.8 | 31.0 |
 | phase margin, g1 and g2 loops | at least 45 degrees | 84.0 | 86.7 | 85.1 | 82.5 |
 | largest gain of the bias loop | at most -6 dB (own) | -30.7 | -31.3 | -29.8 | -31.4 |
 | least saturation margin in the OTAs | at least 50 mV (own) | 133 | 122 | 188 | 88 |
@@ -104,11 +104,38 @@ Figures from `make record-signoff` (`signoff run signoff/mintrio.toml`) at commi
 | model f0 against the transistors (model) | at most 3% | 0.14 | 0.13 | 0.12 | 0.17 |
 | least OTA output resistance (model) | at least 2 MOhm (own) | 12.5 | 12.0 | 10.1 | 13.0 |
 
-At tt alone, the main-function row passes the f0 tone with 0.16 dB of gain error. Power at tt is 3.18 mW at code 21 (limit 9 mW) and 6.49 mW at code 63. The input-referred noise at f0 is 13.6 pA/rtHz at 27 C and 15.0 pA/rtHz at 85 C (limit 20; the 10 pA/rtHz stretch row is missed, as the noise budget expects). Over 10 mismatch samples at tt, the trimmed f0 spans 9.93 to 10.08 MHz and Q 2.93 to 3.11; the relative sigma of f0 before trim is 0.87% and that of Q 1.71%. The drawn cells measure 1578 um2 (ota) and 43254 um2 (caparray). The error budget gives a relative sigma of 1.11% for f0 before trim and 1.05% for Q (mean of 4 samples), which is 1.27 and 0.61 times the transistor run, inside the goals' 0.5 to 2.
+At tt alone, the main-function row passes the f0 tone with 0.16 dB of gain error. Power at tt is 3.18 mW at code 21 (limit 9 mW) and 6.49 mW at code 63. The input-referred noise at f0 is 13.6 pA/rtHz at 27 C and 15.0 pA/rtHz at 85 C (limit 20; the 10 pA/rtHz stretch row is missed, as the noise budget expects). Over 10 mismatch samples at tt, the trimmed f0 spans 9.93 to 10.07 MHz and Q 2.93 to 3.11. The relative sigma of f0 before trim is 1.02% and that of Q 1.69%. The drawn cells measure 1578 um2 (ota) and 43254 um2 (caparray). The error budget gives a relative sigma of 1.04% for f0 before trim and 1.18% for Q (mean of 4 samples), which is 1.03 and 0.70 times the transistor run, inside the goals' 0.5 to 2.
 
 iout is guaranteed from 1.3 V to 2.0 V at every corner and trimmed code: f0, Q and the margin of the iout branch are held with iout at both ends. The least margin is at ff_cold, 91 mV at 1.3 V and 95 mV at 2.0 V, so at that corner the branch keeps 50 mV beyond saturation over about 1.26 V to 2.05 V. This window is an estimate that moves each end by its margin beyond 50 mV; it was not simulated beyond the two held ends.
 
-Every row and goal of `signoff/mintrio.toml` is met. `signoff/pending` holds only the own rule decks' row, which runs through `make rules` because signoff does not take `[decks] own` in a configuration of kind analog.
+### Track mode and power-down
+
+The same run judges the rows of the two modes, which are the project's own. The one-code rows trim at 27 C on the corner's own process, supply and passives, and then measure at the corner's temperature with that code (`one_code` bench), in iref mode and in track mode.
+
+| Row | Limit | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| code trimmed at 27 C, iref / track | reported | 20 / 20 | 28 / 34 | 28 / 34 | 13 / 9 |
+| f0 at that code, iref mode | reported | 9.994 | 11.443 | 8.983 | 11.366 |
+| f0 at that code, track mode | 9.7 to 10.3 MHz | 9.946 | 9.888 | 9.948 | 9.844 |
+| Q at that code, track mode | 2.55 to 3.45 | 3.07 | 2.87 | 2.88 | 3.28 |
+| least tail at that code, track mode | at least 60 uA | 110 | 104 | 157 | 73 |
+| tails at codes 0 / 63, track mode | reported | 55 / 231 | 38 / 162 | 58 / 243 | 51 / 212 |
+| f0 shift with 10 uA DC, track mode | at most 3% | 0.84 | 0.91 | 0.38 | 1.99 |
+| settling after the supply ramp, track mode | at most 20 us | 10.0 | 14.0 | 11.4 | 10.0 |
+| largest gain of the reference loop | at most -6 dB | -8.3 | -8.2 | -8.3 | -8.1 |
+| supply current in power-down | at most 1 uA | 0.0004 | 0.0003 | 0.0007 | 0.0005 |
+| settling after pd falls, later of both modes | at most 20 us | 7.2 | 11.0 | 8.4 | 5.9 |
+| n1 in power-down with 10 uA ambient | at least -100 mV | -3.5 | -3.1 | -4.8 | -2.5 |
+
+In iref mode a code trimmed at 27 C moves f0 by +14.8% at ff_cold and -10.8% at ss_hot, so that mode needs the system to trim at its working temperature. In track mode the same code keeps f0 within 1.6% of 10 MHz at every corner, which is the trim quantisation at 27 C and the drift together, against the 2% budgeted for both. The largest drift from the 27 C value is -1.24% (ss_cold). The input-referred noise in track mode at tt is 13.6 pA/rtHz at 27 C and 14.9 pA/rtHz at 85 C (limit 20). The tails at codes 0 and 63 follow the reference, and at code 0 they fall below 60 uA at every corner, so only the trimmed code is held to the specification's floor. The trimmed codes and the tails at the end codes are printed by the one_code bench in the same run (`build/signoff/mintrio/spec/one_code/`).
+
+`make track-sweep` records one extracted OTA on its own bias in both modes from -40 to 85 C (`doc/track_sweep.md`, at commit a8e92dd). At code 21 its gm moves by +14.3% and -11.0% from 27 C in iref mode at tt, and by -1.0% and -0.6% in track mode. The drift that is left in track mode is bowed, with both ends below 27 C.
+
+![f0 change at one code against temperature](doc/track_sweep.png)
+
+The drawn filter's n3 carries 24.7 fF of extracted wiring, against its 50 fF budget (own row n3_wiring of `signoff/core.toml`, `signoff run signoff/core.toml` at commit a8e92dd, SIGNOFF PASS).
+
+Every row and goal of `signoff/mintrio.toml` is met, and its four planted faults are caught. `signoff/pending` holds only the own rule decks' row, which runs through `make rules` because signoff does not take `[decks] own` in a configuration of kind analog.
 
 ## Building and sign-off
 

@@ -24,13 +24,25 @@ f0 is (wr wp^2)^(1/3)/2pi from the fitted real pole wr and complex pair wp, and 
 | iout | output | 1.3 to 2.0 V | band-pass current into the next stage's low-impedance input, which must hold iout within this range |
 | iref | input | 10 uA | reference current sourced into the pin |
 | trim0 to trim5 | input | 0 or vdd | static trim code, trim5 is the MSB, nominal code 21 |
+| track | input | 0 or vdd | static mode pin: 0 for tails that follow iref, 1 for tails from the on-chip constant-gm reference |
+| pd | input | 0 or vdd | static power-down pin: 1 turns every current off |
 | vdd, vss | supply | 3.0 to 3.6 V | supply, over -40 to 85 C |
 
 The iout range is held by the own rows f0_iout_low, f0_iout_high, q_iout_low, q_iout_high and the two margins of the iout branch below, which repeat the trimmed response with iout at 1.3 V and at 2.0 V.
 
+## Modes
+
+Every row of the specification is judged with track = 0 and pd = 0. The rows of track mode and power-down are the project's own.
+
+| track | pd | Mode |
+|---|---|---|
+| 0 | 0 | iref mode, as specified: the tails follow the 10 uA into iref, and the code is trimmed at each temperature |
+| 1 | 0 | track mode: the trim DAC's input comes from the constant-gm reference in bias, and one code trimmed at 27 C holds f0 over -40 to 85 C. The current sourced into iref is sunk to vss. |
+| x | 1 | power-down: every current off, n1 clamped to vss, and the current sourced into iref sunk to vss inside bias. The IP starts again through its start-ups when pd falls. |
+
 ## Results
 
-Figures come from make record-signoff (signoff run signoff/mintrio.toml) at commit 1224f4d on 2026-12-25, verdict SIGNOFF PASS (record [signoff_mintrio.csv](runs/signoff_mintrio.csv)). Every bench simulated the extracted caparray, filter and ota with the schematic bias and trimdac. signoff labels every figure of this kind of configuration "schematic" in its own table, and the netlists named here are the ones it simulated.
+Figures come from make record-signoff (signoff run signoff/mintrio.toml) at commit a8e92dd on 2026-12-25, verdict SIGNOFF PASS (record [signoff_mintrio.csv](runs/signoff_mintrio.csv)). Every bench simulated the extracted caparray, filter and ota with the schematic bias and trimdac. signoff labels every figure of this kind of configuration "schematic" in its own table, and the netlists named here are the ones it simulated.
 
 | Corner | Conditions |
 |---|---|
@@ -46,54 +58,65 @@ The worst value is the one nearest its limit, or the greatest where a row has no
 - budget: the Monte Carlo error budget of f0 and Q, from the budget bench
 - layout: the bounding box of the drawn cell
 
-The stability bench wires the extracted ota and caparray into its own copy of the filter level, which holds its loop probes.
+The stability bench wires the extracted ota and caparray into its own copy of the filter level and builds a copy of bias from its netlist, and these copies hold its loop probes.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Worst | Where | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| f0 error at the nominal code, before trim (`f0_untrimmed_error`) | reported in % (stretch) | 1.616 | 3.449 | 19.11 | 30.97 | 30.97 | ff_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
-| f0 after trim, fitted from AC (`f0`) | 9.7 to 10.3 MHz | 9.995 | 10.02 | 10.05 | 9.945 | 9.945 | ff_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
-| Q, f0 over the -3 dB bandwidth of the fitted response (`q`) | 2.55 to 3.45 | 3.065 | 2.86 | 2.877 | 3.271 | 3.271 | ff_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
-| AC magnitude against the fitted third-order response, f0/3 to 3 f0 (`fit`) | at most 1 dB | 0.432 | 0.4061 | 0.4244 | 0.4505 | 0.4505 | ff_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
-| rejection at 1 MHz below the peak (`rejection`) | at least 25 dB | 47.18 | 46.7 | 46.8 | 47.58 | 46.7 | ss_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
-| whole IP passes the f0 tone at typical, gain against the AC fit (`main_tt`) | at most 1 dB | 0.1558 |  |  |  | 0.1558 | tt | extracted | [1224f4d](runs/signoff_mintrio.csv) |
-| 100-cycle transient peak gain against the AC fit (`tone_gain`) | at most 1 dB | 0.1558 | 0.1404 | 0.1487 | 0.1645 | 0.1645 | ff_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
-| 100-cycle transient phase against the AC fit (`tone_phase`) | at most 10 deg | 2.108 | 1.944 | 1.98 | 2.419 | 2.419 | ff_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
-| f0 shift with 10 uA DC input (`dc_f0_shift`) | at most 3 % | 0.8286 | 0.8685 | 0.3867 | 1.918 | 1.918 | ff_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
-| peak gain drop with 10 uA DC input (`dc_peak_drop`) | at most 1 dB | 0.01844 | 0.02417 | 0.02582 | 0.03637 | 0.03637 | ff_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
-| THD for a 5 uA peak input at f0 (`thd`) | at most 1 % | 0.349 | 0.3177 | 0.1802 | 0.7524 | 0.7524 | ff_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
-| input-referred current noise at f0 (`noise`) | at most 20 pA/rtHz | 13.64 (27 C), 15.01 (85 C) |  |  |  | 15.01 | tt 85 C | extracted | [1224f4d](runs/signoff_mintrio.csv) |
-| input-referred current noise at f0, stretch (`noise_stretch`) | at most 10 pA/rtHz (stretch) | 13.64 (27 C), 15.01 (85 C) |  |  |  | 15.01 | tt 85 C | extracted | [1224f4d](runs/signoff_mintrio.csv) |
-| supply power at the nominal code (`power`) | at most 9 mW | 3.182 |  |  |  | 3.182 | tt | extracted | [1224f4d](runs/signoff_mintrio.csv) |
-| supply power at the top code (`power_top`) | reported in mW (stretch) | 6.49 |  |  |  | 6.49 | tt | extracted | [1224f4d](runs/signoff_mintrio.csv) |
-| bias and tails settled after the supply ramp (`startup`) | at most 20 us | 11.87 | 14.83 | 12.95 | 10.95 | 14.83 | ss_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
-| least phase margin of the feedback amplifiers (`stability`) | at least 45 deg | 84.01 | 86.66 | 85.14 | 82.52 | 82.52 | ff_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
-| f0 after trim, every mismatch sample (`f0_mismatch`) | 9.7 to 10.3 MHz | 9.929 to 10.08 (10 values) |  |  |  | 10.08 | tt sample 2 | extracted | [1224f4d](runs/signoff_mintrio.csv) |
-| Q, every mismatch sample (`q_mismatch`) | 2.55 to 3.45 | 2.93 to 3.114 (10 values) |  |  |  | 3.114 | tt sample 1 | extracted | [1224f4d](runs/signoff_mintrio.csv) |
-| relative sigma of f0 before trim, mismatch run (`f0_sigma`) | reported (stretch) | 0.008731 |  |  |  | 0.008731 | tt, sigma/mean of 10 samples | extracted | [1224f4d](runs/signoff_mintrio.csv) |
-| relative sigma of Q, mismatch run (`q_sigma`) | reported (stretch) | 0.01709 |  |  |  | 0.01709 | tt, sigma/mean of 10 samples | extracted | [1224f4d](runs/signoff_mintrio.csv) |
-| Verilog-A model f0 against the transistors (`model_f0`) | at most 3 % | 0.1402 | 0.1283 | 0.1183 | 0.1685 | 0.1685 | ff_cold | model | [1224f4d](runs/signoff_mintrio.csv) |
-| relative sigma of f0 from the Monte Carlo error budget (`budget_f0_sigma`) | reported (stretch) | 0.01112 |  |  |  | 0.01112 | tt, mean of 4 samples | budget | [1224f4d](runs/signoff_mintrio.csv) |
-| relative sigma of Q from the Monte Carlo error budget (`budget_q_sigma`) | reported (stretch) | 0.0105 |  |  |  | 0.0105 | tt, mean of 4 samples | budget | [1224f4d](runs/signoff_mintrio.csv) |
-| OTA cell area (`area_ota`) | reported in um2 (stretch) |  |  |  |  | 1578 | the bounding box of ota | layout | [1224f4d](runs/signoff_mintrio.csv) |
-| capacitor array area (`area_caparray`) | reported in um2 (stretch) |  |  |  |  | 43254 | the bounding box of caparray | layout | [1224f4d](runs/signoff_mintrio.csv) |
-| least saturation margin of the OTA devices at the trimmed code (`sat_margin`) | at least 50 mV (own) | 132.9 | 122.2 | 188.3 | 88.43 | 88.43 | ff_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
-| trimmed code, at least 4 codes from either end of the range (`trim_code`) | 4 to 59 (own) | 20 | 19 | 37 | 7 | 7 | ff_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
-| f0 at the trimmed code with iout held at 1.3 V (`f0_iout_low`) | 9.7 to 10.3 MHz (own) | 9.994 | 10.02 | 10.04 | 9.944 | 9.944 | ff_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
-| f0 at the trimmed code with iout held at 2.0 V (`f0_iout_high`) | 9.7 to 10.3 MHz (own) | 9.995 | 10.02 | 10.05 | 9.946 | 9.946 | ff_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
-| Q at the trimmed code with iout held at 1.3 V (`q_iout_low`) | 2.55 to 3.45 (own) | 3.065 | 2.86 | 2.877 | 3.27 | 3.27 | ff_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
-| Q at the trimmed code with iout held at 2.0 V (`q_iout_high`) | 2.55 to 3.45 (own) | 3.066 | 2.86 | 2.878 | 3.271 | 3.271 | ff_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
-| least saturation margin of the iout branch with iout held at 1.3 V (`sat_margin_iout_low`) | at least 50 mV (own) | 133.9 | 123.2 | 189.6 | 91.49 | 91.49 | ff_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
-| least saturation margin of the iout branch with iout held at 2.0 V (`sat_margin_iout_high`) | at least 50 mV (own) | 131.9 | 121.1 | 186 | 95.1 | 95.1 | ff_cold | extracted | [1224f4d](runs/signoff_mintrio.csv) |
-| least output resistance of out and outx of one OTA at 10 MHz and the trimmed code, each output at its level in the filter (`model_rout`) | at least 2 MOhm (own) | 12.51 | 11.95 | 10.09 | 13.02 | 10.09 | ss_hot | model | [1224f4d](runs/signoff_mintrio.csv) |
-| bias settled within 20 us of iref arriving 20 us after the supply ramp began (`startup_iref_late`) | at most 40 us (own) | 31.73 | 33.81 | 32.63 | 30.93 | 33.81 | ss_cold iref_delay=20u | extracted | [1224f4d](runs/signoff_mintrio.csv) |
-| largest loop gain of the self-biased vbn-vbpc loop in bias, at codes 0, 21 and 63 (`bias_loop_gain`) | at most -6 dB (own) | -30.68 | -31.3 | -29.83 | -31.37 | -29.83 | ss_hot | extracted | [1224f4d](runs/signoff_mintrio.csv) |
+| f0 error at the nominal code, before trim (`f0_untrimmed_error`) | reported in % (stretch) | 1.611 | 3.444 | 19.11 | 30.97 | 30.97 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| f0 after trim, fitted from AC (`f0`) | 9.7 to 10.3 MHz | 9.994 | 10.02 | 10.05 | 9.945 | 9.945 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| Q, f0 over the -3 dB bandwidth of the fitted response (`q`) | 2.55 to 3.45 | 3.066 | 2.86 | 2.878 | 3.271 | 3.271 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| AC magnitude against the fitted third-order response, f0/3 to 3 f0 (`fit`) | at most 1 dB | 0.432 | 0.4061 | 0.4244 | 0.4505 | 0.4505 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| rejection at 1 MHz below the peak (`rejection`) | at least 25 dB | 47.18 | 46.7 | 46.8 | 47.58 | 46.7 | ss_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| whole IP passes the f0 tone at typical, gain against the AC fit (`main_tt`) | at most 1 dB | 0.1558 |  |  |  | 0.1558 | tt | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| 100-cycle transient peak gain against the AC fit (`tone_gain`) | at most 1 dB | 0.1558 | 0.1404 | 0.1488 | 0.1646 | 0.1646 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| 100-cycle transient phase against the AC fit (`tone_phase`) | at most 10 deg | 2.108 | 1.944 | 1.98 | 2.419 | 2.419 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| f0 shift with 10 uA DC input (`dc_f0_shift`) | at most 3 % | 0.8286 | 0.8686 | 0.3867 | 1.918 | 1.918 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| peak gain drop with 10 uA DC input (`dc_peak_drop`) | at most 1 dB | 0.01844 | 0.02417 | 0.02582 | 0.03638 | 0.03638 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| THD for a 5 uA peak input at f0 (`thd`) | at most 1 % | 0.3492 | 0.3178 | 0.1802 | 0.7528 | 0.7528 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| input-referred current noise at f0 (`noise`) | at most 20 pA/rtHz | 13.64 (27 C), 15.01 (85 C) |  |  |  | 15.01 | tt 85 C | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| input-referred current noise at f0, stretch (`noise_stretch`) | at most 10 pA/rtHz (stretch) | 13.64 (27 C), 15.01 (85 C) |  |  |  | 15.01 | tt 85 C | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| supply power at the nominal code (`power`) | at most 9 mW | 3.182 |  |  |  | 3.182 | tt | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| supply power at the top code (`power_top`) | reported in mW (stretch) | 6.49 |  |  |  | 6.49 | tt | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| bias and tails settled after the supply ramp (`startup`) | at most 20 us | 12.21 | 15.88 | 13.55 | 11.07 | 15.88 | ss_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| least phase margin of the feedback amplifiers (`stability`) | at least 45 deg | 84.01 | 86.66 | 85.14 | 82.52 | 82.52 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| f0 after trim, every mismatch sample (`f0_mismatch`) | 9.7 to 10.3 MHz | 9.935 to 10.07 (10 values) |  |  |  | 10.07 | tt sample 2 | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| Q, every mismatch sample (`q_mismatch`) | 2.55 to 3.45 | 2.932 to 3.111 (10 values) |  |  |  | 3.111 | tt sample 1 | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| relative sigma of f0 before trim, mismatch run (`f0_sigma`) | reported (stretch) | 0.01017 |  |  |  | 0.01017 | tt, sigma/mean of 10 samples | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| relative sigma of Q, mismatch run (`q_sigma`) | reported (stretch) | 0.01692 |  |  |  | 0.01692 | tt, sigma/mean of 10 samples | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| Verilog-A model f0 against the transistors (`model_f0`) | at most 3 % | 0.1402 | 0.1282 | 0.1183 | 0.1685 | 0.1685 | ff_cold | model | [a8e92dd](runs/signoff_mintrio.csv) |
+| relative sigma of f0 from the Monte Carlo error budget (`budget_f0_sigma`) | reported (stretch) | 0.01043 |  |  |  | 0.01043 | tt, mean of 4 samples | budget | [a8e92dd](runs/signoff_mintrio.csv) |
+| relative sigma of Q from the Monte Carlo error budget (`budget_q_sigma`) | reported (stretch) | 0.01178 |  |  |  | 0.01178 | tt, mean of 4 samples | budget | [a8e92dd](runs/signoff_mintrio.csv) |
+| OTA cell area (`area_ota`) | reported in um2 (stretch) |  |  |  |  | 1578 | the bounding box of ota | layout | [a8e92dd](runs/signoff_mintrio.csv) |
+| capacitor array area (`area_caparray`) | reported in um2 (stretch) |  |  |  |  | 43254 | the bounding box of caparray | layout | [a8e92dd](runs/signoff_mintrio.csv) |
+| least saturation margin of the OTA devices at the trimmed code (`sat_margin`) | at least 50 mV (own) | 132.9 | 122.2 | 188.3 | 88.43 | 88.43 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| trimmed code, at least 4 codes from either end of the range (`trim_code`) | 4 to 59 (own) | 20 | 19 | 37 | 7 | 7 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| f0 at the trimmed code with iout held at 1.3 V (`f0_iout_low`) | 9.7 to 10.3 MHz (own) | 9.994 | 10.02 | 10.04 | 9.944 | 9.944 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| f0 at the trimmed code with iout held at 2.0 V (`f0_iout_high`) | 9.7 to 10.3 MHz (own) | 9.995 | 10.02 | 10.04 | 9.945 | 9.945 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| Q at the trimmed code with iout held at 1.3 V (`q_iout_low`) | 2.55 to 3.45 (own) | 3.065 | 2.86 | 2.878 | 3.271 | 3.271 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| Q at the trimmed code with iout held at 2.0 V (`q_iout_high`) | 2.55 to 3.45 (own) | 3.066 | 2.86 | 2.878 | 3.271 | 3.271 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| least saturation margin of the iout branch with iout held at 1.3 V (`sat_margin_iout_low`) | at least 50 mV (own) | 133.9 | 123.2 | 189.6 | 91.49 | 91.49 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| least saturation margin of the iout branch with iout held at 2.0 V (`sat_margin_iout_high`) | at least 50 mV (own) | 131.9 | 121.1 | 186 | 95.1 | 95.1 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| least output resistance of out and outx of one OTA at 10 MHz and the trimmed code, each output at its level in the filter (`model_rout`) | at least 2 MOhm (own) | 12.51 | 11.95 | 10.09 | 13.02 | 10.09 | ss_hot | model | [a8e92dd](runs/signoff_mintrio.csv) |
+| bias settled within 20 us of iref arriving 20 us after the supply ramp began (`startup_iref_late`) | at most 40 us (own) | 31.81 | 33.97 | 32.75 | 30.99 | 33.97 | ss_cold iref_delay=20u | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| largest loop gain of the self-biased vbn-vbpc loop in bias, at codes 0, 21 and 63 (`bias_loop_gain`) | at most -6 dB (own) | -30.68 | -31.3 | -29.83 | -31.37 | -29.83 | ss_hot | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| largest loop gain of the constant-gm reference loop in bias, track = 1, at codes 0, 21 and 63 (`track_loop_gain`) | at most -6 dB (own) | -8.258 | -8.213 | -8.319 | -8.079 | -8.079 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| f0 in iref mode at the corner's temperature with the code trimmed at 27 C (`f0_one_code`) | reported in MHz (own, stretch) | 9.994 | 11.44 | 8.983 | 11.37 | 11.44 | ss_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| f0 in track mode at the corner's temperature with the code trimmed at 27 C (`track_f0`) | 9.7 to 10.3 MHz (own) | 9.946 | 9.888 | 9.948 | 9.844 | 9.844 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| Q in track mode at the corner's temperature with the code trimmed at 27 C (`track_q`) | 2.55 to 3.45 (own) | 3.068 | 2.869 | 2.883 | 3.277 | 3.277 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| least OTA tail in track mode at the trimmed code and the corner's temperature (`track_tail`) | at least 60 uA (own) | 110.3 | 104.3 | 157.4 | 73.2 | 73.2 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| f0 shift with 10 uA DC input in track mode, one code trimmed at 27 C (`track_dc_f0_shift`) | at most 3 % (own) | 0.8425 | 0.9082 | 0.3804 | 1.987 | 1.987 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| input-referred current noise at f0 in track mode, one code trimmed at 27 C (`track_noise`) | at most 20 pA/rtHz (own) | 13.61 (27 C), 14.9 (85 C) |  |  |  | 14.9 | tt 85 C | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| bias and tails settled after the supply ramp in track mode (`track_startup`) | at most 20 us (own) | 9.959 | 13.95 | 11.35 | 9.957 | 13.95 | ss_cold track=1 | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| IP supply current in power-down, the larger of track = 0 and track = 1 (`pd_idd`) | at most 1 uA (own) | 0.0004012 | 0.0002811 | 0.0007251 | 0.0005096 | 0.0007251 | ss_hot | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| bias lines and tails settled within 1% after pd falls, the later of both modes (`pd_wake`) | at most 20 us (own) | 7.154 | 11.04 | 8.373 | 5.889 | 11.04 | ss_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| iin held by the power-down clamp against 10 uA of ambient light, the lower of both modes (`pd_n1`) | at least -100 mV (own) | -3.544 | -3.079 | -4.834 | -2.539 | -4.834 | ss_hot | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
 
 The goals of the specification compare the error budget with the 10-sample transistor run. Each is the ratio of two recorded rows.
 
 | Goal | Value | Bounds | Status | Run |
 |---|---|---|---|---|
-| budget_f0_ratio = budget_f0_sigma / f0_sigma | 1.274 | 0.5 to 2 | met | [1224f4d](runs/signoff_mintrio.csv) |
-| budget_q_ratio = budget_q_sigma / q_sigma | 0.614 | 0.5 to 2 | met | [1224f4d](runs/signoff_mintrio.csv) |
+| budget_f0_ratio = budget_f0_sigma / f0_sigma | 1.025 | 0.5 to 2 | met | [a8e92dd](runs/signoff_mintrio.csv) |
+| budget_q_ratio = budget_q_sigma / q_sigma | 0.6964 | 0.5 to 2 | met | [a8e92dd](runs/signoff_mintrio.csv) |
 
 ## Curves
 
@@ -115,6 +138,12 @@ iout/iin from 1 to 100 MHz at the trimmed code. Recorded by `make curves` (signo
 All 64 codes at tt, ss_hot and ff_cold, recorded by `make trim-sweep` on 2026-12-25 with the design at commit 6d8445e ([trim_sweep.md](trim_sweep.md)). The shaded bands are the f0 and Q limits.
 
 ![f0 and Q against the trim code](trim_sweep.png)
+
+### f0 at one code against temperature
+
+One extracted OTA on its own bias and trim DAC in both modes, recorded by `make track-sweep` on 2026-12-25 with the design at commit a8e92dd ([track_sweep.md](track_sweep.md)). The f0 change is read as the change of the OTA's gm from 27 C, since f0 follows the common gm of the four OTAs at fixed capacitors. The filter's own figures with one code trimmed at 27 C are the track rows above.
+
+![f0 at one code against temperature](track_sweep.png)
 
 ### Noise spectrum
 
@@ -159,6 +188,7 @@ Records too long for CI are made by make targets outside it, and each document n
 | [ambient_step.md](ambient_step.md) | response to a 10 uA ambient step from the model, four corners | 2026-12-25, commit 85a6f74 |
 | [model_sweep.md](model_sweep.md) | f0 and Q at all 64 codes from the model, four corners | 2026-12-25, commit 85a6f74 |
 | [trim_sweep.md](trim_sweep.md) | f0 and Q at all 64 codes on the transistors, tt, ss_hot and ff_cold | 2026-12-25, commit 6d8445e |
+| [track_sweep.md](track_sweep.md) | gm and tail of one OTA against temperature in both modes, codes 9, 21 and 33, tt, ss and ff | 2026-12-25, commit a8e92dd |
 | [crossings.md](crossings.md) | trim, start-up and power at the crossings of the ranges | 2026-12-25, commit 6d8445e |
 | [ota_hd3.md](ota_hd3.md) | HD3 of g4 at 41 mV peak at ff_cold on the transistors | 2026-12-25, commit 6d8445e |
 

@@ -10,7 +10,7 @@ Each run sets every temperature in its control block and checks in the log that 
 
 f0 scales with the common gm of the four OTAs at fixed capacitors, so the f0 change at one code is read here as gm(T)/gm(27 C) - 1. The plot shows it at code 21, with the window of the f0 row (9.7 to 10.3 MHz, -3% to +3% of 10 MHz) shaded. One code is budgeted at 2% over the temperature range for trim quantisation and drift together, so the drift in track mode should stay within about +/-1%.
 
-Figures are on the extracted ota with the schematic bias and trimdac, from `make track-sweep` on 2026-12-25 with the design at commit ef8fc23 with local changes to benches/budget.py, benches/loopgain.py, benches/noise.py, benches/power.sp, benches/records.toml, benches/stability.sp, benches/startup.sp, cells/bias.sch, cells/bias.sym, mintrio/bench.py, mintrio/fixture.py, mintrio/measure.py, signoff/core.toml, signoff/mintrio.toml, spice/mintrio.spice.
+Figures are on the extracted ota with the schematic bias and trimdac, from `make track-sweep` on 2026-12-25 with the design at commit a8e92dd.
 
 | Process | Conditions |
 |---|---|
