@@ -36,20 +36,8 @@ def spice_number(text):
 
 def subckt_lines(paths):
     """Map every subcircuit name to its element lines, each split into words."""
-    found = {}
-    current = None
-    seen = set()
-    lines = (line for path in paths for line in spice.logical_lines(path, seen))
-    for line in lines:
-        words = re.sub(r"\s*=\s*", "=", line.lower()).split()
-        if words[0] == ".subckt":
-            current = words[1]
-            found[current] = []
-        elif words[0] == ".ends":
-            current = None
-        elif current is not None:
-            found[current].append(words)
-    return found
+    return {name: [re.sub(r"\s*=\s*", "=", line.lower()).split() for line in lines[1:-1]]
+            for name, lines in spice.subcircuits(paths).items()}
 
 
 def unit_size(netlist):

@@ -48,27 +48,10 @@ TOP_MODELS = {"filter": "filter_probed", "bias": "bias_probed"}
 
 def definition(paths, name):
     """Logical lines of subcircuit NAME, from its .subckt line to its .ends."""
-    name = name.lower()
-    lines = None
-    inside = False
-    seen = set()
-    for path in paths:
-        for line in spice.logical_lines(path, seen):
-            words = line.lower().split()
-            if words[0] == ".subckt" and len(words) > 1 and words[1] == name:
-                if lines is not None:
-                    raise ProbeError(f"subcircuit {name} is defined twice")
-                lines, inside = [line], True
-            elif inside:
-                if words[0] == ".subckt":
-                    raise ProbeError(f"subcircuit {name} holds a nested definition")
-                lines.append(line)
-                inside = words[0] != ".ends"
-    if lines is None:
+    cells = spice.subcircuits(paths)
+    if name.lower() not in cells:
         raise ProbeError(f"no subcircuit {name} in {', '.join(str(path) for path in paths)}")
-    if inside:
-        raise ProbeError(f"subcircuit {name} has no .ends")
-    return lines
+    return cells[name.lower()]
 
 
 def probed_copy(lines, name, probes=(), models=None):

@@ -1,4 +1,3 @@
-import re
 import sys
 
 from benches.model import ota_ports
@@ -19,9 +18,6 @@ STARTUP_TEMPERATURE = TEMPERATURES[0]
 STARTUP_STEP = 20e-9
 STARTUP_STOP = 60e-6
 STARTUP_AGREEMENT = 0.01
-
-DOING = re.compile(r"^Doing analysis at TEMP = (\S+)", re.MULTILINE)
-
 
 def label(temperature):
     """Figure-name form of a temperature: -40 is m40."""
@@ -81,12 +77,7 @@ def control(name, tail):
 
 def check_temperatures(log, where):
     """Every analysis must have run at the temperature that the control block set."""
-    found = []
-    for text in DOING.findall(log):
-        try:
-            found.append(float(text))
-        except ValueError:
-            raise bench.BenchError(f"{where}: unreadable temperature '{text}'") from None
+    found = bench.temperatures(log)
     expected = [float(temperature) for temperature in TEMPERATURES for _ in range(ANALYSES)]
     expected.append(float(STARTUP_TEMPERATURE))
     if len(found) != len(expected) or any(abs(a - b) > 1e-6 for a, b in zip(found, expected)):

@@ -112,8 +112,14 @@ def read_op(path, devices):
 
 
 def temperatures(log):
-    """Every temperature at which the log says ngspice ran an analysis."""
-    return [float(value) for value in re.findall(r"Doing analysis at TEMP\s*=\s*(\S+)", log)]
+    """Every temperature at which the log says ngspice ran an analysis, in order."""
+    found = []
+    for value in re.findall(r"Doing analysis at TEMP\s*=\s*(\S+)", log):
+        try:
+            found.append(float(value))
+        except ValueError:
+            raise BenchError(f"unreadable analysis temperature '{value}'") from None
+    return found
 
 
 def temperature_check(log, temp, where):
@@ -154,14 +160,18 @@ class AcResult:
         return self.fit.f0
 
 
+def mode_suffix(track, temp):
+    """Part of a run's name for track mode and for a temperature of its own (-40 is m40)."""
+    suffix = "_track" if track else ""
+    if temp is not None:
+        suffix += f"_at_{temp:g}".replace("-", "m")
+    return suffix
+
+
 def ac_response(setup, code, viout=VIOUT, idc=0.0, name=None, track=0, temp=None):
     """One AC run of the whole IP at a trim code, fitted. TEMP overrides the corner's temperature."""
     if name is None:
-        name = f"ac_{code}_{viout:g}_{idc:g}".replace(".", "p")
-        if track:
-            name += "_track"
-        if temp is not None:
-            name += f"_at_{temp:g}".replace("-", "m")
+        name = f"ac_{code}_{viout:g}_{idc:g}".replace(".", "p") + mode_suffix(track, temp)
     devices = setup.ota_devices
     control = "\n".join([
         op_control(devices, f"{name}.op"),
@@ -191,8 +201,7 @@ def ac_response(setup, code, viout=VIOUT, idc=0.0, name=None, track=0, temp=None
 
 def operating_point(setup, code, track=0, temp=None, name=None):
     """Supply current and the operating point of every OTA device at a trim code."""
-    name = name or f"op_{code}" + ("_track" if track else "") + (
-        "" if temp is None else f"_at_{temp:g}".replace("-", "m"))
+    name = name or f"op_{code}" + mode_suffix(track, temp)
     devices = setup.ota_devices
     text = setup.deck(f"Mintrio operating point at code {code}",
                       fixture(code, track=track), op_control(devices, f"{name}.op"), temp=temp)

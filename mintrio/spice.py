@@ -271,26 +271,43 @@ def logical_lines(path, seen):
         pending = stripped
 
 
-def read_definitions(paths):
-    """Map every subcircuit name to (ports, instances), each instance as (name, nodes, model)."""
-    definitions = {}
-    current = None
+def subcircuits(paths):
+    """Map every subcircuit name (lower case) to its logical lines, from .subckt to .ends."""
+    found = {}
+    lines = None
     seen = set()
     for path in paths:
         for line in logical_lines(path, seen):
-            line = re.sub(r"\s*=\s*", "=", line.lower())
-            words = line.split()
-            if words[0] == ".subckt":
-                current = words[1]
-                ports = [word for word in words[2:] if "=" not in word]
-                definitions[current] = (ports, [])
-            elif words[0] == ".ends":
-                current = None
-            elif words[0].startswith("x") and current is not None:
-                positional = [word for word in words[1:] if "=" not in word]
-                if not positional:
-                    raise SimulationError(f"instance {words[0]} in {current} names no subcircuit")
-                definitions[current][1].append((words[0], positional[:-1], positional[-1]))
+            words = line.lower().split()
+            if words[0] == ".subckt" and len(words) > 1:
+                if lines is not None:
+                    raise SimulationError(f"subcircuit {words[1]} is nested in another")
+                if words[1] in found:
+                    raise SimulationError(f"subcircuit {words[1]} is defined twice")
+                lines = found[words[1]] = [line]
+            elif lines is not None:
+                lines.append(line)
+                if words[0] == ".ends":
+                    lines = None
+    if lines is not None:
+        raise SimulationError(f"subcircuit {lines[0].split()[1]} has no .ends")
+    return found
+
+
+def read_definitions(paths):
+    """Map every subcircuit name to (ports, instances), each instance as (name, nodes, model)."""
+    definitions = {}
+    for name, lines in subcircuits(paths).items():
+        header, *body, _ = (re.sub(r"\s*=\s*", "=", line.lower()).split() for line in lines)
+        instances = []
+        for words in body:
+            if not words[0].startswith("x"):
+                continue
+            positional = [word for word in words[1:] if "=" not in word]
+            if not positional:
+                raise SimulationError(f"instance {words[0]} in {name} names no subcircuit")
+            instances.append((words[0], positional[:-1], positional[-1]))
+        definitions[name] = ([word for word in header[2:] if "=" not in word], instances)
     return definitions
 
 

@@ -99,3 +99,14 @@ def test_corner_temperature_is_read(monkeypatch):
     monkeypatch.delenv("SIGNOFF_TEMP")
     with pytest.raises(bench.BenchError):
         one_code.corner_temp()
+
+
+def test_garbled_temperature_fails():
+    with pytest.raises(bench.BenchError):
+        bench.temperatures("Doing analysis at TEMP = hot and TNOM = 27.000000\n")
+
+
+def test_run_names_carry_the_mode_and_temperature():
+    assert bench.mode_suffix(0, None) == ""
+    assert bench.mode_suffix(1, -40) == "_track_at_m40"
+    assert bench.mode_suffix(0, 85) == "_at_85"

@@ -353,3 +353,24 @@ def test_missing_subcircuit_or_include_raises(tmp_path):
         spice.flat_mos(definitions, "filter", "xdut")
     with pytest.raises(SimulationError, match="missing netlist"):
         spice.read_definitions([write(tmp_path, "lost.spice", ".include absent.spice\n")])
+
+
+def test_subcircuits_keep_their_lines_from_subckt_to_ends(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt a x y\nR1 x y\n+ 1k\n.ends a\n.subckt b z\n.ends\n")
+    cells = spice.subcircuits([path])
+    assert [line.split() for line in cells["a"]] == [[".subckt", "a", "x", "y"], ["R1", "x", "y", "1k"],
+                                                     [".ends", "a"]]
+    assert cells["b"] == [".subckt b z", ".ends"]
+
+
+@pytest.mark.parametrize("text, words", [
+    (".subckt a x\n.ends\n.subckt a x\n.ends\n", "twice"),
+    (".subckt a x\n.subckt b y\n.ends\n.ends\n", "nested"),
+    (".subckt a x\nR1 x 0 1k\n", "no .ends"),
+])
+def test_garbled_subcircuits_fail(tmp_path, text, words):
+    path = tmp_path / "cells.spice"
+    path.write_text(text)
+    with pytest.raises(SimulationError, match=words):
+        spice.subcircuits([path])

@@ -73,9 +73,9 @@ def test_missing_netlist_fails(tmp_path):
 
 
 def test_definition_twice_or_unended_fails(tmp_path):
-    with pytest.raises(ProbeError, match="twice"):
+    with pytest.raises(SimulationError, match="twice"):
         bias_lines(tmp_path, BIAS + BIAS)
-    with pytest.raises(ProbeError, match="no .ends"):
+    with pytest.raises(SimulationError, match="no .ends"):
         bias_lines(tmp_path, BIAS.split(".ends")[0])
 
 
