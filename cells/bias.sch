@@ -124,6 +124,20 @@ with RV filters vcm noise} 3510 1376 0 0 0.25 0.25 {layer=8}
 T {START-UP} 80 800 0 0 0.4 0.4 {layer=4}
 T {REFERENCE} 1640 800 0 0 0.4 0.4 {layer=4}
 T {COMMON MODE} 2720 800 0 0 0.4 0.4 {layer=4}
+T {PAIR CASCODE GATE LINE} 2820 -200 0 0 0.4 0.4 {layer=4}
+T {1:1 copy of itail,
+long for mirror matching} 3030 -24 0 0 0.25 0.25 {layer=8}
+T {cascode on vbpc,
+same as the OTA cascode} 3030 136 0 0 0.25 0.25 {layer=8}
+T {replica of the pair cascode at
+half its width and current} 3030 296 0 0 0.25 0.25 {layer=8}
+T {holds the pair replica drain
+about 0.15 V beyond saturation} 3030 456 0 0 0.25 0.25 {layer=8}
+T {replica of the vcm tail device MV2,
+sits at the pair's tail voltage} 3030 616 0 0 0.25 0.25 {layer=8}
+T {about 2.4 pF, holds the line
+against the cascodes' overlap} 3260 366 0 0 0.25 0.25 {layer=8}
+T {pair cascode line off} 3000 3476 0 0 0.25 0.25 {layer=8}
 N 340 0 380 0 {lab=vdd}
 N 380 -100 380 -30 {lab=vdd}
 N 380 30 380 60 {lab=itail}
@@ -286,6 +300,32 @@ N 1180 1580 1260 1580 {lab=vss}
 N 1260 1580 1740 1580 {lab=vss}
 N 1740 1580 2820 1580 {lab=vss}
 N 2820 1580 3380 1580 {lab=vss}
+N 2920 -100 2920 -30 {lab=vdd}
+N 2920 0 2960 0 {lab=vdd}
+N 2860 0 2880 0 {lab=itail}
+N 2920 30 2920 130 {lab=pk}
+N 2920 160 2960 160 {lab=vdd}
+N 2860 160 2880 160 {lab=vbpc}
+N 2920 190 2920 290 {lab=vbpair}
+N 2920 220 2980 220 {lab=vbpair}
+N 2860 240 2920 240 {lab=vbpair}
+N 2860 240 2860 320 {lab=vbpair}
+N 2860 320 2880 320 {lab=vbpair}
+N 2920 320 2960 320 {lab=vss}
+N 2920 350 2920 450 {lab=ka}
+N 2860 320 2860 480 {lab=vbpair}
+N 2860 480 2880 480 {lab=vbpair}
+N 2920 480 2960 480 {lab=vss}
+N 2920 510 2920 610 {lab=kt}
+N 2860 640 2880 640 {lab=vraw}
+N 2920 640 2960 640 {lab=vss}
+N 2920 670 2920 700 {lab=vss}
+N 3200 300 3200 370 {lab=vbpair}
+N 3200 430 3200 500 {lab=vss}
+N 3060 3470 3060 3450 {lab=vbpair}
+N 3060 3530 3060 3550 {lab=vss}
+N 3020 3500 3000 3500 {lab=pd}
+N 3060 3500 3080 3500 {lab=vss}
 C {sg13g2_pr/sg13_hv_pmos.sym} 400 0 0 1 {name=MI
 l=1.2u
 w=12u
@@ -1180,3 +1220,78 @@ C {devices/lab_pin.sym} 2640 3450 0 1 {name=p251 sig_type=std_logic lab=n1}
 C {devices/lab_pin.sym} 2640 3550 0 1 {name=p252 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2580 3500 0 0 {name=p253 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 2660 3500 0 1 {name=p254 sig_type=std_logic lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 0 0 0 {name=MK
+l=1.2u
+w=12u
+ng=2
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 160 0 0 {name=MKc
+l=0.6u
+w=24u
+ng=8
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 320 0 0 {name=MKB
+l=0.5u
+w=13u
+ng=2
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 480 0 0 {name=MKA
+l=1u
+w=2.4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 640 0 0 {name=MKT
+l=2u
+w=3u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 3200 400 0 0 {name=CK
+model=cap_cmim
+w=40u
+l=40u
+m=1
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3040 3500 0 0 {name=MH6
+l=0.45u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2920 -100 0 0 {name=p301 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2960 0 0 1 {name=p302 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2860 0 0 0 {name=p303 sig_type=std_logic lab=itail}
+C {devices/lab_pin.sym} 2960 160 0 1 {name=p304 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 2860 160 0 0 {name=p305 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 2920 100 0 1 {name=p306 sig_type=std_logic lab=pk}
+C {devices/lab_pin.sym} 2960 320 0 1 {name=p307 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2960 480 0 1 {name=p308 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2920 420 0 1 {name=p309 sig_type=std_logic lab=ka}
+C {devices/lab_pin.sym} 2920 580 0 1 {name=p310 sig_type=std_logic lab=kt}
+C {devices/lab_pin.sym} 2860 640 0 0 {name=p311 sig_type=std_logic lab=vraw}
+C {devices/lab_pin.sym} 2960 640 0 1 {name=p312 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2920 700 0 1 {name=p313 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3200 300 0 0 {name=p314 sig_type=std_logic lab=vbpair}
+C {devices/lab_pin.sym} 3200 500 0 0 {name=p315 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3060 3450 0 1 {name=p316 sig_type=std_logic lab=vbpair}
+C {devices/lab_pin.sym} 3060 3550 0 1 {name=p317 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 3000 3500 0 0 {name=p318 sig_type=std_logic lab=pd}
+C {devices/lab_pin.sym} 3080 3500 0 1 {name=p319 sig_type=std_logic lab=vss}
+C {devices/opin.sym} 2980 220 0 0 {name=p330 lab=vbpair}

@@ -23,6 +23,9 @@ for low noise} 750 456 0 1 0.25 0.25 {layer=8}
 T {loads: twice the copy, noise
 scaled by B^2 at the output,
 short for the diode-node pole} 1440 -24 0 0 0.25 0.25 {layer=8}
+T {pair cascodes: hold the pair drains
+off the diode nodes that follow vdd,
+same density as the line's replica} 1440 106 0 0 0.25 0.25 {layer=8}
 T {pair: gm/Id 16 at 60 uA a side
 (22 at ff_cold), OTA gm 0.4 mS,
 moderate inversion for the trim} 1440 216 0 0 0.25 0.25 {layer=8}
@@ -75,10 +78,16 @@ N 1800 240 1840 240 {lab=vss}
 N 1580 440 1620 440 {lab=vss}
 N 1320 -100 1320 -30 {lab=vdd}
 N 1320 30 1320 60 {lab=d1}
-N 1320 60 1320 210 {lab=d1}
+N 1320 60 1320 110 {lab=d1}
+N 1320 170 1320 210 {lab=drain1}
+N 1320 140 1360 140 {lab=vss}
+N 1240 140 1280 140 {lab=vbpair}
 N 1840 -100 1840 -30 {lab=vdd}
 N 1840 30 1840 60 {lab=d2}
-N 1840 60 1840 210 {lab=d2}
+N 1840 60 1840 110 {lab=d2}
+N 1840 170 1840 210 {lab=drain2}
+N 1800 140 1840 140 {lab=vss}
+N 1880 140 1920 140 {lab=vbpair}
 N 1260 0 1280 0 {lab=d1}
 N 1260 0 1260 60 {lab=d1}
 N 1260 60 1320 60 {lab=d1}
@@ -254,8 +263,8 @@ C {devices/lab_pin.sym} 1800 0 0 0 {name=p22 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1360 240 0 1 {name=p23 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1800 240 0 0 {name=p24 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1620 440 0 1 {name=p25 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1320 130 0 1 {name=p26 sig_type=std_logic lab=d1}
-C {devices/lab_pin.sym} 1840 130 0 0 {name=p27 sig_type=std_logic lab=d2}
+C {devices/lab_pin.sym} 1320 90 0 1 {name=p26 sig_type=std_logic lab=d1}
+C {devices/lab_pin.sym} 1840 90 0 0 {name=p27 sig_type=std_logic lab=d2}
 C {devices/lab_pin.sym} 1580 350 0 1 {name=p28 sig_type=std_logic lab=tail}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2160 0 0 0 {name=M9
 l=0.6u
@@ -305,3 +314,25 @@ C {devices/iopin.sym} 300 580 0 1 {name=p42 lab=vss}
 C {devices/ipin.sym} 1500 440 0 0 {name=p31 lab=vbn}
 C {devices/ipin.sym} 2120 320 0 0 {name=p40 lab=vbnc}
 C {devices/ipin.sym} 2120 160 0 0 {name=p39 lab=vbpc}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1300 140 0 0 {name=MC1
+l=0.5u
+w=26u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1860 140 0 1 {name=MC2
+l=0.5u
+w=26u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1360 140 0 1 {name=p44 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1800 140 0 0 {name=p45 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1320 190 0 1 {name=p46 sig_type=std_logic lab=drain1}
+C {devices/lab_pin.sym} 1840 190 0 0 {name=p47 sig_type=std_logic lab=drain2}
+C {devices/ipin.sym} 1240 140 0 0 {name=p43 lab=vbpair}
+C {devices/lab_pin.sym} 1920 140 0 1 {name=p48 sig_type=std_logic lab=vbpair}

@@ -76,11 +76,12 @@ def bias_and_trim():
     return [
         "",
         "* BIAS AND TRIM DAC",
-        "Xbias iref itail vrn vrnc vbn vbnc vbpc vcm vss track pd vdd vss bias",
+        "Xbias iref itail vrn vrnc vbn vbnc vbpc vbpair vcm vss track pd vdd vss bias",
         "Xtrim itail vrn vrnc trim0 trim1 trim2 trim3 trim4 trim5 vdd vss trimdac",
         "Cwbn vbn vss 50f",
         "Cwbnc vbnc vss 50f",
         "Cwbpc vbpc vss 50f",
+        "Cwbpair vbpair vss 50f",
         "Cwcm vcm vss 50f",
         "Cwtail itail vss 20f",
     ]

@@ -282,16 +282,24 @@ def subcircuits(paths):
             if words[0] == ".subckt" and len(words) > 1:
                 if lines is not None:
                     raise SimulationError(f"subcircuit {words[1]} is nested in another")
-                if words[1] in found:
-                    raise SimulationError(f"subcircuit {words[1]} is defined twice")
-                lines = found[words[1]] = [line]
+                lines = [line]
             elif lines is not None:
                 lines.append(line)
                 if words[0] == ".ends":
+                    keep(found, lines)
                     lines = None
     if lines is not None:
         raise SimulationError(f"subcircuit {lines[0].split()[1]} has no .ends")
     return found
+
+
+def keep(found, lines):
+    # A schematic netlist of a parent repeats its children's definitions word for word, which is
+    # harmless. Two different definitions under one name are not.
+    name = lines[0].lower().split()[1]
+    if name in found and [line.split() for line in found[name]] != [line.split() for line in lines]:
+        raise SimulationError(f"subcircuit {name} is defined twice, differently")
+    found.setdefault(name, lines)
 
 
 def read_definitions(paths):

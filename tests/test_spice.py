@@ -364,8 +364,17 @@ def test_subcircuits_keep_their_lines_from_subckt_to_ends(tmp_path):
     assert cells["b"] == [".subckt b z", ".ends"]
 
 
+def test_a_definition_repeated_word_for_word_is_kept_once(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(".subckt a x\nR1 x 0 1k\n.ends\n.subckt b y\nXa y a\n.ends\n.subckt a x\nR1  x 0 1k\n.ends\n")
+    cells = spice.subcircuits([path])
+    assert sorted(cells) == ["a", "b"]
+    assert cells["a"] == [".subckt a x", "R1 x 0 1k", ".ends"]
+
+
 @pytest.mark.parametrize("text, words", [
-    (".subckt a x\n.ends\n.subckt a x\n.ends\n", "twice"),
+    (".subckt a x\n.ends\n.subckt a x y\n.ends\n", "twice"),
+    (".subckt a x\nR1 x 0 1k\n.ends\n.subckt a x\nR1 x 0 2k\n.ends\n", "twice"),
     (".subckt a x\n.subckt b y\n.ends\n.ends\n", "nested"),
     (".subckt a x\nR1 x 0 1k\n", "no .ends"),
 ])
