@@ -19,7 +19,7 @@ GM_RANGE = (0.2e-3, 0.8e-3)
 
 # Wire loads of the bias lines, as in the top level
 WIRE_LOADS = (("bn", "vbn", "50f"), ("bnc", "vbnc", "50f"), ("bpc", "vbpc", "50f"),
-              ("cm", "vcm", "50f"), ("tail", "itail", "20f"))
+              ("bpair", "vbpair", "50f"), ("cm", "vcm", "50f"), ("tail", "itail", "20f"))
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
             "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -122,7 +122,7 @@ def ota_fixture(copies=COPIES):
         lines += ["", f"* COPY {copy}"] + reference_mirror(f"_{copy}")
         lines += [
             f"Xbias_{copy} iref_{copy} itail_{copy} vrn_{copy} vrnc_{copy} vbn_{copy} vbnc_{copy} "
-            f"vbpc_{copy} vcm_{copy} vss track pd vdd vss bias",
+            f"vbpc_{copy} vbpair_{copy} vcm_{copy} vss track pd vdd vss bias",
             f"Xtrim_{copy} itail_{copy} vrn_{copy} vrnc_{copy} trim0 trim1 trim2 trim3 trim4 trim5 "
             "vdd vss trimdac",
         ]
@@ -139,7 +139,7 @@ def ota_fixture(copies=COPIES):
                 f"Ein_{name} inp_{name} acin vcm_{copy} 0 1",
                 f"Vout_{name} out_{name} hold_{copy} 0",
                 f"Xota_{name} inp_{name} cm_{copy} out_{name} {extra} vdd vss "
-                f"vbn_{copy} vbnc_{copy} vbpc_{copy} ota",
+                f"vbn_{copy} vbnc_{copy} vbpc_{copy} vbpair_{copy} ota",
             ]
     return "\n".join(lines) + "\n"
 

@@ -1,14 +1,13 @@
 import sys
 
 from mintrio import bench
-
-AMBIENT_A = 10e-6
+from mintrio.fixture import AMBIENT
 
 
 def run(setup):
     trim = bench.trimmed(setup)
     dark = trim.result
-    lit = bench.ac_response(setup, trim.code, idc=AMBIENT_A)
+    lit = bench.ac_response(setup, trim.code, idc=AMBIENT)
 
     # magnitudes, so that a rise in gain is judged like a drop
     return {

@@ -10,7 +10,7 @@ from mintrio.ota_fit import OtaFitError, admittance, at_point, fit_compression, 
 
 MODULE = "ota_va"
 OSDI = "ota.osdi"
-PORTS = ("inp", "inn", "out", "outx", "vdd", "vss", "vbn", "vbnc", "vbpc")
+PORTS = ("inp", "inn", "out", "outx", "vdd", "vss", "vbn", "vbnc", "vbpc", "vbpair")
 
 # OTA sweep, 20 points a decade so that 10 MHz is a point of it
 SWEEP_POINTS = 20

@@ -5,10 +5,9 @@ import numpy as np
 
 from benches import model
 from mintrio import bench, measure
-from mintrio.fixture import Tone
+from mintrio.fixture import AMBIENT, Tone
 
 PEAK_A = 5e-6
-AMBIENT_A = 10e-6
 EDGE_S = 10e-9
 CYCLES_BEFORE = 20
 CYCLES_AFTER = 100
@@ -25,7 +24,7 @@ WAVEFORM = "waveform.csv"
 
 def ambient_source(start):
     """A second current out of n1, beside the photodiode's tone, stepping up at START."""
-    return f"Iambient iin 0 PWL(0 0 {start:.9g} 0 {start + EDGE_S:.9g} {AMBIENT_A:g})"
+    return f"Iambient iin 0 PWL(0 0 {start:.9g} 0 {start + EDGE_S:.9g} {AMBIENT:g})"
 
 
 def write_waveform(path, time, iout, freq, start):
@@ -56,7 +55,7 @@ def run(setup):
     response = measure.step_response(time, iout, f0, start, MEASURED_CYCLES, BAND)
     write_waveform(setup.folder / WAVEFORM, time, iout, f0, start)
     figures.update({
-        "step_ua": AMBIENT_A * 1e6,
+        "step_ua": AMBIENT * 1e6,
         "edge_ns": EDGE_S * 1e9,
         "cycles_after": CYCLES_AFTER,
         "tone_before_ua": response.tone_before * 1e6,

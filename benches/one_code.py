@@ -3,9 +3,9 @@ import sys
 
 from mintrio import bench, measure
 from mintrio.bench import BenchError
+from mintrio.fixture import AMBIENT
 
 TRIM_TEMP = 27          # C, the temperature of the test floor's trim
-AMBIENT_A = 10e-6
 END_CODES = (0, 63)
 
 
@@ -46,7 +46,7 @@ def run(setup):
 
     # TRACK MODE
     trim, result = one_code(setup, 1, temp)
-    lit = bench.ac_response(setup, trim.code, idc=AMBIENT_A, track=1, temp=temp)
+    lit = bench.ac_response(setup, trim.code, idc=AMBIENT, track=1, temp=temp)
     figures.update({
         "track_code": trim.code,
         "track_at_end": int(trim.at_end),

@@ -38,7 +38,7 @@ def fixture(code):
         "Vout out hold 0",
         "",
         "* OTA AS g4",
-        "Xota inp vcm out vdd vdd vss vbn vbnc vbpc ota",
+        "Xota inp vcm out vdd vdd vss vbn vbnc vbpc vbpair ota",
     ]
     return "\n".join(lines) + "\n"
 

@@ -62,13 +62,13 @@ Xdut1 iin1 iout1 iref1 trim0 trim1 trim2 trim3 trim4 trim5 track1 pd1 vdd1 0 min
 .options method=gear reltol=1e-4
 
 .control
-save time i(vdd0) v(pd0) v(iin0) v(xdut0.vbn) v(xdut0.vbnc) v(xdut0.vbpc) v(xdut0.vcm) v(xdut0.vrnc) v(xdut0.itail) @n.xdut0.xbias.xms1.nsg13_hv_nmos[ids]
-save i(vdd1) v(pd1) v(iin1) v(xdut1.vbn) v(xdut1.vbnc) v(xdut1.vbpc) v(xdut1.vcm) v(xdut1.vrnc) v(xdut1.itail) @n.xdut1.xbias.xms1.nsg13_hv_nmos[ids]
+save time i(vdd0) v(pd0) v(iin0) v(xdut0.vbn) v(xdut0.vbnc) v(xdut0.vbpc) v(xdut0.vbpair) v(xdut0.vcm) v(xdut0.vrnc) v(xdut0.itail) @n.xdut0.xbias.xms1.nsg13_hv_nmos[ids]
+save i(vdd1) v(pd1) v(iin1) v(xdut1.vbn) v(xdut1.vbnc) v(xdut1.vbpc) v(xdut1.vbpair) v(xdut1.vcm) v(xdut1.vrnc) v(xdut1.itail) @n.xdut1.xbias.xms1.nsg13_hv_nmos[ids]
 tran 20n 100u uic
 set wr_singlescale
 set wr_vecnames
-wrdata pd_track0.txt i(vdd0) v(pd0) v(iin0) v(xdut0.vbn) v(xdut0.vbnc) v(xdut0.vbpc) v(xdut0.vcm) v(xdut0.vrnc) v(xdut0.itail) @n.xdut0.xbias.xms1.nsg13_hv_nmos[ids]
-wrdata pd_track1.txt i(vdd1) v(pd1) v(iin1) v(xdut1.vbn) v(xdut1.vbnc) v(xdut1.vbpc) v(xdut1.vcm) v(xdut1.vrnc) v(xdut1.itail) @n.xdut1.xbias.xms1.nsg13_hv_nmos[ids]
+wrdata pd_track0.txt i(vdd0) v(pd0) v(iin0) v(xdut0.vbn) v(xdut0.vbnc) v(xdut0.vbpc) v(xdut0.vbpair) v(xdut0.vcm) v(xdut0.vrnc) v(xdut0.itail) @n.xdut0.xbias.xms1.nsg13_hv_nmos[ids]
+wrdata pd_track1.txt i(vdd1) v(pd1) v(iin1) v(xdut1.vbn) v(xdut1.vbnc) v(xdut1.vbpc) v(xdut1.vbpair) v(xdut1.vcm) v(xdut1.vrnc) v(xdut1.itail) @n.xdut1.xbias.xms1.nsg13_hv_nmos[ids]
 .endc
 
 .end

@@ -52,11 +52,11 @@ Xdut iin iout iref trim0 trim1 trim2 trim3 trim4 trim5 track pd vdd 0 mintrio
 .options method=gear reltol=1e-4
 
 .control
-save time i(vdd) v(xdut.vbn) v(xdut.vbnc) v(xdut.vbpc) v(xdut.vcm) v(xdut.vrnc) v(xdut.itail) @n.xdut.xbias.xms1.nsg13_hv_nmos[ids]
+save time i(vdd) v(xdut.vbn) v(xdut.vbnc) v(xdut.vbpc) v(xdut.vbpair) v(xdut.vcm) v(xdut.vrnc) v(xdut.itail) @n.xdut.xbias.xms1.nsg13_hv_nmos[ids]
 tran 20n 80u uic
 set wr_singlescale
 set wr_vecnames
-wrdata startup.txt i(vdd) v(xdut.vbn) v(xdut.vbnc) v(xdut.vbpc) v(xdut.vcm) v(xdut.vrnc) v(xdut.itail) @n.xdut.xbias.xms1.nsg13_hv_nmos[ids]
+wrdata startup.txt i(vdd) v(xdut.vbn) v(xdut.vbnc) v(xdut.vbpc) v(xdut.vbpair) v(xdut.vcm) v(xdut.vrnc) v(xdut.itail) @n.xdut.xbias.xms1.nsg13_hv_nmos[ids]
 .endc
 
 .end

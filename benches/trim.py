@@ -1,7 +1,9 @@
 import sys
 
-from mintrio import bench
-from mintrio.fixture import NOMINAL_CODE, VIOUT_RANGE
+from mintrio import bench, measure
+from mintrio.fixture import AMBIENT, NOMINAL_CODE, TRIM_BITS, VIOUT_RANGE
+
+TOP_CODE = 2 ** TRIM_BITS - 1
 
 
 def run(setup):
@@ -23,6 +25,12 @@ def run(setup):
         "idd_ma": chosen.idd * 1e3,
         "ac_runs": len(result.runs),
     }
+
+    # headroom at the top code, and with the ambient light at the trimmed code
+    _, top = bench.operating_point(setup, TOP_CODE)
+    figures["sat_margin_top_mv"] = measure.saturation_margin(top)[0] * 1e3
+    _, lit = bench.operating_point(setup, result.code, idc=AMBIENT)
+    figures["sat_margin_ambient_mv"] = measure.saturation_margin(lit)[0] * 1e3
 
     # iout held at both ends of its range, at the same code
     for end, viout in zip(("low", "high"), VIOUT_RANGE):

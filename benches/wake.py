@@ -6,7 +6,7 @@ from benches import settle
 from benches.settle import SettleError, read_table
 
 MODES = (0, 1)                  # track pin of each device under test
-LINES = ("vbn", "vbnc", "vbpc", "vcm", "vrnc", "itail")
+LINES = ("vbn", "vbnc", "vbpc", "vbpair", "vcm", "vrnc", "itail")
 PD_SPAN = 5e-6                  # power-down figures are read over 5 us
 PD_GUARD = 0.1e-6               # between that span and the release
 ASSERTED = 0.9                  # of the pd pin's peak, over that span

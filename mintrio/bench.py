@@ -199,12 +199,13 @@ def ac_response(setup, code, viout=VIOUT, idc=0.0, name=None, track=0, temp=None
                     margin_device=device, op=table)
 
 
-def operating_point(setup, code, track=0, temp=None, name=None):
+def operating_point(setup, code, track=0, temp=None, name=None, idc=0.0):
     """Supply current and the operating point of every OTA device at a trim code."""
-    name = name or f"op_{code}" + mode_suffix(track, temp)
+    name = name or f"op_{code}_{idc:g}".replace(".", "p") + mode_suffix(track, temp)
     devices = setup.ota_devices
     text = setup.deck(f"Mintrio operating point at code {code}",
-                      fixture(code, track=track), op_control(devices, f"{name}.op"), temp=temp)
+                      fixture(code, idc=idc, track=track), op_control(devices, f"{name}.op"),
+                      temp=temp)
     log = spice.run(setup.folder, name, text, outputs=(f"{name}.op",))
     if temp is not None:
         temperature_check(log, temp, name)

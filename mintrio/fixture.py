@@ -5,6 +5,7 @@ VIOUT_RANGE = (1.3, 2.0)
 IREF = 10e-6
 LOAD_CURRENT = 20e-6
 PHOTODIODE_CAP = 2e-12
+AMBIENT = 10e-6         # A of ambient light, the specification's DC input
 TRIM_BITS = 6
 NOMINAL_CODE = 21
 

@@ -10,7 +10,7 @@ from mintrio.fixture import Tone
 from mintrio.ota_fit import CompressionFit
 from mintrio.spice import SimulationError
 
-PORTS = ["inp", "inn", "out", "outx", "vdd", "vss", "vbn", "vbnc", "vbpc"]
+PORTS = ["inp", "inn", "out", "outx", "vdd", "vss", "vbn", "vbnc", "vbpc", "vbpair"]
 
 PARAMETERS = model.OtaParameters(gm=0.39e-3, fp1=450e6, fp2=520e6, gout=80e-9, goutx=63e-9,
                                  cout=15e-15, coutx=12e-15, cid=46e-15, cic=35e-15,
@@ -21,9 +21,12 @@ PARAMETERS = model.OtaParameters(gm=0.39e-3, fp1=450e6, fp2=520e6, gout=80e-9, g
 
 def test_ota_ports_come_from_the_netlist(tmp_path):
     path = tmp_path / "cells.spice"
-    path.write_text(".subckt ota inn inp out outx vdd vss vbn vbnc vbpc\n.ends\n")
-    assert model.ota_ports(path) == ["inn", "inp", "out", "outx", "vdd", "vss", "vbn", "vbnc", "vbpc"]
-    path.write_text(".subckt ota inp inn out vdd vss vbn vbnc vbpc\n.ends\n")
+    path.write_text(".subckt ota inn inp out outx vdd vss vbn vbnc vbpc vbpair\n.ends\n")
+    assert model.ota_ports(path) == ["inn", "inp", "out", "outx", "vdd", "vss", "vbn", "vbnc", "vbpc", "vbpair"]
+    path.write_text(".subckt ota inp inn out vdd vss vbn vbnc vbpc vbpair\n.ends\n")
+    with pytest.raises(bench.BenchError, match="ports"):
+        model.ota_ports(path)
+    path.write_text(".subckt ota inp inn out outx vdd vss vbn vbnc vbpc\n.ends\n")
     with pytest.raises(bench.BenchError, match="ports"):
         model.ota_ports(path)
     path.write_text(".subckt caparray c1 c2 c3 vss\n.ends\n")
@@ -36,7 +39,7 @@ def test_only_the_named_source_carries_the_signal(drive, source):
     text = model.ota_fixture(20, PORTS, drive)
     driven = [line.split()[0] for line in text.splitlines() if line.endswith(" AC 1")]
     assert driven == [source]
-    assert "Xota inp inn out outx vdd vss vbn vbnc vbpc ota" in text
+    assert "Xota inp inn out outx vdd vss vbn vbnc vbpc vbpair ota" in text
     assert "Voutx outx 0 DC 1.65" in text
     assert "Vout out cm DC 0" in text and "Ecm cm 0 vcm 0 1" in text
 
@@ -99,7 +102,7 @@ def test_filter_of_model_otas_is_wired_as_the_filter():
     assert len(wired) == 4
     for line in wired:
         assert f"{line} ota_model" in text
-    assert ".subckt filter_model n1 iout vcm vdd vss vbn vbnc vbpc" in text
+    assert ".subckt filter_model n1 iout vcm vdd vss vbn vbnc vbpc vbpair" in text
     assert re.search(r"(?m)^Xfilter .* filter_model$", text)
     assert ".subckt mintrio_model " in text
     assert "Nota inp inn out outx vss ota_card" in text
@@ -143,7 +146,7 @@ def test_figures_add_the_compression_only_when_it_was_fitted():
 
 def test_one_model_ota_keeps_the_cell_ports():
     text = model.model_wrapper(PARAMETERS, PORTS)
-    assert ".subckt ota_model inp inn out outx vdd vss vbn vbnc vbpc" in text
+    assert ".subckt ota_model inp inn out outx vdd vss vbn vbnc vbpc vbpair" in text
     assert "Nota inp inn out outx vss ota_card" in text
 
 

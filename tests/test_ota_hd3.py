@@ -57,6 +57,6 @@ def test_operating_point_sums_the_fingers():
 
 def test_deck_drives_the_plus_input_and_holds_the_output():
     text = ota_hd3.fixture(7)
-    assert "Xota inp vcm out vdd vdd vss vbn vbnc vbpc ota" in text
+    assert "Xota inp vcm out vdd vdd vss vbn vbnc vbpc vbpair ota" in text
     assert "SIN(0 0.041 1e+07 0)" in text
     assert "Vtrim0 trim0_s 0 {vdd}" in text and "Vtrim3 trim3_s 0 0" in text

@@ -74,7 +74,7 @@ def test_missing_netlist_fails(tmp_path):
 
 def test_definition_twice_or_unended_fails(tmp_path):
     with pytest.raises(SimulationError, match="twice"):
-        bias_lines(tmp_path, BIAS + BIAS)
+        bias_lines(tmp_path, BIAS + BIAS.replace(".subckt bias iref", ".subckt bias iref2"))
     with pytest.raises(SimulationError, match="no .ends"):
         bias_lines(tmp_path, BIAS.split(".ends")[0])
 
@@ -129,8 +129,8 @@ def test_top_copy_takes_the_probed_levels(tmp_path):
 def test_filter_level_copy_breaks_g1_and_g2():
     copy = probed_copy(definition([stability.FILTER_LEVEL], "filter"), "filter_probed",
                        stability.FILTER_PROBES)
-    assert "Xg1 n1 g1n n2 iout vdd vss vbn vbnc vbpc ota" in copy
-    assert "Xg2 vcm g2n n1 vdd vdd vss vbn vbnc vbpc ota" in copy
+    assert "Xg1 n1 g1n n2 iout vdd vss vbn vbnc vbpc vbpair ota" in copy
+    assert "Xg2 vcm g2n n1 vdd vdd vss vbn vbnc vbpc vbpair ota" in copy
     assert copy[-5:] == ["Vlp1 n2 g1n 0", "Ilp1 0 g1n 0", "Vlp2 n1 g2n 0", "Ilp2 0 g2n 0",
                          ".ends filter_probed"]
 

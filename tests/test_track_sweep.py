@@ -22,7 +22,7 @@ def test_temperature_labels():
 
 
 def test_fixture_sets_the_mode_and_holds_the_output():
-    ota = ("inp", "inn", "out", "outx", "vdd", "vss", "vbn", "vbnc", "vbpc")
+    ota = ("inp", "inn", "out", "outx", "vdd", "vss", "vbn", "vbnc", "vbpc", "vbpair")
     text = sweep_bench.fixture(21, 1, ota)
     assert "Vtrack track_s 0 {vdd}" in text
     assert "Vpd pd_s 0 0" in text

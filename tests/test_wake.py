@@ -36,7 +36,7 @@ def table(mode, leak=0.4e-9, n1=-3.5e-3, vcm_end=7e-6, comes_up=True):
         f"v(pd{mode})": pd_pin(),
         f"v(iin{mode})": np.where(up, 1.24 * clipped(RELEASE, vcm_end), n1),
     }
-    finals = {"vbn": 0.95, "vbnc": 1.56, "vbpc": 1.87, "vcm": 1.24, "vrnc": 1.36, "itail": 2.21}
+    finals = {"vbn": 0.95, "vbnc": 1.56, "vbpc": 1.87, "vbpair": 1.68, "vcm": 1.24, "vrnc": 1.36, "itail": 2.21}
     for line, final in finals.items():
         end = vcm_end if line == "vcm" else 1.5e-6
         rows[f"v(xdut{mode}.{line})"] = final * clipped(RELEASE, end) if comes_up else np.zeros_like(TIME)
