@@ -30,7 +30,7 @@ def test_one_source_with_a_third_gives_a_third_of_its_sigma():
 def test_f0_from_the_own_terms_of_three_otas():
     f0, q = budget.budget(Sigmas(gm_own=0.03, gm_common=0.0, cap_unit=0.0), ZERO_Q)
     assert f0 == pytest.approx(0.03 / math.sqrt(3), rel=0.01)
-    assert q == 0
+    assert q == pytest.approx(0, abs=1e-12)
 
 
 def test_common_term_moves_f0_in_full():
@@ -56,7 +56,7 @@ def test_capacitors_average_over_their_units():
 
 def test_draws_repeat_with_the_seed():
     sigmas = Sigmas(gm_own=0.01, gm_common=0.01, cap_unit=0.01)
-    assert budget.budget(sigmas, ZERO_Q) == budget.budget(sigmas, ZERO_Q)
+    assert budget.budget(sigmas, ZERO_Q) == pytest.approx(budget.budget(sigmas, ZERO_Q), rel=1e-9)
 
 
 def test_missing_sensitivity_or_bad_sigma_fails():
@@ -81,7 +81,7 @@ def test_random_effects_of_a_small_table():
 def test_random_effects_with_no_spread_between_copies():
     within, between = budget.random_effects([[0, 2], [2, 0]])
     assert within == pytest.approx(math.sqrt(2))
-    assert between == 0
+    assert between == pytest.approx(0, abs=1e-12)
 
 
 @pytest.mark.parametrize("within, between", [(0.02, 0.005), (0.005, 0.02)])

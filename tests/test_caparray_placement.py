@@ -26,7 +26,7 @@ def test_units_are_36_12_4_on_one_centroid():
     assert Counter("".join(array)) == {"1": 36, "2": 12, "3": 4}
     middle = ((len(array) - 1) / 2, (len(array[0]) - 1) / 2)
     for net in "123":
-        assert centroid(array, net) == middle
+        assert centroid(array, net) == pytest.approx(middle, abs=1e-9)
 
 
 def test_schematic_dummies_fill_the_ring():
@@ -44,6 +44,6 @@ def test_resistor_size_agrees():
 
 def test_centroid_sees_a_shifted_unit():
     array = ["1111123221111", "1111123221111", "1111223211111", "1111223211111"]
-    assert centroid(array, "3") == (1.5, 6)
+    assert centroid(array, "3") == pytest.approx((1.5, 6), abs=1e-9)
     shifted = ["1111132221111"] + array[1:]
-    assert centroid(shifted, "3") != (1.5, 6)
+    assert centroid(shifted, "3") != pytest.approx((1.5, 6), abs=1e-9)

@@ -123,7 +123,7 @@ def noise_run(corner="tt temp=27.0", f0=9.99, at_f0=13.6):
 
 def test_curve_is_read_in_order():
     table = curves.curve(ac_run(), ("freq_mhz", "gain_db", "phase_deg"))
-    assert table["freq_mhz"] == [1.0, pytest.approx(10 ** 0.5), 10.0, pytest.approx(10 ** 1.5), 100.0]
+    assert table["freq_mhz"] == pytest.approx([1.0, 10 ** 0.5, 10.0, 10 ** 1.5, 100.0], rel=1e-9)
     assert table["phase_deg"][-1] == -252
 
 

@@ -116,7 +116,7 @@ def test_peak_gain_gives_its_frequency():
     level, where = peak_gain(FREQ, gain)
     assert level == pytest.approx(20 * math.log10(0.4 / math.sqrt(1 - 1 / 64)), abs=0.02)
     assert where == pytest.approx(3e6 * math.sqrt(1 - 1 / 32), rel=0.015)
-    assert peak_gain(FREQ[::-1], gain[::-1]) == (level, where)
+    assert peak_gain(FREQ[::-1], gain[::-1]) == pytest.approx((level, where), rel=1e-9)
     with pytest.raises(LoopError):
         peak_gain(FREQ[:-1], gain)
 

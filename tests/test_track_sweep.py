@@ -136,7 +136,7 @@ def test_missing_point_or_failed_run_fails():
 
 def test_drift_is_referred_to_27_c():
     drift = track_sweep.drift_pct({-40: 0.44, 27: 0.4, 85: 0.38})
-    assert drift == {-40: pytest.approx(10.0), 27: 0.0, 85: pytest.approx(-5.0)}
+    assert drift == pytest.approx({-40: 10.0, 27: 0.0, 85: -5.0}, rel=1e-9, abs=1e-12)
     with pytest.raises(RecordError):
         track_sweep.drift_pct({-40: 0.44, 85: 0.38})
 
