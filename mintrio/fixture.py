@@ -24,10 +24,10 @@ def trim_levels(code):
     return [(code >> bit) & 1 for bit in range(TRIM_BITS)]
 
 
-def supplies():
+def supplies(vdd_ac=0.0):
     return [
         "* SUPPLIES",
-        "Vdd vdd 0 {vdd}",
+        "Vdd vdd 0 {vdd}" + (f" AC {vdd_ac:g}" if vdd_ac else ""),
         "Vss vss 0 0",
         "Vbench vbench 0 {vdd}",
     ]
@@ -61,9 +61,9 @@ def mode_sources(track=0, pd=0):
     return lines
 
 
-def supplies_and_trim(code, track=0):
+def supplies_and_trim(code, track=0, vdd_ac=0.0):
     """Supplies, the reference current through a bench mirror, the trim bits and the mode pins."""
-    return (supplies() + ["", "* REFERENCE CURRENT"] + reference_mirror()
+    return (supplies(vdd_ac) + ["", "* REFERENCE CURRENT"] + reference_mirror()
             + ["", "* TRIM CODE"] + trim_sources(code)
             + ["", "* MODE"] + mode_sources(track))
 
@@ -86,14 +86,14 @@ def bias_and_trim():
     ]
 
 
-def fixture(code, idc=0.0, ac=0.0, tone=None, viout=VIOUT, track=0):
+def fixture(code, idc=0.0, ac=0.0, tone=None, viout=VIOUT, track=0, vdd_ac=0.0):
     """Testbench around Xdut. Every variant has the same devices in the same order."""
     if tone is None:
         photodiode = f"Ipd iin 0 DC {idc:g} AC {ac:g}"
     else:
         photodiode = f"Ipd iin 0 DC {idc:g} AC {ac:g} SIN({idc:g} {tone.peak:g} {tone.freq:.9g} 0)"
 
-    lines = supplies_and_trim(code, track)
+    lines = supplies_and_trim(code, track, vdd_ac)
     lines += [
         "",
         "* PHOTODIODE",
