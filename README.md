@@ -135,7 +135,7 @@ In iref mode a code trimmed at 27 C moves f0 by +14.8% at ff_cold and -10.8% at 
 
 The drawn filter's n3 carries 24.7 fF of extracted wiring, against its 50 fF budget (own row n3_wiring of `signoff/core.toml`, `signoff run signoff/core.toml` at commit a8e92dd, SIGNOFF PASS).
 
-Every row and goal of `signoff/mintrio.toml` is met, and its four planted faults are caught. `signoff/pending` holds only the own rule decks' row, which runs through `make rules` because signoff does not take `[decks] own` in a configuration of kind analog.
+Every row and goal of `signoff/mintrio.toml` in that run is met, and its four planted faults are caught. The supply-rejection rows psrr_f0 and psrr_f0_track were added after that run. Before the pair cascodes they measure 5.2 to 5.7 nA/mV against 2, so they stand on `signoff/pending` beside the own rule decks' row, which runs through `make rules` because signoff does not take `[decks] own` in a configuration of kind analog. Their runs and the paths that the ripple takes are in `doc/design_notes.md`.
 
 ## Building and sign-off
 
@@ -183,7 +183,7 @@ make setup test
 | `layout/` | KLayout scripts of the drawn cells: ota, caparray, filter |
 | `model/` | Verilog-A model of one OTA |
 | `rules/` | own KLayout decks for LU.b and the wide-line spacing |
-| `benches/` | ngspice decks (power, startup, pd) and the command benches (trim, tone, dc, thd, noise, model, budget, one_code, track_noise, stability) |
+| `benches/` | ngspice decks (power, startup, pd) and the command benches (trim, tone, dc, thd, noise, model, budget, one_code, track_noise, psrr, psrr_track, stability) |
 | `mintrio/` | Python package: ngspice runner, third-order fit, trim search, measures, testbench |
 | `signoff/` | sign-off configurations (`mintrio.toml` for the IP, `core.toml` for the drawn cells), the locked limits and the pending list |
 | `doc/` | design review table, design notes, recorded runs, layout pictures |

@@ -110,6 +110,10 @@ The stability bench wires the extracted ota and caparray into its own copy of th
 | IP supply current in power-down, the larger of track = 0 and track = 1 (`pd_idd`) | at most 1 uA (own) | 0.0004012 | 0.0002811 | 0.0007251 | 0.0005096 | 0.0007251 | ss_hot | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
 | bias lines and tails settled within 1% after pd falls, the later of both modes (`pd_wake`) | at most 20 us (own) | 7.154 | 11.04 | 8.373 | 5.889 | 11.04 | ss_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
 | iin held by the power-down clamp against 10 uA of ambient light, the lower of both modes (`pd_n1`) | at least -100 mV (own) | -3.544 | -3.079 | -4.834 | -2.539 | -4.834 | ss_hot | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| iout ripple at f0 per volt of vdd ripple, referred to the input, at the trimmed code (`psrr_f0`) | at most 2 nA/mV (own) |  |  |  |  | not measured |  | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| iout ripple at f0 per volt of vdd ripple, referred to the input, in track mode at the trimmed code (`psrr_f0_track`) | at most 2 nA/mV (own) |  |  |  |  | not measured |  | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+
+Not measured in this run: psrr_f0, psrr_f0_track. They stand in the open items below.
 
 The goals of the specification compare the error budget with the 10-sample transistor run. Each is the ratio of two recorded rows.
 
@@ -199,3 +203,5 @@ Every row of the pending list (`signoff/pending`) stands open, with its reason.
 | Item | Reason |
 |---|---|
 | `own-rules` | tool: signoff refuses [decks] own in a kind analog configuration ("unknown setting decks"), so rules/lu_b.drc and rules/wide_space.drc run on every drawn cell through `make rules` in .ci/run instead of as own/NAME/RULE items of signoff/core.toml |
+| `mintrio:spec:psrr_f0` | measured 5.55 nA/mV at tt and 5.25 to 5.65 at ss_cold, ss_hot and ff_cold, against 2: the pair drains sit on diode-load nodes that follow vdd, and vcm carries about 5.6 mV per volt of ripple at f0; the pair cascodes and the bias lines' capacitors to their rails are not built yet |
+| `mintrio:spec:psrr_f0_track` | measured 5.18 nA/mV at tt in track mode, against 2, for the same causes as psrr_f0: pair drains on diode-load nodes that follow vdd and ripple on vcm, before the pair cascodes |

@@ -105,3 +105,26 @@ In the sign-off run of commit 476e18a (`make record-signoff`, 2026-12-25) every 
 
 - Cause: with the start-up held off, the vbn-vbpc loop at ff_cold comes up on its own about 10 us after iref arrives, and the fast edge of that start couples into the mirror's gate, which only the diode held. A run that gives no value voids the fault's judgement, even where another corner fails the row.
 - Fix: the start-up bench gives its reference mirror a 1 pF gate capacitor (Ciref), as a real current reference has. The faulted deck then runs to its end, and the unfaulted rows at ff_cold stay at 11.1, 31.0 and 10.0 us (`signoff sim signoff/mintrio.toml startup --corner ff_cold --samples 0`).
+
+## Supply ripple at f0 before the pair cascodes
+
+The psrr bench puts 1 V AC on the IP's vdd pin alone, with the load, the iref mirror and the trim and mode pins on the quiet bench supplies, at the code found by its own trim search. It prints the iout ripple at the fitted f0 divided by |H(f0)|, in nA per mV of ripple, and splits it by where it enters. One extra deck runs one AC point at f0 for each of five sources, switched by `alter`: the ripple on vdd, a unit current into n1, n2 and n3 in turn, and the photodiode. The currents I = Z^-1 v into n1 to n3 reproduce the ripple's node voltages, the share of node k is T_k I_k, and what is left of iout is the direct share. Each share is printed as a magnitude, so the shares need not add up to the total.
+
+The figures below come from `signoff sim signoff/mintrio.toml psrr --corner X` and `signoff sim signoff/mintrio.toml psrr_track --corner tt`, at commit aa80b95 with the psrr bench added, on 2026-12-25, on the filter extracted by Magic. All figures are in nA/mV except the code and f0.
+
+| Corner | Mode | Code | f0 (MHz) | Total | n1 | n2 | n3 | iout direct |
+|---|---|---|---|---|---|---|---|---|
+| tt | iref | 20 | 9.994 | 5.55 | 4.66 | 0.75 | 7.83 | 0.15 |
+| ss_cold | iref | 19 | 10.016 | 5.25 | 4.62 | 0.80 | 7.59 | 0.16 |
+| ss_hot | iref | 37 | 10.046 | 5.65 | 4.76 | 0.84 | 8.06 | 0.18 |
+| ff_cold | iref | 7 | 9.945 | 5.52 | 4.59 | 0.66 | 7.66 | 0.13 |
+| tt | track | 20 | 9.946 | 5.18 | 4.47 | 0.74 | 7.45 | 0.10 |
+
+The 2 nA/mV row is missed by 2.6 to 2.8 times at every corner, and both rows stand on `signoff/pending`. The n1 and n3 shares are about 133 degrees apart at tt, so they partly cancel. A hand-run plain AC sweep of the same deck at tt, with the ripple on vdd and no injection sources (100 points a decade from 1 to 100 MHz), gave 3.869 uA of iout at f0 and 5.551 nA/mV with |H| from the trim run's sweep, as the bench does.
+
+Hand-run copies of the bench deck at tt (code 20, the same extracted netlist and commit, 2026-12-25) show two entry paths.
+
+- vcm carries 5.6 mV per volt of vdd ripple at f0, nearly in phase with it. g2 and g4 pass it into n1 and g3 into n3 at gm. With 1 uF from vcm to vss the total falls to 3.86 nA/mV and the n3 share to 2.35, and with vbn, vbnc and vbpc also held (vbpc to vdd) it falls to 3.73. Holding vbn alone raises it to 5.99, so the lines must be judged together.
+- With vcm held, the injected currents are 2.24, 0.69 and 0.75 uA/V into n1, n2 and n3, each about 90 degrees ahead of the ripple. That is about 36, 11 and 12 fF from a node that follows vdd, which fits the gate-drain overlap of the pair gates on each node (three on n1, one each on n2 and n3), with the pair drains on the diode loads.
+
+The pair cascodes remove the second path, and the first needs the bias lines' capacitors to their rails. The architecture budgets 0.6 nA/mV for the four lines together, while holding vcm alone lowers the total by 1.7 nA/mV today.
