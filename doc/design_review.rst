@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the faults that the review found in the Mintrio plan before design work, followed by cases found after the plan was fixed (rows 9 and 10), the findings of the review of the revised OTA (rows 11 to 13) one case found while building the OTA model (row 14), and the findings of the review of the modes beyond the specification that this work builds (rows 15 to 18). That review's findings on supply rejection and the programmable Q belong to the OTA's revision, which is not built yet. Each row gives the failing case, its severity, the fix or the reason there is none yet, and the test or run that covers it. Rows of ``signoff run signoff/mintrio.toml`` are judged at tt, ss_cold, ss_hot and ff_cold, and "each corner" below means those four. The rows, goals and planted faults named below were last judged in the sign-off run recorded in ``doc/runs/signoff_mintrio.csv`` (``make record-signoff`` at commit 1224f4d on 2026-12-25, SIGNOFF PASS), and the records named below give their own runs.
+This table keeps the faults that the review found in the Mintrio plan before design work, followed by cases found after the plan was fixed (rows 9 and 10), the findings of the review of the revised OTA (rows 11 to 13) one case found while building the OTA model (row 14), the findings of the review of the modes beyond the specification (rows 15 to 18), and the findings on supply rejection of the review of the OTA's second revision (rows 19 to 21). That review's findings on the programmable Q are not built yet. Each row gives the failing case, its severity, the fix or the reason there is none yet, and the test or run that covers it. Rows of ``signoff run signoff/mintrio.toml`` are judged at tt, ss_cold, ss_hot and ff_cold, and "each corner" below means those four. The rows, goals and planted faults named below were last judged in the sign-off run recorded in ``doc/runs/signoff_mintrio.csv`` (``make record-signoff`` at commit 1224f4d on 2026-12-25, SIGNOFF PASS), and the records named below give their own runs.
 
 .. list-table::
    :header-rows: 1
@@ -102,3 +102,18 @@ This table keeps the faults that the review found in the Mintrio plan before des
      - minor
      - The reference's output copy MP3 drives the node ir that the start-up watches (the gate of MS1), and MIP detaches the iref pin from it in track mode while MIT sinks the pin's current to vss.
      - The own rows ``track_startup`` (supply ramp with iref applied) and ``pd_wake`` in both modes at each corner, and ``track_tail`` at each corner.
+   * - 19
+     - The supply-rejection row could not pass with the OTA as first built. Every pair drain sat on a diode-load node that follows vdd, and each 52 um pair device carries 10 to 15 fF of gate-drain overlap. Three pair gates sit on n1 (M1 of g1, M2 of g2, M1 of g3) and one on n3 (M2 of g4, which reaches n1 with a gain of about 3.3), and three more on vcm, whose RC filter leaves about 1.7 kOhm at f0. The psrr bench gave 5.25 to 5.65 nA/mV against 2 at the four corners.
+     - serious
+     - Each pair drain has an NMOS cascode (XMC1, XMC2) on a new gate line vbpair, so the pair drains no longer follow vdd. The line has a 2.4 pF capacitor to vss, a wire load at the top level, and a pull-down in power-down.
+     - The own rows ``psrr_f0`` at each corner and ``psrr_f0_track`` at tt, with the shares of n1, n2, n3 and iout printed by the ``psrr`` bench. The figures before and after are in ``doc/design_notes.md`` (Supply ripple at f0).
+   * - 20
+     - A pair-cascode gate at vcm plus one Vgs leaves the cascode no headroom at ss_hot. The pair drains would sit at vcm, 0.23 V under the diode node at code 37 and less at code 63, and the line itself would need about 2.4 V, which its PMOS feed cannot give from 3.0 V.
+     - serious
+     - vbpair is made in bias from a stack on the trimmed current: a replica of the pair cascode at half its width (MKB) over a device that holds about 0.15 V beyond the pair's saturation voltage (MKA), over a copy of the vcm replica's tail device (MKT), so that the stack starts from the pair's tail voltage rather than from vcm. The pair drains sit near 0.8 V at code 21 and 1.2 V at code 63, and the line near 1.7 V and 2.3 V.
+     - The own row ``sat_margin`` at each corner covers the pair cascodes. The trim bench prints beside it the least margin at code 63 (``sat_margin_top_mv``) and with 10 uA of ambient light at the trimmed code (``sat_margin_ambient_mv``).
+   * - 21
+     - The fallbacks for supply rejection could make it worse. A filtered n-well under the output cascodes alone would stop the cancellation between M5c, whose well and overlap current enters out, and M9c, whose current enters nd and is copied into out by the NMOS mirror. The copies' output conductance would then inject 0.75 to 1.2 uA per volt into each output, and the new gate line without a capacitor would carry about 45 mV per volt of ripple.
+     - serious
+     - No well is filtered, since the pair cascodes alone bring the rows inside their limit. vbpair has its 2.4 pF capacitor to vss. An off segment of a later programmable Q must keep its drains off the outputs of the cells where it is off.
+     - The own rows ``psrr_f0`` and ``psrr_f0_track``, with the direct share into iout printed, which shows the balance of the out branch.

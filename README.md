@@ -10,7 +10,7 @@ The filter is the BP3 structure of a dual-output OTA in the two-admittance confi
    iin  o----+ n1: C1, g2 and the inductor g3, C3, g4   g1 onto C2  +----o  iout
              |        (four ota cells and the caparray)             |
              +--------------------------^---------------------------+
-                                        | vbn, vbnc, vbpc, vcm
+                                        | vbn, vbpair, vbnc, vbpc, vcm
              +-----------------+        |        +-----------------+
    iref o----+ bias            +--------+        | trimdac         +----o  trim0..trim5
              |                 |<----- itail ----+                 |
@@ -44,15 +44,29 @@ The iout range holds at every corner and trimmed code. The trim bench repeats th
 
 ## Circuit
 
-Every OTA is one cell. The NMOS pair (52u/0.5u, gm/Id near 16 at tt) sits on a single tail device, with PMOS diode loads. Each output branch copies the pair's current at B = 1/2 through a PMOS copy and an NMOS mirror, each under a cascode four times the copy's width, so the OTA's gm is about 0.4 mS at the nominal tail of 120 uA. The copies run at a high overdrive, which keeps their noise low, and the wide cascodes give the headroom back. g2, g3 and g4 leave outx on vdd.
+Every OTA is one cell. The NMOS pair (52u/0.5u, gm/Id near 16 at tt) sits on a single tail device, with PMOS diode loads. Each pair drain reaches its diode load through an NMOS cascode (26u/0.5u), so the pair's gate-drain overlap no longer sees a node that follows vdd. Each output branch copies the pair's current at B = 1/2 through a PMOS copy and an NMOS mirror, each under a cascode four times the copy's width, so the OTA's gm is about 0.4 mS at the nominal tail of 120 uA. The copies run at a high overdrive, which keeps their noise low, and the wide cascodes give the headroom back. g2, g3 and g4 leave outx on vdd.
 
-The bias generator copies the trimmed DAC current itail (a quarter of one tail) into the tail gate line vbn and into replicas that set the cascode gate lines vbnc and vbpc. vcm is the gate of a replica of one pair device, carrying itail over a triode device that holds the replica tail about 0.2 V beyond saturation, and it is filtered by an RC before it reaches the filter. A start-up acts only while iref flows and the vbn-vbpc loop is off.
+The bias generator copies the trimmed DAC current itail (a quarter of one tail) into the tail gate line vbn and into replicas that set the cascode gate lines vbnc and vbpc. vcm is the gate of a replica of one pair device, carrying itail over a triode device that holds the replica tail about 0.2 V beyond saturation, and it is filtered by an RC before it reaches the filter. The pair-cascode line vbpair is made by a second stack on itail that starts from a copy of that replica tail: a device that holds about 0.15 V beyond the pair's saturation voltage, under a replica of the pair cascode at half its width. The pair drains then sit near 0.8 V at code 21 and 1.2 V at code 63. vbpair has a 2.4 pF capacitor to vss. A start-up acts only while iref flows and the vbn-vbpc loop is off.
 
 In track mode the DAC's input comes from a beta multiplier in bias instead of the iref pin. Its gm device MG1 is a quarter of one pair device (13u/0.5u) at the pair's current density at code 21, and MG2 is eight times wider at half the current, over 13.5 kOhm of rppd in series with 0.65 kOhm of rhigh. gm then follows the resistor instead of the mobility, and the rhigh section sets the resistor's temperature coefficient so that f0 stays within about 1.3% of its 27 C value from -40 to 85 C. NMOS cascodes hold MG1 and MG2 at one drain voltage, and a 0.6 pF capacitor on the PMOS mirror's gate line keeps the loop gain under -8 dB. The reference has its own start-up and feeds the node ir that the bias start-up watches, with the iref pin detached from it.
 
-In power-down the tail line vbn, the NMOS cascode line vbnc and vcm are pulled to vss, vbpc and itail to vdd, and ir to vss, which turns the DAC and the reference off. Both start-ups are held, and an NMOS switch holds n1 at vss so that the ambient current cannot pull it below ground. The mode logic and the n1 switch sit in bias, and the IP then draws leakage only.
+In power-down the tail line vbn, the NMOS cascode lines vbnc and vbpair and vcm are pulled to vss, vbpc and itail to vdd, and ir to vss, which turns the DAC and the reference off. Both start-ups are held, and an NMOS switch holds n1 at vss so that the ambient current cannot pull it below ground. The mode logic and the n1 switch sit in bias, and the IP then draws leakage only.
 
-The array holds 36, 12 and 4 MIM units of 17.6 um for C1, C2 and C3, and C3 reaches n3 through a 2u/4.5u rppd resistor whose phase lead centres Q.
+The array holds 36, 12 and 4 MIM units of 17.6 um for C1, C2 and C3, and C3 reaches n3 through a 2u/5.8u rppd resistor whose phase lead centres Q. The pair cascodes add a pole near 1 GHz to every OTA, which raised Q by about 4.5%, and the resistor was lengthened from 4.5 um to give that back.
+
+### Internal bias lines
+
+| Net | From | To | Purpose | In power-down |
+|---|---|---|---|---|
+| itail | trimdac | bias | trimmed tail reference, a quarter of one tail | vdd |
+| vrn, vrnc | bias | trimdac | gate and cascode gate of the DAC's unit legs | near vss, their currents off |
+| vbn | bias | ota | tail gate | vss |
+| vbpair | bias | ota | gate of the pair cascodes | vss |
+| vbnc | bias | ota | gate of the NMOS output cascodes | vss |
+| vbpc | bias | ota | gate of the PMOS output cascodes | vdd |
+| vcm | bias | ota, iin | inputs' common mode and the photodiode's bias | vss |
+
+Every line that reaches the four OTAs carries a 50 fF wire load at the top level (`spice/mintrio.spice`) until bias is drawn.
 
 ## Layout
 
