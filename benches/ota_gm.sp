@@ -6,6 +6,7 @@ Vdd vdd 0 {vdd}
 Vbn vbn 0 0.946
 Vbnc vbnc 0 1.69
 Vbpc vbpc 0 1.873
+Vbpair vbpair 0 1.68
 
 * INPUTS
 Vinp inp 0 DC 1.24 AC 1
@@ -16,7 +17,7 @@ Vout out 0 DC 1.24
 Voutx outx 0 DC 1.24
 
 * DEVICE UNDER TEST
-Xdut inp inn out outx vdd 0 vbn vbnc vbpc ota
+Xdut inp inn out outx vdd 0 vbn vbnc vbpc vbpair ota
 
 * MEASURES
 * The current of Vout is the OTA's output current into the held node.

@@ -20,6 +20,7 @@ LAYERS = {
 # PCell, total width, length and fingers of one instance (um)
 UNITS = {
     "pair": ("nmosHV", 13.0, 0.5, 2),
+    "paircascode": ("nmosHV", 6.5, 0.5, 1),
     "tail": ("nmosHV", 20.0, 2.0, 2),
     "mirror": ("nmosHV", 1.5, 1.0, 1),
     "ncascode": ("nmosHV", 12.0, 1.0, 4),
@@ -36,16 +37,26 @@ MARGIN = 1.0               # from a device or rail to the nearest track
 # PLACEMENT
 # Bottom to top. A row gives the side of its sources and gates, the space between
 # devices, and each device as (unit, source, drain, gate), or (unit, net) for a dummy.
+# A fifth entry moves the row off the cell's centre line by that many um.
 # Sources and gates leave on one side, drains on the other, each on a Metal1 stub to
 # its net's track in the band next to the row, or into the tap rail beyond it.
 # Devices line up on the source side, which keeps the mirror's gate net nd short.
 # An empty name leaves a track free, so that d1 and d2 never run side by side.
-PAIR_A = ("pair", "tail", "d1", "inp")
-PAIR_B = ("pair", "tail", "d2", "inn")
+# The pair cascodes keep the pair's unit pitch of 2.56 um and sit 0.44 um right of
+# centre, so that each one's source strip lies under the drain strip of its own pair
+# unit and the two meet on one straight Metal1 stub. Their end dummies are tied to
+# vbpair, since the band beside them holds no vss track.
+PAIR_A = ("pair", "tail", "drain1", "inp")
+PAIR_B = ("pair", "tail", "drain2", "inn")
+CASCODE_A = ("paircascode", "drain1", "d1", "vbpair")
+CASCODE_B = ("paircascode", "drain2", "d2", "vbpair")
 TAIL = ("tail", "vss", "tail", "vbn")
 STACK = [
     ("rail", "ptap1", "vss"),
     ("band", ["d2", "", "d1"]),
+    ("row", "up", 1.38, [("paircascode", "vbpair"), CASCODE_A, CASCODE_B, CASCODE_B, CASCODE_A,
+                         CASCODE_B, CASCODE_A, CASCODE_A, CASCODE_B, ("paircascode", "vbpair")], 0.44),
+    ("band", ["drain2", "vbpair", "drain1"]),
     ("row", "up", 0.5, [("pair", "tail"), PAIR_A, PAIR_B, PAIR_B, PAIR_A,
                         PAIR_B, PAIR_A, PAIR_A, PAIR_B, ("pair", "tail")]),
     ("band", ["inp", "inn", "tail", "n7", "n10", "n8"]),
@@ -74,7 +85,7 @@ RISERS = {"d1": -1.6, "d2": 1.6, "n7": -3.4, "n10": -0.4, "n8": 3.4, "nd": 0.4}
 # Inputs and bias lines run across the whole cell, so the filter can reach them from
 # either side. Each is labelled at its left end.
 PORTS = {"inp": "both", "inn": "both", "vbn": "both", "vbnc": "both", "vbpc": "both",
-         "out": "right", "outx": "right"}
+         "vbpair": "both", "out": "right", "outx": "right"}
 
 
 class Cell:
@@ -149,9 +160,10 @@ def main():
             levels.append({"kind": "band", "tracks": tracks})
             y += 2 * MARGIN + (len(entry[1]) - 1) * PITCH
         else:
-            _, side, gap, members = entry
+            _, side, gap, members = entry[:4]
+            shift = entry[4] if len(entry) > 4 else 0.0
             widths = [Device(member[0], 0, 0, None).width for member in members]
-            x = round(-(sum(widths) + gap * (len(members) - 1)) / 2, 2)
+            x = round(-(sum(widths) + gap * (len(members) - 1)) / 2 + shift, 2)
             height = max(Device(member[0], 0, 0, None).height for member in members)
             devices = []
             for member, width in zip(members, widths):
