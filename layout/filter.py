@@ -29,18 +29,20 @@ WIRE = 0.3
 OTAS = {
     "g1": db.DTrans(130.8, 135.0),
     "g2": db.DTrans(db.DTrans.R180, 204.5, -3.4),
-    "g3": db.DTrans(130.8, -58.28),
+    "g3": db.DTrans(130.8, -67.98),
     "g4": db.DTrans(db.DTrans.M0, 170.2, -3.4),
 }
 
 # BIAS AND SUPPLY BUSES
 # Along the bottom edge, as (net, y, width), with risers beside g3 (shared with g1)
 # and beside g2 (shared with g4 through the gap).
-BUSES = [("vdd", -61.0, 1.0), ("vss", -63.0, 1.0), ("vbn", -64.75, 0.5),
-         ("vbnc", -66.0, 0.5), ("vbpc", -67.25, 0.5), ("vcm", -68.5, 0.5)]
-BUS_LEFT, BUS_RIGHT = -2.0, 225.0
-RISERS_LEFT = {"vss": 110.5, "vdd": 111.5, "vbn": 112.5, "vbnc": 113.5, "vbpc": 114.5, "vcm": 115.5}
-RISERS_RIGHT = {"vss": 219.5, "vdd": 220.5, "vbn": 221.5, "vbnc": 222.5, "vbpc": 223.5, "vcm": 224.5}
+BUSES = [("vdd", -70.7, 1.0), ("vss", -72.7, 1.0), ("vbn", -74.45, 0.5), ("vbnc", -75.7, 0.5),
+         ("vbpc", -76.95, 0.5), ("vbpair", -78.2, 0.5), ("vcm", -79.45, 0.5)]
+BUS_LEFT, BUS_RIGHT = -2.0, 226.0
+RISERS_LEFT = {"vss": 109.5, "vdd": 110.5, "vbn": 111.5, "vbnc": 112.5, "vbpc": 113.5, "vbpair": 114.5,
+               "vcm": 115.5}
+RISERS_RIGHT = {"vss": 219.5, "vdd": 220.5, "vbn": 221.5, "vbnc": 222.5, "vbpc": 223.5, "vbpair": 224.5,
+                "vcm": 225.5}
 
 
 class Cell:
@@ -155,7 +157,7 @@ def main():
 
     # GAP BETWEEN G4 AND G2
     # Equal nets face each other across the gap and are bridged on Metal2.
-    for port in ("vbn", "vbnc", "vbpc", "inp", "out", "outx"):
+    for port in ("vbn", "vbnc", "vbpc", "vbpair", "inp", "out", "outx"):
         top.path("Metal2", [end("g4", port, 1), end("g2", port, 1)])
     for port in ("vss", "vdd"):
         (x1, y), (x2, _) = end("g4", port, 1), end("g2", port, 1)
@@ -178,7 +180,8 @@ def main():
     trunk = c1[0]
     column = inp3[0] + 1.15
     top.stack("Metal4", "TopMetal2", *c1)
-    top.path("Metal4", [c1, (trunk, inp3[1]), (column, inp3[1])])
+    top.path("Metal4", [c1, (trunk, min(inn2[1], out2[1], inp3[1]))])
+    top.path("Metal4", [(trunk, inp3[1]), (column, inp3[1])])
     top.path("Metal2", [inn2, (trunk, inn2[1])])
     for y in (inn2[1], out2[1]):
         top.stack("Metal2", "Metal4", trunk, y)
