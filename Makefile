@@ -36,6 +36,10 @@ build/layout/caparray.gds: layout/caparray.py
 build/layout/filter.gds: layout/filter.py build/layout/ota.gds build/layout/caparray.gds
 	$(DRAW) layout/filter.py $@
 
+# pictures of the drawn cells for the README and the datasheet
+doc/%_layout.png: build/layout/%.gds scripts/layout_picture.py
+	$${PYTHON_EXE:-python3} scripts/layout_picture.py $< $@
+
 # own measure of LU.b and the wide-line spacing on every drawn cell
 rules: layout
 	python3 -m mintrio.rules build/layout/ota.gds:ota build/layout/caparray.gds:caparray build/layout/filter.gds:filter

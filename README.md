@@ -60,9 +60,9 @@ ota, caparray and filter are drawn by the KLayout scripts in `layout/` with the 
 
 | Cell | Size | Contents |
 |---|---|---|
-| ota | 28.3 x 55.7 um | pair in common centroid (ABBA BAAB) with end dummies, loads and copies from equal fingers with dummies, tap rows |
+| ota | 28.3 x 65.4 um | pair in common centroid (ABBA BAAB) with end dummies, its cascodes in the same order in the row below with each unit under its own pair unit, loads and copies from equal fingers with dummies, tap rows |
 | caparray | 298.8 x 144.8 um | 13 x 4 block of active units in a 9:3:1 common centroid with C3 in the middle column, a ring of 38 dummies, the rppd under C3 |
-| filter | 299.3 x 259.0 um | the array, g3 and g4 beside the C3 resistor (n3 carries 25 fF), g1 above the C2 bus, bias lines and supplies along the bottom edge |
+| filter | 299.3 x 279.7 um | the array, g3 and g4 beside the C3 resistor (n3 carries 25 fF), g1 above the C2 bus, bias lines and supplies along the bottom edge |
 
 ![filter layout](doc/filter_layout.png)
 
@@ -153,6 +153,7 @@ make setup test
 | `make netlist` | netlists the xschem cells into `build/netlist/` |
 | `make layout` | draws ota, caparray and filter into `build/layout/` with their KLayout scripts |
 | `make rules` | runs the own LU.b and wide-line spacing decks (`rules/`) on every drawn cell |
+| `make doc/ota_layout.png` | a picture of the drawn ota cell (likewise `doc/filter_layout.png`, `doc/caparray_layout.png`) |
 | `make test` | unit tests of the fit, the measures, the trim search, the rule decks and the bench scripts |
 | `make signoff` | `signoff run` on each configuration in `signoff/` |
 | `make record-signoff` | `signoff run signoff/mintrio.toml` on a committed tree, copied with its commit, date and verdict into `doc/runs/signoff_mintrio.csv` |
