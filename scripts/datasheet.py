@@ -618,8 +618,9 @@ def document(info, record, rows, corners, curves, sweep, pending, pictures, thd_
     lines += ["### Layout", ""]
     for cell, picture in LAYOUT_PICTURES:
         commit, date = pictures[picture]
-        lines += [f"The {cell} cell as drawn by `layout/{cell}.py`, in a picture committed at "
-                  f"{commit} on {date}.", "", f"![{cell} layout]({picture})", ""]
+        lines += [f"The {cell} cell as drawn by `layout/{cell}.py`, in a picture made by "
+                  f"`make doc/{picture}` and committed at {commit} on {date}.", "",
+                  f"![{cell} layout]({picture})", ""]
 
     if records:
         lines += ["## Records", "",

@@ -133,7 +133,7 @@ In iref mode a code trimmed at 27 C moves f0 by +14.8% at ff_cold and -10.8% at 
 
 ![f0 change at one code against temperature](doc/track_sweep.png)
 
-The drawn filter's n3 carries 24.7 fF of extracted wiring, against its 50 fF budget (own row n3_wiring of `signoff/core.toml`, `signoff run signoff/core.toml` at commit a8e92dd, SIGNOFF PASS).
+The drawn filter's n3 carries 25.4 fF of extracted wiring, against its 50 fF budget (own row n3_wiring of `signoff/core.toml`, `signoff run signoff/core.toml` at commit 13021c6, SIGNOFF PASS).
 
 Every row and goal of `signoff/mintrio.toml` is met, and its four planted faults are caught. `signoff/pending` holds only the own rule decks' row, which runs through `make rules` because signoff does not take `[decks] own` in a configuration of kind analog.
 
