@@ -164,15 +164,15 @@ Recorded from the Verilog-A model. The run is named in [thd_amplitude.md](thd_am
 
 ### Layout
 
-The ota cell as drawn by `layout/ota.py`, in a picture committed at 9e0ef30 on 2026-12-25.
+The ota cell as drawn by `layout/ota.py`, in a picture made by `make doc/ota_layout.png` and committed at 13021c6 on 2026-12-25.
 
 ![ota layout](ota_layout.png)
 
-The caparray cell as drawn by `layout/caparray.py`, in a picture committed at 58292c5 on 2026-12-25.
+The caparray cell as drawn by `layout/caparray.py`, in a picture made by `make doc/caparray_layout.png` and committed at 520f8ef on 2026-12-25.
 
 ![caparray layout](caparray_layout.png)
 
-The filter cell as drawn by `layout/filter.py`, in a picture committed at 9e0ef30 on 2026-12-25.
+The filter cell as drawn by `layout/filter.py`, in a picture made by `make doc/filter_layout.png` and committed at 13021c6 on 2026-12-25.
 
 ![filter layout](filter_layout.png)
 
