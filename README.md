@@ -52,7 +52,7 @@ In track mode the DAC's input comes from a beta multiplier in bias instead of th
 
 In power-down the tail line vbn, the NMOS cascode lines vbnc and vbpair and vcm are pulled to vss, vbpc and itail to vdd, and ir to vss, which turns the DAC and the reference off. Both start-ups are held, and an NMOS switch holds n1 at vss so that the ambient current cannot pull it below ground. The mode logic and the n1 switch sit in bias, and the IP then draws leakage only.
 
-The array holds 36, 12 and 4 MIM units of 17.6 um for C1, C2 and C3, and C3 reaches n3 through a 2u/5.8u rppd resistor whose phase lead centres Q. The pair cascodes add a pole near 1 GHz to every OTA, which raised Q by about 4.5%, and the resistor was lengthened from 4.5 um to give that back.
+The array holds 36, 12 and 4 MIM units of 17.6 um for C1, C2 and C3, and C3 reaches n3 through a 2u/6u rppd resistor whose phase lead centres Q. The pair cascodes add a pole near 1 GHz to every OTA, which raised Q by about 4.5%, and the resistor was lengthened from 4.5 um to give that back.
 
 ### Internal bias lines
 
