@@ -5,7 +5,7 @@ from mintrio.fixture import LOAD_DEVICES, fixture
 from mintrio.measure import noise_shares
 
 # vcm generator in the bias block: its string, resistor and capacitor
-VCM_DEVICES = ("xmv", "xmvc", "xmv1", "xmv2", "xrv", "xcv")
+VCM_DEVICES = ("xmv", "xmvc", "xmv1", "xmv2", "xrv1", "xrv2", "xcvm", "xcv")
 
 
 def vcm_member(name):

@@ -116,11 +116,12 @@ T {replica of one pair device at
 itail, vcm is its gate} 2930 1296 0 0 0.25 0.25 {layer=8}
 T {triode under MV1, holds the
 replica tail 0.2 V beyond vdsat} 2930 1456 0 0 0.25 0.25 {layer=8}
-T {about 110 kOhm, with CV
-filters vcm noise to below
-0.7 nV/rtHz at 10 MHz} 3510 1230 0 0 0.25 0.25 {layer=8}
-T {80u x 80u, about 9.6 pF,
-with RV filters vcm noise} 3510 1376 0 0 0.25 0.25 {layer=8}
+T {two sections of about 55 kOhm,
+with CVM and CV they filter vcm
+noise and the ripple on vraw at 10 MHz} 3700 1230 0 0 0.25 0.25 {layer=8}
+T {40u x 40u, about 2.4 pF,
+second pole of the filter} 3130 1376 0 0 0.25 0.25 {layer=8}
+T {80u x 80u, about 9.6 pF} 3700 1496 0 0 0.25 0.25 {layer=8}
 T {START-UP} 80 800 0 0 0.4 0.4 {layer=4}
 T {REFERENCE} 1640 800 0 0 0.4 0.4 {layer=4}
 T {COMMON MODE} 2720 800 0 0 0.4 0.4 {layer=4}
@@ -290,9 +291,13 @@ N 2740 1320 2740 1480 {lab=vraw}
 N 2740 1320 2760 1320 {lab=vraw}
 N 2820 1220 3380 1220 {lab=vraw}
 N 3380 1220 3380 1250 {lab=vraw}
-N 3380 1310 3380 1350 {lab=vcm}
-N 3380 1350 3380 1380 {lab=vcm}
-N 3380 1350 3440 1350 {lab=vcm}
+N 3380 1310 3380 1350 {lab=vfilt}
+N 3380 1350 3380 1380 {lab=vfilt}
+N 3380 1350 3620 1350 {lab=vfilt}
+N 3620 1410 3620 1480 {lab=vcm}
+N 3620 1440 3680 1440 {lab=vcm}
+N 3620 1540 3620 1580 {lab=vss}
+N 3380 1580 3620 1580 {lab=vss}
 N 3380 1440 3380 1580 {lab=vss}
 N 740 900 820 900 {lab=vdd}
 N 820 900 2820 900 {lab=vdd}
@@ -582,19 +587,19 @@ C {devices/lab_pin.sym} 2760 1000 0 0 {name=p55 sig_type=std_logic lab=itail}
 C {devices/lab_pin.sym} 2760 1160 0 0 {name=p56 sig_type=std_logic lab=vbpc}
 C {devices/lab_pin.sym} 2820 1100 0 1 {name=p57 sig_type=std_logic lab=pv}
 C {devices/lab_pin.sym} 2820 1410 0 1 {name=p58 sig_type=std_logic lab=vmid}
-C {sg13g2_pr/rhigh.sym} 3380 1280 0 0 {name=RV
+C {sg13g2_pr/rhigh.sym} 3380 1280 0 0 {name=RV1
 w=0.5u
-l=37u
+l=18.5u
 model=rhigh
 body=vss
 spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/cap_cmim.sym} 3380 1410 0 0 {name=CV
+C {sg13g2_pr/cap_cmim.sym} 3380 1410 0 0 {name=CVM
 model=cap_cmim
-w=80u
-l=80u
+w=40u
+l=40u
 m=1
 spiceprefix=X
 }
@@ -608,7 +613,7 @@ C {devices/opin.sym} 1980 220 0 0 {name=p23 lab=vrnc}
 C {devices/opin.sym} 980 220 0 0 {name=p7 lab=vbn}
 C {devices/opin.sym} 1480 220 0 0 {name=p17 lab=vbnc}
 C {devices/opin.sym} 2480 220 0 0 {name=p29 lab=vbpc}
-C {devices/opin.sym} 3440 1350 0 0 {name=p60 lab=vcm}
+C {devices/opin.sym} 3680 1440 0 0 {name=p60 lab=vcm}
 C {devices/iopin.sym} 300 -100 0 1 {name=p31 lab=vdd}
 C {devices/iopin.sym} 300 580 0 1 {name=p32 lab=vss}
 N 100 1800 140 1800 {lab=track}
@@ -1295,3 +1300,20 @@ C {devices/lab_pin.sym} 3060 3550 0 1 {name=p317 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 3000 3500 0 0 {name=p318 sig_type=std_logic lab=pd}
 C {devices/lab_pin.sym} 3080 3500 0 1 {name=p319 sig_type=std_logic lab=vss}
 C {devices/opin.sym} 2980 220 0 0 {name=p330 lab=vbpair}
+C {sg13g2_pr/rhigh.sym} 3620 1380 0 0 {name=RV2
+w=0.5u
+l=18.5u
+model=rhigh
+body=vss
+spiceprefix=X
+b=0
+m=1
+}
+C {sg13g2_pr/cap_cmim.sym} 3620 1510 0 0 {name=CV
+model=cap_cmim
+w=80u
+l=80u
+m=1
+spiceprefix=X
+}
+C {devices/lab_wire.sym} 3500 1350 0 1 {name=p331 sig_type=std_logic lab=vfilt}
