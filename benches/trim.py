@@ -23,7 +23,8 @@ def run(setup):
         "f0_error_untrimmed_pct": abs(untrimmed / bench.TARGET_HZ - 1) * 100,
         "sat_margin_mv": chosen.margin_v * 1e3,
         "idd_ma": chosen.idd * 1e3,
-        "ac_runs": len(result.runs),
+        "ac_runs": len(result.runs) + len(result.unfit),
+        "unfit_codes": len(result.unfit),
     }
 
     # headroom at the top code, and with the ambient light at the trimmed code

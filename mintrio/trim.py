@@ -1,6 +1,8 @@
 import math
 from dataclasses import dataclass
 
+from .fit import FitError
+
 # Tail current is 60 uA x (1 + code/21), and gm goes roughly as its power 0.5 to 1
 TAIL_CODE = 21
 EXPONENT_GUESS = 0.75   # first step only
@@ -16,7 +18,8 @@ class TrimResult:
     result: object
     runs: dict          # code -> result of every evaluated code
     at_end: bool
-    rising: bool = True # False when f0 fell between two evaluated codes
+    rising: bool = True # False when f0 fell between two evaluated codes, or a code gave no fit
+    unfit: tuple = ()   # codes whose response the third-order fit could not take
 
 
 def _position(code):
@@ -33,6 +36,7 @@ def search(evaluate, target=10e6, nominal=21, low=0, high=63, max_runs=8):
         raise TrimError(f"nominal code {nominal} is outside {low} to {high}")
     goal = math.log(target)
     runs = {}
+    unfit = set()
 
     def level(code):
         return math.log(runs[code].f0)
@@ -41,24 +45,36 @@ def search(evaluate, target=10e6, nominal=21, low=0, high=63, max_runs=8):
         return abs(level(code) - goal)
 
     def run(code):
-        runs[code] = evaluate(code)
+        # A response that is no longer a band-pass (at an end code of a broken corner, say) is
+        # recorded and left out, so that the search still reports its best fitted code.
+        try:
+            runs[code] = evaluate(code)
+        except FitError:
+            unfit.add(code)
+            return
         f0 = runs[code].f0
         if not (math.isfinite(f0) and f0 > 0):
             raise TrimError(f"code {code} gave f0 {f0}")
 
+    def tried():
+        return len(runs) + len(unfit)
+
     code = nominal
     while True:
-        if len(runs) >= max_runs:
+        if tried() >= max_runs:
             raise TrimError(f"no code found for {target:.4g} Hz in {max_runs} runs (codes {sorted(runs)})")
         run(code)
+        if not runs:
+            raise TrimError(f"the response at code {code} cannot be fitted")
         codes = sorted(runs)
 
-        # A falling f0 has no crossing to rely on. The rest of the runs narrow the gaps on either
-        # side of the nearest code, halving the wider one each time, and the nearest code is reported.
-        if any(runs[upper].f0 <= runs[lower].f0 for lower, upper in zip(codes, codes[1:])):
-            while len(runs) < max_runs:
-                codes = sorted(runs)
-                nearest = min(codes, key=distance)
+        # A falling f0, or a code that gave no fit, leaves no crossing to rely on. The rest of the
+        # runs narrow the gaps on either side of the nearest code, halving the wider one each time,
+        # and the nearest code is reported.
+        if unfit or any(runs[upper].f0 <= runs[lower].f0 for lower, upper in zip(codes, codes[1:])):
+            while tried() < max_runs:
+                codes = sorted(set(runs) | unfit)
+                nearest = min(runs, key=distance)
                 index = codes.index(nearest)
                 gaps = []
                 if index > 0 and nearest - codes[index - 1] > 1:
@@ -69,7 +85,8 @@ def search(evaluate, target=10e6, nominal=21, low=0, high=63, max_runs=8):
                     break
                 run(max(gaps)[1])
             nearest = min(runs, key=distance)
-            return TrimResult(nearest, runs[nearest], runs, at_end=False, rising=False)
+            return TrimResult(nearest, runs[nearest], runs, at_end=False, rising=False,
+                              unfit=tuple(sorted(unfit)))
         below = [c for c in codes if level(c) <= goal]
         above = [c for c in codes if level(c) > goal]
 

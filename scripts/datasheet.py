@@ -469,11 +469,32 @@ RECORDS = (
     ("crossings.md", "trim, start-up and power at the crossings of the ranges"),
     ("ota_hd3.md", "HD3 of g4 at 41 mV peak at ff_cold on the transistors"),
 )
+PSRR_BEFORE = (
+    "Supply rejection before the pair cascodes and the two-section vcm filter: the psrr bench gave "
+    "5.25 to 5.65 nA/mV at the four corners and 5.18 nA/mV in track mode at tt, on the extracted "
+    "filter at commit aa80b95 with the bench added (`signoff sim signoff/mintrio.toml psrr` and "
+    "`psrr_track`, [design notes](design_notes.md), Supply ripple at f0 before the pair cascodes). "
+    "The psrr rows above are the design as it stands.")
+
+# The commit that gave the pair drains their cascodes. Records made on an earlier design say so.
+PAIR_CASCODES = "2de18ca"
+
+
+def holds(commit, ancestor=PAIR_CASCODES):
+    """Whether the design at COMMIT already holds the change made at ANCESTOR."""
+    process = subprocess.run(["git", "merge-base", "--is-ancestor", ancestor, commit], cwd=ROOT,
+                             capture_output=True, text=True)
+    if process.returncode not in (0, 1):
+        raise RecordError(f"git cannot place commit {commit}: {process.stderr.strip()}")
+    return process.returncode == 0
+
+
 def records_table(folder):
     lines = ["| Record | Contents | Run |", "|---|---|---|"]
     for name, contents in RECORDS:
         date, commit = record_run(Path(folder) / name)
-        lines.append(f"| [{name}]({name}) | {contents} | {date}, commit {commit} |")
+        design = "" if holds(commit) else ", on the OTA before its pair cascodes, not rerun"
+        lines.append(f"| [{name}]({name}) | {contents} | {date}, commit {commit}{design} |")
     return lines
 
 
@@ -550,6 +571,7 @@ def document(info, record, rows, corners, curves, sweep, pending, pictures, thd_
     if missing:
         lines += [f"Not measured in this run: {', '.join(missing)}. They stand in the open items "
                   "below.", ""]
+    lines += [PSRR_BEFORE, ""]
     if goals:
         lines += ["The goals of the specification compare the error budget with the 10-sample "
                   "transistor run. Each is the ratio of two recorded rows.", "",

@@ -373,3 +373,10 @@ def test_record_without_its_run_fails(tmp_path, text):
 def test_committed_records_name_their_runs():
     lines = datasheet.records_table(datasheet.ROOT / "doc")
     assert len(lines) == 2 + len(datasheet.RECORDS)
+
+
+def test_records_before_the_pair_cascodes_are_marked():
+    assert datasheet.holds(datasheet.PAIR_CASCODES)
+    assert not datasheet.holds("aa80b95")
+    with pytest.raises(RecordError):
+        datasheet.holds("0000000")

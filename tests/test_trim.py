@@ -4,6 +4,7 @@ from types import SimpleNamespace
 import numpy as np
 import pytest
 
+from mintrio.fit import FitError
 from mintrio.trim import TrimError, TrimResult, search
 
 CODES = np.arange(64)
@@ -142,6 +143,47 @@ def test_fall_beyond_the_crossing_is_not_reached():
     result = search(Counter(curve), target=10e6)
     assert result.rising
     assert result.code == nearest(curve, 10e6)
+
+
+class Unfit(Counter):
+    """Counter whose response cannot be fitted at the codes in BROKEN."""
+
+    def __init__(self, curve, broken):
+        super().__init__(curve)
+        self.broken = broken
+
+    def __call__(self, code):
+        if code in self.broken:
+            self.codes.append(code)
+            raise FitError("fitted pole in the right half-plane")
+        return super().__call__(code)
+
+
+def test_code_without_a_fit_is_left_out():
+    # f0 rises to 9.3 MHz near code 40 and cannot be fitted from code 50 up, short of 10 MHz
+    curve = lambda code: 9.3e6 - 1e3 * (code - 40) ** 2
+    evaluate = Unfit(curve, range(50, 64))
+    result = search(evaluate, target=10e6)
+    assert not result.rising
+    assert result.unfit and all(code >= 50 for code in result.unfit)
+    assert set(result.runs).isdisjoint(result.unfit)
+    assert len(evaluate.codes) == len(set(evaluate.codes)) <= 8
+    assert result.code == max(result.runs, key=curve)
+    assert abs(result.code - 40) <= 5
+
+
+def test_unfit_code_below_the_crossing_still_reports_the_nearest():
+    curve = power_law(0.75)
+    evaluate = Unfit(curve, {0, 1, 2})
+    result = search(evaluate, target=curve(0) * 1.01)
+    assert not result.rising
+    assert result.code not in result.unfit
+    assert result.code == min(result.runs, key=lambda code: abs(math.log(curve(code) / (curve(0) * 1.01))))
+
+
+def test_unfit_nominal_code_raises():
+    with pytest.raises(TrimError, match="cannot be fitted"):
+        search(Unfit(power_law(0.75), {21}), target=10e6)
 
 
 def test_run_budget_raises():

@@ -128,3 +128,44 @@ Hand-run copies of the bench deck at tt (code 20, the same extracted netlist and
 - With vcm held, the injected currents are 2.24, 0.69 and 0.75 uA/V into n1, n2 and n3, each about 90 degrees ahead of the ripple. That is about 36, 11 and 12 fF from a node that follows vdd, which fits the gate-drain overlap of the pair gates on each node (three on n1, one each on n2 and n3), with the pair drains on the diode loads.
 
 The pair cascodes remove the second path, and the first needs the bias lines' capacitors to their rails. The architecture budgets 0.6 nA/mV for the four lines together, while holding vcm alone lowers the total by 1.7 nA/mV today.
+
+## Pair-cascode line first set too low
+
+The line vbpair is made in bias by a stack on itail: a PMOS copy MK under its cascode MKc, a replica of the pair cascode at half its width (MKB, diode-connected), a device MKA with its gate on the line, and a copy MKT of the vcm replica's tail device. The figures below come from hand-run operating points of the whole IP on the schematic at tt and code 21, on 2026-12-25.
+
+- Attempt 1, MKA 2u/0.5u and MKc 6u/0.6u. The pair sat 3 mV inside triode (drain1 at 0.569 V over a 0.431 V tail), and f0 at code 21 fell to 9.30 MHz. MKT's drain sat at 0.362 V against 0.445 V for the replica tail it copies, because the narrow MKc needed more Vsg, which left MK at 0.27 V of Vds and 5% short of itail.
+- Fix: MKc is 24u/0.6u like every other cascode on vbpc, which puts MKT on the replica tail's voltage, and MKA is 2.4u/1u. The pair then keeps 160 to 210 mV beyond saturation at the trimmed codes and 260 to 310 mV at code 63, and the pair cascodes keep at least 300 mV at ss_hot, code 63.
+
+## Q re-centred after the pair cascodes
+
+The pair cascodes add a pole near 1 GHz to every OTA. With the C3 resistor at 4.5 um, Q on the schematic rose from 3.06, 2.86, 2.88 and 3.27 to 3.21, 2.98, 3.00 and 3.43 at tt, ss_cold, ss_hot and ff_cold, which is +4.1 to +5.0% (`signoff sim signoff/mintrio.toml trim --corner X --schematic --samples 0`, 2026-12-25). We lengthened the resistor to give the lead back.
+
+| C3 resistor | Netlist | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| 2u/4.5u, no pair cascodes | schematic | 3.064 | 2.859 | 2.875 | 3.271 |
+| 2u/4.5u | schematic | 3.207 | 2.977 | 2.999 | 3.434 |
+| 2u/5.4u | schematic | 3.067 | 2.831 | 2.847 | 3.305 |
+| 2u/5.8u | schematic | 3.009 | 2.770 | 2.784 | 3.250 |
+| 2u/5.8u | extracted | 3.030 | 2.790 | 2.813 | 3.276 |
+| 2u/6u | extracted | 3.001 | 2.760 | 2.782 | 3.250 |
+
+The lead is rppd against MIM, so it follows the RC product of the passive corner, and a longer resistor widens the spread between the wcs and bcs corners (0.41 before, 0.49 now). At 6 um the two ends keep 0.21 (ss_cold) and 0.20 (ff_cold) from the 2.55 and 3.45 limits, against 0.31 and 0.18 before the pair cascodes. The extracted runs are `signoff sim signoff/mintrio.toml trim --corner X --samples 0` on the redrawn filter, 2026-12-25.
+
+## Supply ripple at f0 after the pair cascodes
+
+With the pair cascodes and vbpair's 2.4 pF capacitor the psrr bench gave 1.19, 0.81, 1.22 and 1.25 nA/mV at tt, ss_cold, ss_hot and ff_cold on the schematic (`signoff sim signoff/mintrio.toml psrr --corner X --schematic --samples 0`), and 1.61, 1.20, 1.65 and 1.66 nA/mV on the redrawn, extracted filter (the same runs without `--schematic`, commit 167dc0f, 2026-12-25). That passes the 2 nA/mV row, but with little room for the segments of a later programmable Q, whose off segments are budgeted 0.3 nA/mV.
+
+Hand-run copies of the bench deck at ff_cold (extracted filter, code 7) found where the rest enters.
+
+- Holding vcm with 1 uF to vss brought the total from 1.66 to 0.22 nA/mV, while holding vbpair, vbn, vbnc or vbpc alone moved it by 0.1 to 0.2. vcm carried 1.22 mV per volt of ripple.
+- vraw, the unfiltered node of the vcm replica, carried 57.8 mV per volt. The gate line itail of the PMOS copies follows vdd only to 98.6% at f0, because it also carries capacitance to vss, so every copy on itail carries some ripple current, and MV1's 1/gm turns it into voltage. Holding itail to vdd brought vraw to 6.5 mV per volt and the total to 0.68 nA/mV.
+- The single RC section (110 kOhm of rhigh into 9.6 pF) passed 1/66 of vraw's ripple to vcm.
+
+Fix: the vcm filter has two sections, RV1 and RV2 of about 55 kOhm each with CVM (2.4 pF) between them and CV (9.6 pF) at vcm. In the same hand-run deck the total fell to 0.82 nA/mV (0.66 with 4.8 pF in the middle, which we did not take, since the filter's settling time grows with it). The bench then gave 0.82 and 0.85 nA/mV at ff_cold and ss_hot (commit a53a594 before it was committed, the same runs). The start-up at ss_cold settles in 16.8 us instead of 15.9 us and the wake-up after power-down in 12.2 us instead of 11.0 us, against 20 us each. The noise at tt is 13.9 and 15.2 pA/rtHz at 27 C and 85 C, with vcm's share under 1%.
+
+## Trim search stopped on a code it could not fit
+
+In the sign-off run of commit a53a594 (`make record-signoff`, 2026-12-25) every row passed and the new pair-cascode fault was caught, but the planted output-cascode fault (XM5c's gate on out) was counted as not caught. At ss_hot its trim search went from code 21 (8.21 MHz) to 34 (9.30 MHz), 43 (9.31 MHz, Q 1.76) and 63, where the filter no longer gives a band-pass response and the fit stopped with a right half-plane pole. The bench exited with that error, so the q and model_rout rows had no value at ss_hot, and a run without a value voids the fault's judgement.
+
+- Cause: the search took every fit failure as a failure of the bench, although a broken response at a code it only probes says nothing about the code it reports.
+- Fix: a code whose response cannot be fitted is recorded and left out, the search then narrows around its nearest fitted code as it does for a falling f0, and the trim bench prints the number of such codes (`unfit_codes`) beside `rising = 0`. A failed fit at the nominal code, or at the code it reports, still stops the bench. The faulted ss_hot run then reports code 38 at 9.41 MHz and Q 2.01, which fails q (`signoff sim signoff/mintrio.toml trim --corner ss_hot --samples 0` on a patched copy).
