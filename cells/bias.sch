@@ -30,10 +30,10 @@ at the pair's density at code 21} 160 2876 0 0 0.25 0.25 {layer=8}
 T {8 times MG1 at half its
 current, ln 16 in I R} 580 2876 0 0 0.25 0.25 {layer=8}
 T {sets gm of MG1 to 1/R times
-a fixed factor, 13.5 kOhm} 580 3036 0 0 0.25 0.25 {layer=8}
-T {0.65 kOhm, sets the TC of
-RG1 + RG2 near +60 ppm/K, which
-holds f0 at one code} 580 3196 0 0 0.25 0.25 {layer=8}
+a fixed factor, 14.1 kOhm} 580 3036 0 0 0.25 0.25 {layer=8}
+T {0.19 kOhm at the shortest length,
+sets the TC of RG1 + RG2 near
++130 ppm/K, which holds f0 at one code} 580 3196 0 0 0.25 0.25 {layer=8}
 T {cascode gate about 0.35 V
 above tn} 1420 2676 0 0 0.25 0.25 {layer=8}
 T {0.6 pF, dominant pole on tp
@@ -1026,7 +1026,7 @@ C {devices/lab_pin.sym} 480 2900 0 0 {name=p189 sig_type=std_logic lab=tn}
 C {devices/lab_pin.sym} 560 2900 0 1 {name=p190 sig_type=std_logic lab=vss}
 C {sg13g2_pr/rppd.sym} 540 3060 0 0 {name=RG1
 w=2u
-l=104u
+l=108.5u
 model=rppd
 body=vss
 spiceprefix=X
@@ -1036,8 +1036,8 @@ m=1
 C {devices/lab_pin.sym} 540 3010 0 1 {name=p191 sig_type=std_logic lab=tr}
 C {devices/lab_pin.sym} 540 3110 0 1 {name=p192 sig_type=std_logic lab=tx}
 C {sg13g2_pr/rhigh.sym} 540 3220 0 0 {name=RG2
-w=4u
-l=1.9u
+w=8u
+l=0.96u
 model=rhigh
 body=vss
 spiceprefix=X

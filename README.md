@@ -48,7 +48,7 @@ Every OTA is one cell. The NMOS pair (52u/0.5u, gm/Id near 16 at tt) sits on a s
 
 The bias generator copies the trimmed DAC current itail (a quarter of one tail) into the tail gate line vbn and into replicas that set the cascode gate lines vbnc and vbpc. vcm is the gate of a replica of one pair device, carrying itail over a triode device that holds the replica tail about 0.2 V beyond saturation, and it is filtered by an RC before it reaches the filter. The pair-cascode line vbpair is made by a second stack on itail that starts from a copy of that replica tail: a device that holds about 0.15 V beyond the pair's saturation voltage, under a replica of the pair cascode at half its width. The pair drains then sit near 0.8 V at code 21 and 1.2 V at code 63. vbpair has a 2.4 pF capacitor to vss. A start-up acts only while iref flows and the vbn-vbpc loop is off.
 
-In track mode the DAC's input comes from a beta multiplier in bias instead of the iref pin. Its gm device MG1 is a quarter of one pair device (13u/0.5u) at the pair's current density at code 21, and MG2 is eight times wider at half the current, over 13.5 kOhm of rppd in series with 0.65 kOhm of rhigh. gm then follows the resistor instead of the mobility, and the rhigh section sets the resistor's temperature coefficient so that f0 stays within about 1.3% of its 27 C value from -40 to 85 C. NMOS cascodes hold MG1 and MG2 at one drain voltage, and a 0.6 pF capacitor on the PMOS mirror's gate line keeps the loop gain under -8 dB. The reference has its own start-up and feeds the node ir that the bias start-up watches, with the iref pin detached from it.
+In track mode the DAC's input comes from a beta multiplier in bias instead of the iref pin. Its gm device MG1 is a quarter of one pair device (13u/0.5u) at the pair's current density at code 21, and MG2 is eight times wider at half the current, over 14.1 kOhm of rppd in series with 0.19 kOhm of rhigh. gm then follows the resistor instead of the mobility, and the rhigh section sets the resistor's temperature coefficient (about +130 ppm/K) so that f0 stays within about 1.6% of its 27 C value from -40 to 85 C. NMOS cascodes hold MG1 and MG2 at one drain voltage, and a 0.6 pF capacitor on the PMOS mirror's gate line keeps the loop gain under -8 dB. The reference has its own start-up and feeds the node ir that the bias start-up watches, with the iref pin detached from it.
 
 In power-down the tail line vbn, the NMOS cascode lines vbnc and vbpair and vcm are pulled to vss, vbpc and itail to vdd, and ir to vss, which turns the DAC and the reference off. Both start-ups are held, and an NMOS switch holds n1 at vss so that the ambient current cannot pull it below ground. The mode logic and the n1 switch sit in bias, and the IP then draws leakage only.
 

@@ -4,7 +4,7 @@
 
 The sign-off corners pair the slow process with the low supply and the fast process with the high supply, and they move the passives with the transistors. The other pairings lie within the specification's ranges as well, so we ran the shortest bench of each block once at the four crossings below: trim for the filter, startup for bias, and power.
 
-Figures are from `make crossings` on 2026-12-25 with the design at commit 6d8445e. The trim bench ran on the extracted ota, caparray and filter with the schematic bias and trimdac. The startup and power benches ran on the extracted filter with the schematic bias and trimdac. Limits are those of the sign-off rows. The power limit is set at tt, 3.3 V and code 21, and it is applied here as a bound.
+Figures are from `make crossings` on 2026-12-25 with the design at commit 79ecc47. The trim bench ran on the extracted ota, caparray and filter with the schematic bias and trimdac. The startup and power benches ran on the extracted filter with the schematic bias and trimdac. Limits are those of the sign-off rows. The power limit is set at tt, 3.3 V and code 21, and it is applied here as a bound.
 
 ## Slow and cold at the high supply
 
@@ -13,21 +13,21 @@ Figures are from `make crossings` on 2026-12-25 with the design at commit 6d8445
 | Figure | Limit | Value | Verdict |
 |---|---|---|---|
 | trimmed code | 4 to 59 | 18 | met |
-| f0 at the nominal code (MHz) | reported | 10.47 |  |
-| f0 after trim (MHz) | 9.7 to 10.3 | 9.971 | met |
-| Q | 2.55 to 3.45 | 2.865 | met |
-| fit error (dB) | at most 1 | 0.4016 | met |
-| rejection at 1 MHz (dB) | at least 25 | 46.63 | met |
-| least saturation margin in the OTAs (mV) | at least 50 | 124.8 | met |
-| f0 with iout at 1.3 V (MHz) | 9.7 to 10.3 | 9.97 | met |
-| f0 with iout at 2.0 V (MHz) | 9.7 to 10.3 | 9.971 | met |
-| Q with iout at 1.3 V | 2.55 to 3.45 | 2.864 | met |
-| Q with iout at 2.0 V | 2.55 to 3.45 | 2.865 | met |
-| iout branch margin at 1.3 V (mV) | at least 50 | 126.2 | met |
-| iout branch margin at 2.0 V (mV) | at least 50 | 124.8 | met |
-| settling after the supply ramp (us) | at most 20 | 14.57 | met |
-| power at code 21 (mW) | at most 9 | 3.427 | met |
-| power at code 63 (mW) | reported | 7.004 |  |
+| f0 at the nominal code (MHz) | reported | 10.57 |  |
+| f0 after trim (MHz) | 9.7 to 10.3 | 10.04 | met |
+| Q | 2.55 to 3.45 | 2.754 | met |
+| fit error (dB) | at most 1 | 0.4351 | met |
+| rejection at 1 MHz (dB) | at least 25 | 46.44 | met |
+| least saturation margin in the OTAs (mV) | at least 50 | 119.9 | met |
+| f0 with iout at 1.3 V (MHz) | 9.7 to 10.3 | 10.04 | met |
+| f0 with iout at 2.0 V (MHz) | 9.7 to 10.3 | 10.04 | met |
+| Q with iout at 1.3 V | 2.55 to 3.45 | 2.754 | met |
+| Q with iout at 2.0 V | 2.55 to 3.45 | 2.754 | met |
+| iout branch margin at 1.3 V (mV) | at least 50 | 127 | met |
+| iout branch margin at 2.0 V (mV) | at least 50 | 125.4 | met |
+| settling after the supply ramp (us) | at most 20 | 16.2 | met |
+| power at code 21 (mW) | at most 9 | 3.522 | met |
+| power at code 63 (mW) | reported | 7.207 |  |
 
 ## Fast and hot at the low supply
 
@@ -35,22 +35,22 @@ Figures are from `make crossings` on 2026-12-25 with the design at commit 6d8445
 
 | Figure | Limit | Value | Verdict |
 |---|---|---|---|
-| trimmed code | 4 to 59 | 21 | met |
-| f0 at the nominal code (MHz) | reported | 10.08 |  |
-| f0 after trim (MHz) | 9.7 to 10.3 | 10.08 | met |
-| Q | 2.55 to 3.45 | 3.284 | met |
-| fit error (dB) | at most 1 | 0.4711 | met |
-| rejection at 1 MHz (dB) | at least 25 | 47.81 | met |
-| least saturation margin in the OTAs (mV) | at least 50 | 136.5 | met |
-| f0 with iout at 1.3 V (MHz) | 9.7 to 10.3 | 10.08 | met |
-| f0 with iout at 2.0 V (MHz) | 9.7 to 10.3 | 10.08 | met |
-| Q with iout at 1.3 V | 2.55 to 3.45 | 3.284 | met |
-| Q with iout at 2.0 V | 2.55 to 3.45 | 3.285 | met |
-| iout branch margin at 1.3 V (mV) | at least 50 | 137.6 | met |
-| iout branch margin at 2.0 V (mV) | at least 50 | 135.1 | met |
-| settling after the supply ramp (us) | at most 20 | 10.71 | met |
-| power at code 21 (mW) | at most 9 | 2.926 | met |
-| power at code 63 (mW) | reported | 5.956 |  |
+| trimmed code | 4 to 59 | 20 | met |
+| f0 at the nominal code (MHz) | reported | 10.27 |  |
+| f0 after trim (MHz) | 9.7 to 10.3 | 10.09 | met |
+| Q | 2.55 to 3.45 | 3.278 | met |
+| fit error (dB) | at most 1 | 0.5028 | met |
+| rejection at 1 MHz (dB) | at least 25 | 47.88 | met |
+| least saturation margin in the OTAs (mV) | at least 50 | 134.7 | met |
+| f0 with iout at 1.3 V (MHz) | 9.7 to 10.3 | 10.09 | met |
+| f0 with iout at 2.0 V (MHz) | 9.7 to 10.3 | 10.09 | met |
+| Q with iout at 1.3 V | 2.55 to 3.45 | 3.277 | met |
+| Q with iout at 2.0 V | 2.55 to 3.45 | 3.278 | met |
+| iout branch margin at 1.3 V (mV) | at least 50 | 135.8 | met |
+| iout branch margin at 2.0 V (mV) | at least 50 | 133.3 | met |
+| settling after the supply ramp (us) | at most 20 | 11.35 | met |
+| power at code 21 (mW) | at most 9 | 3.01 | met |
+| power at code 63 (mW) | reported | 6.131 |  |
 
 ## Slow transistors with small passives
 
@@ -58,22 +58,22 @@ Figures are from `make crossings` on 2026-12-25 with the design at commit 6d8445
 
 | Figure | Limit | Value | Verdict |
 |---|---|---|---|
-| trimmed code | 4 to 59 | 23 | met |
-| f0 at the nominal code (MHz) | reported | 9.677 |  |
-| f0 after trim (MHz) | 9.7 to 10.3 | 9.99 | met |
-| Q | 2.55 to 3.45 | 3.297 | met |
-| fit error (dB) | at most 1 | 0.4663 | met |
-| rejection at 1 MHz (dB) | at least 25 | 47.7 | met |
-| least saturation margin in the OTAs (mV) | at least 50 | 154.7 | met |
-| f0 with iout at 1.3 V (MHz) | 9.7 to 10.3 | 9.989 | met |
-| f0 with iout at 2.0 V (MHz) | 9.7 to 10.3 | 9.989 | met |
-| Q with iout at 1.3 V | 2.55 to 3.45 | 3.297 | met |
-| Q with iout at 2.0 V | 2.55 to 3.45 | 3.297 | met |
-| iout branch margin at 1.3 V (mV) | at least 50 | 155.8 | met |
-| iout branch margin at 2.0 V (mV) | at least 50 | 153.1 | met |
-| settling after the supply ramp (us) | at most 20 | 10.71 | met |
-| power at code 21 (mW) | at most 9 | 2.906 | met |
-| power at code 63 (mW) | reported | 5.926 |  |
+| trimmed code | 4 to 59 | 22 | met |
+| f0 at the nominal code (MHz) | reported | 9.882 |  |
+| f0 after trim (MHz) | 9.7 to 10.3 | 10.05 | met |
+| Q | 2.55 to 3.45 | 3.294 | met |
+| fit error (dB) | at most 1 | 0.4983 | met |
+| rejection at 1 MHz (dB) | at least 25 | 47.86 | met |
+| least saturation margin in the OTAs (mV) | at least 50 | 152.5 | met |
+| f0 with iout at 1.3 V (MHz) | 9.7 to 10.3 | 10.05 | met |
+| f0 with iout at 2.0 V (MHz) | 9.7 to 10.3 | 10.05 | met |
+| Q with iout at 1.3 V | 2.55 to 3.45 | 3.294 | met |
+| Q with iout at 2.0 V | 2.55 to 3.45 | 3.294 | met |
+| iout branch margin at 1.3 V (mV) | at least 50 | 153.7 | met |
+| iout branch margin at 2.0 V (mV) | at least 50 | 151 | met |
+| settling after the supply ramp (us) | at most 20 | 11.37 | met |
+| power at code 21 (mW) | at most 9 | 2.99 | met |
+| power at code 63 (mW) | reported | 6.099 |  |
 
 ## Fast transistors with large passives
 
@@ -81,22 +81,22 @@ Figures are from `make crossings` on 2026-12-25 with the design at commit 6d8445
 
 | Figure | Limit | Value | Verdict |
 |---|---|---|---|
-| trimmed code | 4 to 59 | 16 | met |
-| f0 at the nominal code (MHz) | reported | 10.96 |  |
-| f0 after trim (MHz) | 9.7 to 10.3 | 10.06 | met |
-| Q | 2.55 to 3.45 | 2.858 | met |
-| fit error (dB) | at most 1 | 0.405 | met |
-| rejection at 1 MHz (dB) | at least 25 | 46.77 | met |
-| least saturation margin in the OTAs (mV) | at least 50 | 108.4 | met |
-| f0 with iout at 1.3 V (MHz) | 9.7 to 10.3 | 10.06 | met |
-| f0 with iout at 2.0 V (MHz) | 9.7 to 10.3 | 10.06 | met |
-| Q with iout at 1.3 V | 2.55 to 3.45 | 2.858 | met |
-| Q with iout at 2.0 V | 2.55 to 3.45 | 2.859 | met |
-| iout branch margin at 1.3 V (mV) | at least 50 | 111.1 | met |
-| iout branch margin at 2.0 V (mV) | at least 50 | 111.6 | met |
-| settling after the supply ramp (us) | at most 20 | 14.31 | met |
-| power at code 21 (mW) | at most 9 | 3.454 | met |
-| power at code 63 (mW) | reported | 7.043 |  |
+| trimmed code | 4 to 59 | 15 | met |
+| f0 at the nominal code (MHz) | reported | 11.04 |  |
+| f0 after trim (MHz) | 9.7 to 10.3 | 9.908 | met |
+| Q | 2.55 to 3.45 | 2.761 | met |
+| fit error (dB) | at most 1 | 0.4392 | met |
+| rejection at 1 MHz (dB) | at least 25 | 46.23 | met |
+| least saturation margin in the OTAs (mV) | at least 50 | 107.1 | met |
+| f0 with iout at 1.3 V (MHz) | 9.7 to 10.3 | 9.907 | met |
+| f0 with iout at 2.0 V (MHz) | 9.7 to 10.3 | 9.908 | met |
+| Q with iout at 1.3 V | 2.55 to 3.45 | 2.761 | met |
+| Q with iout at 2.0 V | 2.55 to 3.45 | 2.761 | met |
+| iout branch margin at 1.3 V (mV) | at least 50 | 109.8 | met |
+| iout branch margin at 2.0 V (mV) | at least 50 | 110.5 | met |
+| settling after the supply ramp (us) | at most 20 | 15.71 | met |
+| power at code 21 (mW) | at most 9 | 3.55 | met |
+| power at code 63 (mW) | reported | 7.245 |  |
 
 ## Misses
 

@@ -4,7 +4,7 @@
 
 We record these curves for the datasheet. Each run trims the whole IP with the project's trim search and then sweeps it from 1 to 100 MHz at the trimmed code.
 
-Every run is on the extracted ota, caparray and filter with the schematic bias and trimdac, from `make curves` on 2026-12-25 with the design at commit ec3417e.
+Every run is on the extracted ota, caparray and filter with the schematic bias and trimdac, from `make curves` on 2026-12-25 with the design at commit 79ecc47.
 
 ## AC response
 
@@ -14,10 +14,10 @@ The AC response of iout/iin at the four sign-off corners, 100 points a decade.
 
 | Corner | Conditions | Code | f0 (MHz) | Q | Peak (dB) |
 |---|---|---|---|---|---|
-| tt | tt, 3.3 V, 27 C, passives typ | 20 | 9.995 | 3.07 | -3.07 |
-| ss_cold | ss, 3.0 V, -40 C, passives wcs | 19 | 10.02 | 2.86 | -3.57 |
-| ss_hot | ss, 3.0 V, 85 C, passives wcs | 37 | 10.05 | 2.88 | -3.52 |
-| ff_cold | ff, 3.6 V, -40 C, passives bcs | 7 | 9.945 | 3.27 | -2.6 |
+| tt | tt, 3.3 V, 27 C, passives typ | 19 | 9.952 | 3 | -3.23 |
+| ss_cold | ss, 3.0 V, -40 C, passives wcs | 18 | 9.975 | 2.76 | -3.85 |
+| ss_hot | ss, 3.0 V, 85 C, passives wcs | 34 | 9.988 | 2.78 | -3.79 |
+| ff_cold | ff, 3.6 V, -40 C, passives bcs | 7 | 9.908 | 3.25 | -2.65 |
 
 ## Noise spectrum
 
@@ -27,16 +27,16 @@ The input-referred current noise at tt from `.noise`, 20 points a decade, at eac
 
 | Temperature | Code | f0 (MHz) | Noise at f0 (pA/rtHz) |
 |---|---|---|---|
-| 27 C | 20 | 9.995 | 13.64 |
-| 85 C | 28 | 10.05 | 15.01 |
+| 27 C | 19 | 9.952 | 13.9 |
+| 85 C | 26 | 9.962 | 15.24 |
 
 ## Runs
 
 | Curve | Corner | Command | Date | Commit |
 |---|---|---|---|---|
-| AC response | tt | `signoff sim benches/records.toml ac_curve --corner tt --samples 0 --out build/signoff/records.ac_curve.tt` | 2026-12-25 | ec3417e |
-| AC response | ss_cold | `signoff sim benches/records.toml ac_curve --corner ss_cold --samples 0 --out build/signoff/records.ac_curve.ss_cold` | 2026-12-25 | ec3417e |
-| AC response | ss_hot | `signoff sim benches/records.toml ac_curve --corner ss_hot --samples 0 --out build/signoff/records.ac_curve.ss_hot` | 2026-12-25 | ec3417e |
-| AC response | ff_cold | `signoff sim benches/records.toml ac_curve --corner ff_cold --samples 0 --out build/signoff/records.ac_curve.ff_cold` | 2026-12-25 | ec3417e |
-| noise spectrum | tt temp=27.0 | `signoff sim benches/records.toml noise_curve --corner tt --samples 0 --out build/signoff/records.noise_curve.tt.temp_27 --at temp=27` | 2026-12-25 | ec3417e |
-| noise spectrum | tt temp=85.0 | `signoff sim benches/records.toml noise_curve --corner tt --samples 0 --out build/signoff/records.noise_curve.tt.temp_85 --at temp=85` | 2026-12-25 | ec3417e |
+| AC response | tt | `signoff sim benches/records.toml ac_curve --corner tt --samples 0 --out build/signoff/records.ac_curve.tt` | 2026-12-25 | 79ecc47 |
+| AC response | ss_cold | `signoff sim benches/records.toml ac_curve --corner ss_cold --samples 0 --out build/signoff/records.ac_curve.ss_cold` | 2026-12-25 | 79ecc47 |
+| AC response | ss_hot | `signoff sim benches/records.toml ac_curve --corner ss_hot --samples 0 --out build/signoff/records.ac_curve.ss_hot` | 2026-12-25 | 79ecc47 |
+| AC response | ff_cold | `signoff sim benches/records.toml ac_curve --corner ff_cold --samples 0 --out build/signoff/records.ac_curve.ff_cold` | 2026-12-25 | 79ecc47 |
+| noise spectrum | tt temp=27.0 | `signoff sim benches/records.toml noise_curve --corner tt --samples 0 --out build/signoff/records.noise_curve.tt.temp_27 --at temp=27` | 2026-12-25 | 79ecc47 |
+| noise spectrum | tt temp=85.0 | `signoff sim benches/records.toml noise_curve --corner tt --samples 0 --out build/signoff/records.noise_curve.tt.temp_85 --at temp=85` | 2026-12-25 | 79ecc47 |

@@ -169,3 +169,16 @@ In the sign-off run of commit a53a594 (`make record-signoff`, 2026-12-25) every 
 
 - Cause: the search took every fit failure as a failure of the bench, although a broken response at a code it only probes says nothing about the code it reports.
 - Fix: a code whose response cannot be fitted is recorded and left out, the search then narrows around its nearest fitted code as it does for a falling f0, and the trim bench prints the number of such codes (`unfit_codes`) beside `rising = 0`. A failed fit at the nominal code, or at the code it reports, still stops the bench. The faulted ss_hot run then reports code 38 at 9.41 MHz and Q 2.01, which fails q (`signoff sim signoff/mintrio.toml trim --corner ss_hot --samples 0` on a patched copy).
+
+## Track-mode drift after the pair cascodes
+
+With the pair cascodes the pair drains no longer sit on the diode-load nodes, whose voltage moves with temperature, and f0 at one code in track mode gained a positive slope. In the sign-off run of commit 79ecc47 (`make record-signoff`, 2026-12-25, SIGNOFF PASS) the code trimmed at 27 C gave 9.762 MHz at ss_cold, which is 2.19% below its 27 C value of 9.980 MHz, and +0.17% at ss_hot, against -1.24% and -0.61% before. With quantisation that reached 2.4% from 10 MHz, against the 2% budgeted for both. A smaller rhigh section makes the resistor's coefficient more positive, so gm falls faster with temperature. The runs below are `signoff sim signoff/mintrio.toml one_code --corner X --samples 0` on copies of the tree, each with RG1 lengthened to keep the total resistance near 14.2 kOhm.
+
+| RG2 (rhigh) | RG1 (rppd) | ss_cold | ss_hot | ff_cold | Worst f0 from 10 MHz |
+|---|---|---|---|---|---|
+| 4u/1.9u, 0.65 kOhm | 2u/104u | -2.19% | +0.17% | -1.40% | -2.4% |
+| 4u/0.95u | 2u/106.5u | -1.79% | -0.15% | -1.11% | -2.0% |
+| 4u/0.5u | 2u/108.5u | -1.60% | -0.27% | -0.98% | -2.0% |
+| 8u/0.96u, 0.19 kOhm | 2u/108.5u | -1.57% | -0.32% | -0.95% | -1.8% |
+
+The columns give the drift from the 27 C value at the corner's own temperature. The kit's shortest rhigh is 0.96 um, so the two shorter sections are not drawable, and the last row reaches the same resistance with a wider one. It is the one taken, with a total coefficient of about +130 ppm/K (an operating point of the two resistors at -40, 27 and 85 C). The drift that is left is the bow of the pair's gm, with both ends below 27 C.

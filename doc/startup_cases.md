@@ -9,10 +9,10 @@ the start of the supply ramp, so a late iref adds its delay.
 
 | Corner | Case | Bias up | Supply current (uA) | Start-up current (uA) | Settled at (us) |
 |---|---|---|---|---|---|
-| ff_cold | iref 20 us after vdd | yes | 959.6 | 5.53e-09 | 30.9 |
-| ff_cold | iref held at zero | no | 0.001025 | 3.54e-11 | never |
-| ss_hot | iref 20 us after vdd | yes | 968.6 | 1.18e-06 | 32.6 |
-| ss_hot | iref held at zero | no | 0.002481 | 2.23e-07 | never |
+| ff_cold | iref 20 us after vdd | yes | 986 | 5.53e-09 | 32.4 |
+| ff_cold | iref held at zero | no | 0.001166 | 3.45e-10 | never |
+| ss_hot | iref 20 us after vdd | yes | 996.6 | 1.18e-06 | 33.3 |
+| ss_hot | iref held at zero | no | 0.002565 | 5.85e-07 | never |
 
 Runs:
 
