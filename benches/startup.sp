@@ -11,9 +11,9 @@ Vbench vbench 0 PWL(0 0 10u {vdd})
 Iiref iref_g 0 PWL(0 0 {iref_delay} 0 {iref_delay+10u} {10u*iref_on})
 XMirefd iref_g iref_g vbench vbench sg13_hv_pmos w=4u l=4u
 XMiref iref iref_g vbench vbench sg13_hv_pmos w=4u l=4u
-* the bench reference's gate capacitor; without it a bias that starts on its own as iref arrives
-* stalls ngspice on iref_g with a timestep too small
-Ciref iref_g vbench 1p
+* the bench reference's gate capacitor; with less, a bias that starts on its own as iref arrives
+* can stall ngspice on iref_g with a timestep too small
+Ciref iref_g vbench 10p
 
 * TRIM CODE 21
 Rtrim0 vdd trim0 1k

@@ -70,13 +70,13 @@ Every line that reaches the four OTAs carries a 50 fF wire load at the top level
 
 ## Layout
 
-ota, caparray and filter are drawn by the KLayout scripts in `layout/` with the kit's PCells and fixed paths. `signoff run signoff/core.toml` checks DRC and LVS of each, and every bench of `signoff/mintrio.toml` simulates the extracted filter, with bias and trimdac as schematic.
+ota, caparray and filter are drawn by the KLayout scripts in `layout/` with the kit's PCells and fixed paths. `signoff run signoff/core.toml` checks DRC and LVS of each, and every bench of `signoff/mintrio.toml` simulates the extracted filter, with bias and trimdac as schematic. The pair cascodes made the OTA 9.7 um taller (1578 um2 before) and the filter 20.7 um taller (about 77500 um2 before). Sizes and areas are the bounding boxes from `signoff run signoff/core.toml` at commit 7bf8907 (SIGNOFF PASS).
 
-| Cell | Size | Contents |
-|---|---|---|
-| ota | 28.3 x 65.4 um | pair in common centroid (ABBA BAAB) with end dummies, its cascodes in the same order in the row below with each unit under its own pair unit, loads and copies from equal fingers with dummies, tap rows |
-| caparray | 298.8 x 144.8 um | 13 x 4 block of active units in a 9:3:1 common centroid with C3 in the middle column, a ring of 38 dummies, the rppd under C3 |
-| filter | 299.3 x 279.7 um | the array, g3 and g4 beside the C3 resistor (n3 carries 25 fF), g1 above the C2 bus, bias lines and supplies along the bottom edge |
+| Cell | Size | Area | Contents |
+|---|---|---|---|
+| ota | 28.3 x 65.4 um | 1853 um2 | pair in common centroid (ABBA BAAB) with end dummies, its cascodes in the same order in the row below with each unit under its own pair unit, loads and copies from equal fingers with dummies, tap rows |
+| caparray | 298.8 x 146.1 um | 43702 um2 | 13 x 4 block of active units in a 9:3:1 common centroid with C3 in the middle column, a ring of 38 dummies, the rppd under C3 |
+| filter | 299.3 x 279.7 um | 83708 um2 | the array, g3 and g4 beside the C3 resistor (n3 carries 25 fF), g1 above the C2 bus, bias lines and supplies along the bottom edge |
 
 ![filter layout](doc/filter_layout.png)
 
@@ -92,35 +92,36 @@ The budget bench measures, in block runs of the netlist under judgement at each 
 
 ## Results
 
-Figures from `make record-signoff` (`signoff run signoff/mintrio.toml`) at commit a8e92dd on 2026-12-25, verdict SIGNOFF PASS, recorded in `doc/runs/signoff_mintrio.csv`. The datasheet (`doc/datasheet.md`) is generated from that record and gives every row with its limit, worst value and source; this table repeats its main rows. Every row of the specification is judged with track = 0 and pd = 0. Every bench simulates the filter extracted by Magic from the drawn ota, caparray and filter cells, with bias and trimdac as schematic with estimated wire loads on the bias lines, and the model rows compare the Verilog-A model with those transistors. signoff's table labels each figure of this kind of configuration "on the schematic"; the netlists it simulated are the extracted ones (`build/signoff/mintrio/netlists/`). Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (3.6 V, -40 C), with the passives at their matching corners.
+Figures from `make record-signoff` (`signoff run signoff/mintrio.toml`) at commit 7bf8907 on 2026-12-25, verdict SIGNOFF PASS, recorded in `doc/runs/signoff_mintrio.csv`. The datasheet (`doc/datasheet.md`) is generated from that record and gives every row with its limit, worst value and source; this table repeats its main rows. Every row of the specification is judged with track = 0 and pd = 0. Every bench simulates the filter extracted by Magic from the drawn ota, caparray and filter cells, with bias and trimdac as schematic with estimated wire loads on the bias lines, and the model rows compare the Verilog-A model with those transistors. signoff's table labels each figure of this kind of configuration "on the schematic"; the netlists it simulated are the extracted ones (`build/signoff/mintrio/netlists/`). Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (3.6 V, -40 C), with the passives at their matching corners.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| trimmed code | 4 to 59 (own) | 20 | 19 | 37 | 7 |
-| f0 error before trim (code 21) | reported | 1.6% | 3.4% | 19.1% | 31.0% |
-| f0 after trim | 9.7 to 10.3 MHz | 9.995 | 10.016 | 10.047 | 9.945 |
-| Q | 2.55 to 3.45 | 3.07 | 2.86 | 2.88 | 3.27 |
-| fit error | at most 1 dB | 0.43 | 0.41 | 0.42 | 0.45 |
-| rejection at 1 MHz | at least 25 dB | 47.2 | 46.7 | 46.8 | 47.6 |
-| tone gain against the fit | at most 1 dB | 0.16 | 0.14 | 0.15 | 0.16 |
-| tone phase against the fit | at most 10 degrees | 2.1 | 1.9 | 2.0 | 2.4 |
-| f0 shift with 10 uA DC | at most 3% | 0.83 | 0.87 | 0.39 | 1.92 |
-| peak drop with 10 uA DC | at most 1 dB | 0.018 | 0.024 | 0.026 | 0.036 |
-| THD, 5 uA peak at f0 | at most 1% | 0.35 | 0.32 | 0.18 | 0.75 |
-| settling after the supply ramp | at most 20 us | 12.2 | 15.9 | 13.6 | 11.1 |
-| settling with iref 20 us late | at most 40 us (own) | 31.8 | 34.0 | 32.8 | 31.0 |
-| phase margin, g1 and g2 loops | at least 45 degrees | 84.0 | 86.7 | 85.1 | 82.5 |
+| trimmed code | 4 to 59 (own) | 19 | 18 | 34 | 7 |
+| f0 error before trim (code 21) | reported | 3.0% | 5.0% | 17.5% | 32.0% |
+| f0 after trim | 9.7 to 10.3 MHz | 9.952 | 9.975 | 9.988 | 9.908 |
+| Q | 2.55 to 3.45 | 3.00 | 2.76 | 2.78 | 3.25 |
+| fit error | at most 1 dB | 0.46 | 0.44 | 0.46 | 0.48 |
+| rejection at 1 MHz | at least 25 dB | 47.0 | 46.4 | 46.5 | 47.5 |
+| tone gain against the fit | at most 1 dB | 0.20 | 0.19 | 0.20 | 0.21 |
+| tone phase against the fit | at most 10 degrees | 2.2 | 2.0 | 2.1 | 2.6 |
+| f0 shift with 10 uA DC | at most 3% | 0.85 | 0.89 | 0.42 | 1.94 |
+| peak drop with 10 uA DC | at most 1 dB | 0.022 | 0.030 | 0.028 | 0.028 |
+| THD, 5 uA peak at f0 | at most 1% | 0.33 | 0.29 | 0.17 | 0.74 |
+| settling after the supply ramp | at most 20 us | 12.8 | 16.8 | 14.2 | 12.4 |
+| settling with iref 20 us late | at most 40 us (own) | 32.3 | 34.8 | 33.3 | 32.4 |
+| phase margin, g1 and g2 loops | at least 45 degrees | 84.1 | 86.9 | 85.4 | 82.3 |
 | largest gain of the bias loop | at most -6 dB (own) | -30.7 | -31.3 | -29.8 | -31.4 |
-| least saturation margin in the OTAs | at least 50 mV (own) | 133 | 122 | 188 | 88 |
-| f0 with iout at 1.3 V / 2.0 V | 9.7 to 10.3 MHz (own) | 9.994 / 9.995 | 10.016 / 10.016 | 10.045 / 10.045 | 9.944 / 9.946 |
-| Q with iout at 1.3 V / 2.0 V | 2.55 to 3.45 (own) | 3.07 / 3.07 | 2.86 / 2.86 | 2.88 / 2.88 | 3.27 / 3.27 |
-| iout branch margin at 1.3 V / 2.0 V | at least 50 mV (own) | 134 / 132 | 123 / 121 | 190 / 186 | 91 / 95 |
-| model f0 against the transistors (model) | at most 3% | 0.14 | 0.13 | 0.12 | 0.17 |
-| least OTA output resistance (model) | at least 2 MOhm (own) | 12.5 | 12.0 | 10.1 | 13.0 |
+| least saturation margin in the OTAs | at least 50 mV (own) | 131 | 119 | 182 | 89 |
+| f0 with iout at 1.3 V / 2.0 V | 9.7 to 10.3 MHz (own) | 9.951 / 9.952 | 9.974 / 9.975 | 9.987 / 9.987 | 9.908 / 9.909 |
+| Q with iout at 1.3 V / 2.0 V | 2.55 to 3.45 (own) | 3.00 / 3.00 | 2.76 / 2.76 | 2.78 / 2.78 | 3.25 / 3.25 |
+| iout branch margin at 1.3 V / 2.0 V | at least 50 mV (own) | 132 / 130 | 122 / 120 | 183 / 179 | 92 / 96 |
+| supply ripple at f0, referred to the input | at most 2 nA/mV (own) | 0.81 | 0.64 | 0.85 | 0.82 |
+| model f0 against the transistors (model) | at most 3% | 0.23 | 0.20 | 0.20 | 0.27 |
+| least OTA output resistance (model) | at least 2 MOhm (own) | 12.8 | 12.2 | 10.7 | 13.2 |
 
-At tt alone, the main-function row passes the f0 tone with 0.16 dB of gain error. Power at tt is 3.18 mW at code 21 (limit 9 mW) and 6.49 mW at code 63. The input-referred noise at f0 is 13.6 pA/rtHz at 27 C and 15.0 pA/rtHz at 85 C (limit 20; the 10 pA/rtHz stretch row is missed, as the noise budget expects). Over 10 mismatch samples at tt, the trimmed f0 spans 9.93 to 10.07 MHz and Q 2.93 to 3.11. The relative sigma of f0 before trim is 1.02% and that of Q 1.69%. The drawn cells measure 1578 um2 (ota) and 43254 um2 (caparray). The error budget gives a relative sigma of 1.04% for f0 before trim and 1.18% for Q (mean of 4 samples), which is 1.03 and 0.70 times the transistor run, inside the goals' 0.5 to 2.
+At tt alone, the main-function row passes the f0 tone with 0.20 dB of gain error. Power at tt is 3.27 mW at code 21 (limit 9 mW) and 6.68 mW at code 63. The input-referred noise at f0 is 13.9 pA/rtHz at 27 C and 15.2 pA/rtHz at 85 C (limit 20; the 10 pA/rtHz stretch row is missed, as the noise budget expects). Over 10 mismatch samples at tt, the trimmed f0 spans 9.94 to 10.09 MHz and Q 2.93 to 3.04. The relative sigma of f0 before trim is 1.33% and that of Q 1.10%. The drawn cells measure 1853 um2 (ota) and 43702 um2 (caparray). The error budget gives a relative sigma of 1.46% for f0 before trim and 1.18% for Q (mean of 4 samples), which is 1.10 and 1.07 times the transistor run, inside the goals' 0.5 to 2.
 
-iout is guaranteed from 1.3 V to 2.0 V at every corner and trimmed code: f0, Q and the margin of the iout branch are held with iout at both ends. The least margin is at ff_cold, 91 mV at 1.3 V and 95 mV at 2.0 V, so at that corner the branch keeps 50 mV beyond saturation over about 1.26 V to 2.05 V. This window is an estimate that moves each end by its margin beyond 50 mV; it was not simulated beyond the two held ends.
+iout is guaranteed from 1.3 V to 2.0 V at every corner and trimmed code: f0, Q and the margin of the iout branch are held with iout at both ends. The least margin is at ff_cold, 92 mV at 1.3 V and 96 mV at 2.0 V, so at that corner the branch keeps 50 mV beyond saturation over about 1.26 V to 2.05 V. This window is an estimate that moves each end by its margin beyond 50 mV; it was not simulated beyond the two held ends.
 
 ### Track mode and power-down
 
@@ -128,28 +129,39 @@ The same run judges the rows of the two modes, which are the project's own. The 
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| code trimmed at 27 C, iref / track | reported | 20 / 20 | 28 / 34 | 28 / 34 | 13 / 9 |
-| f0 at that code, iref mode | reported | 9.994 | 11.443 | 8.983 | 11.366 |
-| f0 at that code, track mode | 9.7 to 10.3 MHz | 9.946 | 9.888 | 9.948 | 9.844 |
-| Q at that code, track mode | 2.55 to 3.45 | 3.07 | 2.87 | 2.88 | 3.28 |
-| least tail at that code, track mode | at least 60 uA | 110 | 104 | 157 | 73 |
-| tails at codes 0 / 63, track mode | reported | 55 / 231 | 38 / 162 | 58 / 243 | 51 / 212 |
-| f0 shift with 10 uA DC, track mode | at most 3% | 0.84 | 0.91 | 0.38 | 1.99 |
-| settling after the supply ramp, track mode | at most 20 us | 10.0 | 14.0 | 11.4 | 10.0 |
+| code trimmed at 27 C, iref / track | reported | 19 / 20 | 26 / 32 | 26 / 32 | 13 / 10 |
+| f0 at that code, iref mode | reported | 9.952 | 11.350 | 8.946 | 11.387 |
+| f0 at that code, track mode | 9.7 to 10.3 MHz | 10.038 | 9.823 | 9.947 | 9.993 |
+| Q at that code, track mode | 2.55 to 3.45 | 3.00 | 2.77 | 2.79 | 3.25 |
+| least tail at that code, track mode | at least 60 uA | 109 | 101 | 150 | 75 |
+| tails at codes 0 / 63, track mode | reported | 55 / 229 | 38 / 163 | 58 / 242 | 50 / 210 |
+| f0 shift with 10 uA DC, track mode | at most 3% | 0.86 | 0.97 | 0.40 | 1.86 |
+| settling after the supply ramp, track mode | at most 20 us | 10.4 | 15.0 | 12.1 | 10.1 |
 | largest gain of the reference loop | at most -6 dB | -8.3 | -8.2 | -8.3 | -8.1 |
-| supply current in power-down | at most 1 uA | 0.0004 | 0.0003 | 0.0007 | 0.0005 |
-| settling after pd falls, later of both modes | at most 20 us | 7.2 | 11.0 | 8.4 | 5.9 |
+| supply current in power-down | at most 1 uA | 0.0004 | 0.0002 | 0.0007 | 0.0005 |
+| settling after pd falls, later of both modes | at most 20 us | 8.3 | 12.2 | 9.2 | 9.0 |
 | n1 in power-down with 10 uA ambient | at least -100 mV | -3.5 | -3.1 | -4.8 | -2.5 |
 
-In iref mode a code trimmed at 27 C moves f0 by +14.8% at ff_cold and -10.8% at ss_hot, so that mode needs the system to trim at its working temperature. In track mode the same code keeps f0 within 1.6% of 10 MHz at every corner, which is the trim quantisation at 27 C and the drift together, against the 2% budgeted for both. The largest drift from the 27 C value is -1.24% (ss_cold). The input-referred noise in track mode at tt is 13.6 pA/rtHz at 27 C and 14.9 pA/rtHz at 85 C (limit 20). The tails at codes 0 and 63 follow the reference, and at code 0 they fall below 60 uA at every corner, so only the trimmed code is held to the specification's floor. The trimmed codes and the tails at the end codes are printed by the one_code bench in the same run (`build/signoff/mintrio/spec/one_code/`).
+In iref mode a code trimmed at 27 C moves f0 by +14.5% at ff_cold and -10.6% at ss_hot, so that mode needs the system to trim at its working temperature. In track mode the same code keeps f0 within 1.8% of 10 MHz at every corner, which is the trim quantisation at 27 C and the drift together, against the 2% budgeted for both. The largest drift from the 27 C value is -1.57% (ss_cold). The input-referred noise in track mode at tt is 14.0 pA/rtHz at 27 C and 15.3 pA/rtHz at 85 C (limit 20). The tails at codes 0 and 63 follow the reference, and at code 0 they fall below 60 uA at every corner, so only the trimmed code is held to the specification's floor. The trimmed codes and the tails at the end codes are printed by the one_code bench in the same run (`build/signoff/mintrio/spec/one_code/`).
 
-`make track-sweep` records one extracted OTA on its own bias in both modes from -40 to 85 C (`doc/track_sweep.md`, at commit a8e92dd). At code 21 its gm moves by +14.3% and -11.0% from 27 C in iref mode at tt, and by -1.0% and -0.6% in track mode. The drift that is left in track mode is bowed, with both ends below 27 C.
+`make track-sweep` records one extracted OTA on its own bias in both modes from -40 to 85 C (`doc/track_sweep.md`, at commit a8e92dd, on the OTA before its pair cascodes and the reference before its rhigh section was re-tuned, and not rerun). At code 21 its gm moves by +14.3% and -11.0% from 27 C in iref mode at tt, and by -1.0% and -0.6% in track mode. The drift that is left in track mode is bowed, with both ends below 27 C.
 
 ![f0 change at one code against temperature](doc/track_sweep.png)
 
-The drawn filter's n3 carries 25.4 fF of extracted wiring, against its 50 fF budget (own row n3_wiring of `signoff/core.toml`, `signoff run signoff/core.toml` at commit 13021c6, SIGNOFF PASS).
+### Supply rejection
 
-Every row and goal of `signoff/mintrio.toml` in that run is met, and its four planted faults are caught. The supply-rejection rows psrr_f0 and psrr_f0_track were added after that run. Before the pair cascodes they measure 5.2 to 5.7 nA/mV against 2, so they stand on `signoff/pending` beside the own rule decks' row, which runs through `make rules` because signoff does not take `[decks] own` in a configuration of kind analog. Their runs and the paths that the ripple takes are in `doc/design_notes.md`.
+The psrr bench puts 1 V of ripple at f0 on the IP's vdd pin alone, at the trimmed code, and refers iout's ripple to the input through |H(f0)|. It also splits the ripple by where it enters. Before the pair cascodes (commit aa80b95 with the bench added, runs named in `doc/design_notes.md`) the same bench gave the first row below. The second row comes from the recorded sign-off run above.
+
+| Design | Limit | tt | ss_cold | ss_hot | ff_cold | tt, track mode |
+|---|---|---|---|---|---|---|
+| pair drains on the diode loads, one-section vcm filter | at most 2 nA/mV (own) | 5.55 | 5.25 | 5.65 | 5.52 | 5.18 |
+| pair cascodes on vbpair, two-section vcm filter | at most 2 nA/mV (own) | 0.81 | 0.64 | 0.85 | 0.82 | 0.54 |
+
+The pair cascodes took the overlap of the pair gates off the nodes that follow vdd. The second filter section keeps the ripple that the PMOS copies of itail put on vraw away from vcm, which otherwise left 1.6 nA/mV.
+
+The drawn filter's n3 carries 25.2 fF of extracted wiring, against its 50 fF budget (own row n3_wiring of `signoff/core.toml`, `signoff run signoff/core.toml` at commit 7bf8907, SIGNOFF PASS).
+
+Every row and goal of `signoff/mintrio.toml` in the recorded run is met, and its five planted faults are caught. `signoff/pending` holds only the own rule decks' row, which runs through `make rules` because signoff does not take `[decks] own` in a configuration of kind analog.
 
 ## Building and sign-off
 

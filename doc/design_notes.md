@@ -182,3 +182,9 @@ With the pair cascodes the pair drains no longer sit on the diode-load nodes, wh
 | 8u/0.96u, 0.19 kOhm | 2u/108.5u | -1.57% | -0.32% | -0.95% | -1.8% |
 
 The columns give the drift from the 27 C value at the corner's own temperature. The kit's shortest rhigh is 0.96 um, so the two shorter sections are not drawable, and the last row reaches the same resistance with a wider one. It is the one taken, with a total coefficient of about +130 ppm/K (an operating point of the two resistors at -40, 27 and 85 C). The drift that is left is the bow of the pair's gm, with both ends below 27 C.
+
+## Start-up fault run that stalled at ff_cold, again
+
+In the sign-off run of commit 7bf8907 (`make record-signoff`, 2026-12-25) every row passed, but the planted start-up fault (MS1's gate on vss) was again counted as not caught, because its startup_iref_late run at ff_cold stopped with "Timestep too small" on iref_g at 32.7 us. The same fault had run to its end at commit 79ecc47, with a netlist that differed only in the reference's resistors, which are off in iref mode, so the 1 pF gate capacitor of the bench's reference mirror had left the run on the edge.
+
+- Fix: Ciref is 10 pF. A hand-run copy of the faulted deck at ff_cold then ran to its end and settled at 43.0 us, against the 40 us of the row, while copies with 1 pF, and with 1 pF and a 20 ns largest time step, stopped at the same time point. The mirror's gate pole stays near 1 MHz, well inside the 10 us ramp.
