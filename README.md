@@ -92,7 +92,7 @@ The budget bench measures, in block runs of the netlist under judgement at each 
 
 ## Results
 
-Figures from `make record-signoff` (`signoff run signoff/mintrio.toml`) at commit 7bf8907 on 2026-12-25, verdict SIGNOFF PASS, recorded in `doc/runs/signoff_mintrio.csv`. The datasheet (`doc/datasheet.md`) is generated from that record and gives every row with its limit, worst value and source; this table repeats its main rows. Every row of the specification is judged with track = 0 and pd = 0. Every bench simulates the filter extracted by Magic from the drawn ota, caparray and filter cells, with bias and trimdac as schematic with estimated wire loads on the bias lines, and the model rows compare the Verilog-A model with those transistors. signoff's table labels each figure of this kind of configuration "on the schematic"; the netlists it simulated are the extracted ones (`build/signoff/mintrio/netlists/`). Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (3.6 V, -40 C), with the passives at their matching corners.
+Figures from `make record-signoff` (`signoff run signoff/mintrio.toml`) at commit 8618b90 on 2026-12-25, verdict SIGNOFF PASS, recorded in `doc/runs/signoff_mintrio.csv`. The datasheet (`doc/datasheet.md`) is generated from that record and gives every row with its limit, worst value and source; this table repeats its main rows. Every row of the specification is judged with track = 0 and pd = 0. Every bench simulates the filter extracted by Magic from the drawn ota, caparray and filter cells, with bias and trimdac as schematic with estimated wire loads on the bias lines, and the model rows compare the Verilog-A model with those transistors. signoff's table labels each figure of this kind of configuration "on the schematic"; the netlists it simulated are the extracted ones (`build/signoff/mintrio/netlists/`). Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (3.6 V, -40 C), with the passives at their matching corners.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -107,8 +107,8 @@ Figures from `make record-signoff` (`signoff run signoff/mintrio.toml`) at commi
 | f0 shift with 10 uA DC | at most 3% | 0.85 | 0.89 | 0.42 | 1.94 |
 | peak drop with 10 uA DC | at most 1 dB | 0.022 | 0.030 | 0.028 | 0.028 |
 | THD, 5 uA peak at f0 | at most 1% | 0.33 | 0.29 | 0.17 | 0.74 |
-| settling after the supply ramp | at most 20 us | 12.8 | 16.8 | 14.2 | 12.4 |
-| settling with iref 20 us late | at most 40 us (own) | 32.3 | 34.8 | 33.3 | 32.4 |
+| settling after the supply ramp | at most 20 us | 13.3 | 17.0 | 14.7 | 13.2 |
+| settling with iref 20 us late | at most 40 us (own) | 33.6 | 36.5 | 34.6 | 33.8 |
 | phase margin, g1 and g2 loops | at least 45 degrees | 84.1 | 86.9 | 85.4 | 82.3 |
 | largest gain of the bias loop | at most -6 dB (own) | -30.7 | -31.3 | -29.8 | -31.4 |
 | least saturation margin in the OTAs | at least 50 mV (own) | 131 | 119 | 182 | 89 |

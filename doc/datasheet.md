@@ -42,7 +42,7 @@ Every row of the specification is judged with track = 0 and pd = 0. The rows of 
 
 ## Results
 
-Figures come from make record-signoff (signoff run signoff/mintrio.toml) at commit a8e92dd on 2026-12-25, verdict SIGNOFF PASS (record [signoff_mintrio.csv](runs/signoff_mintrio.csv)). Every bench simulated the extracted caparray, filter and ota with the schematic bias and trimdac. signoff labels every figure of this kind of configuration "schematic" in its own table, and the netlists named here are the ones it simulated.
+Figures come from make record-signoff (signoff run signoff/mintrio.toml) at commit 8618b90 on 2026-12-25, verdict SIGNOFF PASS (record [signoff_mintrio.csv](runs/signoff_mintrio.csv)). Every bench simulated the extracted caparray, filter and ota with the schematic bias and trimdac. signoff labels every figure of this kind of configuration "schematic" in its own table, and the netlists named here are the ones it simulated.
 
 | Corner | Conditions |
 |---|---|
@@ -62,80 +62,80 @@ The stability bench wires the extracted ota and caparray into its own copy of th
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Worst | Where | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| f0 error at the nominal code, before trim (`f0_untrimmed_error`) | reported in % (stretch) | 1.611 | 3.444 | 19.11 | 30.97 | 30.97 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| f0 after trim, fitted from AC (`f0`) | 9.7 to 10.3 MHz | 9.994 | 10.02 | 10.05 | 9.945 | 9.945 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| Q, f0 over the -3 dB bandwidth of the fitted response (`q`) | 2.55 to 3.45 | 3.066 | 2.86 | 2.878 | 3.271 | 3.271 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| AC magnitude against the fitted third-order response, f0/3 to 3 f0 (`fit`) | at most 1 dB | 0.432 | 0.4061 | 0.4244 | 0.4505 | 0.4505 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| rejection at 1 MHz below the peak (`rejection`) | at least 25 dB | 47.18 | 46.7 | 46.8 | 47.58 | 46.7 | ss_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| whole IP passes the f0 tone at typical, gain against the AC fit (`main_tt`) | at most 1 dB | 0.1558 |  |  |  | 0.1558 | tt | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| 100-cycle transient peak gain against the AC fit (`tone_gain`) | at most 1 dB | 0.1558 | 0.1404 | 0.1488 | 0.1646 | 0.1646 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| 100-cycle transient phase against the AC fit (`tone_phase`) | at most 10 deg | 2.108 | 1.944 | 1.98 | 2.419 | 2.419 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| f0 shift with 10 uA DC input (`dc_f0_shift`) | at most 3 % | 0.8286 | 0.8686 | 0.3867 | 1.918 | 1.918 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| peak gain drop with 10 uA DC input (`dc_peak_drop`) | at most 1 dB | 0.01844 | 0.02417 | 0.02582 | 0.03638 | 0.03638 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| THD for a 5 uA peak input at f0 (`thd`) | at most 1 % | 0.3492 | 0.3178 | 0.1802 | 0.7528 | 0.7528 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| input-referred current noise at f0 (`noise`) | at most 20 pA/rtHz | 13.64 (27 C), 15.01 (85 C) |  |  |  | 15.01 | tt 85 C | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| input-referred current noise at f0, stretch (`noise_stretch`) | at most 10 pA/rtHz (stretch) | 13.64 (27 C), 15.01 (85 C) |  |  |  | 15.01 | tt 85 C | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| supply power at the nominal code (`power`) | at most 9 mW | 3.182 |  |  |  | 3.182 | tt | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| supply power at the top code (`power_top`) | reported in mW (stretch) | 6.49 |  |  |  | 6.49 | tt | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| bias and tails settled after the supply ramp (`startup`) | at most 20 us | 12.21 | 15.88 | 13.55 | 11.07 | 15.88 | ss_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| least phase margin of the feedback amplifiers (`stability`) | at least 45 deg | 84.01 | 86.66 | 85.14 | 82.52 | 82.52 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| f0 after trim, every mismatch sample (`f0_mismatch`) | 9.7 to 10.3 MHz | 9.935 to 10.07 (10 values) |  |  |  | 10.07 | tt sample 2 | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| Q, every mismatch sample (`q_mismatch`) | 2.55 to 3.45 | 2.932 to 3.111 (10 values) |  |  |  | 3.111 | tt sample 1 | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| relative sigma of f0 before trim, mismatch run (`f0_sigma`) | reported (stretch) | 0.01017 |  |  |  | 0.01017 | tt, sigma/mean of 10 samples | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| relative sigma of Q, mismatch run (`q_sigma`) | reported (stretch) | 0.01692 |  |  |  | 0.01692 | tt, sigma/mean of 10 samples | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| Verilog-A model f0 against the transistors (`model_f0`) | at most 3 % | 0.1402 | 0.1282 | 0.1183 | 0.1685 | 0.1685 | ff_cold | model | [a8e92dd](runs/signoff_mintrio.csv) |
-| relative sigma of f0 from the Monte Carlo error budget (`budget_f0_sigma`) | reported (stretch) | 0.01043 |  |  |  | 0.01043 | tt, mean of 4 samples | budget | [a8e92dd](runs/signoff_mintrio.csv) |
-| relative sigma of Q from the Monte Carlo error budget (`budget_q_sigma`) | reported (stretch) | 0.01178 |  |  |  | 0.01178 | tt, mean of 4 samples | budget | [a8e92dd](runs/signoff_mintrio.csv) |
-| OTA cell area (`area_ota`) | reported in um2 (stretch) |  |  |  |  | 1578 | the bounding box of ota | layout | [a8e92dd](runs/signoff_mintrio.csv) |
-| capacitor array area (`area_caparray`) | reported in um2 (stretch) |  |  |  |  | 43254 | the bounding box of caparray | layout | [a8e92dd](runs/signoff_mintrio.csv) |
-| least saturation margin of the OTA devices at the trimmed code (`sat_margin`) | at least 50 mV (own) | 132.9 | 122.2 | 188.3 | 88.43 | 88.43 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| trimmed code, at least 4 codes from either end of the range (`trim_code`) | 4 to 59 (own) | 20 | 19 | 37 | 7 | 7 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| f0 at the trimmed code with iout held at 1.3 V (`f0_iout_low`) | 9.7 to 10.3 MHz (own) | 9.994 | 10.02 | 10.04 | 9.944 | 9.944 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| f0 at the trimmed code with iout held at 2.0 V (`f0_iout_high`) | 9.7 to 10.3 MHz (own) | 9.995 | 10.02 | 10.04 | 9.945 | 9.945 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| Q at the trimmed code with iout held at 1.3 V (`q_iout_low`) | 2.55 to 3.45 (own) | 3.065 | 2.86 | 2.878 | 3.271 | 3.271 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| Q at the trimmed code with iout held at 2.0 V (`q_iout_high`) | 2.55 to 3.45 (own) | 3.066 | 2.86 | 2.878 | 3.271 | 3.271 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| least saturation margin of the iout branch with iout held at 1.3 V (`sat_margin_iout_low`) | at least 50 mV (own) | 133.9 | 123.2 | 189.6 | 91.49 | 91.49 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| least saturation margin of the iout branch with iout held at 2.0 V (`sat_margin_iout_high`) | at least 50 mV (own) | 131.9 | 121.1 | 186 | 95.1 | 95.1 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| least output resistance of out and outx of one OTA at 10 MHz and the trimmed code, each output at its level in the filter (`model_rout`) | at least 2 MOhm (own) | 12.51 | 11.95 | 10.09 | 13.02 | 10.09 | ss_hot | model | [a8e92dd](runs/signoff_mintrio.csv) |
-| bias settled within 20 us of iref arriving 20 us after the supply ramp began (`startup_iref_late`) | at most 40 us (own) | 31.81 | 33.97 | 32.75 | 30.99 | 33.97 | ss_cold iref_delay=20u | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| largest loop gain of the self-biased vbn-vbpc loop in bias, at codes 0, 21 and 63 (`bias_loop_gain`) | at most -6 dB (own) | -30.68 | -31.3 | -29.83 | -31.37 | -29.83 | ss_hot | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| largest loop gain of the constant-gm reference loop in bias, track = 1, at codes 0, 21 and 63 (`track_loop_gain`) | at most -6 dB (own) | -8.258 | -8.213 | -8.319 | -8.079 | -8.079 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| f0 in iref mode at the corner's temperature with the code trimmed at 27 C (`f0_one_code`) | reported in MHz (own, stretch) | 9.994 | 11.44 | 8.983 | 11.37 | 11.44 | ss_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| f0 in track mode at the corner's temperature with the code trimmed at 27 C (`track_f0`) | 9.7 to 10.3 MHz (own) | 9.946 | 9.888 | 9.948 | 9.844 | 9.844 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| Q in track mode at the corner's temperature with the code trimmed at 27 C (`track_q`) | 2.55 to 3.45 (own) | 3.068 | 2.869 | 2.883 | 3.277 | 3.277 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| least OTA tail in track mode at the trimmed code and the corner's temperature (`track_tail`) | at least 60 uA (own) | 110.3 | 104.3 | 157.4 | 73.2 | 73.2 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| f0 shift with 10 uA DC input in track mode, one code trimmed at 27 C (`track_dc_f0_shift`) | at most 3 % (own) | 0.8425 | 0.9082 | 0.3804 | 1.987 | 1.987 | ff_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| input-referred current noise at f0 in track mode, one code trimmed at 27 C (`track_noise`) | at most 20 pA/rtHz (own) | 13.61 (27 C), 14.9 (85 C) |  |  |  | 14.9 | tt 85 C | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| bias and tails settled after the supply ramp in track mode (`track_startup`) | at most 20 us (own) | 9.959 | 13.95 | 11.35 | 9.957 | 13.95 | ss_cold track=1 | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| IP supply current in power-down, the larger of track = 0 and track = 1 (`pd_idd`) | at most 1 uA (own) | 0.0004012 | 0.0002811 | 0.0007251 | 0.0005096 | 0.0007251 | ss_hot | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| bias lines and tails settled within 1% after pd falls, the later of both modes (`pd_wake`) | at most 20 us (own) | 7.154 | 11.04 | 8.373 | 5.889 | 11.04 | ss_cold | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| iin held by the power-down clamp against 10 uA of ambient light, the lower of both modes (`pd_n1`) | at least -100 mV (own) | -3.544 | -3.079 | -4.834 | -2.539 | -4.834 | ss_hot | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| iout ripple at f0 per volt of vdd ripple, referred to the input, at the trimmed code (`psrr_f0`) | at most 2 nA/mV (own) |  |  |  |  | not measured |  | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
-| iout ripple at f0 per volt of vdd ripple, referred to the input, in track mode at the trimmed code (`psrr_f0_track`) | at most 2 nA/mV (own) |  |  |  |  | not measured |  | extracted | [a8e92dd](runs/signoff_mintrio.csv) |
+| f0 error at the nominal code, before trim (`f0_untrimmed_error`) | reported in % (stretch) | 3.037 | 5.043 | 17.45 | 32.05 | 32.05 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| f0 after trim, fitted from AC (`f0`) | 9.7 to 10.3 MHz | 9.952 | 9.975 | 9.988 | 9.908 | 9.908 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| Q, f0 over the -3 dB bandwidth of the fitted response (`q`) | 2.55 to 3.45 | 3.004 | 2.761 | 2.783 | 3.254 | 3.254 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| AC magnitude against the fitted third-order response, f0/3 to 3 f0 (`fit`) | at most 1 dB | 0.4636 | 0.4369 | 0.4571 | 0.4848 | 0.4848 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| rejection at 1 MHz below the peak (`rejection`) | at least 25 dB | 46.98 | 46.36 | 46.46 | 47.51 | 46.36 | ss_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| whole IP passes the f0 tone at typical, gain against the AC fit (`main_tt`) | at most 1 dB | 0.2037 |  |  |  | 0.2037 | tt | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| 100-cycle transient peak gain against the AC fit (`tone_gain`) | at most 1 dB | 0.2037 | 0.1852 | 0.1976 | 0.2131 | 0.2131 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| 100-cycle transient phase against the AC fit (`tone_phase`) | at most 10 deg | 2.227 | 2.044 | 2.097 | 2.559 | 2.559 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| f0 shift with 10 uA DC input (`dc_f0_shift`) | at most 3 % | 0.8531 | 0.8934 | 0.4194 | 1.944 | 1.944 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| peak gain drop with 10 uA DC input (`dc_peak_drop`) | at most 1 dB | 0.02246 | 0.03044 | 0.02774 | 0.0284 | 0.03044 | ss_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| THD for a 5 uA peak input at f0 (`thd`) | at most 1 % | 0.3316 | 0.2934 | 0.1652 | 0.7365 | 0.7365 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| input-referred current noise at f0 (`noise`) | at most 20 pA/rtHz | 13.9 (27 C), 15.24 (85 C) |  |  |  | 15.24 | tt 85 C | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| input-referred current noise at f0, stretch (`noise_stretch`) | at most 10 pA/rtHz (stretch) | 13.9 (27 C), 15.24 (85 C) |  |  |  | 15.24 | tt 85 C | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| supply power at the nominal code (`power`) | at most 9 mW | 3.272 |  |  |  | 3.272 | tt | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| supply power at the top code (`power_top`) | reported in mW (stretch) | 6.679 |  |  |  | 6.679 | tt | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| bias and tails settled after the supply ramp (`startup`) | at most 20 us | 13.35 | 16.98 | 14.65 | 13.23 | 16.98 | ss_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| least phase margin of the feedback amplifiers (`stability`) | at least 45 deg | 84.08 | 86.9 | 85.42 | 82.33 | 82.33 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| f0 after trim, every mismatch sample (`f0_mismatch`) | 9.7 to 10.3 MHz | 9.936 to 10.09 (10 values) |  |  |  | 10.09 | tt sample 1 | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| Q, every mismatch sample (`q_mismatch`) | 2.55 to 3.45 | 2.929 to 3.035 (10 values) |  |  |  | 2.929 | tt sample 1 | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| relative sigma of f0 before trim, mismatch run (`f0_sigma`) | reported (stretch) | 0.01329 |  |  |  | 0.01329 | tt, sigma/mean of 10 samples | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| relative sigma of Q, mismatch run (`q_sigma`) | reported (stretch) | 0.01102 |  |  |  | 0.01102 | tt, sigma/mean of 10 samples | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| Verilog-A model f0 against the transistors (`model_f0`) | at most 3 % | 0.2299 | 0.205 | 0.1992 | 0.2721 | 0.2721 | ff_cold | model | [8618b90](runs/signoff_mintrio.csv) |
+| relative sigma of f0 from the Monte Carlo error budget (`budget_f0_sigma`) | reported (stretch) | 0.0146 |  |  |  | 0.0146 | tt, mean of 4 samples | budget | [8618b90](runs/signoff_mintrio.csv) |
+| relative sigma of Q from the Monte Carlo error budget (`budget_q_sigma`) | reported (stretch) | 0.01183 |  |  |  | 0.01183 | tt, mean of 4 samples | budget | [8618b90](runs/signoff_mintrio.csv) |
+| OTA cell area (`area_ota`) | reported in um2 (stretch) |  |  |  |  | 1853 | the bounding box of ota | layout | [8618b90](runs/signoff_mintrio.csv) |
+| capacitor array area (`area_caparray`) | reported in um2 (stretch) |  |  |  |  | 43702 | the bounding box of caparray | layout | [8618b90](runs/signoff_mintrio.csv) |
+| least saturation margin of the OTA devices at the trimmed code (`sat_margin`) | at least 50 mV (own) | 131.3 | 119.5 | 181.5 | 89.32 | 89.32 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| trimmed code, at least 4 codes from either end of the range (`trim_code`) | 4 to 59 (own) | 19 | 18 | 34 | 7 | 7 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| f0 at the trimmed code with iout held at 1.3 V (`f0_iout_low`) | 9.7 to 10.3 MHz (own) | 9.951 | 9.974 | 9.987 | 9.908 | 9.908 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| f0 at the trimmed code with iout held at 2.0 V (`f0_iout_high`) | 9.7 to 10.3 MHz (own) | 9.952 | 9.975 | 9.987 | 9.909 | 9.909 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| Q at the trimmed code with iout held at 1.3 V (`q_iout_low`) | 2.55 to 3.45 (own) | 3.004 | 2.761 | 2.783 | 3.254 | 3.254 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| Q at the trimmed code with iout held at 2.0 V (`q_iout_high`) | 2.55 to 3.45 (own) | 3.004 | 2.761 | 2.784 | 3.255 | 3.255 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| least saturation margin of the iout branch with iout held at 1.3 V (`sat_margin_iout_low`) | at least 50 mV (own) | 132.3 | 121.6 | 182.8 | 92.4 | 92.4 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| least saturation margin of the iout branch with iout held at 2.0 V (`sat_margin_iout_high`) | at least 50 mV (own) | 130.3 | 119.6 | 179.5 | 95.79 | 95.79 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| least output resistance of out and outx of one OTA at 10 MHz and the trimmed code, each output at its level in the filter (`model_rout`) | at least 2 MOhm (own) | 12.81 | 12.2 | 10.66 | 13.16 | 10.66 | ss_hot | model | [8618b90](runs/signoff_mintrio.csv) |
+| bias settled within 20 us of iref arriving 20 us after the supply ramp began (`startup_iref_late`) | at most 40 us (own) | 33.59 | 36.49 | 34.65 | 33.79 | 36.49 | ss_cold iref_delay=20u | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| largest loop gain of the self-biased vbn-vbpc loop in bias, at codes 0, 21 and 63 (`bias_loop_gain`) | at most -6 dB (own) | -30.68 | -31.3 | -29.83 | -31.37 | -29.83 | ss_hot | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| largest loop gain of the constant-gm reference loop in bias, track = 1, at codes 0, 21 and 63 (`track_loop_gain`) | at most -6 dB (own) | -8.264 | -8.204 | -8.327 | -8.086 | -8.086 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| f0 in iref mode at the corner's temperature with the code trimmed at 27 C (`f0_one_code`) | reported in MHz (own, stretch) | 9.952 | 11.35 | 8.946 | 11.39 | 11.39 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| f0 in track mode at the corner's temperature with the code trimmed at 27 C (`track_f0`) | 9.7 to 10.3 MHz (own) | 10.04 | 9.823 | 9.947 | 9.993 | 9.823 | ss_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| Q in track mode at the corner's temperature with the code trimmed at 27 C (`track_q`) | 2.55 to 3.45 (own) | 2.999 | 2.774 | 2.786 | 3.248 | 3.248 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| least OTA tail in track mode at the trimmed code and the corner's temperature (`track_tail`) | at least 60 uA (own) | 109.4 | 101 | 150.3 | 74.9 | 74.9 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| f0 shift with 10 uA DC input in track mode, one code trimmed at 27 C (`track_dc_f0_shift`) | at most 3 % (own) | 0.8553 | 0.968 | 0.3984 | 1.863 | 1.863 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| input-referred current noise at f0 in track mode, one code trimmed at 27 C (`track_noise`) | at most 20 pA/rtHz (own) | 13.96 (27 C), 15.27 (85 C) |  |  |  | 15.27 | tt 85 C | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| bias and tails settled after the supply ramp in track mode (`track_startup`) | at most 20 us (own) | 10.41 | 14.97 | 12.13 | 10.05 | 14.97 | ss_cold track=1 | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| IP supply current in power-down, the larger of track = 0 and track = 1 (`pd_idd`) | at most 1 uA (own) | 0.000352 | 0.0002385 | 0.0006637 | 0.0005127 | 0.0006637 | ss_hot | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| bias lines and tails settled within 1% after pd falls, the later of both modes (`pd_wake`) | at most 20 us (own) | 8.268 | 12.18 | 9.168 | 8.972 | 12.18 | ss_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| iin held by the power-down clamp against 10 uA of ambient light, the lower of both modes (`pd_n1`) | at least -100 mV (own) | -3.544 | -3.079 | -4.834 | -2.539 | -4.834 | ss_hot | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| iout ripple at f0 per volt of vdd ripple, referred to the input, at the trimmed code (`psrr_f0`) | at most 2 nA/mV (own) | 0.8103 | 0.641 | 0.8461 | 0.8159 | 0.8461 | ss_hot | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| iout ripple at f0 per volt of vdd ripple, referred to the input, in track mode at the trimmed code (`psrr_f0_track`) | at most 2 nA/mV (own) | 0.5428 |  |  |  | 0.5428 | tt | extracted | [8618b90](runs/signoff_mintrio.csv) |
 
-Not measured in this run: psrr_f0, psrr_f0_track. They stand in the open items below.
+Supply rejection before the pair cascodes and the two-section vcm filter: the psrr bench gave 5.25 to 5.65 nA/mV at the four corners and 5.18 nA/mV in track mode at tt, on the extracted filter at commit aa80b95 with the bench added (`signoff sim signoff/mintrio.toml psrr` and `psrr_track`, [design notes](design_notes.md), Supply ripple at f0 before the pair cascodes). The psrr rows above are the design as it stands.
 
 The goals of the specification compare the error budget with the 10-sample transistor run. Each is the ratio of two recorded rows.
 
 | Goal | Value | Bounds | Status | Run |
 |---|---|---|---|---|
-| budget_f0_ratio = budget_f0_sigma / f0_sigma | 1.025 | 0.5 to 2 | met | [a8e92dd](runs/signoff_mintrio.csv) |
-| budget_q_ratio = budget_q_sigma / q_sigma | 0.6964 | 0.5 to 2 | met | [a8e92dd](runs/signoff_mintrio.csv) |
+| budget_f0_ratio = budget_f0_sigma / f0_sigma | 1.098 | 0.5 to 2 | met | [8618b90](runs/signoff_mintrio.csv) |
+| budget_q_ratio = budget_q_sigma / q_sigma | 1.073 | 0.5 to 2 | met | [8618b90](runs/signoff_mintrio.csv) |
 
 ## Curves
 
 ### AC response
 
-iout/iin from 1 to 100 MHz at the trimmed code. Recorded by `make curves` (signoff sim benches/records.toml ac_curve) at tt, ss_cold, ss_hot and ff_cold on 2026-12-25 with the design at commit ec3417e, on the extracted ota, caparray and filter with the schematic bias and trimdac.
+iout/iin from 1 to 100 MHz at the trimmed code. Recorded by `make curves` (signoff sim benches/records.toml ac_curve) at tt, ss_cold, ss_hot and ff_cold on 2026-12-25 with the design at commit 79ecc47, on the extracted ota, caparray and filter with the schematic bias and trimdac.
 
 ![AC response](ac_response.png)
 
 | Corner | Code | f0 (MHz) | Q | Peak (dB) |
 |---|---|---|---|---|
-| tt | 20 | 9.995 | 3.07 | -3.07 |
-| ss_cold | 19 | 10.02 | 2.86 | -3.57 |
-| ss_hot | 37 | 10.05 | 2.88 | -3.52 |
-| ff_cold | 7 | 9.945 | 3.27 | -2.6 |
+| tt | 19 | 9.952 | 3 | -3.23 |
+| ss_cold | 18 | 9.975 | 2.76 | -3.85 |
+| ss_hot | 34 | 9.988 | 2.78 | -3.79 |
+| ff_cold | 7 | 9.908 | 3.25 | -2.65 |
 
 ### f0 and Q against the trim code
 
@@ -151,14 +151,14 @@ One extracted OTA on its own bias and trim DAC in both modes, recorded by `make 
 
 ### Noise spectrum
 
-Input-referred current noise from `.noise` at each temperature's own trimmed code. The red bar is the limit, which holds at f0 only. Recorded by `make curves` (signoff sim benches/records.toml noise_curve) at tt 27 C and tt 85 C on 2026-12-25 with the design at commit ec3417e, on the extracted ota, caparray and filter with the schematic bias and trimdac.
+Input-referred current noise from `.noise` at each temperature's own trimmed code. The red bar is the limit, which holds at f0 only. Recorded by `make curves` (signoff sim benches/records.toml noise_curve) at tt 27 C and tt 85 C on 2026-12-25 with the design at commit 79ecc47, on the extracted ota, caparray and filter with the schematic bias and trimdac.
 
 ![Noise spectrum](noise_spectrum.png)
 
 | Corner | Code | f0 (MHz) | Noise at f0 (pA/rtHz) |
 |---|---|---|---|
-| tt 27 C | 20 | 9.995 | 13.64 |
-| tt 85 C | 28 | 10.05 | 15.01 |
+| tt 27 C | 19 | 9.952 | 13.9 |
+| tt 85 C | 26 | 9.962 | 15.24 |
 
 ### THD against the input amplitude
 
@@ -186,15 +186,15 @@ Records too long for CI are made by make targets outside it, and each document n
 
 | Record | Contents | Run |
 |---|---|---|
-| [model_params.md](model_params.md) | OTA model parameters and the model against the transistors, four corners | 2026-12-25, commit 14438ae |
-| [error_budget.md](error_budget.md) | Monte Carlo error budget of f0 and Q | 2026-12-25, commit 1562bce |
-| [thd_amplitude.md](thd_amplitude.md) | THD against the input amplitude from the model, four corners | 2026-12-25, commit 85a6f74 |
-| [ambient_step.md](ambient_step.md) | response to a 10 uA ambient step from the model, four corners | 2026-12-25, commit 85a6f74 |
-| [model_sweep.md](model_sweep.md) | f0 and Q at all 64 codes from the model, four corners | 2026-12-25, commit 85a6f74 |
-| [trim_sweep.md](trim_sweep.md) | f0 and Q at all 64 codes on the transistors, tt, ss_hot and ff_cold | 2026-12-25, commit 6d8445e |
-| [track_sweep.md](track_sweep.md) | gm and tail of one OTA against temperature in both modes, codes 9, 21 and 33, tt, ss and ff | 2026-12-25, commit a8e92dd |
-| [crossings.md](crossings.md) | trim, start-up and power at the crossings of the ranges | 2026-12-25, commit 6d8445e |
-| [ota_hd3.md](ota_hd3.md) | HD3 of g4 at 41 mV peak at ff_cold on the transistors | 2026-12-25, commit 6d8445e |
+| [model_params.md](model_params.md) | OTA model parameters and the model against the transistors, four corners | 2026-12-25, commit 14438ae, on the OTA before its pair cascodes, not rerun |
+| [error_budget.md](error_budget.md) | Monte Carlo error budget of f0 and Q | 2026-12-25, commit 1562bce, on the OTA before its pair cascodes, not rerun |
+| [thd_amplitude.md](thd_amplitude.md) | THD against the input amplitude from the model, four corners | 2026-12-25, commit 85a6f74, on the OTA before its pair cascodes, not rerun |
+| [ambient_step.md](ambient_step.md) | response to a 10 uA ambient step from the model, four corners | 2026-12-25, commit 85a6f74, on the OTA before its pair cascodes, not rerun |
+| [model_sweep.md](model_sweep.md) | f0 and Q at all 64 codes from the model, four corners | 2026-12-25, commit 85a6f74, on the OTA before its pair cascodes, not rerun |
+| [trim_sweep.md](trim_sweep.md) | f0 and Q at all 64 codes on the transistors, tt, ss_hot and ff_cold | 2026-12-25, commit 6d8445e, on the OTA before its pair cascodes, not rerun |
+| [track_sweep.md](track_sweep.md) | gm and tail of one OTA against temperature in both modes, codes 9, 21 and 33, tt, ss and ff | 2026-12-25, commit a8e92dd, on the OTA before its pair cascodes, not rerun |
+| [crossings.md](crossings.md) | trim, start-up and power at the crossings of the ranges | 2026-12-25, commit 79ecc47 |
+| [ota_hd3.md](ota_hd3.md) | HD3 of g4 at 41 mV peak at ff_cold on the transistors | 2026-12-25, commit 6d8445e, on the OTA before its pair cascodes, not rerun |
 
 ## Open items
 
@@ -203,5 +203,3 @@ Every row of the pending list (`signoff/pending`) stands open, with its reason.
 | Item | Reason |
 |---|---|
 | `own-rules` | tool: signoff refuses [decks] own in a kind analog configuration ("unknown setting decks"), so rules/lu_b.drc and rules/wide_space.drc run on every drawn cell through `make rules` in .ci/run instead of as own/NAME/RULE items of signoff/core.toml |
-| `mintrio:spec:psrr_f0` | measured 5.55 nA/mV at tt and 5.25 to 5.65 at ss_cold, ss_hot and ff_cold, against 2: the pair drains sit on diode-load nodes that follow vdd, and vcm carries about 5.6 mV per volt of ripple at f0; the pair cascodes and the bias lines' capacitors to their rails are not built yet |
-| `mintrio:spec:psrr_f0_track` | measured 5.18 nA/mV at tt in track mode, against 2, for the same causes as psrr_f0: pair drains on diode-load nodes that follow vdd and ripple on vcm, before the pair cascodes |

@@ -161,7 +161,7 @@ Hand-run copies of the bench deck at ff_cold (extracted filter, code 7) found wh
 - vraw, the unfiltered node of the vcm replica, carried 57.8 mV per volt. The gate line itail of the PMOS copies follows vdd only to 98.6% at f0, because it also carries capacitance to vss, so every copy on itail carries some ripple current, and MV1's 1/gm turns it into voltage. Holding itail to vdd brought vraw to 6.5 mV per volt and the total to 0.68 nA/mV.
 - The single RC section (110 kOhm of rhigh into 9.6 pF) passed 1/66 of vraw's ripple to vcm.
 
-Fix: the vcm filter has two sections, RV1 and RV2 of about 55 kOhm each with CVM (2.4 pF) between them and CV (9.6 pF) at vcm. In the same hand-run deck the total fell to 0.82 nA/mV (0.66 with 4.8 pF in the middle, which we did not take, since the filter's settling time grows with it). The bench then gave 0.82 and 0.85 nA/mV at ff_cold and ss_hot (commit a53a594 before it was committed, the same runs). The start-up at ss_cold settles in 16.8 us instead of 15.9 us and the wake-up after power-down in 12.2 us instead of 11.0 us, against 20 us each. The noise at tt is 13.9 and 15.2 pA/rtHz at 27 C and 85 C, with vcm's share under 1%.
+Fix: the vcm filter has two sections, RV1 and RV2 of about 55 kOhm each with CVM (2.4 pF) between them and CV (9.6 pF) at vcm. In the same hand-run deck the total fell to 0.82 nA/mV (0.66 with 4.8 pF in the middle, which we did not take, since the filter's settling time grows with it). The bench then gave 0.82 and 0.85 nA/mV at ff_cold and ss_hot (the same runs on the tree that became commit a53a594). In the recorded sign-off run (see the README's results) psrr_f0 reads 0.64 to 0.85 nA/mV at the four corners and psrr_f0_track 0.54 nA/mV at tt. The start-up at ss_cold settles in 16.8 us instead of 15.9 us and the wake-up after power-down in 12.2 us instead of 11.0 us, against 20 us each. The noise at tt is 13.9 and 15.2 pA/rtHz at 27 C and 85 C, with vcm's share under 1%.
 
 ## Trim search stopped on a code it could not fit
 
