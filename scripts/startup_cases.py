@@ -4,6 +4,8 @@ from datetime import date
 import sys
 from pathlib import Path
 
+from records import RecordError, revision
+
 CORNERS = ("ff_cold", "ss_hot")
 CASES = {
     "iref 20 us after vdd": "iref_delay=20u",
@@ -53,6 +55,7 @@ def main():
     rows = []
     commands = []
     try:
+        commit = revision()
         for corner in CORNERS:
             for case, setting in CASES.items():
                 figures, command = run_case(corner, setting)
@@ -62,7 +65,7 @@ def main():
                 rows.append(f"| {corner} | {case} | {'yes' if up else 'no'} | "
                             f"{figures['idd_final_ua']:.4g} | {figures['startup_final_ua']:.3g} | "
                             f"{settled} |")
-    except CaseError as error:
+    except (CaseError, RecordError) as error:
         print(f"startup_cases: {error}", file=sys.stderr)
         return 1
 
@@ -71,8 +74,8 @@ def main():
         "",
         "# Start-up cases",
         "",
-        f"The start-up bench (benches/startup.sp) was rerun on {date.today().isoformat()} with iref late",
-        "and with iref absent, by the runs listed below.",
+        f"The start-up bench (benches/startup.sp) was rerun on {date.today().isoformat()} with the design",
+        f"at commit {commit}, with iref late and with iref absent, by the runs listed below.",
         "Currents are the means over the last 2 us of an 80 us run. The settling time counts from",
         "the start of the supply ramp, so a late iref adds its delay.",
         "",

@@ -123,6 +123,8 @@ At tt alone, the main-function row passes the f0 tone with 0.20 dB of gain error
 
 iout is guaranteed from 1.3 V to 2.0 V at every corner and trimmed code: f0, Q and the margin of the iout branch are held with iout at both ends. The least margin is at ff_cold, 92 mV at 1.3 V and 96 mV at 2.0 V, so at that corner the branch keeps 50 mV beyond saturation over about 1.26 V to 2.05 V. This window is an estimate that moves each end by its margin beyond 50 mV; it was not simulated beyond the two held ends.
 
+The trim bench prints two more margins of the OTA devices beside the sat_margin row, with the pair cascodes among them. At code 63 the least margin is 184 to 246 mV over the four corners (246 mV at ss_hot). With 10 uA of ambient light at the trimmed code it is 59 mV at ff_cold and 87 to 148 mV at the other corners. On the schematic the least of these is the PMOS copy XM5 of an out branch.
+
 ### Track mode and power-down
 
 The same run judges the rows of the two modes, which are the project's own. The one-code rows trim at 27 C on the corner's own process, supply and passives, and then measure at the corner's temperature with that code (`one_code` bench), in iref mode and in track mode.
