@@ -2,16 +2,16 @@
 
 # Start-up cases
 
-The start-up bench (benches/startup.sp) was rerun on 2026-12-25 with iref late
-and with iref absent, by the runs listed below.
+The start-up bench (benches/startup.sp) was rerun on 2026-12-25 with the design
+at commit 5a2a50a, with iref late and with iref absent, by the runs listed below.
 Currents are the means over the last 2 us of an 80 us run. The settling time counts from
 the start of the supply ramp, so a late iref adds its delay.
 
 | Corner | Case | Bias up | Supply current (uA) | Start-up current (uA) | Settled at (us) |
 |---|---|---|---|---|---|
-| ff_cold | iref 20 us after vdd | yes | 986 | 5.53e-09 | 32.4 |
+| ff_cold | iref 20 us after vdd | yes | 986 | 5.53e-09 | 33.8 |
 | ff_cold | iref held at zero | no | 0.001166 | 3.45e-10 | never |
-| ss_hot | iref 20 us after vdd | yes | 996.6 | 1.18e-06 | 33.3 |
+| ss_hot | iref 20 us after vdd | yes | 996.6 | 1.18e-06 | 34.6 |
 | ss_hot | iref held at zero | no | 0.002565 | 5.85e-07 | never |
 
 Runs:
