@@ -6,7 +6,7 @@ import numpy as np
 
 from mintrio import bench, budget, spice
 from mintrio.fixture import (NOMINAL_CODE, PHOTODIODE_CAP, VIOUT, mode_sources, reference_mirror,
-                             supplies, trim_sources)
+                             supplies, trim_sources, wire_loads)
 
 COPIES = 6              # reference mirror, bias, trim DAC and four OTAs each
 ROLES = 4               # g1..g4 of the filter
@@ -16,10 +16,6 @@ FILTER_LEVEL = bench.ROOT / "spice" / "filter.spice"
 
 # gm of a biased OTA at code 21, wide enough for every corner
 GM_RANGE = (0.2e-3, 0.8e-3)
-
-# Wire loads of the bias lines, as in the top level
-WIRE_LOADS = (("bn", "vbn", "50f"), ("bnc", "vbnc", "50f"), ("bpc", "vbpc", "50f"),
-              ("bpair", "vbpair", "50f"), ("cm", "vcm", "50f"), ("tail", "itail", "20f"))
 
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
             "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
@@ -126,7 +122,7 @@ def ota_fixture(copies=COPIES):
             f"Xtrim_{copy} itail_{copy} vrn_{copy} vrnc_{copy} trim0 trim1 trim2 trim3 trim4 trim5 "
             "vdd vss trimdac",
         ]
-        lines += [f"Cw{name}_{copy} {net}_{copy} vss {value}" for name, net, value in WIRE_LOADS]
+        lines += [f"{name}_{copy} {net}_{copy} vss {value}" for name, net, value in wire_loads()]
         lines += [
             f"Ecm_{copy} cm_{copy} 0 vcm_{copy} 0 1",
             f"Ehold_{copy} hold_{copy} acout vcm_{copy} 0 1",

@@ -1,4 +1,9 @@
 from dataclasses import dataclass
+from pathlib import Path
+
+from .spice import SimulationError, subcircuits
+
+TOP_LEVEL = Path(__file__).resolve().parents[1] / "spice" / "mintrio.spice"
 
 VIOUT = 1.65            # V held on iout by the load
 VIOUT_RANGE = (1.3, 2.0)
@@ -79,13 +84,25 @@ def bias_and_trim():
         "* BIAS AND TRIM DAC",
         "Xbias iref itail vrn vrnc vbn vbnc vbpc vbpair vcm vss track pd vdd vss bias",
         "Xtrim itail vrn vrnc trim0 trim1 trim2 trim3 trim4 trim5 vdd vss trimdac",
-        "Cwbn vbn vss 50f",
-        "Cwbnc vbnc vss 50f",
-        "Cwbpc vbpc vss 50f",
-        "Cwbpair vbpair vss 50f",
-        "Cwcm vcm vss 50f",
-        "Cwtail itail vss 20f",
-    ]
+    ] + [f"{name} {net} vss {value}" for name, net, value in wire_loads()]
+
+
+def wire_loads(level=TOP_LEVEL):
+    """(name, net, value) of every estimated wire load of the top level, each a capacitor to vss."""
+    cells = subcircuits([level])
+    if "mintrio" not in cells:
+        raise SimulationError(f"{level} holds no subcircuit mintrio")
+    loads = []
+    for line in cells["mintrio"]:
+        words = line.split()
+        if not words[0].lower().startswith("cw"):
+            continue
+        if len(words) != 4 or words[2].lower() != "vss":
+            raise SimulationError(f"wire load '{line}' is not one capacitor to vss")
+        loads.append((words[0], words[1], words[3]))
+    if not loads:
+        raise SimulationError(f"{level} holds no wire load")
+    return loads
 
 
 def fixture(code, idc=0.0, ac=0.0, tone=None, viout=VIOUT, track=0, vdd_ac=0.0):

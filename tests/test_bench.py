@@ -2,7 +2,7 @@ import math
 
 import pytest
 
-from mintrio import bench, spice
+from mintrio import bench, fixture, spice
 from mintrio.spice import SimulationError
 
 
@@ -119,3 +119,29 @@ def test_filter_missing_or_miswired_fails(tmp_path):
 def test_main_exits_non_zero_on_a_failed_bench(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
     assert bench.main(lambda setup: {"f0_mhz": 10.0}) == 1
+
+
+# WIRE LOADS
+
+def test_wire_loads_come_from_the_top_level():
+    loads = fixture.wire_loads()
+    assert {net for _, net, _ in loads} == {"vbn", "vbnc", "vbpc", "vbpair", "vcm", "itail"}
+    assert ("Cwbpair", "vbpair", "50f") in loads
+    lines = fixture.bias_and_trim()
+    assert all(f"{name} {net} vss {value}" in lines for name, net, value in loads)
+
+
+@pytest.mark.parametrize("text, words", [
+    (".subckt mintrio a vss\nCwa a vss 50f\n.ends\n", None),
+    (".subckt mintrio a vss\nCwa a b 50f\n.ends\n", "one capacitor to vss"),
+    (".subckt mintrio a vss\nR1 a vss 1k\n.ends\n", "no wire load"),
+    (".subckt other a vss\nCwa a vss 50f\n.ends\n", "no subcircuit mintrio"),
+])
+def test_wire_loads_of_a_written_level(tmp_path, text, words):
+    path = tmp_path / "top.spice"
+    path.write_text(text)
+    if words is None:
+        assert fixture.wire_loads(path) == [("Cwa", "a", "50f")]
+    else:
+        with pytest.raises(SimulationError, match=words):
+            fixture.wire_loads(path)
