@@ -91,6 +91,14 @@ build/model/ota.osdi: model/ota.va
 model-params: netlist layout model
 	python3 scripts/model_params.py doc/model_params.md
 
+# Trim and one_code at the four corners, on the filter extracted with capacitance only and with
+# the wiring's resistance. A tree with uncommitted changes is refused unless ALLOW_DIRTY=1 is
+# given. The record is written even when a run fails, and then the target fails.
+.PHONY: rc-record
+
+rc-record: netlist layout model
+	python3 scripts/rc_record.py doc/rc_record.md doc/runs/rc_record.csv $(if $(ALLOW_DIRTY),--allow-dirty)
+
 # [spice] osdi of signoff/mintrio.toml and benches/records.toml names the compiled model
 signoff startup-cases crossings trim-sweep ota-hd3 curves record-signoff: model
 

@@ -17,18 +17,8 @@ FILTER_LEVEL = bench.ROOT / "spice" / "filter.spice"
 # gm of a biased OTA at code 21, wide enough for every corner
 GM_RANGE = (0.2e-3, 0.8e-3)
 
-SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
-            "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
-
 
 # NETLIST READING
-
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.lower())
-    if not match:
-        raise bench.BenchError(f"'{text}' is not a SPICE number")
-    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
-
 
 def subckt_lines(paths):
     """Map every subcircuit name to its element lines, each split into words."""
@@ -50,7 +40,7 @@ def unit_size(netlist):
             continue
         parameters = dict(word.split("=", 1) for word in words if "=" in word)
         try:
-            sizes.add((spice_number(parameters["w"]), spice_number(parameters["l"])))
+            sizes.add((spice.spice_number(parameters["w"]), spice.spice_number(parameters["l"])))
         except KeyError:
             raise bench.BenchError(f"unit {words[0]} of the caparray gives no w or l") from None
     if not sizes:
@@ -64,12 +54,14 @@ def capacitors(cells, name):
     found = []
     for words in cells.get(name, []):
         if words[0].startswith("c") and len(words) >= 4:
-            found.append((words[1], words[2], spice_number(words[3].removeprefix("c="))))
+            found.append((words[1], words[2], spice.spice_number(words[3].removeprefix("c="))))
     return found
 
 
 def on_net(elements, net):
-    return sum(value for plus, minus, value in elements if net in (plus, minus) and plus != minus)
+    """Capacitance from NET and its pieces to every other net."""
+    ends = [(spice.base_net(plus), spice.base_net(minus), value) for plus, minus, value in elements]
+    return sum(value for plus, minus, value in ends if net in (plus, minus) and plus != minus)
 
 
 def wiring_capacitance(netlist, nets=("n1", "n2", "n3"), hierarchy=FILTER_LEVEL):

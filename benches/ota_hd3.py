@@ -19,8 +19,8 @@ def pair_and_tail(netlist):
     An extracted cell splits each device into its fingers, so every list may hold several.
     """
     devices = spice.flat_mos(spice.read_definitions([netlist]), "ota", "xota")
-    side = sorted(name for name, (_, gate, _, _) in devices.items() if gate == "inp")
-    tail = sorted(name for name, (_, gate, _, _) in devices.items() if gate == "vbn")
+    side = sorted(name for name, (_, gate, _, _) in devices.items() if spice.base_net(gate) == "inp")
+    tail = sorted(name for name, (_, gate, _, _) in devices.items() if spice.base_net(gate) == "vbn")
     if not side or not tail:
         raise bench.BenchError("the ota cell has no device with its gate on inp or on vbn")
     return side, tail

@@ -17,16 +17,23 @@ GAIN_MATCH = 1e-3
 
 
 def check_nodes(netlist):
-    """Raise unless the netlist wires the filter's nets as NODES names them."""
-    definitions = spice.read_definitions([netlist, *bench.LEVELS])
+    """Raise unless the netlist wires the filter's nets as NODES names them.
+
+    The injection goes into the node named exactly n2 or n3, which an extraction with resistance
+    keeps beside the net's pieces.
+    """
+    paths = [netlist, *bench.LEVELS]
+    definitions = spice.read_definitions(paths)
     for cell in ("filter", "mintrio"):
         if cell not in definitions:
             raise BenchError(f"no subcircuit {cell} in the netlist")
-    ports, instances = definitions["filter"]
-    nets = {net for _, nodes, _ in instances for net in nodes}
+    ports = definitions["filter"][0]
+    nodes = spice.element_nodes(spice.subcircuits(paths)["filter"])
     for net in ("n2", "n3"):
-        if net in ports or net not in nets:
-            raise BenchError(f"{net} is not an inner net of the filter")
+        if net in ports:
+            raise BenchError(f"{net} is a port of the filter, not an inner net")
+        if net not in nodes:
+            raise BenchError(f"the filter has no node named exactly {net} to inject into")
 
     top_ports, top_instances = definitions["mintrio"]
     wiring = [dict(zip(ports, nodes)) for name, nodes, model in top_instances

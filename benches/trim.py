@@ -9,7 +9,7 @@ TOP_CODE = 2 ** TRIM_BITS - 1
 def run(setup):
     result = bench.trimmed(setup)
     chosen = result.result
-    untrimmed = result.runs[NOMINAL_CODE].fit.f0
+    untrimmed = result.runs[NOMINAL_CODE].fit
     figures = {
         "code": result.code,
         "at_end": int(result.at_end),
@@ -19,8 +19,9 @@ def run(setup):
         "fit_error_db": chosen.fit.fit_error_db,
         "phase_residual_deg": chosen.fit.phase_residual_deg,
         "rejection_1mhz_db": chosen.rejection_db,
-        "f0_untrimmed_mhz": untrimmed / 1e6,
-        "f0_error_untrimmed_pct": abs(untrimmed / bench.TARGET_HZ - 1) * 100,
+        "f0_untrimmed_mhz": untrimmed.f0 / 1e6,
+        "f0_error_untrimmed_pct": abs(untrimmed.f0 / bench.TARGET_HZ - 1) * 100,
+        "q_untrimmed": untrimmed.q,
         "sat_margin_mv": chosen.margin_v * 1e3,
         "idd_ma": chosen.idd * 1e3,
         "ac_runs": len(result.runs) + len(result.unfit),

@@ -3,11 +3,14 @@ import sys
 from pathlib import Path
 
 from benches.budget import capacitors, subckt_lines
+from mintrio import network
 from mintrio.bench import BenchError, report
 from mintrio.spice import SimulationError
 
 CELL = "filter"
 NET = "n3"
+SIGNAL_NETS = ("n1", "n2", "n3")
+CAPACITORS = {"n1": 1, "n2": 2}     # top-plate net -> capacitor; C3's top plate is the lead's node
 
 
 def on_net(name, net):
@@ -34,6 +37,37 @@ def wiring_capacitance(netlist, cell=CELL, net=NET):
     return sum(found)
 
 
+def ota_number(name):
+    if not (name.startswith("g") and name[1:].isdigit()):
+        raise BenchError(f"{name} is not an OTA of the filter")
+    return int(name[1:])
+
+
+def resistance_figures(flat):
+    """The worst shared resistance of each signal net and of the bottom plates, with its ends.
+
+    The ends are numbered: the OTA of the output and of the input (2 for g2), and the capacitor
+    (1 to 3). Each worst also goes to stderr in words.
+    """
+    figures = {}
+    for net in SIGNAL_NETS:
+        worst = network.sense_paths(flat, net)[0]
+        figures[f"{net}_sense_ohm"] = abs(worst.ohms)
+        figures[f"{net}_sense_output"] = ota_number(worst.source)
+        figures[f"{net}_sense_input"] = ota_number(worst.to)
+        print(f"wiring: {net} worst {abs(worst.ohms):.3g} Ohm, from {worst.source}'s output to "
+              f"{worst.to}'s input", file=sys.stderr)
+    plates = network.plate_paths(flat, "vss")
+    worst = plates[0]
+    figures["plates_ohm"] = abs(worst.ohms)
+    figures["plates_capacitor"] = CAPACITORS.get(worst.source, 3)
+    print(f"wiring: bottom plates worst {abs(worst.ohms):.3g} Ohm, under C"
+          f"{figures['plates_capacitor']} (top plate on {worst.source})", file=sys.stderr)
+    if len(plates) != 3:
+        raise BenchError(f"{len(plates)} capacitors have their bottom plates on vss, not 3")
+    return figures
+
+
 def main():
     try:
         value = os.environ.get("SIGNOFF_NETLIST")
@@ -42,8 +76,10 @@ def main():
         netlist = Path(value)
         if not netlist.is_file():
             raise BenchError(f"SIGNOFF_NETLIST names a missing file {netlist}")
-        report({f"{NET}_wiring_ff": wiring_capacitance(netlist) * 1e15})
-    except (BenchError, SimulationError) as error:
+        figures = {f"{NET}_wiring_ff": wiring_capacitance(netlist) * 1e15}
+        figures.update(resistance_figures(network.read_flat(netlist, CELL)))
+        report(figures)
+    except (BenchError, SimulationError, network.NetworkError) as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 1
     return 0

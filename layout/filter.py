@@ -14,42 +14,82 @@ OTA = ROOT / "build/layout/ota.gds"
 CAPARRAY = ROOT / "build/layout/caparray.gds"
 
 LAYERS = {
-    "Metal1": (8, 0), "Metal2": (10, 0), "Metal2.pin": (10, 2), "Metal3": (30, 0),
-    "Metal4": (50, 0), "Metal4.pin": (50, 2),
+    "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0), "Metal3": (30, 0),
+    "Metal3.pin": (30, 2), "Via3": (49, 0), "Metal4": (50, 0), "Metal4.pin": (50, 2), "Via4": (66, 0),
+    "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0), "TopVia2": (133, 0),
     "TopMetal2": (134, 0), "TopMetal2.pin": (134, 2),
 }
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2"]
 WIRE = 0.3
+FORCE = 1.0                # Metal4 width of a line that carries an OTA's output current
+
+# Cut above each metal as (layer, size, space, enclosure by both metals)
+CUTS = {
+    "Metal1": ("Via1", 0.19, 0.22, 0.05),
+    "Metal2": ("Via2", 0.19, 0.22, 0.05),
+    "Metal3": ("Via3", 0.19, 0.22, 0.05),
+    "Metal4": ("Via4", 0.19, 0.22, 0.05),
+    "Metal5": ("TopVia1", 0.42, 0.42, 0.42),
+    "TopMetal1": ("TopVia2", 0.9, 1.06, 0.5),
+}
+ARRAYED = ("Via1", "Via2", "Via3", "Via4")
+ARRAY_SPACE = 0.29
 
 # PLACEMENT
-# The array sits at the origin. g3 and g4 flank the C3 resistor below it, g3 with its
-# output and g4 with its inverting input towards c3, so g4 is mirrored top to bottom.
-# g2 is turned by 180 degrees beside g4, so that their outputs, bias lines and rails
-# meet across one gap. g1 stands above the buses, next to the end of the C2 bus.
+# The four OTAs stand in one row under the array, all mirrored top to bottom so that
+# their rails line up under the supply straps. g2 is turned by 180 degrees so that its
+# output meets g4's across one gap. g3 and g4 flank the C3 resistor.
+ROW = -3.4
 OTAS = {
-    "g1": db.DTrans(130.8, 135.0),
-    "g2": db.DTrans(db.DTrans.R180, 204.5, -3.4),
-    "g3": db.DTrans(130.8, -67.98),
-    "g4": db.DTrans(db.DTrans.M0, 170.2, -3.4),
+    "g1": db.DTrans(db.DTrans.M0, 90.46, ROW),
+    "g3": db.DTrans(db.DTrans.M0, 130.8, ROW),
+    "g4": db.DTrans(db.DTrans.M0, 170.2, ROW),
+    "g2": db.DTrans(db.DTrans.R180, 204.5, ROW),
 }
 
-# BIAS AND SUPPLY BUSES
-# Along the bottom edge, as (net, y, width), with risers beside g3 (shared with g1)
-# and beside g2 (shared with g4 through the gap).
-BUSES = [("vdd", -70.7, 1.0), ("vss", -72.7, 1.0), ("vbn", -74.45, 0.5), ("vbnc", -75.7, 0.5),
-         ("vbpc", -76.95, 0.5), ("vbpair", -78.2, 0.5), ("vcm", -79.45, 0.5)]
-BUS_LEFT, BUS_RIGHT = -2.0, 226.0
-RISERS_LEFT = {"vss": 109.5, "vdd": 110.5, "vbn": 111.5, "vbnc": 112.5, "vbpc": 113.5, "vbpair": 114.5,
-               "vcm": 115.5}
-RISERS_RIGHT = {"vss": 219.5, "vdd": 220.5, "vbn": 221.5, "vbnc": 222.5, "vbpc": 223.5, "vbpair": 224.5,
-                "vcm": 225.5}
+# SUPPLY STRAPS
+# TopMetal2 (11 mOhm/sq) from the pins at the left edge, where bias will join them, over the
+# OTAs' middle vss rails and their vdd rails, each under 30 um wide so that it needs no slits.
+# The four OTAs draw 1.6 mA in all at code 63 and tt, against 16 mA/um for TopMetal2, 10 mA a
+# TopVia2, 1.4 mA a TopVia1 and 0.4 mA a Via2 to Via4 (SG13G2 Process Specification, section
+# 2.15, 11 years at 105 C).
+LEFT = -2.0
+RIGHT = 219.0
+STRAPS = {
+    "vss": (-52.5, -23.0),     # 29.5 um over the OTAs, 7.5 squares to g2's far end, 0.08 Ohm
+    "vdd": (-79.5, -57.5),     # 22 um over the bias buses, 10 squares to g2's far end, 0.11 Ohm
+}
+
+# OTA RAILS
+# Each landing is a stack of cut arrays from a rail of the OTA to its strap, over a stretch
+# of the rail that no Metal3 of the OTA crosses. Its Metal2 pad overlaps the rail and
+# grows as far as the OTA's own Metal2 allows (0.24 um from the vbn track and n7's track
+# beside the vss rail, 0.24 um from the d1 and d2 tracks beside the vdd rail, and freely
+# beyond the cell's edge). Centre of the pad in the OTA's own frame, and rows of Via2,
+# Via3 and Via4 there: 5 rows of 20 Via2 at 9 Ohm each are 0.09 Ohm a stretch.
+RAILS = {"vss": (37.87, 5), "vdd": (63.75, 9)}
+STRETCHES = [(-12.5, -4.2), (4.2, 12.5)]
+UPPER_ROWS = [3, 2]                # TopVia1 (2.2 Ohm each), TopVia2 (1.1 Ohm each)
+
+# BOTTOM PLATES
+# The array's Metal5 sheet reaches down over the vss strap on its left in three 20 um strips
+# (Metal5 wider than 30 um needs slits), each joining the strap through TopVia1 and TopVia2
+# arrays: 2.3 squares of 88 mOhm/sq in each strip, about 0.1 Ohm to the vss pin.
+PLATES = [(-2.0, 18.0), (24.0, 44.0), (50.0, 70.0)]
+
+# BIAS BUSES
+# Metal4 along the bottom edge, as (net, y, width). The tail and cascode lines rise at
+# g1's left end and run through every OTA on their tracks, bridged across the gaps.
+BUSES = [("vbn", -73.0, 0.5), ("vbnc", -74.25, 0.5), ("vbpc", -75.5, 0.5), ("vbpair", -76.75, 0.5),
+         ("vcm", -78.0, 0.5)]
+CHAINED = {"vbn": 75.5, "vbnc": 74.5, "vbpc": 73.5, "vbpair": 72.5}
+BOTTOM = -80.0
 
 
 class Cell:
     def __init__(self, layout, name):
         self.layout = layout
         self.cell = layout.create_cell(name)
-        self.stacks = {}
 
     def shapes(self, layer):
         return self.cell.shapes(self.layout.layer(*LAYERS[layer]))
@@ -64,19 +104,31 @@ class Cell:
     def place(self, cell, trans):
         self.cell.insert(db.DCellInstArray(cell.cell_index(), trans))
 
-    def stack(self, bottom, top, x, y):
-        """Vias from bottom to top metal at x, y.
+    def cuts(self, metal, x1, x2, y, rows):
+        """Cut array above METAL across x1..x2, centred on y; returns its extent grown by the enclosure."""
+        layer, size, space, enclosure = CUTS[metal]
+        pitch = size + space
+        columns = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
+        # Via1 to Via4 in an array of more than 3 rows and columns keep 0.29 um in one direction
+        row_pitch = size + ARRAY_SPACE if layer in ARRAYED and min(rows, columns) > 3 else pitch
+        left = (x1 + x2) / 2 - (columns - 1) * pitch / 2 - size / 2
+        low = y - (rows - 1) * row_pitch / 2 - size / 2
+        for column in range(columns):
+            for row in range(rows):
+                x, y0 = left + column * pitch, low + row * row_pitch
+                self.box(layer, x, y0, x + size, y0 + size)
+        right = left + (columns - 1) * pitch + size
+        high = low + (rows - 1) * row_pitch + size
+        return db.DBox(left - enclosure, low - enclosure, right + enclosure, high + enclosure)
 
-        The kit's single stack leaves pads of 0.29 x 0.2 um on the metals between,
-        under their minimum area, so larger pads are added there.
-        """
-        if (bottom, top) not in self.stacks:
-            self.stacks[bottom, top] = self.layout.create_cell(
-                "via_stack", "SG13_dev", {"b_layer": bottom, "t_layer": top, "vn_columns": 1, "vn_rows": 1})
-        self.place(self.stacks[bottom, top], db.DTrans(x, y))
-        for metal in METALS[METALS.index(bottom) + 1:METALS.index(top)]:
-            if metal in ("Metal2", "Metal3", "Metal4"):
-                self.box(metal, x - 0.21, y - 0.21, x + 0.21, y + 0.21)
+    def stack(self, bottom, top, x1, x2, y, rows=None):
+        """Cut arrays from BOTTOM to TOP metal over x1..x2 at y, with a pad on every metal."""
+        metals = METALS[METALS.index(bottom):METALS.index(top)]
+        rows = rows or [2 if metal in ("Metal1", "Metal2", "Metal3", "Metal4") else 1 for metal in metals]
+        extents = [self.cuts(metal, x1, x2, y, count) for metal, count in zip(metals, rows)]
+        pads = [extents[0], *(below + above for below, above in zip(extents, extents[1:])), extents[-1]]
+        for metal, pad in zip(metals + [top], pads):
+            self.box(metal, pad.left, pad.bottom, pad.right, pad.top)
 
     def pin(self, layer, net, x1, y1, x2, y2):
         self.box(layer + ".pin", x1, y1, x2, y2)
@@ -117,130 +169,127 @@ def main():
         point = OTAS[instance] * db.DPoint(side * edge, ota_ports[port][0].y)
         return round(point.x, 3), round(point.y, 3)
 
-    metal = db.Region(caparray.begin_shapes_rec(layout.layer(*LAYERS["TopMetal2"])))
+    def at(instance, x, y):
+        point = OTAS[instance] * db.DPoint(x, y)
+        return round(point.x, 3), round(point.y, 3)
+
+    metal = db.Region(caparray.begin_shapes_rec(layout.layer(*LAYERS["TopMetal2"]))).merged()
 
     def bus(port, x):
-        """Centre of the array's bus at x, which must lie on it."""
+        """Centre of the array's bus at x, which must lie on it with room for a stack."""
         y = array_ports[port][0].y
-        if metal.interacting(db.Region(db.DBox(x, y, x, y).enlarged(1.0, 1.0).to_itype(layout.dbu))).is_empty():
+        probe = db.Region(db.DBox(x - 1.5, y - 1.0, x + 1.5, y + 1.0).to_itype(layout.dbu))
+        if not (probe - metal).is_empty():
             raise SystemExit(f"filter: the {port} bus does not reach x = {x}")
         return x, y
+
+    def lane(layer, start, x, points=(), width=WIRE):
+        """A Metal2 stub from an OTA track end to x, then a vertical wire on LAYER through POINTS."""
+        top.path("Metal2", [start, (x, start[1])])
+        top.stack("Metal2", layer, x - 0.3, x + 0.3, start[1], [1] * (METALS.index(layer) - 1))
+        top.path(layer, [(x, start[1]), *points], width)
+
+    def join(layer, point, port):
+        """Cut arrays from a wire end on LAYER up to the array's TopMetal2 bus PORT."""
+        x, y = bus(port, point[0])
+        top.stack(layer, "TopMetal2", x - 0.5, x + 0.5, y)
 
     # CELLS
     top.place(caparray, db.DTrans())
     for trans in OTAS.values():
         top.place(ota, trans)
 
-    # N3
-    # c3 drops on Metal1 to a Metal2 line that runs from g3's output to g4's input.
-    c3 = array_ports["c3"][1]
-    out3 = end("g3", "out", 1)
-    inn4 = end("g4", "inn", -1)
-    column = out3[0] + 2.25
-    top.path("Metal2", [out3, (column, out3[1])])
-    top.path("Metal3", [(column, out3[1]), (column, inn4[1])])
-    top.path("Metal2", [(column, inn4[1]), inn4])
-    for y in (out3[1], inn4[1]):
-        top.stack("Metal2", "Metal3", column, y)
-    x = c3.center().x
-    top.box("Metal1", x - 0.4, c3.bottom + 0.2, x + 0.4, inn4[1] - 0.15)
-    top.stack("Metal1", "Metal2", x, inn4[1])
-
-    # SPARE OUTPUT OF G3
-    outx3 = end("g3", "outx", 1)
-    vdd3 = end("g3", "vdd", 1)
-    column = outx3[0] + 1.25
-    for point in (outx3, vdd3):
-        top.path("Metal2", [point, (column, point[1])])
-        top.stack("Metal2", "Metal3", column, point[1])
-    top.path("Metal3", [(column, outx3[1]), (column, vdd3[1])])
-
-    # GAP BETWEEN G4 AND G2
-    # Equal nets face each other across the gap and are bridged on Metal2.
-    for port in ("vbn", "vbnc", "vbpc", "vbpair", "inp", "out", "outx"):
+    # BRIDGES
+    # Equal nets face each other across the gaps and are bridged on Metal2.
+    for left, right in (("g1", "g3"), ("g3", "g4"), ("g4", "g2")):
+        side = 1 if right == "g2" else -1
+        for port in CHAINED:
+            top.path("Metal2", [end(left, port, 1), end(right, port, side)])
+    for port in ("inp", "out", "outx"):
         top.path("Metal2", [end("g4", port, 1), end("g2", port, 1)])
-    for port in ("vss", "vdd"):
-        (x1, y), (x2, _) = end("g4", port, 1), end("g2", port, 1)
-        height = ota_ports[port][1].height()
-        top.box("Metal2", x1, y - height / 2, x2, y + height / 2)
-    outx = end("g4", "outx", 1)
-    vdd = end("g4", "vdd", 1)
-    column = outx[0] + 3.6
-    for point in (outx, vdd):
-        top.stack("Metal2", "Metal3", column, point[1])
-    top.path("Metal3", [(column, outx[1]), (column, vdd[1])])
 
     # N1
-    # A Metal4 trunk from the c1 bus passes under the array into the gap, takes g2's
-    # input and the joined outputs of g4 and g2, and crosses g4 to reach g3's input.
-    inn2 = end("g2", "inn", 1)
-    out2 = end("g2", "out", 1)
-    inp3 = end("g3", "inp", 1)
-    c1 = bus("c1", end("g4", "out", 1)[0] + 2.25)
-    trunk = c1[0]
-    column = inp3[0] + 1.15
-    top.stack("Metal4", "TopMetal2", *c1)
-    top.path("Metal4", [c1, (trunk, min(inn2[1], out2[1], inp3[1]))])
-    top.path("Metal4", [(trunk, inp3[1]), (column, inp3[1])])
-    top.path("Metal2", [inn2, (trunk, inn2[1])])
-    for y in (inn2[1], out2[1]):
-        top.stack("Metal2", "Metal4", trunk, y)
-    top.path("Metal2", [inp3, (column, inp3[1])])
-    top.stack("Metal2", "Metal4", column, inp3[1])
-    top.pin("TopMetal2", "n1", trunk - 1.0, c1[1] - 1.0, trunk + 1.0, c1[1] + 1.0)
+    # A star at the c1 bus. The joined outputs of g4 and g2 rise on a wide Metal4 line to
+    # their own stack, and each group of inputs on a Metal3 line to a stack of its own, so
+    # that no input shares the wire that carries the inductor's current.
+    force = end("g4", "out", 1)
+    lane("Metal4", force, 185.4, [(185.4, 129.6)], FORCE)
+    join("Metal4", (185.4, 129.6), "c1")
+    lane("Metal3", end("g2", "inn", 1), 189.2, [(189.2, 129.6)])
+    join("Metal3", (189.2, 129.6), "c1")
+    top.path("Metal2", [end("g1", "inp", 1), end("g3", "inp", -1)])
+    lane("Metal3", end("g1", "inp", 1), 106.4, [(106.4, 129.6)])
+    join("Metal3", (106.4, 129.6), "c1")
+    x, y = bus("c1", 185.4)
+    top.pin("TopMetal2", "n1", x - 1.0, y - 1.0, x + 1.0, y + 1.0)
 
-    # G1
-    # n1 comes up from the c1 bus, and n2 from the c2 bus below it to both of its pins.
-    inp1 = end("g1", "inp", 1)
-    c1 = bus("c1", inp1[0] + 1.15)
-    top.stack("Metal3", "TopMetal2", *c1)
-    top.path("Metal3", [c1, (c1[0], inp1[1])])
-    top.stack("Metal2", "Metal3", c1[0], inp1[1])
-    top.path("Metal2", [inp1, (c1[0], inp1[1])])
-    inn1 = end("g1", "inn", 1)
-    out1 = end("g1", "out", 1)
-    c2 = bus("c2", inp1[0] + 2.65)
-    top.stack("Metal3", "TopMetal2", *c2)
-    top.path("Metal3", [c2, (c2[0], out1[1])])
-    for point in (inn1, out1):
-        top.stack("Metal2", "Metal3", c2[0], point[1])
-        top.path("Metal2", [point, (c2[0], point[1])])
+    # N2
+    # g1's output and its inverting input each reach the c2 bus on a line of their own.
+    lane("Metal4", end("g1", "out", 1), 113.0, [(113.0, 122.6)], FORCE)
+    join("Metal4", (113.0, 122.6), "c2")
+    lane("Metal3", end("g1", "inn", 1), 116.0, [(116.0, 118.0), (118.5, 118.0), (118.5, 122.6)])
+    join("Metal3", (118.5, 122.6), "c2")
+
+    # N3
+    # g3's output and g4's inverting input land apart on the C3 resistor's Metal1 pad.
+    c3 = array_ports["c3"][1]
+    lane("Metal3", end("g3", "out", 1), 147.45, [(147.45, c3.bottom + 0.6)])
+    top.stack("Metal1", "Metal3", 147.15, 147.75, c3.bottom + 0.6, [1, 1])
+    lane("Metal3", end("g4", "inn", -1), 148.55, [(148.55, c3.top - 0.6)])
+    top.stack("Metal1", "Metal3", 148.25, 148.85, c3.top - 0.6, [1, 1])
 
     # IOUT
     outx1 = end("g1", "outx", 1)
-    x = outx1[0] + 7.65
-    top.path("Metal2", [outx1, (x, outx1[1])])
-    top.pin("Metal2", "iout", x - WIRE, outx1[1] - WIRE / 2, x, outx1[1] + WIRE / 2)
+    lane("Metal3", outx1, 105.4, [(105.4, BOTTOM)])
+    top.pin("Metal3", "iout", 105.25, BOTTOM, 105.55, BOTTOM + 0.5)
 
-    # BUSES
+    # SPARE OUTPUTS
+    # outx of g3, g4 and g2 sits on vdd: a Metal3 jog down to the end of the vdd rail.
+    vdd_y = at("g3", 0, RAILS["vdd"][0])[1]
+    for start, x, rail in ((end("g3", "outx", 1), 146.5, end("g3", "outx", 1)[0]),
+                           (end("g4", "outx", 1), 187.6, end("g4", "outx", 1)[0])):
+        lane("Metal3", start, x, [(x, vdd_y)], 0.5)
+        top.stack("Metal2", "Metal3", x - 0.3, x + 0.3, vdd_y, [1])
+        top.box("Metal2", rail, vdd_y - 0.4, x + 0.3, vdd_y + 0.4)
+    top.box("Metal2", end("g4", "outx", 1)[0], vdd_y - 0.4, end("g2", "outx", 1)[0], vdd_y + 0.4)
+
+    # BIAS BUSES
     for net, y, width in BUSES:
-        top.path("Metal4", [(BUS_LEFT, y), (BUS_RIGHT, y)], width)
-        top.pin("Metal4", net, BUS_LEFT, y - width / 2, BUS_LEFT + 0.5, y + width / 2)
+        right = 187.0 if net == "vcm" else max(CHAINED.values()) + 0.5
+        top.path("Metal4", [(LEFT, y), (right, y)], width)
+        top.pin("Metal4", net, LEFT, y - width / 2, LEFT + 0.5, y + width / 2)
     bus_y = {net: y for net, y, _ in BUSES}
+    for net, x in CHAINED.items():
+        port = end("g1", net, -1)
+        top.stack("Metal3", "Metal4", x - 0.3, x + 0.3, bus_y[net], [1])
+        top.path("Metal3", [(x, bus_y[net]), (x, port[1])])
+        top.stack("Metal2", "Metal3", x - 0.3, x + 0.3, port[1], [1])
+        top.path("Metal2", [(x, port[1]), port])
 
-    # RISERS
-    # Each riser rises from its bus to the highest pin that it feeds.
-    feeds = {net: [] for net in bus_y}
-    for net, x in RISERS_LEFT.items():
-        pins = [end(name, "inn" if net == "vcm" else net, -1)
-                for name in (("g3",) if net == "vcm" else ("g3", "g1"))]
-        feeds[net].append((x, pins))
-    for net, x in RISERS_RIGHT.items():
-        pins = [end("g2", "inp" if net == "vcm" else net, -1)]
-        feeds[net].append((x, pins))
-    for net, risers in feeds.items():
-        for x, pins in risers:
-            top.stack("Metal3", "Metal4", x, bus_y[net])
-            top.path("Metal3", [(x, bus_y[net]), (x, max(pin[1] for pin in pins))])
-            for pin in pins:
-                top.stack("Metal2", "Metal3", x, pin[1])
-                top.path("Metal2", [pin, (x, pin[1])])
+    # VCM
+    # vcm rises in the C3 gap to g3's inverting input and in the output gap to the
+    # joined inputs of g4 and g2.
+    for port, x in ((end("g3", "inn", 1), 145.6), (end("g4", "inp", 1), 186.6)):
+        top.stack("Metal3", "Metal4", x - 0.3, x + 0.3, bus_y["vcm"], [1])
+        top.path("Metal3", [(x, bus_y["vcm"]), (x, port[1])])
+        top.stack("Metal2", "Metal3", x - 0.3, x + 0.3, port[1], [1])
+        top.path("Metal2", [(x, port[1]), port])
+
+    # SUPPLY STRAPS AND LANDINGS
+    for net, (y1, y2) in STRAPS.items():
+        top.box("TopMetal2", LEFT, y1, RIGHT, y2)
+        top.pin("TopMetal2", net, LEFT, y1, LEFT + 2.0, y2)
+        centre, rows = RAILS[net]
+        for name in OTAS:
+            for x1, x2 in STRETCHES:
+                (a, y), (b, _) = at(name, x1, centre), at(name, x2, centre)
+                top.stack("Metal2", "TopMetal2", min(a, b), max(a, b), y, [rows] * 3 + UPPER_ROWS)
 
     # BOTTOM PLATES
-    corner = array_ports["vss"][0]
-    top.stack("Metal3", "Metal5", corner.x - 1.0, corner.y - 1.0)
-    top.path("Metal3", [(corner.x - 1.0, corner.y - 1.0), (corner.x - 1.0, bus_y["vss"])])
-    top.stack("Metal3", "Metal4", corner.x - 1.0, bus_y["vss"])
+    y1, y2 = STRAPS["vss"]
+    for x1, x2 in PLATES:
+        top.box("Metal5", x1, y1, x2, -1.5)
+        top.stack("Metal5", "TopMetal2", x1 + 1.0, x2 - 1.0, (y1 + y2) / 2, [8, 3])
 
     OUTPUT.parent.mkdir(parents=True, exist_ok=True)
     layout.write(str(OUTPUT))

@@ -75,7 +75,7 @@ class Setup:
 
     @cached_property
     def tail_devices(self):
-        """Tail node -> the filter's devices whose gate is on vbn, one node for each OTA."""
+        """Tail net -> the filter's devices whose gate is on vbn or its pieces, one net for each OTA."""
         return measure.tail_groups(self.filter_devices, "vbn", "vss")
 
     @cached_property

@@ -105,16 +105,14 @@ def wire_loads(level=TOP_LEVEL):
     return loads
 
 
-def fixture(code, idc=0.0, ac=0.0, tone=None, viout=VIOUT, track=0, vdd_ac=0.0):
-    """Testbench around Xdut. Every variant has the same devices in the same order."""
+def photodiode_and_load(idc=0.0, ac=0.0, tone=None, viout=VIOUT):
+    """The photodiode into node iin and the load that holds iout at VIOUT and measures its current
+    in Vmeas. The load runs from vbench, which supplies() makes."""
     if tone is None:
         photodiode = f"Ipd iin 0 DC {idc:g} AC {ac:g}"
     else:
         photodiode = f"Ipd iin 0 DC {idc:g} AC {ac:g} SIN({idc:g} {tone.peak:g} {tone.freq:.9g} 0)"
-
-    lines = supplies_and_trim(code, track, vdd_ac)
-    lines += [
-        "",
+    return [
         "* PHOTODIODE",
         photodiode,
         f"Cpd iin 0 {PHOTODIODE_CAP:g}",
@@ -132,6 +130,13 @@ def fixture(code, idc=0.0, ac=0.0, tone=None, viout=VIOUT, track=0, vdd_ac=0.0):
         f"Icgref vbench cg_g {LOAD_CURRENT:g}",
         "XMcgref cg_g cg_g hold 0 sg13_hv_nmos w=20u l=1u ng=2",
         "Ccg cg_g 0 100p",
+    ]
+
+
+def fixture(code, idc=0.0, ac=0.0, tone=None, viout=VIOUT, track=0, vdd_ac=0.0):
+    """Testbench around Xdut. Every variant has the same devices in the same order."""
+    lines = supplies_and_trim(code, track, vdd_ac)
+    lines += [""] + photodiode_and_load(idc, ac, tone, viout) + [
         "",
         "* DEVICE UNDER TEST",
         "Xdut iin iout iref trim0 trim1 trim2 trim3 trim4 trim5 track pd vdd vss mintrio",

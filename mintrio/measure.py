@@ -4,6 +4,7 @@ from dataclasses import dataclass
 import numpy as np
 
 from .fit import wrap_degrees
+from .spice import base_net
 
 
 class MeasureError(RuntimeError):
@@ -240,12 +241,14 @@ def step_response(time, signal, freq, start, cycles, band_fraction, samples_per_
 # TAIL CURRENTS
 
 def tail_groups(devices, gate, supply):
-    """Tail node -> names of the devices with their gate on GATE between that node and SUPPLY.
+    """Tail net -> names of the devices with their gate on GATE between that net and SUPPLY.
 
-    A drawn tail is several finger devices, so they are grouped by the node they share.
+    A drawn tail is several finger devices, so they are grouped by the net they share. Nets are
+    taken by their base names, since an extraction with resistance puts each finger on a piece.
     """
     groups = {}
-    for name, (drain, gate_net, source, _) in devices.items():
+    for name, terminals in devices.items():
+        drain, gate_net, source, _ = (base_net(node) for node in terminals)
         if gate_net != gate:
             continue
         if (drain == supply) == (source == supply):

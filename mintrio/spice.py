@@ -241,6 +241,17 @@ def read_prints(path):
 
 # NETLIST HIERARCHY
 
+SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3,
+            "k": 1e3, "meg": 1e6, "g": 1e9, "t": 1e12}
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkgt])?[a-z]*", text.lower())
+    if not match:
+        raise SimulationError(f"'{text}' is not a SPICE number")
+    return float(match[1]) * SUFFIXES.get(match[2], 1.0)
+
+
 def logical_lines(path, seen):
     path = Path(path).resolve()
     if path in seen:
@@ -345,18 +356,40 @@ def flat_mos(definitions, top, prefix):
     return devices
 
 
+def base_net(node):
+    """The net that a node belongs to. An extraction with resistance splits a net NET into the node
+    NET and pieces named NET__..., and every other node is its own net."""
+    return node.split("__", 1)[0]
+
+
+def element_nodes(lines):
+    """Every node of a subcircuit's elements (R, C, L and X lines), from its logical lines."""
+    nodes = set()
+    for line in lines[1:-1]:
+        words = re.sub(r"\s*=\s*", "=", line.lower()).split()
+        if words[0][0] in "rcl":
+            nodes.update(words[1:3])
+        elif words[0][0] == "x":
+            nodes.update([word for word in words[1:] if "=" not in word][:-1])
+    return nodes
+
+
 def series_branch(devices, net, supplies):
-    """Devices with a channel terminal on NET, and the devices in series with them up to a supply."""
+    """Devices with a channel terminal on NET, and the devices in series with them up to a supply.
+
+    Nets are followed by their base names, so the pieces of a net count as the net.
+    """
     branch = set()
-    frontier = {net}
+    frontier = {base_net(net)}
     reached = set()
     while frontier:
         node = frontier.pop()
         reached.add(node)
         for name, (drain, _, source, _) in devices.items():
-            if node in (drain, source) and name not in branch:
+            channel = (base_net(drain), base_net(source))
+            if node in channel and name not in branch:
                 branch.add(name)
-                for other in (drain, source):
+                for other in channel:
                     if other not in reached and other not in supplies:
                         frontier.add(other)
     return branch

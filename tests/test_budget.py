@@ -188,13 +188,13 @@ def netlist(tmp_path, text=CELLS):
 @pytest.mark.parametrize("text, value", [("17.6u", 17.6e-6), ("1.76e-05", 17.6e-6), ("50f", 50e-15),
                                          ("1meg", 1e6), ("2.5k", 2500.0), ("3", 3.0)])
 def test_spice_numbers(text, value):
-    assert bench_budget.spice_number(text) == pytest.approx(value)
+    assert spice.spice_number(text) == pytest.approx(value)
 
 
 @pytest.mark.parametrize("text", ["", "u17", "1.2.3", "abc"])
 def test_garbled_spice_number_fails(text):
-    with pytest.raises(BenchError):
-        bench_budget.spice_number(text)
+    with pytest.raises(spice.SimulationError):
+        spice.spice_number(text)
 
 
 def test_unit_size_skips_the_dummies(tmp_path):

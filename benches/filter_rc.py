@@ -1,0 +1,112 @@
+"""The drawn filter alone, extracted with its wiring's resistance, on bias lines from sources.
+
+At code 63 an operating point gives the drop on vdd and vss at each OTA's supply terminals. At
+code 21 an AC run with the benches' photodiode and load gives f0 and Q through the project's fit.
+The bias lines and vcm come from ideal sources at their values at tt, taken from the operating
+point of the whole IP at tt and each code (bias and trimdac as schematic, the filter extracted
+with capacitance only), as ota_gm takes its own.
+"""
+import os
+import sys
+
+from mintrio import bench, network, spice
+from mintrio.fit import fit_bp3
+from mintrio.fixture import NOMINAL_CODE, photodiode_and_load, supplies
+
+TOP_CODE = 63
+CORNER = "tt"
+LINES = ("vbn", "vbnc", "vbpc", "vbpair", "vcm")
+BIAS = {
+    NOMINAL_CODE: (0.9456, 1.5596, 1.8726, 1.6808, 1.2441),
+    TOP_CODE: (1.0902, 1.9847, 1.5210, 2.0967, 1.4988),
+}
+SUPPLY_LEVEL = {"vdd": "v(vdd)", "vss": "v(vss)"}
+
+
+def body(code):
+    """Supplies, photodiode, load, the bias sources at CODE, and the filter as Xdut."""
+    sources = [f"V{line} {line} 0 {value:g}" for line, value in zip(LINES, BIAS[code])]
+    lines = (supplies() + [""] + photodiode_and_load(ac=1.0) + ["", "* BIAS LINES AT CODE "
+             f"{code}, TT"] + sources
+             + ["", "* DEVICE UNDER TEST", "Xdut iin iout vcm vdd vss vbn vbnc vbpc vbpair filter"])
+    return "\n".join(lines) + "\n"
+
+
+def node(name):
+    """The deck's name of a node of the filter: the pins are the bench's own nets."""
+    return name if "__" not in name else f"xdut.{name}"
+
+
+def drops(setup, terminals):
+    """Supply -> (worst drop in V, OTA) at code 63, from an operating point of the filter."""
+    name = "op_63"
+    vectors = dict(SUPPLY_LEVEL)
+    for supply, found in terminals.items():
+        for nodes in found.values():
+            vectors.update({piece: f"v({node(piece)})" for piece in nodes})
+    lines = ["op", f"print -i(vdd) > {name}.op"]
+    names = sorted(set(vectors.values()))
+    for start in range(0, len(names), 8):
+        lines.append(f"print {' '.join(names[start:start + 8])} >> {name}.op")
+    text = setup.deck(f"Filter supply drop at code {TOP_CODE}", body(TOP_CODE), "\n".join(lines))
+    spice.run(setup.folder, name, text, outputs=(f"{name}.op",))
+    values = spice.read_prints(setup.folder / f"{name}.op")
+    bench.bias_check(values["-i(vdd)"])
+
+    worst = {}
+    for supply, found in terminals.items():
+        level = values[SUPPLY_LEVEL[supply]]
+        for ota, nodes in found.items():
+            try:
+                drop = max(abs(values[vectors[piece]] - level) for piece in nodes)
+            except KeyError as missing:
+                raise bench.BenchError(f"{name}.op holds no {missing}") from None
+            if supply not in worst or drop > worst[supply][0]:
+                worst[supply] = (drop, ota)
+    return worst, values["-i(vdd)"]
+
+
+def response(setup):
+    """f0 and Q at code 21, fitted, and the supply current."""
+    name = f"ac_{NOMINAL_CODE}"
+    control = "\n".join([f"op", f"print -i(vdd) > {name}.op", f"ac dec {bench.AC_POINTS} "
+                         f"{bench.AC_START:g} {bench.AC_STOP:g}", "set filetype=ascii",
+                         f"write {name}.raw i(vmeas)"])
+    text = setup.deck(f"Filter response at code {NOMINAL_CODE}", body(NOMINAL_CODE), control)
+    spice.run(setup.folder, name, text, outputs=(f"{name}.op", f"{name}.raw"))
+    idd = spice.read_prints(setup.folder / f"{name}.op")["-i(vdd)"]
+    bench.bias_check(idd)
+    ac = spice.read_raw(setup.folder / f"{name}.raw")[-1]
+    return fit_bp3(ac["frequency"].real, ac["i(vmeas)"]), idd
+
+
+def ota_number(name):
+    """2 for g2."""
+    if not (name.startswith("g") and name[1:].isdigit()):
+        raise bench.BenchError(f"{name} is not an OTA of the filter")
+    return int(name[1:])
+
+
+def run(setup):
+    corner = os.environ.get("SIGNOFF_CORNER")
+    if corner != CORNER:
+        raise bench.BenchError(f"the bias sources hold their values at {CORNER}, not at {corner}")
+    try:
+        flat = network.read_flat(setup.netlist, "filter")
+        terminals = {supply: network.supply_terminals(flat, supply) for supply in SUPPLY_LEVEL}
+        for supply in SUPPLY_LEVEL:
+            network.Network(flat, supply)   # fails on a netlist without resistance
+    except network.NetworkError as error:
+        raise bench.BenchError(str(error)) from None
+    worst, idd_top = drops(setup, terminals)
+    fit, idd = response(setup)
+    figures = {"f0_mhz": fit.f0 / 1e6, "q": fit.q, "fit_error_db": fit.fit_error_db,
+               "idd_ma": idd * 1e3, "idd_top_ma": idd_top * 1e3}
+    for supply, (drop, ota) in worst.items():
+        figures[f"{supply}_drop_mv"] = drop * 1e3
+        figures[f"{supply}_drop_ota"] = ota_number(ota)
+    return figures
+
+
+if __name__ == "__main__":
+    sys.exit(bench.main(run))

@@ -191,6 +191,7 @@ make setup test
 | `make crossings` | trim, startup and power at the crossings of the ranges, written to `doc/crossings.md` |
 | `make trim-sweep` | f0 and Q at all 64 codes at tt, ss_hot and ff_cold, written to `doc/trim_sweep.md` and `.png` |
 | `make ota-hd3` | HD3 of one OTA at 41 mV peak at ff_cold, written to `doc/ota_hd3.md` |
+| `make rc-record` | trim and one_code at the four corners on the filter extracted with capacitance only and with the wiring's resistance, written to `doc/rc_record.md` and `doc/runs/rc_record.csv` |
 | `make track-sweep` | gm and tail current of one OTA on its own bias in iref and track mode from -40 to 85 C at codes 9, 21 and 33 at tt, ss and ff, written to `doc/track_sweep.md` and `.png` |
 | `make model` | compiles the OTA's Verilog-A model `model/ota.va` with OpenVAF into `build/model/` |
 | `make model-params` | the model bench at the four sign-off corners, written to `doc/model_params.md` |
