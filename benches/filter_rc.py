@@ -80,13 +80,6 @@ def response(setup):
     return fit_bp3(ac["frequency"].real, ac["i(vmeas)"]), idd
 
 
-def ota_number(name):
-    """2 for g2."""
-    if not (name.startswith("g") and name[1:].isdigit()):
-        raise bench.BenchError(f"{name} is not an OTA of the filter")
-    return int(name[1:])
-
-
 def run(setup):
     corner = os.environ.get("SIGNOFF_CORNER")
     if corner != CORNER:
@@ -96,15 +89,15 @@ def run(setup):
         terminals = {supply: network.supply_terminals(flat, supply) for supply in SUPPLY_LEVEL}
         for supply in SUPPLY_LEVEL:
             network.Network(flat, supply)   # fails on a netlist without resistance
+        worst, idd_top = drops(setup, terminals)
+        fit, idd = response(setup)
+        figures = {"f0_mhz": fit.f0 / 1e6, "q": fit.q, "fit_error_db": fit.fit_error_db,
+                   "idd_ma": idd * 1e3, "idd_top_ma": idd_top * 1e3}
+        for supply, (drop, ota) in worst.items():
+            figures[f"{supply}_drop_mv"] = drop * 1e3
+            figures[f"{supply}_drop_ota"] = network.ota_number(ota)
     except network.NetworkError as error:
         raise bench.BenchError(str(error)) from None
-    worst, idd_top = drops(setup, terminals)
-    fit, idd = response(setup)
-    figures = {"f0_mhz": fit.f0 / 1e6, "q": fit.q, "fit_error_db": fit.fit_error_db,
-               "idd_ma": idd * 1e3, "idd_top_ma": idd_top * 1e3}
-    for supply, (drop, ota) in worst.items():
-        figures[f"{supply}_drop_mv"] = drop * 1e3
-        figures[f"{supply}_drop_ota"] = ota_number(ota)
     return figures
 
 

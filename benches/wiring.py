@@ -37,12 +37,6 @@ def wiring_capacitance(netlist, cell=CELL, net=NET):
     return sum(found)
 
 
-def ota_number(name):
-    if not (name.startswith("g") and name[1:].isdigit()):
-        raise BenchError(f"{name} is not an OTA of the filter")
-    return int(name[1:])
-
-
 def resistance_figures(flat):
     """The worst shared resistance of each signal net and of the bottom plates, with its ends.
 
@@ -53,8 +47,8 @@ def resistance_figures(flat):
     for net in SIGNAL_NETS:
         worst = network.sense_paths(flat, net)[0]
         figures[f"{net}_sense_ohm"] = abs(worst.ohms)
-        figures[f"{net}_sense_output"] = ota_number(worst.source)
-        figures[f"{net}_sense_input"] = ota_number(worst.to)
+        figures[f"{net}_sense_output"] = network.ota_number(worst.source)
+        figures[f"{net}_sense_input"] = network.ota_number(worst.to)
         print(f"wiring: {net} worst {abs(worst.ohms):.3g} Ohm, from {worst.source}'s output to "
               f"{worst.to}'s input", file=sys.stderr)
     plates = network.plate_paths(flat, "vss")

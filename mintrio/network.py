@@ -132,6 +132,14 @@ def mean(voltages, nodes):
 
 # TERMINALS
 
+def ota_number(name):
+    """2 for the OTA instance g2."""
+    if not OWNER.fullmatch(f"x{name}_"):
+        raise NetworkError(f"{name} is not an OTA of the filter")
+    return int(name[1:])
+
+
+
 def owner(device, net):
     """The OTA instance (g1 to g4) that a device of the flat filter belongs to, else its own name."""
     for node in device.nodes:

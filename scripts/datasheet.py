@@ -19,6 +19,7 @@ from records import (LIMIT_FILES, RecordError, describe, number, record_run, sav
 ROOT = Path(__file__).resolve().parents[1]
 SIGNOFF_RECORD = "runs/signoff_mintrio.csv"
 CURVES_RECORD = "runs/curves.csv"
+RC_RECORD = "runs/rc_record.csv"
 PENDING = "signoff/pending"
 LAYOUT_PICTURES = (("ota", "ota_layout.png"), ("caparray", "caparray_layout.png"),
                    ("filter", "filter_layout.png"))
@@ -468,6 +469,8 @@ RECORDS = (
      "and 33, tt, ss and ff"),
     ("crossings.md", "trim, start-up and power at the crossings of the ranges"),
     ("ota_hd3.md", "HD3 of g4 at 41 mV peak at ff_cold on the transistors"),
+    ("rc_record.md", "trim and one_code at the four corners, the filter extracted with "
+     "capacitance only and with its wiring's resistance"),
 )
 PSRR_BEFORE = (
     "Supply rejection before the pair cascodes and the two-section vcm filter: the psrr bench gave "
@@ -498,8 +501,76 @@ def records_table(folder):
     return lines
 
 
+# WIRING RESISTANCE
+
+RC_COLUMNS = ("code", "f0_mhz", "q", "f0_code21_mhz", "q_code21", "track_code", "track_f0_mhz",
+              "track_q")
+RC_HEADINGS = ("Trimmed code", "f0 (MHz)", "Q", "f0 at code 21 (MHz)", "Q at code 21",
+               "Track code", "Track f0 (MHz)", "Track Q")
+
+
+def read_rc_record(path):
+    """Date, commit and {(corner, parasitics): row} of the record of make rc-record."""
+    path = Path(path)
+    if not path.is_file():
+        raise RecordError(f"missing {path}")
+    lines = path.read_text().splitlines()
+    header = {}
+    for line in lines:
+        match = re.match(r"# (date|commit|tree): (.+)", line)
+        if match:
+            header[match[1]] = match[2].strip()
+    if "date" not in header or "commit" not in header:
+        raise RecordError(f"{path} names no date or commit")
+    reader = csv.DictReader(line for line in lines if not line.startswith("#"))
+    missing = [name for name in ("corner", "parasitics", *RC_COLUMNS, "error")
+               if name not in (reader.fieldnames or [])]
+    if missing:
+        raise RecordError(f"{path} has no column {', '.join(missing)}")
+    rows = {}
+    for row in reader:
+        if row["parasitics"] not in ("c", "rc"):
+            raise RecordError(f"{path}: unknown extraction '{row['parasitics']}'")
+        if not row["error"]:
+            for name in RC_COLUMNS:
+                try:
+                    float(row[name])
+                except (TypeError, ValueError):
+                    raise RecordError(f"{path}: {name} at {row['corner']} is "
+                                      f"'{row[name]}', not a number") from None
+        rows[row["corner"], row["parasitics"]] = row
+    return header["date"], header["commit"], rows
+
+
+def rc_section(record, corners):
+    """Lines of the datasheet's section on the wiring's resistance, from read_rc_record."""
+    date, commit, rows = record
+    lines = [
+        "## Wiring resistance",
+        "",
+        "Every result above simulates the filter extracted with capacitance only. The rc record "
+        f"(`make rc-record` on {date} with the design at commit {commit}, "
+        "[rc_record.md](rc_record.md)) runs the trim and one_code benches at each corner on that "
+        "extraction (c) and on one with the wiring's resistance (rc), with the mismatch rows left "
+        "out. Each cell gives c / rc.",
+        "",
+        "| Corner | " + " | ".join(RC_HEADINGS) + " |",
+        "|---" * (len(RC_HEADINGS) + 1) + "|",
+    ]
+    for corner in corners:
+        pair = [rows.get((corner, parasitics)) for parasitics in ("c", "rc")]
+        if None in pair:
+            raise RecordError(f"the rc record has no run of both extractions at {corner}")
+        cells = []
+        for name in RC_COLUMNS:
+            values = ["failed" if row["error"] else number(float(row[name])) for row in pair]
+            cells.append(" / ".join(values))
+        lines.append(f"| {corner} | " + " | ".join(cells) + " |")
+    return lines
+
+
 def document(info, record, rows, corners, curves, sweep, pending, pictures, thd_note, goals=(),
-             records=(), track_sweep=("unknown", "unknown")):
+             records=(), track_sweep=("unknown", "unknown"), rc=None):
     link = f"[{info['commit']}]({SIGNOFF_RECORD})"
     table, missing = results_table(rows, record, list(corners), link)
     lines = [
@@ -550,7 +621,9 @@ def document(info, record, rows, corners, curves, sweep, pending, pictures, thd_
         "",
         f"Figures come from {run_sentence(info, SIGNOFF_RECORD)}. Every bench simulated "
         f"{info['netlists']}. signoff labels every figure of this kind of configuration "
-        "\"schematic\" in its own table, and the netlists named here are the ones it simulated.",
+        "\"schematic\" in its own table, and the netlists named here are the ones it simulated. "
+        "Those extract the drawn filter with capacitance only; the section Wiring resistance "
+        "gives the trim and one_code figures with its resistance as well.",
         "",
         "| Corner | Conditions |",
         "|---|---|",
@@ -572,6 +645,8 @@ def document(info, record, rows, corners, curves, sweep, pending, pictures, thd_
         lines += [f"Not measured in this run: {', '.join(missing)}. They stand in the open items "
                   "below.", ""]
     lines += [PSRR_BEFORE, ""]
+    if rc is not None:
+        lines += [*rc_section(rc, list(corners)), ""]
     if goals:
         lines += ["The goals of the specification compare the error budget with the 10-sample "
                   "transistor run. Each is the ratio of two recorded rows.", "",
@@ -685,7 +760,8 @@ def main():
             if not (folder / name).is_file():
                 raise RecordError(f"missing {folder / name}")
         text = document(info, record, rows, corners, curves, sweep, pending, pictures, thd_note,
-                        goal_rows(), records_table(folder), track_sweep)
+                        goal_rows(), records_table(folder), track_sweep,
+                        read_rc_record(folder / RC_RECORD))
     except RecordError as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1

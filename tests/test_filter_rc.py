@@ -63,14 +63,3 @@ def test_other_corner_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_CORNER", "ss_hot")
     with pytest.raises(bench.BenchError, match="tt"):
         filter_rc.run(setup_in(tmp_path))
-
-
-@pytest.mark.parametrize("name, number", [("g1", 1), ("g4", 4)])
-def test_ota_number(name, number):
-    assert filter_rc.ota_number(name) == number
-
-
-@pytest.mark.parametrize("name", ["xcaps_c3r", "g", "gx"])
-def test_ota_number_of_something_else_fails(name):
-    with pytest.raises(bench.BenchError):
-        filter_rc.ota_number(name)

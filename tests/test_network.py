@@ -151,3 +151,14 @@ def test_supply_terminals_leave_out_cascodes_and_the_other_well(tmp_path):
     flat = flat_of(tmp_path, lines)
     assert network.supply_terminals(flat, "vss") == {"g1": ["vss__s1"]}
     assert network.supply_terminals(flat, "vdd") == {"g1": ["vdd__d2"], "g2": ["vdd__o"]}
+
+
+@pytest.mark.parametrize("name, number", [("g1", 1), ("g4", 4)])
+def test_ota_number(name, number):
+    assert network.ota_number(name) == number
+
+
+@pytest.mark.parametrize("name", ["xcaps_c3r", "g", "gx", "g2x"])
+def test_ota_number_of_something_else_fails(name):
+    with pytest.raises(network.NetworkError):
+        network.ota_number(name)
