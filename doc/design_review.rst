@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the faults that the review found in the Mintrio plan before design work, followed by cases found after the plan was fixed (rows 9 and 10), the findings of the review of the revised OTA (rows 11 to 13) one case found while building the OTA model (row 14), the findings of the review of the modes beyond the specification (rows 15 to 18), and the findings on supply rejection of the review of the OTA's second revision (rows 19 to 21). That review's findings on the programmable Q are not built yet. Each row gives the failing case, its severity, the fix or the reason there is none yet, and the test or run that covers it. Rows of ``signoff run signoff/mintrio.toml`` are judged at tt, ss_cold, ss_hot and ff_cold, and "each corner" below means those four. The rows, goals and planted faults named below were last judged in the sign-off run recorded in ``doc/runs/signoff_mintrio.csv`` (``make record-signoff`` at commit 8618b90 on 2026-12-25, SIGNOFF PASS), and the records named below give their own runs.
+This table keeps the faults that the review found in the Mintrio plan before design work, followed by cases found after the plan was fixed (rows 9 and 10), the findings of the review of the revised OTA (rows 11 to 13) one case found while building the OTA model (row 14), the findings of the review of the modes beyond the specification (rows 15 to 18), the findings on supply rejection of the review of the OTA's second revision (rows 19 to 21), and the findings on wiring resistance of the review of the plan for drawing the whole macro (rows 22 and 23). That review's findings on the programmable Q are not built yet. Each row gives the failing case, its severity, the fix or the reason there is none yet, and the test or run that covers it. Rows of ``signoff run signoff/mintrio.toml`` are judged at tt, ss_cold, ss_hot and ff_cold, and "each corner" below means those four. The rows, goals and planted faults named below were last judged in the sign-off run recorded in ``doc/runs/signoff_mintrio.csv`` (``make record-signoff`` at commit 8618b90 on 2026-12-25, SIGNOFF PASS), and the records named below give their own runs.
 
 .. list-table::
    :header-rows: 1
@@ -117,3 +117,13 @@ This table keeps the faults that the review found in the Mintrio plan before des
      - serious
      - No well is filtered, since the pair cascodes alone bring the rows inside their limit. vbpair has its 2.4 pF capacitor to vss. An off segment of a later programmable Q must keep its drains off the outputs of the cells where it is off.
      - The own rows ``psrr_f0`` and ``psrr_f0_track``, with the direct share into iout printed, which shows the balance of the out branch.
+   * - 22
+     - The filter's supply wiring sets the OTA tails, and no bench saw it. g1 and g3 took vdd and vss through one 0.3 um Metal3 riser fed from pins at the filter's left end, so at code 21 each OTA's vss sat 10 to 25 mV above the filter's vss pin by the review's estimate, and twice that at code 63. The tails copy vbn, which bias makes against its own ground, so g1's tail would run about 18% low and g3's 8%. The capacitance-only extraction puts the four OTA grounds on one node.
+     - serious
+     - vdd and vss run as TopMetal2 straps (29.5 um and 22 um wide) from the pins at the filter's left edge, where bias will join them, over each OTA's rails, with a stack of via arrays on two stretches of each rail. Budget: at most 1 mV from each pin to each OTA's supply terminals at code 63, within the kit's current densities (the README's layout section). The ground branch of bias and the trim DAC is not drawn yet, and comes with their layout.
+     - The own rows ``vdd_drop`` and ``vss_drop`` of ``signoff/core.toml`` (bench ``filter_rc``, an operating point at code 63 of the filter extracted with resistance, its bias lines from sources at tt). The trim and one_code benches at the four corners with both extractions, recorded by ``make rc-record`` in ``doc/rc_record.md``.
+   * - 23
+     - The drawn filter's wiring resistance broke Q, and the capacitance-only sign-off could not see it. With the filter as drawn at commit 063ffff extracted with resistance, the trim bench at tt and code 21 gave f0 8.95 MHz and Q 2.02 against 10.30 MHz and 2.98 (``doc/rc_record_063ffff.md``). n1 reached C1 from g2's and g4's outputs through about 100 Ohm of 0.3 um wire, which carries the simulated inductor's current while g2 and g3 sense n1 beyond it, a series loss in the inductor. The supplies reached the tails through 35 to 90 Ohm and the array's bottom plates through 40 Ohm.
+     - serious
+     - n1, n2 and n3 are stars at their capacitor's bus: each OTA output on its own force line (1 um Metal4 on n1 and n2), each group of inputs on its own wire to its own stack on the bus. The bottom-plate sheet joins the vss strap through three Metal5 strips with TopVia1 and TopVia2 arrays. ``signoff/core.toml`` extracts the filter with resistance. Budget: at most 3 Ohm shared between a sense gate and its capacitor, at most 1 Ohm from the bottom plates to the vss pin.
+     - The own rows ``n1_sense``, ``n2_sense``, ``n3_sense`` and ``bottom_plates`` (bench ``wiring``) and ``filter_rc_q`` (Q within 2.55 to 3.45 at tt and code 21) of ``signoff/core.toml``, and the planted fault ``tests/faults/n1_thin_trunk.patch``, which draws n1 as one thin trunk again and fails ``n1_sense``. ``doc/rc_record.md`` and ``doc/rc_record_063ffff.md`` record the trim and one_code benches with both extractions after and before the redraw.

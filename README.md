@@ -70,15 +70,50 @@ Every line that reaches the four OTAs carries a 50 fF wire load at the top level
 
 ## Layout
 
-ota, caparray and filter are drawn by the KLayout scripts in `layout/` with the kit's PCells and fixed paths. `signoff run signoff/core.toml` checks DRC and LVS of each, and every bench of `signoff/mintrio.toml` simulates the extracted filter, with bias and trimdac as schematic. The pair cascodes made the OTA 9.7 um taller (1578 um2 before) and the filter 20.7 um taller (about 77500 um2 before). Sizes and areas are the bounding boxes from `signoff run signoff/core.toml` at commit 7bf8907 (SIGNOFF PASS).
+ota, caparray and filter are drawn by the KLayout scripts in `layout/` with the kit's PCells and fixed paths. `signoff run signoff/core.toml` checks DRC and LVS of each and judges the filter's wiring on its extraction with resistance (below), and every bench of `signoff/mintrio.toml` simulates the filter extracted with capacitance only, with bias and trimdac as schematic. The pair cascodes made the OTA 9.7 um taller (1578 um2 before) and the filter 20.7 um taller (about 77500 um2 before). Sizes and areas are the bounding boxes from `signoff run signoff/core.toml` at commit 7bf8907 (SIGNOFF PASS).
 
 | Cell | Size | Area | Contents |
 |---|---|---|---|
 | ota | 28.3 x 65.4 um | 1853 um2 | pair in common centroid (ABBA BAAB) with end dummies, its cascodes in the same order in the row below with each unit under its own pair unit, loads and copies from equal fingers with dummies, tap rows |
 | caparray | 298.8 x 146.1 um | 43702 um2 | 13 x 4 block of active units in a 9:3:1 common centroid with C3 in the middle column, a ring of 38 dummies, the rppd under C3 |
-| filter | 299.3 x 279.7 um | 83708 um2 | the array, g3 and g4 beside the C3 resistor (n3 carries 25 fF), g1 above the C2 bus, bias lines and supplies along the bottom edge |
+| filter | 299.1 x 211.8 um | 63324 um2 | the array, the four OTAs in one row under it with g3 and g4 beside the C3 resistor, n1, n2 and n3 as stars at their capacitors' buses, vdd and vss as TopMetal2 straps over the OTAs' rails, bias lines along the bottom edge |
+
+The filter's size is that of the redrawn wiring, from `signoff run signoff/core.toml` at commit 7602ba0; its other figures in the table above come from the run at commit 7bf8907.
 
 ![filter layout](doc/filter_layout.png)
+
+### Wiring budgets
+
+A capacitance-only extraction shorts every net, so a thin wire that carries signal or supply current looks perfect there. `signoff/core.toml` extracts the filter with its wiring's resistance (`parasitics = "rc"`), and its rows judge every wire of the filter that carries signal or supply current against a budget. Each budget and its reason:
+
+| Budget | Limit | Reason | Row of `signoff/core.toml` |
+|---|---|---|---|
+| n1, n2 and n3: the voltage on each sense gate of the net (an OTA input) for a unit current from each force terminal of the net (an OTA output) into its capacitor | 3 Ohm | on n1 that resistance is in series with the simulated inductor (wL about 830 Ohm at 10 MHz), and each Ohm costs about 0.36% of Q | `n1_sense`, `n2_sense`, `n3_sense` (bench `wiring`) |
+| vdd and vss: the drop from the pin to each OTA's supply terminals (the sources of its devices on that rail, cascodes aside) with all four OTAs drawing their current at code 63 | 1 mV | the tails copy vbn, which bias makes against its own ground, so every mV on an OTA's vss moves its tail by about 1% | `vdd_drop`, `vss_drop` (bench `filter_rc`, tt) |
+| the array's bottom plates to the vss pin | 1 Ohm | it is in series with each capacitor: against C1's 940 Ohm at 10 MHz, 1 Ohm is a loss of 0.1% | `bottom_plates` (bench `wiring`) |
+| current density on every supply path at code 63 and 85 C | the kit's | SG13G2 Process Specification, section 2.15 (Maximum Current Densities, 11 years at 105 C) | the written budget below |
+
+The wiring bench reads the extracted resistors of each net, injects a unit current at the net's OTA outputs (half on the PMOS side, half on the NMOS side) and draws it out evenly at the capacitor's terminals (the MIM top plates, or the C3 resistor's end), and prints the worst of the mean voltage on an input's gates against the capacitor's, with the OTAs at both ends numbered. For the bottom plates the unit current leaves evenly through each capacitor's bottom plates into the vss pin. The filter_rc bench runs the filter alone on ideal bias sources at their values at tt (from the operating point of the whole IP at codes 21 and 63): an operating point at code 63 gives the drops, and an AC run at code 21 with the benches' photodiode and load gives f0 and Q (own row `filter_rc_q`, 2.55 to 3.45).
+
+Figures from `signoff run signoff/core.toml` at commit 7602ba0 on 2026-12-25 (SIGNOFF PASS), on the filter extracted with resistance:
+
+| Row | Limit | Figure | Worst at |
+|---|---|---|---|
+| n1_sense | at most 3 Ohm | 0.11 Ohm | g2's output to g2's input |
+| n2_sense | at most 3 Ohm | 0.09 Ohm | g1's output to g1's input |
+| n3_sense | at most 3 Ohm | 2.53 Ohm | g3's output to g4's input |
+| bottom_plates | at most 1 Ohm | 0.18 Ohm | C3 |
+| vdd_drop (tt, code 63) | at most 1 mV | 0.47 mV | g2 |
+| vss_drop (tt, code 63) | at most 1 mV | 0.72 mV | g2 |
+| filter_rc_q (tt, code 21) | 2.55 to 3.45 | 3.106 | |
+| filter_rc_f0 (tt, code 21) | stretch | 10.350 MHz | |
+| n3_wiring | at most 50 fF | 27.3 fF | |
+
+The same bench on a copy of `signoff/core.toml` without `parasitics = "rc"` gave f0 10.383 MHz and Q 3.109 (`signoff sim` at tt on the tree of commit 537c997), so the wiring's resistance moves them by -0.3% and -0.1%. Nearly all of n3's 2.53 Ohm is the one extracted resistor between the C3 resistor's terminal and its Metal1 pad, which both of n3's wires share. Of the 0.72 mV on vss at g2, about 0.3 mV lies inside the OTA cell, between its tail sources and its rail (the same operating point read node by node on the extraction's coordinates, outside CI).
+
+The trim and one_code benches with both extractions are recorded at the four corners by `make rc-record` in `doc/rc_record.md` (design at commit 537c997). At code 21 the wiring's resistance moves f0 by -0.28 to -0.34% and Q by -0.13 to +0.07%, and every trimmed code stays within one step. The filter as drawn before (commit 063ffff, recorded in `doc/rc_record_063ffff.md`) lost 12 to 15% of f0 and 29 to 36% of Q there (`doc/design_notes.md`, Wiring resistance of the drawn filter).
+
+Current density: the four OTAs draw 1.60 mA at code 63 and tt (filter_rc's operating point), a tail at most 240 uA. Allowing for 3 mA at 85 C, the straps (22 and 29.5 um of TopMetal2, 16 mA/um) carry under 1% of their limit. Each OTA's rail lands on its strap through two stacks, each of 100 Via2, 100 Via3 and 100 Via4 (0.4 mA each), 30 TopVia1 (1.4 mA each) and 8 TopVia2 (10 mA each), so one stack's 0.4 mA at most is under 2% of any layer's limit. Inside the OTA cell, which this work leaves unchanged, each tail source strip carries at most a quarter of the tail, about 60 uA at code 63 and 27 C, on a 0.26 um Metal1 stub whose limit is 0.26 mA (1 mA/um).
 
 ## Model
 
@@ -92,7 +127,7 @@ The budget bench measures, in block runs of the netlist under judgement at each 
 
 ## Results
 
-Figures from `make record-signoff` (`signoff run signoff/mintrio.toml`) at commit 8618b90 on 2026-12-25, verdict SIGNOFF PASS, recorded in `doc/runs/signoff_mintrio.csv`. The datasheet (`doc/datasheet.md`) is generated from that record and gives every row with its limit, worst value and source; this table repeats its main rows. Every row of the specification is judged with track = 0 and pd = 0. Every bench simulates the filter extracted by Magic from the drawn ota, caparray and filter cells, with bias and trimdac as schematic with estimated wire loads on the bias lines, and the model rows compare the Verilog-A model with those transistors. signoff's table labels each figure of this kind of configuration "on the schematic"; the netlists it simulated are the extracted ones (`build/signoff/mintrio/netlists/`). Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (3.6 V, -40 C), with the passives at their matching corners.
+Figures from `make record-signoff` (`signoff run signoff/mintrio.toml`) at commit 8618b90 on 2026-12-25, verdict SIGNOFF PASS, recorded in `doc/runs/signoff_mintrio.csv`. The datasheet (`doc/datasheet.md`) is generated from that record and gives every row with its limit, worst value and source; this table repeats its main rows. Every row of the specification is judged with track = 0 and pd = 0. Every bench simulates the filter extracted by Magic from the drawn ota, caparray and filter cells with capacitance only (the figures with the wiring's resistance are under Wiring budgets and in `doc/rc_record.md`), with bias and trimdac as schematic with estimated wire loads on the bias lines, and the model rows compare the Verilog-A model with those transistors. signoff's table labels each figure of this kind of configuration "on the schematic"; the netlists it simulated are the extracted ones (`build/signoff/mintrio/netlists/`). Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (3.6 V, -40 C), with the passives at their matching corners.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
@@ -161,9 +196,9 @@ The psrr bench puts 1 V of ripple at f0 on the IP's vdd pin alone, at the trimme
 
 The pair cascodes took the overlap of the pair gates off the nodes that follow vdd. The second filter section keeps the ripple that the PMOS copies of itail put on vraw away from vcm, which otherwise left 1.6 nA/mV.
 
-The drawn filter's n3 carries 25.2 fF of extracted wiring, against its 50 fF budget (own row n3_wiring of `signoff/core.toml`, `signoff run signoff/core.toml` at commit 7bf8907, SIGNOFF PASS).
+The drawn filter's n3 carries 27.3 fF of extracted wiring, against its 50 fF budget (own row n3_wiring of `signoff/core.toml`, `signoff run signoff/core.toml` at commit 7602ba0, SIGNOFF PASS). That run's rows on the filter extracted with resistance are in the layout section (Wiring budgets).
 
-Every row and goal of `signoff/mintrio.toml` in the recorded run is met, and its five planted faults are caught. `signoff/pending` holds only the own rule decks' row, which runs through `make rules` because signoff does not take `[decks] own` in a configuration of kind analog.
+Every row and goal of `signoff/mintrio.toml` in the recorded run is met, and its five planted faults are caught. `signoff/pending` holds the own rule decks' row, which runs through `make rules` because signoff does not take `[decks] own` in a configuration of kind analog, and the specification's later work that is not built yet: the programmable Q and the two-output BP3* variant.
 
 ## Building and sign-off
 
@@ -213,7 +248,7 @@ make setup test
 | `layout/` | KLayout scripts of the drawn cells: ota, caparray, filter |
 | `model/` | Verilog-A model of one OTA |
 | `rules/` | own KLayout decks for LU.b and the wide-line spacing |
-| `benches/` | ngspice decks (power, startup, pd) and the command benches (trim, tone, dc, thd, noise, model, budget, one_code, track_noise, psrr, psrr_track, stability) |
+| `benches/` | ngspice decks (power, startup, pd, ota_gm, caparray_ratio) and the command benches (trim, tone, dc, thd, noise, model, budget, one_code, track_noise, psrr, psrr_track, stability, wiring, filter_rc) |
 | `mintrio/` | Python package: ngspice runner, third-order fit, trim search, measures, testbench |
 | `signoff/` | sign-off configurations (`mintrio.toml` for the IP, `core.toml` for the drawn cells), the locked limits and the pending list |
 | `doc/` | design review table, design notes, recorded runs, layout pictures |

@@ -188,3 +188,22 @@ The columns give the drift from the 27 C value at the corner's own temperature. 
 In the sign-off run of commit 7bf8907 (`make record-signoff`, 2026-12-25) every row passed, but the planted start-up fault (MS1's gate on vss) was again counted as not caught, because its startup_iref_late run at ff_cold stopped with "Timestep too small" on iref_g at 32.7 us. The same fault had run to its end at commit 79ecc47, with a netlist that differed only in the reference's resistors, which are off in iref mode, so the 1 pF gate capacitor of the bench's reference mirror had left the run on the edge.
 
 - Fix: Ciref is 10 pF. A hand-run copy of the faulted deck at ff_cold then ran to its end and settled at 43.0 us, against the 40 us of the row, while copies with 1 pF, and with 1 pF and a 20 ns largest time step, stopped at the same time point. The mirror's gate pole stays near 1 MHz, well inside the 10 us ramp.
+
+## Wiring resistance of the drawn filter
+
+Every bench simulated the filter extracted with capacitance only, which shorts every net. With Magic's extraction with resistance (`parasitics = "rc"` on the filter's cell) the filter as drawn at commit 063ffff missed Q by a third. `doc/rc_record_063ffff.md` records the trim and one_code benches at the four corners with both extractions (`make rc-record` on a checkout of commit 537c997 with `layout/filter.py` of 063ffff, hence the uncommitted change that it names): at code 21 f0 fell by 11.6 to 15.1% and Q by 29 to 36% (tt: 8.95 MHz and Q 2.02, against 10.30 MHz and 2.98), and the trim went to code 29 at tt (19 capacitance only), 50 at ss_hot (34) and 47 in track mode at ss_hot (32), with Q 1.70 there.
+
+- Runs outside CI on a copy of 063ffff split the loss by net: with every extracted resistor at 1 mOhm the rc netlist gave 10.31 MHz and Q 2.99 again; keeping the resistors of n1 alone gave 9.53 MHz and Q 2.13, and those of vdd and vss alone 9.69 MHz and 2.75. n2, n3, iout, the C3 lead's net, the bias lines and the OTAs' inner nets each moved f0 and Q by under 0.4%.
+- Cause on n1: g2's and g4's outputs reached C1 through about 100 Ohm of 0.3 um wire, and g2 and g3 sensed n1 beyond it. That wire carries the simulated inductor's current (about Q times the input), so it is a resistor in series with the inductor (wL about 830 Ohm at 10 MHz; each Ohm costs about 0.36% of Q).
+- Cause on the supplies: the vss pin reached the tails' sources through 34 to 89 Ohm and the array's bottom plates through 40 Ohm of one 0.3 um Metal3 path. The tails copy vbn, which bias makes against its own ground, so tens of mV on an OTA's vss move its tail by 10 to 20%.
+- Fix: n1, n2 and n3 are stars at their capacitor's bus. Each OTA output reaches the bus on its own force line (1 um Metal4 on n1 and n2) and each group of inputs on a Metal3 wire of its own to a stack of its own, so no input shares the wire that carries an output's current. g3's output and g4's input land apart on the C3 resistor's pad. The four OTAs stand in one row under the array, and vdd and vss run as TopMetal2 straps (22 and 29.5 um) from the pins over every OTA's rails, with a stack of via arrays on two stretches of each rail. The array's Metal5 bottom-plate sheet joins the vss strap through three 20 um Metal5 strips. The filter shrank from 299.3 x 279.7 um to 299.1 x 211.8 um.
+- The budgets, the rows that hold them and their figures are in the README's layout section. `doc/rc_record.md` records the same benches after the redraw (commit 537c997): at code 21 f0 moves by -0.28 to -0.34% and Q by -0.13 to +0.07% with resistance, and every trimmed code is within one step of the capacitance-only one.
+- Q needed no new lead: on the capacitance-only extraction the redraw moved Q at code 21 by under 0.1% at every corner and f0 by -0.4 to -0.5% (the two records' capacitance-only columns), so the C3 lead stays 2u/6u.
+
+Three layout failures on the way, each caught by `signoff run signoff/core.toml --only drc,lvs`:
+
+- A single 47 um Metal5 plate failed Slt.c.M5 (Metal5 wider than 30 um needs slits): it became three 20 um strips.
+- A 40.5 um vss strap failed Slt.c.TM2 for the same reason on TopMetal2: it is 29.5 um.
+- Via arrays of five and nine rows under the OTA rails failed V2.b1, V3.b1 and V4.b1 (an array of more than three rows and columns needs 0.29 um between cuts in one direction): rows in such an array are 0.29 um apart.
+
+The first supply drop figure also counted the drains of the PMOS output cascodes of g2 to g4, whose unused outx is tied to vdd: their drains sit on that tie, which carries the NMOS outx branch's current, and read up to 1.8 mV. They bias nothing, so the supply terminals are the sources of the devices that are not cascodes.
