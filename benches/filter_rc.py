@@ -26,10 +26,17 @@ SUPPLY_LEVEL = {"vdd": "v(vdd)", "vss": "v(vss)"}
 def body(code):
     """Supplies, photodiode, load, the bias sources at CODE, and the filter as Xdut."""
     sources = [f"V{line} {line} 0 {value:g}" for line, value in zip(LINES, BIAS[code])]
-    lines = (supplies() + [""] + photodiode_and_load(ac=1.0) + ["", "* BIAS LINES AT CODE "
-             f"{code}, TT"] + sources
+    lines = (supplies() + [""] + photodiode_and_load(ac=1.0)
+             + ["", f"* BIAS LINES AT CODE {code}, TT", *sources]
              + ["", "* DEVICE UNDER TEST", "Xdut iin iout vcm vdd vss vbn vbnc vbpc vbpair filter"])
     return "\n".join(lines) + "\n"
+
+
+def printed(values, vector, path):
+    """The value that ngspice printed for VECTOR into PATH."""
+    if vector not in values:
+        raise bench.BenchError(f"{path} holds no {vector}")
+    return values[vector]
 
 
 def node(name):
@@ -50,31 +57,31 @@ def drops(setup, terminals):
         lines.append(f"print {' '.join(names[start:start + 8])} >> {name}.op")
     text = setup.deck(f"Filter supply drop at code {TOP_CODE}", body(TOP_CODE), "\n".join(lines))
     spice.run(setup.folder, name, text, outputs=(f"{name}.op",))
-    values = spice.read_prints(setup.folder / f"{name}.op")
-    bench.bias_check(values["-i(vdd)"])
+    path = setup.folder / f"{name}.op"
+    values = spice.read_prints(path)
+    idd = printed(values, "-i(vdd)", path)
+    bench.bias_check(idd)
 
     worst = {}
     for supply, found in terminals.items():
-        level = values[SUPPLY_LEVEL[supply]]
+        level = printed(values, SUPPLY_LEVEL[supply], path)
         for ota, nodes in found.items():
-            try:
-                drop = max(abs(values[vectors[piece]] - level) for piece in nodes)
-            except KeyError as missing:
-                raise bench.BenchError(f"{name}.op holds no {missing}") from None
+            drop = max(abs(printed(values, vectors[piece], path) - level) for piece in nodes)
             if supply not in worst or drop > worst[supply][0]:
                 worst[supply] = (drop, ota)
-    return worst, values["-i(vdd)"]
+    return worst, idd
 
 
 def response(setup):
     """f0 and Q at code 21, fitted, and the supply current."""
     name = f"ac_{NOMINAL_CODE}"
-    control = "\n".join([f"op", f"print -i(vdd) > {name}.op", f"ac dec {bench.AC_POINTS} "
-                         f"{bench.AC_START:g} {bench.AC_STOP:g}", "set filetype=ascii",
-                         f"write {name}.raw i(vmeas)"])
+    control = "\n".join(["op", f"print -i(vdd) > {name}.op",
+                         f"ac dec {bench.AC_POINTS} {bench.AC_START:g} {bench.AC_STOP:g}",
+                         "set filetype=ascii", f"write {name}.raw i(vmeas)"])
     text = setup.deck(f"Filter response at code {NOMINAL_CODE}", body(NOMINAL_CODE), control)
     spice.run(setup.folder, name, text, outputs=(f"{name}.op", f"{name}.raw"))
-    idd = spice.read_prints(setup.folder / f"{name}.op")["-i(vdd)"]
+    path = setup.folder / f"{name}.op"
+    idd = printed(spice.read_prints(path), "-i(vdd)", path)
     bench.bias_check(idd)
     ac = spice.read_raw(setup.folder / f"{name}.raw")[-1]
     return fit_bp3(ac["frequency"].real, ac["i(vmeas)"]), idd

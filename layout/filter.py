@@ -62,13 +62,15 @@ STRAPS = {
 
 # OTA RAILS
 # Each landing is a stack of cut arrays from a rail of the OTA to its strap, over a stretch
-# of the rail that no Metal3 of the OTA crosses. Its Metal2 pad overlaps the rail and
-# grows as far as the OTA's own Metal2 allows (0.24 um from the vbn track and n7's track
-# beside the vss rail, 0.24 um from the d1 and d2 tracks beside the vdd rail, and freely
-# beyond the cell's edge). Centre of the pad in the OTA's own frame, and rows of Via2,
-# Via3 and Via4 there: 5 rows of 20 Via2 at 9 Ohm each are 0.09 Ohm a stretch.
-RAILS = {"vss": (37.87, 5), "vdd": (63.75, 9)}
+# of the rail that no Metal3 of the OTA crosses: the middle vss rail, which the tails' and
+# mirrors' sources reach, and the vdd rail. The rails are read from the OTA as drawn (its
+# Metal2 strips across the whole cell over the tap rows). Each landing's Metal2 pad overlaps
+# the rail and grows by up to REACH on either side, 0.24 um short of the OTA's other Metal2,
+# and takes as many rows of Via2, Via3 and Via4 as it holds: 5 rows of 20 Via2 at 9 Ohm
+# each are 0.09 Ohm a stretch.
 STRETCHES = [(-12.5, -4.2), (4.2, 12.5)]
+REACH = 2.0
+SPACE = 0.24                       # beside Metal2 wider than 0.39 um, over a run above 1 um
 UPPER_ROWS = [3, 2]                # TopVia1 (2.2 Ohm each), TopVia2 (1.1 Ohm each)
 
 # BOTTOM PLATES
@@ -149,6 +151,38 @@ def labels(layout, cell):
     return found
 
 
+def ota_rails(layout, ota, ports):
+    """vss and vdd -> the Metal2 strip over the OTA's middle vss rail and over its vdd rail, and
+    the OTA's Metal2 as boxes, all in its own frame."""
+    metal2 = db.Region(ota.begin_shapes_rec(layout.layer(*LAYERS["Metal2"]))).merged()
+    boxes = [polygon.bbox().to_dtype(layout.dbu) for polygon in metal2.each()]
+    width = max(box.width() for box in boxes)
+    rails = sorted((box for box in boxes if box.width() > width - 0.01 and box.height() > 0.5),
+                   key=lambda box: box.bottom)
+    if len(rails) != 3 or not rails[0].contains(ports["vss"][0]) or not rails[2].contains(ports["vdd"][0]):
+        raise SystemExit("filter: the ota does not have its vss, middle vss and vdd rails as drawn")
+    return {"vss": rails[1], "vdd": rails[2]}, boxes
+
+
+def landing(rail, boxes, x1, x2):
+    """Centre and rows of cuts of a Metal2 pad over RAIL between x1 and x2 (OTA frame)."""
+    low, high = rail.bottom - REACH, rail.top + REACH
+    for box in boxes:
+        if box == rail or box.right <= x1 - SPACE or box.left >= x2 + SPACE:
+            continue
+        if box.bottom >= rail.top:
+            high = min(high, box.bottom - SPACE)
+        elif box.top <= rail.bottom:
+            low = max(low, box.top + SPACE)
+        else:
+            raise SystemExit(f"filter: OTA Metal2 at {box} crosses the rail at {rail}")
+    size, space, enclosure = CUTS["Metal2"][1:]
+    rows = 1
+    while (rows + 1) * size + rows * (ARRAY_SPACE if rows + 1 > 3 else space) + 2 * enclosure <= high - low:
+        rows += 1
+    return (low + high) / 2, rows
+
+
 def main():
     layout = db.Layout()
     layout.dbu = 0.001
@@ -162,6 +196,7 @@ def main():
 
     ota_ports = labels(layout, ota)
     array_ports = labels(layout, caparray)
+    rails, ota_metal2 = ota_rails(layout, ota, ota_ports)
     edge = -ota_ports["inp"][1].left  # track ends sit at +-edge in the OTA's own frame
 
     def end(instance, port, side):
@@ -245,7 +280,7 @@ def main():
 
     # SPARE OUTPUTS
     # outx of g3, g4 and g2 sits on vdd: a Metal3 jog down to the end of the vdd rail.
-    vdd_y = at("g3", 0, RAILS["vdd"][0])[1]
+    vdd_y = at("g3", 0, rails["vdd"].center().y)[1]
     for start, x, rail in ((end("g3", "outx", 1), 146.5, end("g3", "outx", 1)[0]),
                            (end("g4", "outx", 1), 187.6, end("g4", "outx", 1)[0])):
         lane("Metal3", start, x, [(x, vdd_y)], 0.5)
@@ -279,9 +314,9 @@ def main():
     for net, (y1, y2) in STRAPS.items():
         top.box("TopMetal2", LEFT, y1, RIGHT, y2)
         top.pin("TopMetal2", net, LEFT, y1, LEFT + 2.0, y2)
-        centre, rows = RAILS[net]
-        for name in OTAS:
-            for x1, x2 in STRETCHES:
+        for x1, x2 in STRETCHES:
+            centre, rows = landing(rails[net], ota_metal2, x1, x2)
+            for name in OTAS:
                 (a, y), (b, _) = at(name, x1, centre), at(name, x2, centre)
                 top.stack("Metal2", "TopMetal2", min(a, b), max(a, b), y, [rows] * 3 + UPPER_ROWS)
 

@@ -43,11 +43,12 @@ def test_worst_drop_and_its_ota(tmp_path, monkeypatch, g1_vdd, g2_vdd, g1_vss, g
         assert found[supply][1] == ota
 
 
-def test_missing_terminal_voltage_fails(tmp_path, monkeypatch):
+@pytest.mark.parametrize("vector", ["v(xdut.vss__c2)", "v(vss)", "-i(vdd)"])
+def test_missing_voltage_or_current_fails(tmp_path, monkeypatch, vector):
     printed = values(0.5e-3, 0.8e-3, 0.7e-3, 0.2e-3)
-    del printed["v(xdut.vss__c2)"]
+    del printed[vector]
     monkeypatch.setattr(spice, "run", fake_run(printed))
-    with pytest.raises(bench.BenchError, match="vss__c2"):
+    with pytest.raises(bench.BenchError, match=vector.replace("(", r"\(").replace(")", r"\)")):
         filter_rc.drops(setup_in(tmp_path), TERMINALS)
 
 

@@ -109,9 +109,9 @@ Figures from `signoff run signoff/core.toml` at commit 7602ba0 on 2026-12-25 (SI
 | filter_rc_f0 (tt, code 21) | stretch | 10.350 MHz | |
 | n3_wiring | at most 50 fF | 27.3 fF | |
 
-The same bench on a copy of `signoff/core.toml` without `parasitics = "rc"` gave f0 10.383 MHz and Q 3.109 (`signoff sim` at tt on the tree of commit 537c997), so the wiring's resistance moves them by -0.3% and -0.1%. Nearly all of n3's 2.53 Ohm is the one extracted resistor between the C3 resistor's terminal and its Metal1 pad, which both of n3's wires share. Of the 0.72 mV on vss at g2, about 0.3 mV lies inside the OTA cell, between its tail sources and its rail (the same operating point read node by node on the extraction's coordinates, outside CI).
+The same bench on a copy of `signoff/core.toml` without `parasitics = "rc"` gave f0 10.383 MHz and Q 3.109 (`signoff sim` at tt on the tree that became commit 537c997), so the wiring's resistance moves them by -0.3% and -0.1%. Nearly all of n3's 2.53 Ohm is the one extracted resistor between the C3 resistor's terminal and its Metal1 pad, which both of n3's wires share. Of the 0.72 mV on vss at g2, about 0.3 mV lies inside the OTA cell, between its tail sources and its rail (the same operating point read node by node on the extraction's coordinates, outside CI).
 
-The trim and one_code benches with both extractions are recorded at the four corners by `make rc-record` in `doc/rc_record.md` (design at commit 537c997). At code 21 the wiring's resistance moves f0 by -0.28 to -0.34% and Q by -0.13 to +0.07%, and every trimmed code stays within one step. The filter as drawn before (commit 063ffff, recorded in `doc/rc_record_063ffff.md`) lost 12 to 15% of f0 and 29 to 36% of Q there (`doc/design_notes.md`, Wiring resistance of the drawn filter).
+The trim and one_code benches with both extractions are recorded at the four corners by `make rc-record` in `doc/rc_record.md` (design at commit 537c997; since then the supply landings follow the OTA's rails as drawn and hold more rows of vias, and the record was not rerun). At code 21 the wiring's resistance moves f0 by -0.28 to -0.34% and Q by -0.13 to +0.07%, and every trimmed code stays within one step. The filter as drawn before (commit 063ffff, recorded in `doc/rc_record_063ffff.md`) lost 12 to 15% of f0 and 29 to 36% of Q there (`doc/design_notes.md`, Wiring resistance of the drawn filter).
 
 Current density: the four OTAs draw 1.60 mA at code 63 and tt (filter_rc's operating point), a tail at most 240 uA. Allowing for 3 mA at 85 C, the straps (22 and 29.5 um of TopMetal2, 16 mA/um) carry under 1% of their limit. Each OTA's rail lands on its strap through two stacks, each of 100 Via2, 100 Via3 and 100 Via4 (0.4 mA each), 30 TopVia1 (1.4 mA each) and 8 TopVia2 (10 mA each), so one stack's 0.4 mA at most is under 2% of any layer's limit. Inside the OTA cell, which this work leaves unchanged, each tail source strip carries at most a quarter of the tail, about 60 uA at code 63 and 27 C, on a 0.26 um Metal1 stub whose limit is 0.26 mA (1 mA/um).
 

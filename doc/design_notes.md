@@ -207,3 +207,10 @@ Three layout failures on the way, each caught by `signoff run signoff/core.toml 
 - Via arrays of five and nine rows under the OTA rails failed V2.b1, V3.b1 and V4.b1 (an array of more than three rows and columns needs 0.29 um between cuts in one direction): rows in such an array are 0.29 um apart.
 
 The first supply drop figure also counted the drains of the PMOS output cascodes of g2 to g4, whose unused outx is tied to vdd: their drains sit on that tie, which carries the NMOS outx branch's current, and read up to 1.8 mV. They bias nothing, so the supply terminals are the sources of the devices that are not cascodes.
+
+## Planted OTA faults and a start-up run after the wiring redraw
+
+The first whole sign-off run after the redraw (`make record-signoff` at commit 9701e2e, 2026-12-25, SIGNOFF FAIL, not kept as the record) counted three planted faults as not caught, and one start-up run gave no value.
+
+- The pair-cascode fault (its gates on vbnc) stopped with "the ports vss and vbn are shorted", and both entries of the output-cascode fault (XM5c's gate on out) with a response at code 21 that could not be fitted. Cause: the filter's supply landings sat at fixed heights in the OTA's frame. Both patched OTAs draw one more track in a band, which moves every rail above it, so the landing pads fell on the OTA's vbn track and other nets. Fix: `layout/filter.py` reads the rails from the OTA as drawn (the Metal2 strips across the whole cell over its tap rows, checked against its vss and vdd labels) and grows each pad to 0.24 um short of the OTA's other Metal2. Both patched copies then pass DRC and LVS of every cell (`signoff run signoff/core.toml --only drc,lvs` on each copy).
+- The startup row at ff_cold stopped with "Timestep too small" on iref_g at 7.6 us. A copy of the deck with a 10 ns largest time step ran to its end and settled at 13.3 us, but once the landings above were redrawn the same run stalled at 7.5 us with that step too. On the redrawn netlist copies with a 5 ns largest step (13.3 us), with trapezoidal integration (13.3 us) and with 20 pF or 47 pF in place of the bench reference's 10 pF gate capacitor (14.9 and 18.7 us) ran to their ends. The deck takes the 5 ns step, which leaves the bench's reference and its integration method as they were; a larger capacitor would slow the reference at ss_cold, where the row reads 17.1 us against 20.
