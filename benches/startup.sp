@@ -14,6 +14,9 @@ XMiref iref iref_g vbench vbench sg13_hv_pmos w=4u l=4u
 * the bench reference's gate capacitor; with less, a bias that starts on its own as iref arrives
 * can stall ngspice on iref_g with a timestep too small
 Ciref iref_g vbench 10p
+* the iref pin's pad and wiring; without it, on the filter redrawn to its wiring budgets, the
+* plain ff_cold run stalled on iref_g with a timestep too small near 7.5 us
+Ciref_pin iref 0 2p
 
 * TRIM CODE 21
 Rtrim0 vdd trim0 1k
@@ -53,9 +56,7 @@ Xdut iin iout iref trim0 trim1 trim2 trim3 trim4 trim5 track pd vdd 0 mintrio
 
 .control
 save time i(vdd) v(xdut.vbn) v(xdut.vbnc) v(xdut.vbpc) v(xdut.vbpair) v(xdut.vcm) v(xdut.vrnc) v(xdut.itail) @n.xdut.xbias.xms1.nsg13_hv_nmos[ids]
-* a 5 ns largest step: with the filter redrawn to its wiring budgets the plain ff_cold run
-* stalled on iref_g with a timestep too small near 7.5 us, at 20 ns and at 10 ns as well
-tran 20n 80u 0 5n uic
+tran 20n 80u uic
 set wr_singlescale
 set wr_vecnames
 wrdata startup.txt i(vdd) v(xdut.vbn) v(xdut.vbnc) v(xdut.vbpc) v(xdut.vbpair) v(xdut.vcm) v(xdut.vrnc) v(xdut.itail) @n.xdut.xbias.xms1.nsg13_hv_nmos[ids]

@@ -78,7 +78,7 @@ ota, caparray and filter are drawn by the KLayout scripts in `layout/` with the 
 | caparray | 298.8 x 146.1 um | 43702 um2 | 13 x 4 block of active units in a 9:3:1 common centroid with C3 in the middle column, a ring of 38 dummies, the rppd under C3 |
 | filter | 299.1 x 211.8 um | 63324 um2 | the array, the four OTAs in one row under it with g3 and g4 beside the C3 resistor, n1, n2 and n3 as stars at their capacitors' buses, vdd and vss as TopMetal2 straps over the OTAs' rails, bias lines along the bottom edge |
 
-The filter's size is that of the redrawn wiring, from `signoff run signoff/core.toml` at commit 7602ba0; its other figures in the table above come from the run at commit 7bf8907.
+The filter's size is that of the redrawn wiring, from `signoff run signoff/core.toml` at commit 4b99319; its other figures in the table above come from the run at commit 7bf8907.
 
 ![filter layout](doc/filter_layout.png)
 
@@ -95,7 +95,7 @@ A capacitance-only extraction shorts every net, so a thin wire that carries sign
 
 The wiring bench reads the extracted resistors of each net, injects a unit current at the net's OTA outputs (half on the PMOS side, half on the NMOS side) and draws it out evenly at the capacitor's terminals (the MIM top plates, or the C3 resistor's end), and prints the worst of the mean voltage on an input's gates against the capacitor's, with the OTAs at both ends numbered. For the bottom plates the unit current leaves evenly through each capacitor's bottom plates into the vss pin. The filter_rc bench runs the filter alone on ideal bias sources at their values at tt (from the operating point of the whole IP at codes 21 and 63): an operating point at code 63 gives the drops, and an AC run at code 21 with the benches' photodiode and load gives f0 and Q (own row `filter_rc_q`, 2.55 to 3.45).
 
-Figures from `signoff run signoff/core.toml` at commit 7602ba0 on 2026-12-25 (SIGNOFF PASS), on the filter extracted with resistance:
+Figures from `signoff run signoff/core.toml` at commit 4b99319 on 2026-12-25 (SIGNOFF PASS), on the filter extracted with resistance:
 
 | Row | Limit | Figure | Worst at |
 |---|---|---|---|
@@ -104,12 +104,12 @@ Figures from `signoff run signoff/core.toml` at commit 7602ba0 on 2026-12-25 (SI
 | n3_sense | at most 3 Ohm | 2.53 Ohm | g3's output to g4's input |
 | bottom_plates | at most 1 Ohm | 0.18 Ohm | C3 |
 | vdd_drop (tt, code 63) | at most 1 mV | 0.47 mV | g2 |
-| vss_drop (tt, code 63) | at most 1 mV | 0.72 mV | g2 |
-| filter_rc_q (tt, code 21) | 2.55 to 3.45 | 3.106 | |
-| filter_rc_f0 (tt, code 21) | stretch | 10.350 MHz | |
+| vss_drop (tt, code 63) | at most 1 mV | 0.71 mV | g2 |
+| filter_rc_q (tt, code 21) | 2.55 to 3.45 | 3.107 | |
+| filter_rc_f0 (tt, code 21) | stretch | 10.349 MHz | |
 | n3_wiring | at most 50 fF | 27.3 fF | |
 
-The same bench on a copy of `signoff/core.toml` without `parasitics = "rc"` gave f0 10.383 MHz and Q 3.109 (`signoff sim` at tt on the tree that became commit 537c997), so the wiring's resistance moves them by -0.3% and -0.1%. Nearly all of n3's 2.53 Ohm is the one extracted resistor between the C3 resistor's terminal and its Metal1 pad, which both of n3's wires share. Of the 0.72 mV on vss at g2, about 0.3 mV lies inside the OTA cell, between its tail sources and its rail (the same operating point read node by node on the extraction's coordinates, outside CI).
+The same bench on a copy of `signoff/core.toml` without `parasitics = "rc"` gave f0 10.383 MHz and Q 3.109 (`signoff sim` at tt on the tree that became commit 537c997), so the wiring's resistance moves them by -0.3% and -0.1%. Nearly all of n3's 2.53 Ohm is the one extracted resistor between the C3 resistor's terminal and its Metal1 pad, which both of n3's wires share. Of the 0.71 mV on vss at g2, about 0.3 mV lies inside the OTA cell, between its tail sources and its rail (the same operating point read node by node on the extraction's coordinates, outside CI).
 
 The trim and one_code benches with both extractions are recorded at the four corners by `make rc-record` in `doc/rc_record.md` (design at commit 537c997; since then the supply landings follow the OTA's rails as drawn and hold more rows of vias, and the record was not rerun). At code 21 the wiring's resistance moves f0 by -0.28 to -0.34% and Q by -0.13 to +0.07%, and every trimmed code stays within one step. The filter as drawn before (commit 063ffff, recorded in `doc/rc_record_063ffff.md`) lost 12 to 15% of f0 and 29 to 36% of Q there (`doc/design_notes.md`, Wiring resistance of the drawn filter).
 
@@ -127,38 +127,38 @@ The budget bench measures, in block runs of the netlist under judgement at each 
 
 ## Results
 
-Figures from `make record-signoff` (`signoff run signoff/mintrio.toml`) at commit 8618b90 on 2026-12-25, verdict SIGNOFF PASS, recorded in `doc/runs/signoff_mintrio.csv`. The datasheet (`doc/datasheet.md`) is generated from that record and gives every row with its limit, worst value and source; this table repeats its main rows. Every row of the specification is judged with track = 0 and pd = 0. Every bench simulates the filter extracted by Magic from the drawn ota, caparray and filter cells with capacitance only (the figures with the wiring's resistance are under Wiring budgets and in `doc/rc_record.md`), with bias and trimdac as schematic with estimated wire loads on the bias lines, and the model rows compare the Verilog-A model with those transistors. signoff's table labels each figure of this kind of configuration "on the schematic"; the netlists it simulated are the extracted ones (`build/signoff/mintrio/netlists/`). Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (3.6 V, -40 C), with the passives at their matching corners.
+Figures from `make record-signoff` (`signoff run signoff/mintrio.toml`) at commit 4b99319 on 2026-12-25, verdict SIGNOFF PASS, recorded in `doc/runs/signoff_mintrio.csv`. The datasheet (`doc/datasheet.md`) is generated from that record and gives every row with its limit, worst value and source; this table repeats its main rows. Every row of the specification is judged with track = 0 and pd = 0. Every bench simulates the filter extracted by Magic from the drawn ota, caparray and filter cells with capacitance only (the figures with the wiring's resistance are under Wiring budgets and in `doc/rc_record.md`), with bias and trimdac as schematic with estimated wire loads on the bias lines, and the model rows compare the Verilog-A model with those transistors. signoff's table labels each figure of this kind of configuration "on the schematic"; the netlists it simulated are the extracted ones (`build/signoff/mintrio/netlists/`). Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (3.6 V, -40 C), with the passives at their matching corners.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| trimmed code | 4 to 59 (own) | 19 | 18 | 34 | 7 |
-| f0 error before trim (code 21) | reported | 3.0% | 5.0% | 17.5% | 32.0% |
-| f0 after trim | 9.7 to 10.3 MHz | 9.952 | 9.975 | 9.988 | 9.908 |
-| Q | 2.55 to 3.45 | 3.00 | 2.76 | 2.78 | 3.25 |
-| fit error | at most 1 dB | 0.46 | 0.44 | 0.46 | 0.48 |
-| rejection at 1 MHz | at least 25 dB | 47.0 | 46.4 | 46.5 | 47.5 |
-| tone gain against the fit | at most 1 dB | 0.20 | 0.19 | 0.20 | 0.21 |
-| tone phase against the fit | at most 10 degrees | 2.2 | 2.0 | 2.1 | 2.6 |
-| f0 shift with 10 uA DC | at most 3% | 0.85 | 0.89 | 0.42 | 1.94 |
-| peak drop with 10 uA DC | at most 1 dB | 0.022 | 0.030 | 0.028 | 0.028 |
-| THD, 5 uA peak at f0 | at most 1% | 0.33 | 0.29 | 0.17 | 0.74 |
-| settling after the supply ramp | at most 20 us | 13.3 | 17.0 | 14.7 | 13.2 |
-| settling with iref 20 us late | at most 40 us (own) | 33.6 | 36.5 | 34.6 | 33.8 |
+| trimmed code | 4 to 59 (own) | 20 | 18 | 34 | 8 |
+| f0 error before trim (code 21) | reported | 2.6% | 4.6% | 17.8% | 31.4% |
+| f0 after trim | 9.7 to 10.3 MHz | 10.086 | 9.936 | 9.949 | 10.115 |
+| Q | 2.55 to 3.45 | 3.00 | 2.76 | 2.79 | 3.24 |
+| fit error | at most 1 dB | 0.48 | 0.44 | 0.46 | 0.50 |
+| rejection at 1 MHz | at least 25 dB | 47.2 | 46.3 | 46.4 | 47.9 |
+| tone gain against the fit | at most 1 dB | 0.20 | 0.18 | 0.20 | 0.21 |
+| tone phase against the fit | at most 10 degrees | 2.3 | 2.1 | 2.2 | 2.6 |
+| f0 shift with 10 uA DC | at most 3% | 0.80 | 0.89 | 0.39 | 1.79 |
+| peak drop with 10 uA DC | at most 1 dB | 0.023 | 0.031 | 0.028 | 0.017 |
+| THD, 5 uA peak at f0 | at most 1% | 0.32 | 0.30 | 0.17 | 0.70 |
+| settling after the supply ramp | at most 20 us | 13.4 | 17.1 | 14.7 | 13.3 |
+| settling with iref 20 us late | at most 40 us (own) | 33.5 | 36.5 | 34.6 | 33.7 |
 | phase margin, g1 and g2 loops | at least 45 degrees | 84.1 | 86.9 | 85.4 | 82.3 |
 | largest gain of the bias loop | at most -6 dB (own) | -30.7 | -31.3 | -29.8 | -31.4 |
-| least saturation margin in the OTAs | at least 50 mV (own) | 131 | 119 | 182 | 89 |
-| f0 with iout at 1.3 V / 2.0 V | 9.7 to 10.3 MHz (own) | 9.951 / 9.952 | 9.974 / 9.975 | 9.987 / 9.987 | 9.908 / 9.909 |
-| Q with iout at 1.3 V / 2.0 V | 2.55 to 3.45 (own) | 3.00 / 3.00 | 2.76 / 2.76 | 2.78 / 2.78 | 3.25 / 3.25 |
-| iout branch margin at 1.3 V / 2.0 V | at least 50 mV (own) | 132 / 130 | 122 / 120 | 183 / 179 | 92 / 96 |
-| supply ripple at f0, referred to the input | at most 2 nA/mV (own) | 0.81 | 0.64 | 0.85 | 0.82 |
-| model f0 against the transistors (model) | at most 3% | 0.23 | 0.20 | 0.20 | 0.27 |
-| least OTA output resistance (model) | at least 2 MOhm (own) | 12.8 | 12.2 | 10.7 | 13.2 |
+| least saturation margin in the OTAs | at least 50 mV (own) | 133 | 119 | 182 | 92 |
+| f0 with iout at 1.3 V / 2.0 V | 9.7 to 10.3 MHz (own) | 10.086 / 10.087 | 9.935 / 9.936 | 9.947 / 9.947 | 10.114 / 10.115 |
+| Q with iout at 1.3 V / 2.0 V | 2.55 to 3.45 (own) | 3.00 / 3.00 | 2.76 / 2.76 | 2.79 / 2.79 | 3.24 / 3.24 |
+| iout branch margin at 1.3 V / 2.0 V | at least 50 mV (own) | 134 / 132 | 122 / 120 | 183 / 179 | 95 / 98 |
+| supply ripple at f0, referred to the input | at most 2 nA/mV (own) | 0.99 | 0.94 | 0.97 | 1.02 |
+| model f0 against the transistors (model) | at most 3% | 0.65 | 0.60 | 0.60 | 0.70 |
+| least OTA output resistance (model) | at least 2 MOhm (own) | 12.6 | 12.2 | 10.7 | 12.9 |
 
-At tt alone, the main-function row passes the f0 tone with 0.20 dB of gain error. Power at tt is 3.27 mW at code 21 (limit 9 mW) and 6.68 mW at code 63. The input-referred noise at f0 is 13.9 pA/rtHz at 27 C and 15.2 pA/rtHz at 85 C (limit 20; the 10 pA/rtHz stretch row is missed, as the noise budget expects). Over 10 mismatch samples at tt, the trimmed f0 spans 9.94 to 10.09 MHz and Q 2.93 to 3.04. The relative sigma of f0 before trim is 1.33% and that of Q 1.10%. The drawn cells measure 1853 um2 (ota) and 43702 um2 (caparray). The error budget gives a relative sigma of 1.46% for f0 before trim and 1.18% for Q (mean of 4 samples), which is 1.10 and 1.07 times the transistor run, inside the goals' 0.5 to 2.
+At tt alone, the main-function row passes the f0 tone with 0.20 dB of gain error. Power at tt is 3.27 mW at code 21 (limit 9 mW) and 6.68 mW at code 63. The input-referred noise at f0 is 14.1 pA/rtHz at 27 C and 15.4 pA/rtHz at 85 C (limit 20; the 10 pA/rtHz stretch row is missed, as the noise budget expects). Over 10 mismatch samples at tt, the trimmed f0 spans 9.92 to 10.08 MHz and Q 2.94 to 3.02. The relative sigma of f0 before trim is 1.07% and that of Q 1.13%. The drawn cells measure 1853 um2 (ota) and 43702 um2 (caparray). The error budget gives a relative sigma of 1.46% for f0 before trim and 1.18% for Q (mean of 4 samples), which is 1.36 and 1.04 times the transistor run, inside the goals' 0.5 to 2.
 
-iout is guaranteed from 1.3 V to 2.0 V at every corner and trimmed code: f0, Q and the margin of the iout branch are held with iout at both ends. The least margin is at ff_cold, 92 mV at 1.3 V and 96 mV at 2.0 V, so at that corner the branch keeps 50 mV beyond saturation over about 1.26 V to 2.05 V. This window is an estimate that moves each end by its margin beyond 50 mV; it was not simulated beyond the two held ends.
+iout is guaranteed from 1.3 V to 2.0 V at every corner and trimmed code: f0, Q and the margin of the iout branch are held with iout at both ends. The least margin is at ff_cold, 95 mV at 1.3 V and 98 mV at 2.0 V, so at that corner the branch keeps 50 mV beyond saturation over about 1.25 V to 2.05 V. This window is an estimate that moves each end by its margin beyond 50 mV; it was not simulated beyond the two held ends.
 
-The trim bench prints two more margins of the OTA devices beside the sat_margin row, with the pair cascodes among them. At code 63 the least margin is 184 to 246 mV over the four corners (246 mV at ss_hot). With 10 uA of ambient light at the trimmed code it is 59 mV at ff_cold and 87 to 148 mV at the other corners. On the schematic the least of these is the PMOS copy XM5 of an out branch.
+The trim bench prints two more margins of the OTA devices beside the sat_margin row, with the pair cascodes among them. At code 63 the least margin is 184 to 246 mV over the four corners (246 mV at ss_hot). With 10 uA of ambient light at the trimmed code it is 62 mV at ff_cold and 87 to 148 mV at the other corners. On the schematic the least of these is the PMOS copy XM5 of an out branch.
 
 ### Track mode and power-down
 
@@ -166,20 +166,20 @@ The same run judges the rows of the two modes, which are the project's own. The 
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| code trimmed at 27 C, iref / track | reported | 19 / 20 | 26 / 32 | 26 / 32 | 13 / 10 |
-| f0 at that code, iref mode | reported | 9.952 | 11.350 | 8.946 | 11.387 |
-| f0 at that code, track mode | 9.7 to 10.3 MHz | 10.038 | 9.823 | 9.947 | 9.993 |
-| Q at that code, track mode | 2.55 to 3.45 | 3.00 | 2.77 | 2.79 | 3.25 |
+| code trimmed at 27 C, iref / track | reported | 20 / 20 | 26 / 32 | 26 / 32 | 13 / 10 |
+| f0 at that code, iref mode | reported | 10.086 | 11.305 | 8.911 | 11.334 |
+| f0 at that code, track mode | 9.7 to 10.3 MHz | 9.995 | 9.785 | 9.911 | 9.946 |
+| Q at that code, track mode | 2.55 to 3.45 | 3.00 | 2.78 | 2.79 | 3.25 |
 | least tail at that code, track mode | at least 60 uA | 109 | 101 | 150 | 75 |
 | tails at codes 0 / 63, track mode | reported | 55 / 229 | 38 / 163 | 58 / 242 | 50 / 210 |
-| f0 shift with 10 uA DC, track mode | at most 3% | 0.86 | 0.97 | 0.40 | 1.86 |
-| settling after the supply ramp, track mode | at most 20 us | 10.4 | 15.0 | 12.1 | 10.1 |
+| f0 shift with 10 uA DC, track mode | at most 3% | 0.83 | 0.94 | 0.43 | 1.86 |
+| settling after the supply ramp, track mode | at most 20 us | 10.4 | 15.0 | 12.2 | 9.9 |
 | largest gain of the reference loop | at most -6 dB | -8.3 | -8.2 | -8.3 | -8.1 |
 | supply current in power-down | at most 1 uA | 0.0004 | 0.0002 | 0.0007 | 0.0005 |
-| settling after pd falls, later of both modes | at most 20 us | 8.3 | 12.2 | 9.2 | 9.0 |
+| settling after pd falls, later of both modes | at most 20 us | 8.1 | 11.9 | 9.0 | 8.7 |
 | n1 in power-down with 10 uA ambient | at least -100 mV | -3.5 | -3.1 | -4.8 | -2.5 |
 
-In iref mode a code trimmed at 27 C moves f0 by +14.5% at ff_cold and -10.6% at ss_hot, so that mode needs the system to trim at its working temperature. In track mode the same code keeps f0 within 1.8% of 10 MHz at every corner, which is the trim quantisation at 27 C and the drift together, against the 2% budgeted for both. The largest drift from the 27 C value is -1.57% (ss_cold). The input-referred noise in track mode at tt is 14.0 pA/rtHz at 27 C and 15.3 pA/rtHz at 85 C (limit 20). The tails at codes 0 and 63 follow the reference, and at code 0 they fall below 60 uA at every corner, so only the trimmed code is held to the specification's floor. The trimmed codes and the tails at the end codes are printed by the one_code bench in the same run (`build/signoff/mintrio/spec/one_code/`).
+In iref mode a code trimmed at 27 C moves f0 by +14.4% at ff_cold and -10.6% at ss_hot, so that mode needs the system to trim at its working temperature. In track mode the same code keeps f0 within 2.2% of 10 MHz at every corner, which is the trim quantisation at 27 C and the drift together: at ss_cold the code trimmed at 27 C gives 9.940 MHz and the drift from it is -1.56%, which together pass the 2% budgeted for both by 0.15% while the row's 9.7 to 10.3 MHz holds. The drift from the 27 C value is -1.56% at ss_cold, -0.30% at ss_hot and -0.97% at ff_cold. The input-referred noise in track mode at tt is 14.0 pA/rtHz at 27 C and 15.3 pA/rtHz at 85 C (limit 20). The tails at codes 0 and 63 follow the reference, and at code 0 they fall below 60 uA at every corner, so only the trimmed code is held to the specification's floor. The trimmed codes and the tails at the end codes are printed by the one_code bench in the same run (`build/signoff/mintrio/spec/one_code/`).
 
 `make track-sweep` records one extracted OTA on its own bias in both modes from -40 to 85 C (`doc/track_sweep.md`, at commit a8e92dd, on the OTA before its pair cascodes and the reference before its rhigh section was re-tuned, and not rerun). At code 21 its gm moves by +14.3% and -11.0% from 27 C in iref mode at tt, and by -1.0% and -0.6% in track mode. The drift that is left in track mode is bowed, with both ends below 27 C.
 
@@ -187,16 +187,17 @@ In iref mode a code trimmed at 27 C moves f0 by +14.5% at ff_cold and -10.6% at 
 
 ### Supply rejection
 
-The psrr bench puts 1 V of ripple at f0 on the IP's vdd pin alone, at the trimmed code, and refers iout's ripple to the input through |H(f0)|. It also splits the ripple by where it enters. Before the pair cascodes (commit aa80b95 with the bench added, runs named in `doc/design_notes.md`) the same bench gave the first row below. The second row comes from the recorded sign-off run above.
+The psrr bench puts 1 V of ripple at f0 on the IP's vdd pin alone, at the trimmed code, and refers iout's ripple to the input through |H(f0)|. It also splits the ripple by where it enters. Before the pair cascodes (commit aa80b95 with the bench added, runs named in `doc/design_notes.md`) the same bench gave the first row below. The second row comes from the sign-off run recorded at commit 8618b90, before the wiring redraw, and the third from the recorded sign-off run above.
 
 | Design | Limit | tt | ss_cold | ss_hot | ff_cold | tt, track mode |
 |---|---|---|---|---|---|---|
 | pair drains on the diode loads, one-section vcm filter | at most 2 nA/mV (own) | 5.55 | 5.25 | 5.65 | 5.52 | 5.18 |
-| pair cascodes on vbpair, two-section vcm filter | at most 2 nA/mV (own) | 0.81 | 0.64 | 0.85 | 0.82 | 0.54 |
+| pair cascodes on vbpair, two-section vcm filter (commit 8618b90) | at most 2 nA/mV (own) | 0.81 | 0.64 | 0.85 | 0.82 | 0.54 |
+| the same, with the filter's wiring redrawn to its budgets | at most 2 nA/mV (own) | 0.99 | 0.94 | 0.97 | 1.02 | 0.85 |
 
 The pair cascodes took the overlap of the pair gates off the nodes that follow vdd. The second filter section keeps the ripple that the PMOS copies of itail put on vraw away from vcm, which otherwise left 1.6 nA/mV.
 
-The drawn filter's n3 carries 27.3 fF of extracted wiring, against its 50 fF budget (own row n3_wiring of `signoff/core.toml`, `signoff run signoff/core.toml` at commit 7602ba0, SIGNOFF PASS). That run's rows on the filter extracted with resistance are in the layout section (Wiring budgets).
+The drawn filter's n3 carries 27.3 fF of extracted wiring, against its 50 fF budget (own row n3_wiring of `signoff/core.toml`, `signoff run signoff/core.toml` at commit 4b99319, SIGNOFF PASS). That run's rows on the filter extracted with resistance are in the layout section (Wiring budgets).
 
 Every row and goal of `signoff/mintrio.toml` in the recorded run is met, and its five planted faults are caught. `signoff/pending` holds the own rule decks' row, which runs through `make rules` because signoff does not take `[decks] own` in a configuration of kind analog, and the specification's later work that is not built yet: the programmable Q and the two-output BP3* variant.
 

@@ -42,7 +42,7 @@ Every row of the specification is judged with track = 0 and pd = 0. The rows of 
 
 ## Results
 
-Figures come from make record-signoff (signoff run signoff/mintrio.toml) at commit 8618b90 on 2026-12-25, verdict SIGNOFF PASS (record [signoff_mintrio.csv](runs/signoff_mintrio.csv)). Every bench simulated the extracted caparray, filter and ota with the schematic bias and trimdac. signoff labels every figure of this kind of configuration "schematic" in its own table, and the netlists named here are the ones it simulated.
+Figures come from make record-signoff (signoff run signoff/mintrio.toml) at commit 4b99319 on 2026-12-25, verdict SIGNOFF PASS (record [signoff_mintrio.csv](runs/signoff_mintrio.csv)). Every bench simulated the extracted caparray, filter and ota with the schematic bias and trimdac. signoff labels every figure of this kind of configuration "schematic" in its own table, and the netlists named here are the ones it simulated. Those extract the drawn filter with capacitance only; the section Wiring resistance gives the trim and one_code figures with its resistance as well.
 
 | Corner | Conditions |
 |---|---|
@@ -62,65 +62,76 @@ The stability bench wires the extracted ota and caparray into its own copy of th
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Worst | Where | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| f0 error at the nominal code, before trim (`f0_untrimmed_error`) | reported in % (stretch) | 3.037 | 5.043 | 17.45 | 32.05 | 32.05 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| f0 after trim, fitted from AC (`f0`) | 9.7 to 10.3 MHz | 9.952 | 9.975 | 9.988 | 9.908 | 9.908 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| Q, f0 over the -3 dB bandwidth of the fitted response (`q`) | 2.55 to 3.45 | 3.004 | 2.761 | 2.783 | 3.254 | 3.254 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| AC magnitude against the fitted third-order response, f0/3 to 3 f0 (`fit`) | at most 1 dB | 0.4636 | 0.4369 | 0.4571 | 0.4848 | 0.4848 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| rejection at 1 MHz below the peak (`rejection`) | at least 25 dB | 46.98 | 46.36 | 46.46 | 47.51 | 46.36 | ss_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| whole IP passes the f0 tone at typical, gain against the AC fit (`main_tt`) | at most 1 dB | 0.2037 |  |  |  | 0.2037 | tt | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| 100-cycle transient peak gain against the AC fit (`tone_gain`) | at most 1 dB | 0.2037 | 0.1852 | 0.1976 | 0.2131 | 0.2131 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| 100-cycle transient phase against the AC fit (`tone_phase`) | at most 10 deg | 2.227 | 2.044 | 2.097 | 2.559 | 2.559 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| f0 shift with 10 uA DC input (`dc_f0_shift`) | at most 3 % | 0.8531 | 0.8934 | 0.4194 | 1.944 | 1.944 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| peak gain drop with 10 uA DC input (`dc_peak_drop`) | at most 1 dB | 0.02246 | 0.03044 | 0.02774 | 0.0284 | 0.03044 | ss_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| THD for a 5 uA peak input at f0 (`thd`) | at most 1 % | 0.3316 | 0.2934 | 0.1652 | 0.7365 | 0.7365 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| input-referred current noise at f0 (`noise`) | at most 20 pA/rtHz | 13.9 (27 C), 15.24 (85 C) |  |  |  | 15.24 | tt 85 C | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| input-referred current noise at f0, stretch (`noise_stretch`) | at most 10 pA/rtHz (stretch) | 13.9 (27 C), 15.24 (85 C) |  |  |  | 15.24 | tt 85 C | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| supply power at the nominal code (`power`) | at most 9 mW | 3.272 |  |  |  | 3.272 | tt | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| supply power at the top code (`power_top`) | reported in mW (stretch) | 6.679 |  |  |  | 6.679 | tt | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| bias and tails settled after the supply ramp (`startup`) | at most 20 us | 13.35 | 16.98 | 14.65 | 13.23 | 16.98 | ss_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| least phase margin of the feedback amplifiers (`stability`) | at least 45 deg | 84.08 | 86.9 | 85.42 | 82.33 | 82.33 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| f0 after trim, every mismatch sample (`f0_mismatch`) | 9.7 to 10.3 MHz | 9.936 to 10.09 (10 values) |  |  |  | 10.09 | tt sample 1 | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| Q, every mismatch sample (`q_mismatch`) | 2.55 to 3.45 | 2.929 to 3.035 (10 values) |  |  |  | 2.929 | tt sample 1 | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| relative sigma of f0 before trim, mismatch run (`f0_sigma`) | reported (stretch) | 0.01329 |  |  |  | 0.01329 | tt, sigma/mean of 10 samples | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| relative sigma of Q, mismatch run (`q_sigma`) | reported (stretch) | 0.01102 |  |  |  | 0.01102 | tt, sigma/mean of 10 samples | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| Verilog-A model f0 against the transistors (`model_f0`) | at most 3 % | 0.2299 | 0.205 | 0.1992 | 0.2721 | 0.2721 | ff_cold | model | [8618b90](runs/signoff_mintrio.csv) |
-| relative sigma of f0 from the Monte Carlo error budget (`budget_f0_sigma`) | reported (stretch) | 0.0146 |  |  |  | 0.0146 | tt, mean of 4 samples | budget | [8618b90](runs/signoff_mintrio.csv) |
-| relative sigma of Q from the Monte Carlo error budget (`budget_q_sigma`) | reported (stretch) | 0.01183 |  |  |  | 0.01183 | tt, mean of 4 samples | budget | [8618b90](runs/signoff_mintrio.csv) |
-| OTA cell area (`area_ota`) | reported in um2 (stretch) |  |  |  |  | 1853 | the bounding box of ota | layout | [8618b90](runs/signoff_mintrio.csv) |
-| capacitor array area (`area_caparray`) | reported in um2 (stretch) |  |  |  |  | 43702 | the bounding box of caparray | layout | [8618b90](runs/signoff_mintrio.csv) |
-| least saturation margin of the OTA devices at the trimmed code (`sat_margin`) | at least 50 mV (own) | 131.3 | 119.5 | 181.5 | 89.32 | 89.32 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| trimmed code, at least 4 codes from either end of the range (`trim_code`) | 4 to 59 (own) | 19 | 18 | 34 | 7 | 7 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| f0 at the trimmed code with iout held at 1.3 V (`f0_iout_low`) | 9.7 to 10.3 MHz (own) | 9.951 | 9.974 | 9.987 | 9.908 | 9.908 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| f0 at the trimmed code with iout held at 2.0 V (`f0_iout_high`) | 9.7 to 10.3 MHz (own) | 9.952 | 9.975 | 9.987 | 9.909 | 9.909 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| Q at the trimmed code with iout held at 1.3 V (`q_iout_low`) | 2.55 to 3.45 (own) | 3.004 | 2.761 | 2.783 | 3.254 | 3.254 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| Q at the trimmed code with iout held at 2.0 V (`q_iout_high`) | 2.55 to 3.45 (own) | 3.004 | 2.761 | 2.784 | 3.255 | 3.255 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| least saturation margin of the iout branch with iout held at 1.3 V (`sat_margin_iout_low`) | at least 50 mV (own) | 132.3 | 121.6 | 182.8 | 92.4 | 92.4 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| least saturation margin of the iout branch with iout held at 2.0 V (`sat_margin_iout_high`) | at least 50 mV (own) | 130.3 | 119.6 | 179.5 | 95.79 | 95.79 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| least output resistance of out and outx of one OTA at 10 MHz and the trimmed code, each output at its level in the filter (`model_rout`) | at least 2 MOhm (own) | 12.81 | 12.2 | 10.66 | 13.16 | 10.66 | ss_hot | model | [8618b90](runs/signoff_mintrio.csv) |
-| bias settled within 20 us of iref arriving 20 us after the supply ramp began (`startup_iref_late`) | at most 40 us (own) | 33.59 | 36.49 | 34.65 | 33.79 | 36.49 | ss_cold iref_delay=20u | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| largest loop gain of the self-biased vbn-vbpc loop in bias, at codes 0, 21 and 63 (`bias_loop_gain`) | at most -6 dB (own) | -30.68 | -31.3 | -29.83 | -31.37 | -29.83 | ss_hot | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| largest loop gain of the constant-gm reference loop in bias, track = 1, at codes 0, 21 and 63 (`track_loop_gain`) | at most -6 dB (own) | -8.264 | -8.204 | -8.327 | -8.086 | -8.086 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| f0 in iref mode at the corner's temperature with the code trimmed at 27 C (`f0_one_code`) | reported in MHz (own, stretch) | 9.952 | 11.35 | 8.946 | 11.39 | 11.39 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| f0 in track mode at the corner's temperature with the code trimmed at 27 C (`track_f0`) | 9.7 to 10.3 MHz (own) | 10.04 | 9.823 | 9.947 | 9.993 | 9.823 | ss_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| Q in track mode at the corner's temperature with the code trimmed at 27 C (`track_q`) | 2.55 to 3.45 (own) | 2.999 | 2.774 | 2.786 | 3.248 | 3.248 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| least OTA tail in track mode at the trimmed code and the corner's temperature (`track_tail`) | at least 60 uA (own) | 109.4 | 101 | 150.3 | 74.9 | 74.9 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| f0 shift with 10 uA DC input in track mode, one code trimmed at 27 C (`track_dc_f0_shift`) | at most 3 % (own) | 0.8553 | 0.968 | 0.3984 | 1.863 | 1.863 | ff_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| input-referred current noise at f0 in track mode, one code trimmed at 27 C (`track_noise`) | at most 20 pA/rtHz (own) | 13.96 (27 C), 15.27 (85 C) |  |  |  | 15.27 | tt 85 C | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| bias and tails settled after the supply ramp in track mode (`track_startup`) | at most 20 us (own) | 10.41 | 14.97 | 12.13 | 10.05 | 14.97 | ss_cold track=1 | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| IP supply current in power-down, the larger of track = 0 and track = 1 (`pd_idd`) | at most 1 uA (own) | 0.000352 | 0.0002385 | 0.0006637 | 0.0005127 | 0.0006637 | ss_hot | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| bias lines and tails settled within 1% after pd falls, the later of both modes (`pd_wake`) | at most 20 us (own) | 8.268 | 12.18 | 9.168 | 8.972 | 12.18 | ss_cold | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| iin held by the power-down clamp against 10 uA of ambient light, the lower of both modes (`pd_n1`) | at least -100 mV (own) | -3.544 | -3.079 | -4.834 | -2.539 | -4.834 | ss_hot | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| iout ripple at f0 per volt of vdd ripple, referred to the input, at the trimmed code (`psrr_f0`) | at most 2 nA/mV (own) | 0.8103 | 0.641 | 0.8461 | 0.8159 | 0.8461 | ss_hot | extracted | [8618b90](runs/signoff_mintrio.csv) |
-| iout ripple at f0 per volt of vdd ripple, referred to the input, in track mode at the trimmed code (`psrr_f0_track`) | at most 2 nA/mV (own) | 0.5428 |  |  |  | 0.5428 | tt | extracted | [8618b90](runs/signoff_mintrio.csv) |
+| f0 error at the nominal code, before trim (`f0_untrimmed_error`) | reported in % (stretch) | 2.625 | 4.631 | 17.78 | 31.42 | 31.42 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| f0 after trim, fitted from AC (`f0`) | 9.7 to 10.3 MHz | 10.09 | 9.936 | 9.949 | 10.11 | 10.11 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| Q, f0 over the -3 dB bandwidth of the fitted response (`q`) | 2.55 to 3.45 | 2.996 | 2.763 | 2.786 | 3.241 | 3.241 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| AC magnitude against the fitted third-order response, f0/3 to 3 f0 (`fit`) | at most 1 dB | 0.4758 | 0.4435 | 0.4645 | 0.4954 | 0.4954 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| rejection at 1 MHz below the peak (`rejection`) | at least 25 dB | 47.22 | 46.32 | 46.43 | 47.87 | 46.32 | ss_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| whole IP passes the f0 tone at typical, gain against the AC fit (`main_tt`) | at most 1 dB | 0.2028 |  |  |  | 0.2028 | tt | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| 100-cycle transient peak gain against the AC fit (`tone_gain`) | at most 1 dB | 0.2028 | 0.1833 | 0.1958 | 0.2084 | 0.2084 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| 100-cycle transient phase against the AC fit (`tone_phase`) | at most 10 deg | 2.308 | 2.095 | 2.152 | 2.612 | 2.612 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| f0 shift with 10 uA DC input (`dc_f0_shift`) | at most 3 % | 0.8027 | 0.894 | 0.3927 | 1.788 | 1.788 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| peak gain drop with 10 uA DC input (`dc_peak_drop`) | at most 1 dB | 0.0234 | 0.03108 | 0.02814 | 0.01723 | 0.03108 | ss_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| THD for a 5 uA peak input at f0 (`thd`) | at most 1 % | 0.3214 | 0.2987 | 0.1696 | 0.6989 | 0.6989 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| input-referred current noise at f0 (`noise`) | at most 20 pA/rtHz | 14.05 (27 C), 15.38 (85 C) |  |  |  | 15.38 | tt 85 C | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| input-referred current noise at f0, stretch (`noise_stretch`) | at most 10 pA/rtHz (stretch) | 14.05 (27 C), 15.38 (85 C) |  |  |  | 15.38 | tt 85 C | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| supply power at the nominal code (`power`) | at most 9 mW | 3.272 |  |  |  | 3.272 | tt | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| supply power at the top code (`power_top`) | reported in mW (stretch) | 6.679 |  |  |  | 6.679 | tt | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| bias and tails settled after the supply ramp (`startup`) | at most 20 us | 13.42 | 17.09 | 14.74 | 13.32 | 17.09 | ss_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| least phase margin of the feedback amplifiers (`stability`) | at least 45 deg | 84.08 | 86.9 | 85.42 | 82.33 | 82.33 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| f0 after trim, every mismatch sample (`f0_mismatch`) | 9.7 to 10.3 MHz | 9.917 to 10.08 (10 values) |  |  |  | 9.917 | tt sample 10 | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| Q, every mismatch sample (`q_mismatch`) | 2.55 to 3.45 | 2.935 to 3.025 (10 values) |  |  |  | 2.935 | tt sample 4 | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| relative sigma of f0 before trim, mismatch run (`f0_sigma`) | reported (stretch) | 0.01071 |  |  |  | 0.01071 | tt, sigma/mean of 10 samples | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| relative sigma of Q, mismatch run (`q_sigma`) | reported (stretch) | 0.01134 |  |  |  | 0.01134 | tt, sigma/mean of 10 samples | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| Verilog-A model f0 against the transistors (`model_f0`) | at most 3 % | 0.6526 | 0.5979 | 0.5986 | 0.7005 | 0.7005 | ff_cold | model | [4b99319](runs/signoff_mintrio.csv) |
+| relative sigma of f0 from the Monte Carlo error budget (`budget_f0_sigma`) | reported (stretch) | 0.0146 |  |  |  | 0.0146 | tt, mean of 4 samples | budget | [4b99319](runs/signoff_mintrio.csv) |
+| relative sigma of Q from the Monte Carlo error budget (`budget_q_sigma`) | reported (stretch) | 0.01182 |  |  |  | 0.01182 | tt, mean of 4 samples | budget | [4b99319](runs/signoff_mintrio.csv) |
+| OTA cell area (`area_ota`) | reported in um2 (stretch) |  |  |  |  | 1853 | the bounding box of ota | layout | [4b99319](runs/signoff_mintrio.csv) |
+| capacitor array area (`area_caparray`) | reported in um2 (stretch) |  |  |  |  | 43702 | the bounding box of caparray | layout | [4b99319](runs/signoff_mintrio.csv) |
+| least saturation margin of the OTA devices at the trimmed code (`sat_margin`) | at least 50 mV (own) | 133.4 | 119.5 | 181.5 | 91.59 | 91.59 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| trimmed code, at least 4 codes from either end of the range (`trim_code`) | 4 to 59 (own) | 20 | 18 | 34 | 8 | 8 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| f0 at the trimmed code with iout held at 1.3 V (`f0_iout_low`) | 9.7 to 10.3 MHz (own) | 10.09 | 9.935 | 9.947 | 10.11 | 10.11 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| f0 at the trimmed code with iout held at 2.0 V (`f0_iout_high`) | 9.7 to 10.3 MHz (own) | 10.09 | 9.936 | 9.947 | 10.12 | 10.12 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| Q at the trimmed code with iout held at 1.3 V (`q_iout_low`) | 2.55 to 3.45 (own) | 2.995 | 2.763 | 2.786 | 3.241 | 3.241 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| Q at the trimmed code with iout held at 2.0 V (`q_iout_high`) | 2.55 to 3.45 (own) | 2.996 | 2.763 | 2.786 | 3.241 | 3.241 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| least saturation margin of the iout branch with iout held at 1.3 V (`sat_margin_iout_low`) | at least 50 mV (own) | 134.4 | 121.6 | 182.8 | 94.63 | 94.63 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| least saturation margin of the iout branch with iout held at 2.0 V (`sat_margin_iout_high`) | at least 50 mV (own) | 132.4 | 119.6 | 179.5 | 97.69 | 97.69 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| least output resistance of out and outx of one OTA at 10 MHz and the trimmed code, each output at its level in the filter (`model_rout`) | at least 2 MOhm (own) | 12.58 | 12.2 | 10.66 | 12.87 | 10.66 | ss_hot | model | [4b99319](runs/signoff_mintrio.csv) |
+| bias settled within 20 us of iref arriving 20 us after the supply ramp began (`startup_iref_late`) | at most 40 us (own) | 33.54 | 36.47 | 34.64 | 33.71 | 36.47 | ss_cold iref_delay=20u | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| largest loop gain of the self-biased vbn-vbpc loop in bias, at codes 0, 21 and 63 (`bias_loop_gain`) | at most -6 dB (own) | -30.68 | -31.3 | -29.83 | -31.37 | -29.83 | ss_hot | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| largest loop gain of the constant-gm reference loop in bias, track = 1, at codes 0, 21 and 63 (`track_loop_gain`) | at most -6 dB (own) | -8.264 | -8.204 | -8.327 | -8.086 | -8.086 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| f0 in iref mode at the corner's temperature with the code trimmed at 27 C (`f0_one_code`) | reported in MHz (own, stretch) | 10.09 | 11.31 | 8.911 | 11.33 | 11.33 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| f0 in track mode at the corner's temperature with the code trimmed at 27 C (`track_f0`) | 9.7 to 10.3 MHz (own) | 9.995 | 9.785 | 9.911 | 9.946 | 9.785 | ss_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| Q in track mode at the corner's temperature with the code trimmed at 27 C (`track_q`) | 2.55 to 3.45 (own) | 3.001 | 2.775 | 2.79 | 3.249 | 3.249 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| least OTA tail in track mode at the trimmed code and the corner's temperature (`track_tail`) | at least 60 uA (own) | 109.4 | 101 | 150.3 | 74.9 | 74.9 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| f0 shift with 10 uA DC input in track mode, one code trimmed at 27 C (`track_dc_f0_shift`) | at most 3 % (own) | 0.8293 | 0.9441 | 0.4256 | 1.864 | 1.864 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| input-referred current noise at f0 in track mode, one code trimmed at 27 C (`track_noise`) | at most 20 pA/rtHz (own) | 13.99 (27 C), 15.3 (85 C) |  |  |  | 15.3 | tt 85 C | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| bias and tails settled after the supply ramp in track mode (`track_startup`) | at most 20 us (own) | 10.44 | 15.02 | 12.17 | 9.942 | 15.02 | ss_cold track=1 | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| IP supply current in power-down, the larger of track = 0 and track = 1 (`pd_idd`) | at most 1 uA (own) | 0.0003538 | 0.0002399 | 0.0006664 | 0.000514 | 0.0006664 | ss_hot | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| bias lines and tails settled within 1% after pd falls, the later of both modes (`pd_wake`) | at most 20 us (own) | 8.075 | 11.9 | 9.035 | 8.739 | 11.9 | ss_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| iin held by the power-down clamp against 10 uA of ambient light, the lower of both modes (`pd_n1`) | at least -100 mV (own) | -3.544 | -3.079 | -4.834 | -2.539 | -4.834 | ss_hot | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| iout ripple at f0 per volt of vdd ripple, referred to the input, at the trimmed code (`psrr_f0`) | at most 2 nA/mV (own) | 0.9877 | 0.9359 | 0.9655 | 1.02 | 1.02 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| iout ripple at f0 per volt of vdd ripple, referred to the input, in track mode at the trimmed code (`psrr_f0_track`) | at most 2 nA/mV (own) | 0.8472 |  |  |  | 0.8472 | tt | extracted | [4b99319](runs/signoff_mintrio.csv) |
 
 Supply rejection before the pair cascodes and the two-section vcm filter: the psrr bench gave 5.25 to 5.65 nA/mV at the four corners and 5.18 nA/mV in track mode at tt, on the extracted filter at commit aa80b95 with the bench added (`signoff sim signoff/mintrio.toml psrr` and `psrr_track`, [design notes](design_notes.md), Supply ripple at f0 before the pair cascodes). The psrr rows above are the design as it stands.
+
+## Wiring resistance
+
+Every result above simulates the filter extracted with capacitance only. The rc record (`make rc-record` on 2026-12-25 with the design at commit 537c997, [rc_record.md](rc_record.md)) runs the trim and one_code benches at each corner on that extraction (c) and on one with the wiring's resistance (rc), with the mismatch rows left out. Each cell gives c / rc.
+
+| Corner | Trimmed code | f0 (MHz) | Q | f0 at code 21 (MHz) | Q at code 21 | Track code | Track f0 (MHz) | Track Q |
+|---|---|---|---|---|---|---|---|---|
+| tt | 20 / 20 | 10.09 / 10.06 | 2.995 / 2.993 | 10.26 / 10.23 | 2.983 / 2.98 | 20 / 20 | 9.996 / 9.965 | 3.001 / 2.998 |
+| ss_cold | 18 / 19 | 9.936 / 10.08 | 2.762 / 2.747 | 10.46 / 10.43 | 2.723 / 2.72 | 32 / 33 | 9.785 / 9.882 | 2.775 / 2.763 |
+| ss_hot | 34 / 35 | 9.949 / 10.04 | 2.785 / 2.774 | 8.223 / 8.2 | 2.92 / 2.916 | 32 / 33 | 9.911 / 10.01 | 2.79 / 2.776 |
+| ff_cold | 8 / 8 | 10.12 / 10.09 | 3.24 / 3.239 | 13.14 / 13.1 | 3.06 / 3.062 | 10 / 10 | 9.947 / 9.922 | 3.249 / 3.25 |
 
 The goals of the specification compare the error budget with the 10-sample transistor run. Each is the ratio of two recorded rows.
 
 | Goal | Value | Bounds | Status | Run |
 |---|---|---|---|---|
-| budget_f0_ratio = budget_f0_sigma / f0_sigma | 1.098 | 0.5 to 2 | met | [8618b90](runs/signoff_mintrio.csv) |
-| budget_q_ratio = budget_q_sigma / q_sigma | 1.073 | 0.5 to 2 | met | [8618b90](runs/signoff_mintrio.csv) |
+| budget_f0_ratio = budget_f0_sigma / f0_sigma | 1.363 | 0.5 to 2 | met | [4b99319](runs/signoff_mintrio.csv) |
+| budget_q_ratio = budget_q_sigma / q_sigma | 1.042 | 0.5 to 2 | met | [4b99319](runs/signoff_mintrio.csv) |
 
 ## Curves
 
@@ -172,11 +183,11 @@ The ota cell as drawn by `layout/ota.py`, in a picture made by `make doc/ota_lay
 
 ![ota layout](ota_layout.png)
 
-The caparray cell as drawn by `layout/caparray.py`, in a picture made by `make doc/caparray_layout.png` and committed at 520f8ef on 2026-12-25.
+The caparray cell as drawn by `layout/caparray.py`, in a picture made by `make doc/caparray_layout.png` and committed at 740a7f7 on 2026-12-25.
 
 ![caparray layout](caparray_layout.png)
 
-The filter cell as drawn by `layout/filter.py`, in a picture made by `make doc/filter_layout.png` and committed at 13021c6 on 2026-12-25.
+The filter cell as drawn by `layout/filter.py`, in a picture made by `make doc/filter_layout.png` and committed at 9701e2e on 2026-12-25.
 
 ![filter layout](filter_layout.png)
 
@@ -195,6 +206,7 @@ Records too long for CI are made by make targets outside it, and each document n
 | [track_sweep.md](track_sweep.md) | gm and tail of one OTA against temperature in both modes, codes 9, 21 and 33, tt, ss and ff | 2026-12-25, commit a8e92dd, on the OTA before its pair cascodes, not rerun |
 | [crossings.md](crossings.md) | trim, start-up and power at the crossings of the ranges | 2026-12-25, commit 79ecc47 |
 | [ota_hd3.md](ota_hd3.md) | HD3 of g4 at 41 mV peak at ff_cold on the transistors | 2026-12-25, commit 6d8445e, on the OTA before its pair cascodes, not rerun |
+| [rc_record.md](rc_record.md) | trim and one_code at the four corners, the filter extracted with capacitance only and with its wiring's resistance | 2026-12-25, commit 537c997 |
 
 ## Open items
 
@@ -203,3 +215,5 @@ Every row of the pending list (`signoff/pending`) stands open, with its reason.
 | Item | Reason |
 |---|---|
 | `own-rules` | tool: signoff refuses [decks] own in a kind analog configuration ("unknown setting decks"), so rules/lu_b.drc and rules/wide_space.drc run on every drawn cell through `make rules` in .ci/run instead of as own/NAME/RULE items of signoff/core.toml |
+| `programmable-q` | later work of the specification, not built yet: Q is set by the fixed ratio of the OTAs and the capacitors, and no pin programs it |
+| `bp3-star` | later work of the specification, not built yet: the two-output BP3* variant has no schematic, layout or bench |

@@ -198,6 +198,7 @@ Every bench simulated the filter extracted with capacitance only, which shorts e
 - Cause on the supplies: the vss pin reached the tails' sources through 34 to 89 Ohm and the array's bottom plates through 40 Ohm of one 0.3 um Metal3 path. The tails copy vbn, which bias makes against its own ground, so tens of mV on an OTA's vss move its tail by 10 to 20%.
 - Fix: n1, n2 and n3 are stars at their capacitor's bus. Each OTA output reaches the bus on its own force line (1 um Metal4 on n1 and n2) and each group of inputs on a Metal3 wire of its own to a stack of its own, so no input shares the wire that carries an output's current. g3's output and g4's input land apart on the C3 resistor's pad. The four OTAs stand in one row under the array, and vdd and vss run as TopMetal2 straps (22 and 29.5 um) from the pins over every OTA's rails, with a stack of via arrays on two stretches of each rail. The array's Metal5 bottom-plate sheet joins the vss strap through three 20 um Metal5 strips. The filter shrank from 299.3 x 279.7 um to 299.1 x 211.8 um.
 - The budgets, the rows that hold them and their figures are in the README's layout section. `doc/rc_record.md` records the same benches after the redraw (commit 537c997): at code 21 f0 moves by -0.28 to -0.34% and Q by -0.13 to +0.07% with resistance, and every trimmed code is within one step of the capacitance-only one.
+- The sign-off run after the redraw (`make record-signoff` at commit 4b99319, SIGNOFF PASS, capacitance only) moved some figures that still pass: psrr_f0 from 0.64 to 0.85 nA/mV to 0.94 to 1.02 (limit 2) and psrr_f0_track from 0.54 to 0.85, the model's f0 error from 0.20 to 0.27% to 0.60 to 0.70% (limit 3), and the track-mode f0 at ss_cold from 9.823 to 9.785 MHz, 2.15% from 10 MHz against the 2% budgeted for trim quantisation and drift (the row's 9.7 to 10.3 MHz holds). The psrr change was not traced to a path; the new straps run over the OTAs, and vdd's over their PMOS rows.
 - Q needed no new lead: on the capacitance-only extraction the redraw moved Q at code 21 by under 0.1% at every corner and f0 by -0.4 to -0.5% (the two records' capacitance-only columns), so the C3 lead stays 2u/6u.
 
 Three layout failures on the way, each caught by `signoff run signoff/core.toml --only drc,lvs`:
@@ -213,4 +214,4 @@ The first supply drop figure also counted the drains of the PMOS output cascodes
 The first whole sign-off run after the redraw (`make record-signoff` at commit 9701e2e, 2026-12-25, SIGNOFF FAIL, not kept as the record) counted three planted faults as not caught, and one start-up run gave no value.
 
 - The pair-cascode fault (its gates on vbnc) stopped with "the ports vss and vbn are shorted", and both entries of the output-cascode fault (XM5c's gate on out) with a response at code 21 that could not be fitted. Cause: the filter's supply landings sat at fixed heights in the OTA's frame. Both patched OTAs draw one more track in a band, which moves every rail above it, so the landing pads fell on the OTA's vbn track and other nets. Fix: `layout/filter.py` reads the rails from the OTA as drawn (the Metal2 strips across the whole cell over its tap rows, checked against its vss and vdd labels) and grows each pad to 0.24 um short of the OTA's other Metal2. Both patched copies then pass DRC and LVS of every cell (`signoff run signoff/core.toml --only drc,lvs` on each copy).
-- The startup row at ff_cold stopped with "Timestep too small" on iref_g at 7.6 us. A copy of the deck with a 10 ns largest time step ran to its end and settled at 13.3 us, but once the landings above were redrawn the same run stalled at 7.5 us with that step too. On the redrawn netlist copies with a 5 ns largest step (13.3 us), with trapezoidal integration (13.3 us) and with 20 pF or 47 pF in place of the bench reference's 10 pF gate capacitor (14.9 and 18.7 us) ran to their ends. The deck takes the 5 ns step, which leaves the bench's reference and its integration method as they were; a larger capacitor would slow the reference at ss_cold, where the row reads 17.1 us against 20.
+- The startup row at ff_cold stopped with "Timestep too small" on iref_g at 7.6 us. A copy of the deck with a 10 ns largest time step ran to its end and settled at 13.3 us, but once the landings above were redrawn the same run stalled at 7.5 us with that step too, and with trapezoidal integration. A 5 ns largest step ran to its end (13.3 us), but it took each start-up run from about 40 s to 130 s, and the sign-off run's spec stage from 981 s to 1413 s (`make record-signoff` at commit 4b99319, SIGNOFF PASS, faults 571 s), past the half hour of CI. The waveforms of that run show vbnc and vbpc stepping by 10 to 30 mV within a few ns near 7.5 us, as the bias comes up while the bench's reference mirror follows the supply ramp; the bench's iref pin had nothing on it but the mirror's drain. Fix: the deck puts 2 pF on the iref pin for its pad and wiring, at the default step. Copies at ff_cold with 1 pF and 2 pF ran to their ends in 37 s and settled at 13.4 and 13.5 us. With 1 pF the planted start-up fault's startup_iref_late run at ff_cold stalled at 46.9 us, which voids the fault's judgement; with 2 pF all twelve start-up runs of the design pass at the four corners (13.5 to 17.1 us for startup, 33.8 to 36.7 us for startup_iref_late, `signoff sim signoff/mintrio.toml startup` at each corner), and the faulted copy's startup_iref_late reads 53.3, 80, 42.9 and 45.9 us at ff_cold, ss_cold, ss_hot and tt, against 40. The faulted copy's plain startup run at ff_cold still stalls at 10.2 us; the fault is judged on startup_iref_late alone.
