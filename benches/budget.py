@@ -1,5 +1,4 @@
 import math
-import re
 import sys
 
 import numpy as np
@@ -22,7 +21,7 @@ GM_RANGE = (0.2e-3, 0.8e-3)
 
 def subckt_lines(paths):
     """Map every subcircuit name to its element lines, each split into words."""
-    return {name: [re.sub(r"\s*=\s*", "=", line.lower()).split() for line in lines[1:-1]]
+    return {name: [spice.words(line) for line in lines[1:-1]]
             for name, lines in spice.subcircuits(paths).items()}
 
 

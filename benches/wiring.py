@@ -5,17 +5,11 @@ from pathlib import Path
 from benches.budget import capacitors, subckt_lines
 from mintrio import network
 from mintrio.bench import BenchError, report
-from mintrio.spice import SimulationError
+from mintrio.spice import SimulationError, base_net
 
 CELL = "filter"
 NET = "n3"
 SIGNAL_NETS = ("n1", "n2", "n3")
-CAPACITORS = {"n1": 1, "n2": 2}     # top-plate net -> capacitor; C3's top plate is the lead's node
-
-
-def on_net(name, net):
-    """True for the net itself and for the pieces that an RC extraction splits it into (NET__N)."""
-    return name == net or name.startswith(f"{net}__")
 
 
 def wiring_capacitance(netlist, cell=CELL, net=NET):
@@ -28,10 +22,10 @@ def wiring_capacitance(netlist, cell=CELL, net=NET):
     cells = subckt_lines([netlist])
     if cell not in cells:
         raise BenchError(f"{netlist} holds no {cell} cell")
-    if not any(on_net(word, net) for words in cells[cell] for word in words[1:]):
+    if not any(base_net(word) == net for words in cells[cell] for word in words[1:]):
         raise BenchError(f"no element of {cell} in {netlist} reaches {net}")
     found = [value for plus, minus, value in capacitors(cells, cell)
-             if on_net(plus, net) != on_net(minus, net)]
+             if (base_net(plus) == net) != (base_net(minus) == net)]
     if not found:
         raise BenchError(f"{cell} in {netlist} holds no extracted capacitance on {net}")
     return sum(found)
@@ -52,13 +46,16 @@ def resistance_figures(flat):
         print(f"wiring: {net} worst {abs(worst.ohms):.3g} Ohm, from {worst.source}'s output to "
               f"{worst.to}'s input", file=sys.stderr)
     plates = network.plate_paths(flat, "vss")
+    numbers = network.capacitor_numbers(flat)
+    if sorted(path.source for path in plates) != sorted(numbers):
+        raise BenchError(f"the capacitors with their bottom plates on vss have their top plates on "
+                         f"{', '.join(sorted(path.source for path in plates))}, not on "
+                         f"{', '.join(sorted(numbers))}")
     worst = plates[0]
     figures["plates_ohm"] = abs(worst.ohms)
-    figures["plates_capacitor"] = CAPACITORS.get(worst.source, 3)
+    figures["plates_capacitor"] = numbers[worst.source]
     print(f"wiring: bottom plates worst {abs(worst.ohms):.3g} Ohm, under C"
           f"{figures['plates_capacitor']} (top plate on {worst.source})", file=sys.stderr)
-    if len(plates) != 3:
-        raise BenchError(f"{len(plates)} capacitors have their bottom plates on vss, not 3")
     return figures
 
 

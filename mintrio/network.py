@@ -5,7 +5,7 @@ import numpy as np
 from scipy.sparse import coo_matrix
 from scipy.sparse.csgraph import connected_components
 
-from .spice import MOS_MODELS, SimulationError, base_net as base, spice_number, subcircuits
+from .spice import MOS_MODELS, SimulationError, base_net as base, spice_number, subcircuits, words
 
 CAPACITOR = "cap_cmim"
 LEAD = "rppd"
@@ -43,23 +43,23 @@ def read_flat(path, cell):
         raise NetworkError(f"{path} holds no {cell} cell")
     resistors, devices = [], []
     for line in cells[cell][1:-1]:
-        words = re.sub(r"\s*=\s*", "=", line.lower()).split()
-        kind = words[0][0]
+        parts = words(line)
+        kind = parts[0][0]
         if kind == "r":
-            if len(words) < 4:
+            if len(parts) < 4:
                 raise NetworkError(f"{path}: resistor line '{line}' is garbled")
             try:
-                ohms = spice_number(words[3].removeprefix("r="))
+                ohms = spice_number(parts[3].removeprefix("r="))
             except SimulationError as error:
                 raise NetworkError(f"{path}: {error}") from None
             if ohms <= 0:
-                raise NetworkError(f"{path}: resistor {words[0]} has {ohms:g} Ohm")
-            resistors.append((words[1], words[2], ohms))
+                raise NetworkError(f"{path}: resistor {parts[0]} has {ohms:g} Ohm")
+            resistors.append((parts[1], parts[2], ohms))
         elif kind == "x":
-            positional = [word for word in words[1:] if "=" not in word]
+            positional = [word for word in parts[1:] if "=" not in word]
             if len(positional) < 2:
                 raise NetworkError(f"{path}: device line '{line}' is garbled")
-            devices.append(Device(words[0], tuple(positional[:-1]), positional[-1]))
+            devices.append(Device(parts[0], tuple(positional[:-1]), positional[-1]))
     if not devices:
         raise NetworkError(f"the {cell} cell of {path} holds no device")
     return Flat(tuple(resistors), tuple(devices))
@@ -207,6 +207,19 @@ def sense_paths(flat, net):
         for name, gates in sorted(sense.items()):
             paths.append(Path(mean(voltages, gates) - reference, output, name))
     return sorted(paths, key=lambda path: -abs(path.ohms))
+
+
+def capacitor_numbers(flat):
+    """Top-plate net -> capacitor: n1 is C1's and n2 is C2's, and C3's is the net that the lead
+    resistor joins to n3."""
+    numbers = {"n1": 1, "n2": 2}
+    for device in flat.devices:
+        ends = [base(node) for node in device.nodes[:2]]
+        if device.model == LEAD and "n3" in ends:
+            numbers[next((end for end in ends if end != "n3"), "n3")] = 3
+    if 3 not in numbers.values():
+        raise NetworkError("no lead resistor joins n3 to C3")
+    return numbers
 
 
 def plate_paths(flat, supply="vss"):

@@ -252,6 +252,11 @@ def spice_number(text):
     return float(match[1]) * SUFFIXES.get(match[2], 1.0)
 
 
+def words(line):
+    """The lowercase words of a netlist line, with NAME=VALUE kept as one word."""
+    return re.sub(r"\s*=\s*", "=", line.lower()).split()
+
+
 def logical_lines(path, seen):
     path = Path(path).resolve()
     if path in seen:
@@ -317,15 +322,15 @@ def read_definitions(paths):
     """Map every subcircuit name to (ports, instances), each instance as (name, nodes, model)."""
     definitions = {}
     for name, lines in subcircuits(paths).items():
-        header, *body, _ = (re.sub(r"\s*=\s*", "=", line.lower()).split() for line in lines)
+        header, *body, _ = (words(line) for line in lines)
         instances = []
-        for words in body:
-            if not words[0].startswith("x"):
+        for parts in body:
+            if not parts[0].startswith("x"):
                 continue
-            positional = [word for word in words[1:] if "=" not in word]
+            positional = [word for word in parts[1:] if "=" not in word]
             if not positional:
-                raise SimulationError(f"instance {words[0]} in {name} names no subcircuit")
-            instances.append((words[0], positional[:-1], positional[-1]))
+                raise SimulationError(f"instance {parts[0]} in {name} names no subcircuit")
+            instances.append((parts[0], positional[:-1], positional[-1]))
         definitions[name] = ([word for word in header[2:] if "=" not in word], instances)
     return definitions
 
@@ -366,11 +371,11 @@ def element_nodes(lines):
     """Every node of a subcircuit's elements (R, C, L and X lines), from its logical lines."""
     nodes = set()
     for line in lines[1:-1]:
-        words = re.sub(r"\s*=\s*", "=", line.lower()).split()
-        if words[0][0] in "rcl":
-            nodes.update(words[1:3])
-        elif words[0][0] == "x":
-            nodes.update([word for word in words[1:] if "=" not in word][:-1])
+        parts = words(line)
+        if parts[0][0] in "rcl":
+            nodes.update(parts[1:3])
+        elif parts[0][0] == "x":
+            nodes.update([word for word in parts[1:] if "=" not in word][:-1])
     return nodes
 
 

@@ -123,6 +123,12 @@ def test_worst_plates_under_c1(tmp_path):
     assert figures["plates_capacitor"] == 1
 
 
+def test_capacitor_beyond_the_three_fails(tmp_path):
+    text = RC_EXTRACTED.replace("X10 xcaps_c3r vss__b3", "X10 xcaps_c4 vss__b3")
+    with pytest.raises(BenchError, match="xcaps_c4"):
+        wiring.resistance_figures(network.read_flat(write(tmp_path, text), "filter"))
+
+
 def test_net_without_its_capacitor_fails(tmp_path):
     text = RC_EXTRACTED.replace("X6 n2 vss__b2", "X6 n4 vss__b2")
     with pytest.raises(network.NetworkError, match="no capacitor on n2"):
