@@ -238,7 +238,7 @@ make setup test
 
 `cells/caparray.sch` and its symbol are typed out by `scripts/draw_caparray.py`. The other schematics are edited in xschem.
 
-`.ci/run` installs what it uses, runs `make setup test`, builds the netlists and the layouts, runs the own rule decks, runs `signoff run` on each configuration, and prints `signoff/pending`. On a clean clone of commit 9f7a5d7 with an empty HOME it took 1784 s on 8 cores (2026-12-25): 700 tests passed, and both configurations ended SIGNOFF PASS (mintrio's spec stage 1014 s, its planted faults 564 s). That is close to the half hour that CI aims at; the longest planted fault is the output-cascode fault judged on the q row (563 s).
+`.ci/run` installs what it uses, runs `make setup test`, builds the netlists and the layouts, runs the own rule decks, runs `signoff run` on each configuration, and prints `signoff/pending`. On a clean clone of commit c108877 with `../shared` beside it and an empty HOME (`CI=true`) it took 1748 s on 8 cores (2026-12-25): 701 tests passed, and both configurations ended SIGNOFF PASS (mintrio's spec stage 1114 s, its planted faults 416 s). That is close to the half hour that CI aims at.
 
 ## Layout of the project
 
