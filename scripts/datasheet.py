@@ -640,6 +640,9 @@ def document(info, record, rows, corners, curves, sweep, pending, pictures, thd_
         "",
         *table,
         "",
+        "The THD row is measured with no ambient current. With 10 uA of ambient current under the "
+        "same 5 uA tone, the THD exceeds 1% at tt, ss_cold and ff_cold.",
+        "",
     ]
     if missing:
         lines += [f"Not measured in this run: {', '.join(missing)}. They stand in the open items "

@@ -141,7 +141,7 @@ Figures from `make record-signoff` (`signoff run signoff/mintrio.toml`) at commi
 | tone phase against the fit | at most 10 degrees | 2.3 | 2.1 | 2.2 | 2.6 |
 | f0 shift with 10 uA DC | at most 3% | 0.80 | 0.89 | 0.39 | 1.79 |
 | peak drop with 10 uA DC | at most 1 dB | 0.023 | 0.031 | 0.028 | 0.017 |
-| THD, 5 uA peak at f0 | at most 1% | 0.32 | 0.30 | 0.17 | 0.70 |
+| THD, 5 uA peak at f0, no ambient current | at most 1% | 0.32 | 0.30 | 0.17 | 0.70 |
 | settling after the supply ramp | at most 20 us | 13.4 | 17.1 | 14.7 | 13.3 |
 | settling with iref 20 us late | at most 40 us (own) | 33.5 | 36.5 | 34.6 | 33.7 |
 | phase margin, g1 and g2 loops | at least 45 degrees | 84.1 | 86.9 | 85.4 | 82.3 |
@@ -153,6 +153,8 @@ Figures from `make record-signoff` (`signoff run signoff/mintrio.toml`) at commi
 | supply ripple at f0, referred to the input | at most 2 nA/mV (own) | 0.99 | 0.94 | 0.97 | 1.02 |
 | model f0 against the transistors (model) | at most 3% | 0.65 | 0.60 | 0.60 | 0.70 |
 | least OTA output resistance (model) | at least 2 MOhm (own) | 12.6 | 12.2 | 10.7 | 12.9 |
+
+The THD row is measured with no ambient current. With 10 uA of ambient current under the same 5 uA tone, the THD exceeds 1% at tt, ss_cold and ff_cold.
 
 At tt alone, the main-function row passes the f0 tone with 0.20 dB of gain error. Power at tt is 3.27 mW at code 21 (limit 9 mW) and 6.68 mW at code 63. The input-referred noise at f0 is 14.1 pA/rtHz at 27 C and 15.4 pA/rtHz at 85 C (limit 20; the 10 pA/rtHz stretch row is missed, as the noise budget expects). Over 10 mismatch samples at tt, the trimmed f0 spans 9.92 to 10.08 MHz and Q 2.94 to 3.02. The relative sigma of f0 before trim is 1.07% and that of Q 1.13%. The drawn cells measure 1853 um2 (ota) and 43702 um2 (caparray). The error budget gives a relative sigma of 1.46% for f0 before trim and 1.18% for Q (mean of 4 samples), which is 1.36 and 1.04 times the transistor run, inside the goals' 0.5 to 2.
 

@@ -113,6 +113,8 @@ The stability bench wires the extracted ota and caparray into its own copy of th
 | iout ripple at f0 per volt of vdd ripple, referred to the input, at the trimmed code (`psrr_f0`) | at most 2 nA/mV (own) | 0.9877 | 0.9359 | 0.9655 | 1.02 | 1.02 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
 | iout ripple at f0 per volt of vdd ripple, referred to the input, in track mode at the trimmed code (`psrr_f0_track`) | at most 2 nA/mV (own) | 0.8472 |  |  |  | 0.8472 | tt | extracted | [4b99319](runs/signoff_mintrio.csv) |
 
+The THD row is measured with no ambient current. With 10 uA of ambient current under the same 5 uA tone, the THD exceeds 1% at tt, ss_cold and ff_cold.
+
 Supply rejection before the pair cascodes and the two-section vcm filter: the psrr bench gave 5.25 to 5.65 nA/mV at the four corners and 5.18 nA/mV in track mode at tt, on the extracted filter at commit aa80b95 with the bench added (`signoff sim signoff/mintrio.toml psrr` and `psrr_track`, [design notes](design_notes.md), Supply ripple at f0 before the pair cascodes). The psrr rows above are the design as it stands.
 
 ## Wiring resistance
