@@ -1,7 +1,7 @@
 import os
 import sys
 
-from mintrio import bench, measure
+from mintrio import bench
 from mintrio.bench import BenchError
 from mintrio.fixture import AMBIENT
 
@@ -17,11 +17,6 @@ def corner_temp():
         return float(value)
     except ValueError:
         raise BenchError(f"SIGNOFF_TEMP is {value!r}, not a temperature") from None
-
-
-def least_tail(setup, table):
-    currents = {name: values[2] for name, values in table.items()}
-    return min(measure.tail_currents(setup.tail_devices, currents).values())
 
 
 def one_code(setup, track, temp):
@@ -56,13 +51,13 @@ def run(setup):
         "track_q": result.fit.q,
         "track_fit_error_db": result.fit.fit_error_db,
         "track_sat_margin_mv": result.margin_v * 1e3,
-        "track_tail_ua": least_tail(setup, result.op) * 1e6,
+        "track_tail_ua": bench.least_tail(setup, result.op) * 1e6,
         "track_dc_f0_shift_pct": abs(lit.f0 / result.f0 - 1) * 100,
         "track_idd_ma": result.idd * 1e3,
     })
     for code in END_CODES:
         _, table = bench.operating_point(setup, code, track=1, temp=temp)
-        figures[f"track_tail_code{code}_ua"] = least_tail(setup, table) * 1e6
+        figures[f"track_tail_code{code}_ua"] = bench.least_tail(setup, table) * 1e6
     return figures
 
 

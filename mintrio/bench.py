@@ -214,6 +214,12 @@ def operating_point(setup, code, track=0, temp=None, name=None, idc=0.0):
     return idd, table
 
 
+def least_tail(setup, table):
+    """Least of the OTA tail currents (A) in an operating point table."""
+    currents = {name: values[2] for name, values in table.items()}
+    return min(measure.tail_currents(setup.tail_devices, currents).values())
+
+
 def trimmed(setup, viout=VIOUT, track=0, temp=None):
     return search(lambda code: ac_response(setup, code, viout=viout, track=track, temp=temp),
                   target=TARGET_HZ)

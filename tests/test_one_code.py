@@ -76,6 +76,28 @@ def test_no_tail_or_a_tail_off_the_supply_fails():
         measure.tail_groups(floating, "vbn", "vss")
 
 
+class TailSetup:
+    tail_devices = measure.tail_groups(TAILS, "vbn", "vss")
+
+
+def op_table(currents):
+    return {name: (0.5, 0.2, current) for name, current in currents.items()}
+
+
+def test_least_tail_is_the_smaller_tail_in_either_order():
+    low = op_table({"n.xdut.xfilter.x1.nsg13_hv_nmos": 20e-6, "n.xdut.xfilter.x2.nsg13_hv_nmos": 20e-6,
+                    "n.xdut.xfilter.x3.nsg13_hv_nmos": 55e-6})
+    assert bench.least_tail(TailSetup, low) == pytest.approx(40e-6)
+    high = op_table({"n.xdut.xfilter.x1.nsg13_hv_nmos": 40e-6, "n.xdut.xfilter.x2.nsg13_hv_nmos": -40e-6,
+                     "n.xdut.xfilter.x3.nsg13_hv_nmos": 55e-6})
+    assert bench.least_tail(TailSetup, high) == pytest.approx(55e-6)
+
+
+def test_least_tail_without_a_finger_current_fails():
+    with pytest.raises(measure.MeasureError):
+        bench.least_tail(TailSetup, op_table({"n.xdut.xfilter.x1.nsg13_hv_nmos": 20e-6}))
+
+
 def test_mode_pins_are_driven_through_a_resistor():
     assert mode_sources() == ["Vtrack track_s 0 0", "Rtrack track_s track 1k",
                               "Vpd pd_s 0 0", "Rpd pd_s pd 1k"]
