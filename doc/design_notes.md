@@ -215,3 +215,23 @@ The first whole sign-off run after the redraw (`make record-signoff` at commit 9
 
 - The pair-cascode fault (its gates on vbnc) stopped with "the ports vss and vbn are shorted", and both entries of the output-cascode fault (XM5c's gate on out) with a response at code 21 that could not be fitted. Cause: the filter's supply landings sat at fixed heights in the OTA's frame. Both patched OTAs draw one more track in a band, which moves every rail above it, so the landing pads fell on the OTA's vbn track and other nets. Fix: `layout/filter.py` reads the rails from the OTA as drawn (the Metal2 strips across the whole cell over its tap rows, checked against its vss and vdd labels) and grows each pad to 0.24 um short of the OTA's other Metal2. Both patched copies then pass DRC and LVS of every cell (`signoff run signoff/core.toml --only drc,lvs` on each copy).
 - The startup row at ff_cold stopped with "Timestep too small" on iref_g at 7.6 us. A copy of the deck with a 10 ns largest time step ran to its end and settled at 13.3 us, but once the landings above were redrawn the same run stalled at 7.5 us with that step too, and with trapezoidal integration. A 5 ns largest step ran to its end (13.3 us), but it took each start-up run from about 40 s to 130 s, and the sign-off run's spec stage from 981 s to 1413 s (`make record-signoff` at commit 4b99319, SIGNOFF PASS, faults 571 s), past the half hour of CI. The waveforms of that run show vbnc and vbpc stepping by 10 to 30 mV within a few ns near 7.5 us, as the bias comes up while the bench's reference mirror follows the supply ramp; the bench's iref pin had nothing on it but the mirror's drain. Fix: the deck puts 2 pF on the iref pin for its pad and wiring, at the default step. Copies at ff_cold with 1 pF and 2 pF ran to their ends in 37 s and settled at 13.4 and 13.5 us. With 1 pF the planted start-up fault's startup_iref_late run at ff_cold stalled at 46.9 us, which voids the fault's judgement; with 2 pF all twelve start-up runs of the design pass at the four corners (13.5 to 17.1 us for startup, 33.8 to 36.7 us for startup_iref_late, `signoff sim signoff/mintrio.toml startup` at each corner), and the faulted copy's startup_iref_late reads 53.3, 80, 42.9 and 45.9 us at ff_cold, ss_cold, ss_hot and tt, against 40. The faulted copy's plain startup run at ff_cold still stalls at 10.2 us; the fault is judged on startup_iref_late alone.
+
+## Tails under the 60 uA floor at code 0
+
+With track = 0 the least tail at code 0 was 55.3 uA at tt against the specification's floor of 60 uA, and the tails at codes 21 and 63 were 113.7 and 232.5 uA (own rows `tail_code0`, `tail_code21` and `tail_code63`, `signoff sim signoff/mintrio.toml trim --corner tt` at commit 3ec16f0). Operating points of the whole IP on the extracted filter, run by hand with one bias change at a time, split the loss at tt and code 0 into three steps, each a diode whose copies sat at another drain voltage:
+
+- The DAC gave 14.63 uA instead of 15 uA (-2.5%). The reference units sat at their own Vgs (0.84 V) and the DAC's units at 0.34 V under their cascodes.
+- MB's copy of itail was 1.8% low. The diode MI sat at 0.95 V source-drain and its copies at 0.31 V under their cascodes on vbpc.
+- Each tail carried 3.85 times MNB's current instead of 4. MNB sat at 0.84 V and the tails' drains at 0.32 V.
+
+The drain voltages of the copies rise with the code, so every step was largest at code 0.
+
+- Fix: each diode is held at its copies' drain voltage. MNB sits under MNBc, a replica of half a pair device with its gate on vcm, so its drain follows the tails' drains (0.296 V against 0.289 V at ss_cold and code 0). MI sits under MIc, a cascode on vbpc as each copy has. The 14 reference units sit under MRc, a cascode on vrnc at the density of the DAC's cascodes. The hand runs then gave 60.06 to 60.29 uA at code 0, 120.2 to 120.5 uA at code 21 and 240.3 to 240.9 uA at code 63 over the four corners.
+- f0 at code 21 rose by about 4% with the current, so the trim moved from code 20 to 17 at tt and from 8 to 5 at ff_cold, still at least 4 codes from the end (`signoff sim` of trim at tt and ff_cold). f0 before trim at tt is now 6.6% high, against 2.6%.
+- The first operating point of the trim bench then failed for 2 of 10 mismatch samples at ff_cold, with gmin stepping, source stepping and the transient start each stopped, the last on the bench's iref_g. The bias as it was needed the transient start for one of the two. Which new device tipped a case changed from sample to sample, and 1 TOhm shunts on the eight bias lines alone made every case converge. Fix: the command benches run with `rshunt=1e12`, which moved the AC response of a case that converged either way by under 1e-4.
+- With MRc the node ir has no path while vrnc is at zero, so as iref arrives after a supply ramp it rises and the bias comes up without its start-up. The planted fault with MS1's gate on vss then passed `startup_iref_late` (34.1 to 37.7 us against 40 at tt, ss_cold and ss_hot). After power-down the faulted bias stays off at every corner, so the fault is now judged on `pd_wake`. The faulted copy's pd run at ff_cold first stalled on iref_g; the pd deck now has the bench reference's 10 pF gate capacitor and 2 pF on each iref pin, as the start-up deck has.
+
+Two other ways of holding the DAC's units at the reference's drain voltage were tried by hand and left out:
+
+- vrnc from a diode-connected cascode in series with the reference units on the iref path: the iref pin then sits near 1.9 V at ss_cold, the bench's reference mirror leaves saturation, and the least tail fell to 47.9 uA at code 0 there.
+- vrnc from a replica stack fed by four reference units through a PMOS mirror, in place of the copy of itail: the tails were 60.01 to 60.18 uA at code 0, but the bias then also came back from power-down without its start-up, so the planted start-up fault changed no row at ss_cold and ff_cold.
