@@ -13,11 +13,6 @@ Iiref iref_g 0 PWL(0 0 10u 10u)
 XMirefd iref_g iref_g vbench vbench sg13_hv_pmos w=4u l=4u
 XMiref0 iref0 iref_g vbench vbench sg13_hv_pmos w=4u l=4u
 XMiref1 iref1 iref_g vbench vbench sg13_hv_pmos w=4u l=4u
-* the bench reference's gate capacitor and the iref pins' pads and wiring, as in the start-up
-* deck; without them the ff_cold run stalled on iref_g with a timestep too small after pd fell
-Ciref iref_g vbench 10p
-Ciref_pin0 iref0 0 2p
-Ciref_pin1 iref1 0 2p
 
 * TRIM CODE 21
 * from the bench supply, so that the pins' currents stay out of the IP's own

@@ -59,16 +59,12 @@ light can't pull it below
 ground, about 0.5 kOhm} 2680 3476 0 0 0.25 0.25 {layer=8}
 T {diode for the trimmed current,
 same unit as every itail copy} 270 -24 0 1 0.25 0.25 {layer=8}
-T {cascode on vbpc, holds MI at
-the copies' drain voltage} 270 136 0 1 0.25 0.25 {layer=8}
 T {1:1 copy of itail,
 long for mirror matching} 1030 -24 0 0 0.25 0.25 {layer=8}
 T {cascode on vbpc,
 same as the OTA cascode} 1030 136 0 0 0.25 0.25 {layer=8}
-T {replica of half a pair device at
-itail, holds MNB at the tails' drain} 1030 296 0 0 0.25 0.25 {layer=8}
 T {a quarter of the OTA tail,
-so every tail carries 4 x itail} 1030 456 0 0 0.25 0.25 {layer=8}
+so every tail carries 4 x itail} 1030 296 0 0 0.25 0.25 {layer=8}
 T {1:1 copy of itail,
 long for mirror matching} 1530 -24 0 0 0.25 0.25 {layer=8}
 T {cascode on vbpc,
@@ -108,9 +104,6 @@ and long to draw little current} 1150 1296 0 1 0.25 0.25 {layer=8}
 T {14 units at iref = 10 uA give
 0.71 uA per DAC unit, so the
 21-unit base sets the 60 uA tail} 1850 1296 0 0 0.25 0.25 {layer=8}
-T {cascode on vrnc, the DAC's own
-cascode at 14 units, holds the
-units at the DAC's drain voltage} 1850 1180 0 0 0.25 0.25 {layer=8}
 T {replica of the DAC switches,
 2u per unit for 14 units} 1850 1456 0 0 0.25 0.25 {layer=8}
 T {about 10 kOhm in series with
@@ -148,13 +141,12 @@ against the cascodes' overlap} 3260 366 0 0 0.25 0.25 {layer=8}
 T {pair cascode line off} 3000 3476 0 0 0.25 0.25 {layer=8}
 N 340 0 380 0 {lab=vdd}
 N 380 -100 380 -30 {lab=vdd}
-N 380 30 380 130 {lab=pi}
-N 380 190 380 240 {lab=itail}
-N 320 240 380 240 {lab=itail}
+N 380 30 380 60 {lab=itail}
+N 380 60 380 120 {lab=itail}
+N 320 120 380 120 {lab=itail}
 N 420 0 440 0 {lab=itail}
 N 440 0 440 60 {lab=itail}
-N 340 160 380 160 {lab=vdd}
-N 420 160 480 160 {lab=vbpc}
+N 380 60 440 60 {lab=itail}
 N 920 0 960 0 {lab=vdd}
 N 920 160 960 160 {lab=vdd}
 N 920 320 960 320 {lab=vss}
@@ -163,14 +155,11 @@ N 920 30 920 130 {lab=pb}
 N 920 190 920 220 {lab=vbn}
 N 920 220 920 260 {lab=vbn}
 N 920 260 920 290 {lab=vbn}
-N 920 350 920 450 {lab=nb}
-N 920 510 920 580 {lab=vss}
-N 920 480 960 480 {lab=vss}
+N 920 350 920 580 {lab=vss}
 N 920 220 980 220 {lab=vbn}
-N 860 320 880 320 {lab=vcm}
-N 840 260 840 480 {lab=vbn}
-N 840 480 880 480 {lab=vbn}
-N 840 260 920 260 {lab=vbn}
+N 860 320 880 320 {lab=vbn}
+N 860 260 860 320 {lab=vbn}
+N 860 260 920 260 {lab=vbn}
 N 800 160 880 160 {lab=vbpc}
 N 1420 0 1460 0 {lab=vdd}
 N 1420 160 1460 160 {lab=vdd}
@@ -268,11 +257,11 @@ N 1740 1480 1780 1480 {lab=vss}
 N 1680 1480 1700 1480 {lab=vdd}
 N 1650 1320 1700 1320 {lab=ir}
 N 1650 1260 1650 1320 {lab=ir}
+N 1650 1260 1740 1260 {lab=ir}
 N 1300 1320 1650 1320 {lab=ir}
 N 1740 1090 1740 1160 {lab=ir}
-N 1680 1190 1700 1190 {lab=vrnc}
-N 1740 1190 1780 1190 {lab=vss}
-N 1740 1220 1740 1290 {lab=rd}
+N 1740 1160 1740 1260 {lab=ir}
+N 1740 1260 1740 1290 {lab=ir}
 N 1680 1090 1740 1090 {lab=ir}
 N 1740 1350 1740 1450 {lab=sr}
 N 1740 1510 1740 1580 {lab=vss}
@@ -350,19 +339,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 160 0 1 {name=MIc
-l=0.6u
-w=24u
-ng=8
-m=1
-model=sg13_hv_pmos
-spiceprefix=X
-}
 C {devices/lab_pin.sym} 340 0 0 0 {name=p1 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 340 160 0 0 {name=p403 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 480 160 0 1 {name=p404 sig_type=std_logic lab=vbpc}
-C {devices/lab_pin.sym} 440 60 0 1 {name=p405 sig_type=std_logic lab=itail}
-C {devices/lab_pin.sym} 380 100 0 0 {name=p406 sig_type=std_logic lab=pi}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MB
 l=1.2u
 w=12u
@@ -379,15 +356,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 320 0 0 {name=MNBc
-l=0.5u
-w=26u
-ng=4
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 480 0 0 {name=MNB
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 320 0 0 {name=MNB
 l=2u
 w=10u
 ng=1
@@ -398,9 +367,6 @@ spiceprefix=X
 C {devices/lab_pin.sym} 960 0 0 1 {name=p3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 960 160 0 1 {name=p4 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 960 320 0 1 {name=p5 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 960 480 0 1 {name=p400 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 860 320 0 0 {name=p401 sig_type=std_logic lab=vcm}
-C {devices/lab_pin.sym} 920 420 0 1 {name=p402 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 920 100 0 1 {name=p6 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 800 160 0 0 {name=p8 sig_type=std_logic lab=vbpc}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 0 0 0 {name=MC
@@ -552,14 +518,6 @@ C {devices/lab_pin.sym} 1300 1160 0 1 {name=p41 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1220 1320 0 0 {name=p42 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1260 1090 0 1 {name=p43 sig_type=std_logic lab=itail}
 C {devices/lab_pin.sym} 1260 1240 0 1 {name=p44 sig_type=std_logic lab=s1}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1720 1190 0 0 {name=MRc
-l=1u
-w=14u
-ng=1
-m=1
-model=sg13_hv_nmos
-spiceprefix=X
-}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1720 1320 0 0 {name=MR[13:0]
 l=4u
 w=1u
@@ -577,10 +535,6 @@ model=sg13_hv_nmos
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1780 1320 0 1 {name=p45 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1780 1190 0 1 {name=p407 sig_type=std_logic lab=vss}
-C {devices/lab_pin.sym} 1680 1190 0 0 {name=p408 sig_type=std_logic lab=vrnc}
-C {devices/lab_pin.sym} 1650 1260 0 0 {name=p409 sig_type=std_logic lab=ir}
-C {devices/lab_pin.sym} 1740 1260 0 1 {name=p410 sig_type=std_logic lab=rd}
 C {devices/lab_pin.sym} 1780 1480 0 1 {name=p46 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1680 1480 0 0 {name=p47 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1740 1420 0 1 {name=p49 sig_type=std_logic lab=sr}
@@ -653,7 +607,7 @@ C {devices/lab_wire.sym} 3080 1220 0 1 {name=p59 sig_type=std_logic lab=vraw}
 C {devices/lab_pin.sym} 740 900 0 0 {name=p61 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 1580 0 0 {name=p62 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1680 1090 0 0 {name=p48 sig_type=std_logic lab=ir}
-C {devices/iopin.sym} 320 240 0 1 {name=p2 lab=itail}
+C {devices/iopin.sym} 320 120 0 1 {name=p2 lab=itail}
 C {devices/opin.sym} 2200 1300 0 0 {name=p50 lab=vrn}
 C {devices/opin.sym} 1980 220 0 0 {name=p23 lab=vrnc}
 C {devices/opin.sym} 980 220 0 0 {name=p7 lab=vbn}

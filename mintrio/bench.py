@@ -15,10 +15,7 @@ from .spice import SimulationError
 ROOT = Path(__file__).resolve().parents[1]
 LEVELS = (ROOT / "spice" / "mintrio.spice",)
 SUPPLIES = ("vdd", "vss")
-# rshunt puts 1 TOhm from every node to ground, a few pA at most. Without it the operating point
-# of the whole IP failed to converge for some mismatch samples at ff_cold, by gmin stepping, source
-# stepping and the transient start alike.
-OPTIONS = ".options reltol=1e-4 method=gear rshunt=1e12"
+OPTIONS = ".options reltol=1e-4 method=gear"
 
 # AC sweep: 100 points a decade from 1 MHz, so 1 MHz is a point of the sweep
 AC_POINTS = 100

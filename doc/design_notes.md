@@ -218,20 +218,17 @@ The first whole sign-off run after the redraw (`make record-signoff` at commit 9
 
 ## Tails under the 60 uA floor at code 0
 
-With track = 0 the least tail at code 0 was 55.3 uA at tt against the specification's floor of 60 uA, and the tails at codes 21 and 63 were 113.7 and 232.5 uA (own rows `tail_code0`, `tail_code21` and `tail_code63`, `signoff sim signoff/mintrio.toml trim --corner tt` at commit 3ec16f0). Operating points of the whole IP on the extracted filter, run by hand with one bias change at a time, split the loss at tt and code 0 into three steps, each a diode whose copies sat at another drain voltage:
+With track = 0 the least tail at code 0 is 55.3 uA at tt against the specification's floor of 60 uA, and the tails at codes 21 and 63 are 113.7 and 232.5 uA (own rows `tail_code0`, `tail_code21` and `tail_code63`, `signoff sim signoff/mintrio.toml trim --corner tt` at commit 3ec16f0). Operating points of the whole IP on the extracted filter, run by hand with one bias change at a time, split the loss at tt and code 0 into three steps, each a diode whose copies sit at another drain voltage:
 
-- The DAC gave 14.63 uA instead of 15 uA (-2.5%). The reference units sat at their own Vgs (0.84 V) and the DAC's units at 0.34 V under their cascodes.
-- MB's copy of itail was 1.8% low. The diode MI sat at 0.95 V source-drain and its copies at 0.31 V under their cascodes on vbpc.
-- Each tail carried 3.85 times MNB's current instead of 4. MNB sat at 0.84 V and the tails' drains at 0.32 V.
+- The DAC gives 14.63 uA instead of 15 uA (-2.5%). The reference units sit at their own Vgs (0.84 V) and the DAC's units at 0.34 V under their cascodes.
+- MB's copy of itail is 1.8% low. The diode MI sits at 0.95 V source-drain and its copies at 0.31 V under their cascodes on vbpc.
+- Each tail carries 3.85 times MNB's current instead of 4. MNB sits at 0.84 V and the tails' drains at 0.32 V.
 
-The drain voltages of the copies rise with the code, so every step was largest at code 0.
+The copies' drain voltages rise with the code, so every step is largest at code 0. The row stays in `signoff/pending`: three ways of holding the diodes at their copies' drain voltages reached 60 uA, and each broke rows that pass with the bias as it is.
 
-- Fix: each diode is held at its copies' drain voltage. MNB sits under MNBc, a replica of half a pair device with its gate on vcm, so its drain follows the tails' drains (0.296 V against 0.289 V at ss_cold and code 0). MI sits under MIc, a cascode on vbpc as each copy has. The 14 reference units sit under MRc, a cascode on vrnc at the density of the DAC's cascodes. The hand runs then gave 60.06 to 60.29 uA at code 0, 120.2 to 120.5 uA at code 21 and 240.3 to 240.9 uA at code 63 over the four corners.
-- f0 at code 21 rose by about 4% with the current, so the trim moved from code 20 to 17 at tt and from 8 to 5 at ff_cold, still at least 4 codes from the end (`signoff sim` of trim at tt and ff_cold). f0 before trim at tt is now 6.6% high, against 2.6%.
-- The first operating point of the trim bench then failed for 2 of 10 mismatch samples at ff_cold, with gmin stepping, source stepping and the transient start each stopped, the last on the bench's iref_g. The bias as it was needed the transient start for one of the two. Which new device tipped a case changed from sample to sample, and 1 TOhm shunts on the eight bias lines alone made every case converge. Fix: the command benches run with `rshunt=1e12`, which moved the AC response of a case that converged either way by under 1e-4.
-- With MRc the node ir has no path while vrnc is at zero, so as iref arrives after a supply ramp it rises and the bias comes up without its start-up. The planted fault with MS1's gate on vss then passed `startup_iref_late` (34.1 to 37.7 us against 40 at tt, ss_cold and ss_hot). After power-down the faulted bias stays off at every corner, so the fault is now judged on `pd_wake`. The faulted copy's pd run at ff_cold first stalled on iref_g; the pd deck now has the bench reference's 10 pF gate capacitor and 2 pF on each iref pin, as the start-up deck has.
+- Attempt 1 (commit c24e00d, `make record-signoff`, SIGNOFF FAIL): MNB under MNBc, a replica of half a pair device with its gate on vcm, MI under a cascode on vbpc, and the 14 reference units under a cascode on vrnc. The trim bench gave 60.06 to 60.29 uA at code 0, 120.2 to 120.5 uA at code 21 and 240.3 to 240.9 uA at code 63, with the trim at codes 17, 16, 32 and 5 at tt, ss_cold, ss_hot and ff_cold. The run's startup and track_startup rows at tt stopped with "Timestep too small" on iref_g (vcm rises through its RC filter after itail, so vbn overshot to 2.1 V and vbpc fell to 0.07 V during the ramp). With the reference cascode, ir has no path while vrnc is at zero, so iref lifts the pin and the bias comes up without its start-up: the planted fault with MS1's gate on vss passed startup_iref_late (34.1 to 37.7 us against 40). The first operating point also failed for 2 of 10 mismatch samples at ff_cold until `rshunt=1e12` was added.
+- Attempt 2 (`signoff sim` of startup and pd on a copy): the same with MNBc's gate on vraw, ahead of the vcm filter. The start-up runs then passed at the four corners (13.2 to 16.6 us), but the pd runs at tt and ff_cold stopped on iref_g about 1.8 us after pd fell, with the bias already settled, and a bypass across the reference cascode while the start-up acts (a 1u/1u NMOS on sense) left the track-mode start-up run at tt stopped the same way.
+- Attempt 3 (`signoff sim` of startup and pd on a copy): vrnc from a replica stack of a unit-density cascode over four reference units, fed by four units on vrn through a PMOS mirror, in place of the copy of itail. The tails were 60.01 to 60.18 uA at code 0, but the bias then came up from both a supply ramp and power-down without its start-up, so neither planted start-up fault changed a row at ss_cold or ff_cold, and the pd run at ff_cold stopped on iref_g.
+- A diode-connected cascode in series with the reference units on the iref path was also tried: the iref pin then sits near 1.9 V at ss_cold, the bench's reference mirror leaves saturation, and the least tail fell to 47.9 uA there.
 
-Two other ways of holding the DAC's units at the reference's drain voltage were tried by hand and left out:
-
-- vrnc from a diode-connected cascode in series with the reference units on the iref path: the iref pin then sits near 1.9 V at ss_cold, the bench's reference mirror leaves saturation, and the least tail fell to 47.9 uA at code 0 there.
-- vrnc from a replica stack fed by four reference units through a PMOS mirror, in place of the copy of itail: the tails were 60.01 to 60.18 uA at code 0, but the bias then also came back from power-down without its start-up, so the planted start-up fault changed no row at ss_cold and ff_cold.
+The fix at the cause stays the first attempt's three cascodes; what is left is a start-up and power-down sequence that keeps the reference node on a path while vrnc is absent, and benches that run the new sequence to their ends.
