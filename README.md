@@ -2,7 +2,7 @@
 
 Mintrio is a current-mode third-order band-pass filter for a modulated-light sensor, built at transistor level in IHP SG13G2 with sg13_hv MOS and cap_cmim. It takes a photodiode current, passes its 10 MHz modulation with Q = 3 and rejects ambient light. It runs from 3.0 to 3.6 V over -40 to 85 C.
 
-The filter is the BP3 structure of a dual-output OTA in the two-admittance configuration. Four identical OTAs with g = 0.4 mS and a 9:3:1 capacitor array of 17.6 um MIM units (36, 12 and 4 units, about 17, 5.7 and 1.9 pF) form a parallel resonator on the input node n1 (C1, the OTA resistor g2 and the simulated inductor g3, C3, g4) and a follower g1 onto C2, whose extra output is iout. A 6-bit DAC trims every tail current from 60 to 240 uA, and so every gm, to set f0.
+The filter is the BP3 structure of a dual-output OTA in the two-admittance configuration. Four identical OTAs with g = 0.4 mS and a 9:3:1 capacitor array of 17.6 um MIM units (36, 12 and 4 units, about 17, 5.7 and 1.9 pF) form a parallel resonator on the input node n1 (C1, the OTA resistor g2 and the simulated inductor g3, C3, g4) and a follower g1 onto C2, whose extra output is iout. A 6-bit DAC trims every tail current, and so every gm, to set f0. With track = 0 the least tail is 54.1 to 55.8 uA at code 0, 111.7 to 114.4 uA at code 21 and 229.3 to 233.9 uA at code 63 over the four corners (`signoff sim signoff/mintrio.toml trim` at commit c8eb4bf), against the specification's 60 to 240 uA, so code 0 misses the 60 uA floor (see Results).
 
 ```
              +------------------------------------------------------+
@@ -201,7 +201,7 @@ The pair cascodes took the overlap of the pair gates off the nodes that follow v
 
 The drawn filter's n3 carries 27.3 fF of extracted wiring, against its 50 fF budget (own row n3_wiring of `signoff/core.toml`, `signoff run signoff/core.toml` at commit 4b99319, SIGNOFF PASS). That run's rows on the filter extracted with resistance are in the layout section (Wiring budgets).
 
-Every row and goal of `signoff/mintrio.toml` in the recorded run is met, and its five planted faults are caught. `signoff/pending` holds the own rule decks' row, which runs through `make rules` because signoff does not take `[decks] own` in a configuration of kind analog, and the specification's later work that is not built yet: the programmable Q and the two-output BP3* variant.
+Every row and goal of `signoff/mintrio.toml` in the recorded run is met, and its five planted faults are caught. The own row tail_code0, added after that run, is not met: with track = 0 the least tail at code 0 is 54.1 uA at ss_cold and 55.3 uA at tt against the specification's floor of 60 uA (`signoff sim signoff/mintrio.toml trim` at commit c8eb4bf). Each tail carries about 3.85 times itail instead of 4, and the DAC gives 14.6 uA instead of 15 uA at code 0, because each diode of the tail chain sits at another drain voltage than its copies. Three attempts at that cause reached 60 uA but broke the start-up and power-down runs, so the row stands in `signoff/pending` and the design notes keep the attempts. No trimmed code lies near code 0 at any corner. `signoff/pending` also holds the own rule decks' row, which runs through `make rules` because signoff does not take `[decks] own` in a configuration of kind analog, and the specification's later work that is not built yet: the programmable Q and the two-output BP3* variant.
 
 ## Building and sign-off
 

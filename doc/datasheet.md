@@ -4,7 +4,7 @@
 
 Mintrio is a current-mode third-order band-pass filter for a modulated-light sensor, built at transistor level in IHP SG13G2 with sg13_hv MOS and cap_cmim capacitors. It takes a photodiode current, passes its 10 MHz modulation with Q = 3 and rejects ambient light. It runs from 3.0 to 3.6 V over -40 to 85 C.
 
-The filter is the BP3 structure of a dual-output OTA in the two-admittance configuration. Four identical OTAs (g1 to g4) and a 9:3:1 array of MIM units (36, 12 and 4 units for C1, C2 and C3) form a parallel resonator on the input node n1 and a follower g1 onto C2, whose extra output is iout. A 6-bit DAC trims the tail current of every OTA from 60 to 240 uA, and so every gm, to set f0.
+The filter is the BP3 structure of a dual-output OTA in the two-admittance configuration. Four identical OTAs (g1 to g4) and a 9:3:1 array of MIM units (36, 12 and 4 units for C1, C2 and C3) form a parallel resonator on the input node n1 and a follower g1 onto C2, whose extra output is iout. A 6-bit DAC trims the tail current of every OTA, and so every gm, to set f0. With track = 0 the least tail is 54.1 to 55.8 uA at code 0 and 229.3 to 233.9 uA at code 63 over the four corners (`signoff sim signoff/mintrio.toml trim` at commit c8eb4bf), against the specification's 60 to 240 uA, so code 0 misses the 60 uA floor.
 
 ## Block diagram
 
@@ -96,6 +96,9 @@ The stability bench wires the extracted ota and caparray into its own copy of th
 | Q at the trimmed code with iout held at 2.0 V (`q_iout_high`) | 2.55 to 3.45 (own) | 2.996 | 2.763 | 2.786 | 3.241 | 3.241 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
 | least saturation margin of the iout branch with iout held at 1.3 V (`sat_margin_iout_low`) | at least 50 mV (own) | 134.4 | 121.6 | 182.8 | 94.63 | 94.63 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
 | least saturation margin of the iout branch with iout held at 2.0 V (`sat_margin_iout_high`) | at least 50 mV (own) | 132.4 | 119.6 | 179.5 | 97.69 | 97.69 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| least OTA tail at code 0, track = 0 (`tail_code0`) | at least 60 uA (own) |  |  |  |  | not measured |  | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| least OTA tail at code 21, track = 0 (`tail_code21`) | reported in uA (own, stretch) |  |  |  |  | not measured |  | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| least OTA tail at code 63, track = 0 (`tail_code63`) | reported in uA (own, stretch) |  |  |  |  | not measured |  | extracted | [4b99319](runs/signoff_mintrio.csv) |
 | least output resistance of out and outx of one OTA at 10 MHz and the trimmed code, each output at its level in the filter (`model_rout`) | at least 2 MOhm (own) | 12.58 | 12.2 | 10.66 | 12.87 | 10.66 | ss_hot | model | [4b99319](runs/signoff_mintrio.csv) |
 | bias settled within 20 us of iref arriving 20 us after the supply ramp began (`startup_iref_late`) | at most 40 us (own) | 33.54 | 36.47 | 34.64 | 33.71 | 36.47 | ss_cold iref_delay=20u | extracted | [4b99319](runs/signoff_mintrio.csv) |
 | largest loop gain of the self-biased vbn-vbpc loop in bias, at codes 0, 21 and 63 (`bias_loop_gain`) | at most -6 dB (own) | -30.68 | -31.3 | -29.83 | -31.37 | -29.83 | ss_hot | extracted | [4b99319](runs/signoff_mintrio.csv) |
@@ -114,6 +117,8 @@ The stability bench wires the extracted ota and caparray into its own copy of th
 | iout ripple at f0 per volt of vdd ripple, referred to the input, in track mode at the trimmed code (`psrr_f0_track`) | at most 2 nA/mV (own) | 0.8472 |  |  |  | 0.8472 | tt | extracted | [4b99319](runs/signoff_mintrio.csv) |
 
 The THD row is measured with no ambient current. With 10 uA of ambient current under the same 5 uA tone, the THD exceeds 1% at tt, ss_cold and ff_cold.
+
+Not measured in this run: tail_code0, tail_code21, tail_code63. Those that are not met stand in the open items below.
 
 Supply rejection before the pair cascodes and the two-section vcm filter: the psrr bench gave 5.25 to 5.65 nA/mV at the four corners and 5.18 nA/mV in track mode at tt, on the extracted filter at commit aa80b95 with the bench added (`signoff sim signoff/mintrio.toml psrr` and `psrr_track`, [design notes](design_notes.md), Supply ripple at f0 before the pair cascodes). The psrr rows above are the design as it stands.
 
@@ -219,3 +224,4 @@ Every row of the pending list (`signoff/pending`) stands open, with its reason.
 | `own-rules` | tool: signoff refuses [decks] own in a kind analog configuration ("unknown setting decks"), so rules/lu_b.drc and rules/wide_space.drc run on every drawn cell through `make rules` in .ci/run instead of as own/NAME/RULE items of signoff/core.toml |
 | `programmable-q` | later work of the specification, not built yet: Q is set by the fixed ratio of the OTAs and the capacitors, and no pin programs it |
 | `bp3-star` | later work of the specification, not built yet: the two-output BP3* variant has no schematic, layout or bench |
+| `mintrio:spec:tail_code0` | least OTA tail at code 0 with track = 0 is 54.1 uA at ss_cold (55.3 at tt, 54.1 to 55.8 over the corners), under the specification's 60 uA floor, because each diode of the tail chain sits at another drain voltage than its copies. Three attempts at the cause reached 60 uA but broke the start-up and power-down runs (doc/design_notes.md, Tails under the 60 uA floor at code 0) |
