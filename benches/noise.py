@@ -27,7 +27,7 @@ def input_noise(setup, code, f0, track=0, temp=None):
         f"print all > {name}.txt",
     ])
     text = setup.deck(f"Mintrio noise at code {code}",
-                      fixture(code, ac=1.0, track=track), control, temp=temp)
+                      fixture(code, ac=1.0, track=track), control, temp=temp, klu=False)
     log = spice.run(setup.folder, name, text, outputs=(f"{name}.txt",))
     if temp is not None:
         bench.temperature_check(log, temp, name)

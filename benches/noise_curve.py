@@ -14,7 +14,8 @@ def noise_deck(setup, code, analysis, output):
         "set filetype=ascii",
         f"write {output} inoise_spectrum",
     ])
-    return setup.deck(f"Mintrio noise spectrum at code {code}", fixture(code, ac=1.0), control)
+    return setup.deck(f"Mintrio noise spectrum at code {code}", fixture(code, ac=1.0), control,
+                      klu=False)
 
 
 def spectrum(path):

@@ -31,14 +31,14 @@ def run(setup):
     # headroom at the top code, and with the ambient light at the trimmed code
     _, top = bench.operating_point(setup, TOP_CODE)
     figures["sat_margin_top_mv"] = measure.saturation_margin(top)[0] * 1e3
+    _, lit = bench.operating_point(setup, result.code, idc=AMBIENT)
+    figures["sat_margin_ambient_mv"] = measure.saturation_margin(lit)[0] * 1e3
 
     # tails at both ends of the range and at the nominal code
     _, floor = bench.operating_point(setup, 0)
     figures["tail_code0_ua"] = bench.least_tail(setup, floor) * 1e6
     figures[f"tail_code{NOMINAL_CODE}_ua"] = bench.least_tail(setup, result.runs[NOMINAL_CODE].op) * 1e6
     figures[f"tail_code{TOP_CODE}_ua"] = bench.least_tail(setup, top) * 1e6
-    _, lit = bench.operating_point(setup, result.code, idc=AMBIENT)
-    figures["sat_margin_ambient_mv"] = measure.saturation_margin(lit)[0] * 1e3
 
     # iout held at both ends of its range, at the same code
     for end, viout in zip(("low", "high"), VIOUT_RANGE):

@@ -16,6 +16,9 @@ ROOT = Path(__file__).resolve().parents[1]
 LEVELS = (ROOT / "spice" / "mintrio.spice",)
 SUPPLIES = ("vdd", "vss")
 OPTIONS = ".options reltol=1e-4 method=gear"
+# KLU solves the whole IP about a fifth faster than the default solver, and found every operating
+# point that the default solver needed its transient start for, but it breaks .noise.
+KLU = " klu"
 
 # AC sweep: 100 points a decade from 1 MHz, so 1 MHz is a point of the sweep
 AC_POINTS = 100
@@ -54,13 +57,15 @@ class Setup:
                 raise BenchError(f"{name} names a missing file {values[name]}")
         return cls(folder, values["SIGNOFF_HEADER"], values["SIGNOFF_NETLIST"])
 
-    def deck(self, title, body, control, temp=None):
-        """A deck under the sign-off header; TEMP, when given, overrides the corner's temperature."""
+    def deck(self, title, body, control, temp=None, klu=True):
+        """A deck under the sign-off header; TEMP, when given, overrides the corner's temperature.
+        A deck with a .noise analysis needs klu=False."""
         lines = [title, f".include {self.header}", f".include {self.netlist}"]
         lines += [f".include {level}" for level in LEVELS]
         if temp is not None:
             lines.append(f".temp {temp:g}")
-        lines += ["", body, OPTIONS, "", ".control", control.strip(), ".endc", ".end", ""]
+        options = OPTIONS + (KLU if klu else "")
+        lines += ["", body, options, "", ".control", control.strip(), ".endc", ".end", ""]
         return "\n".join(lines)
 
     @cached_property

@@ -39,6 +39,15 @@ def test_deck_overrides_the_temperature_after_the_header(tmp_path):
     assert ".temp" not in setup.deck("Title", "* body", "op")
 
 
+def test_deck_takes_klu_unless_told_not_to(tmp_path):
+    setup = bench.Setup(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    options = [line for line in setup.deck("Title", "* body", "op").splitlines() if line.startswith(".options")]
+    assert options == [bench.OPTIONS + " klu"]
+    plain = [line for line in setup.deck("Title", "* body", "op", klu=False).splitlines()
+             if line.startswith(".options")]
+    assert plain == [bench.OPTIONS]
+
+
 TAILS = {
     "n.xdut.xfilter.x1.nsg13_hv_nmos": ("xg1_tail", "vbn", "vss", "vss"),
     "n.xdut.xfilter.x2.nsg13_hv_nmos": ("vss", "vbn", "xg1_tail", "vss"),
