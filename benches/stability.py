@@ -246,7 +246,8 @@ def nodesets(path):
 def run(setup):
     title = "Mintrio loop gain of the g1 and g2 follower loops and the bias loops"
     body = testbench(setup.netlist)
-    spice.run(setup.folder, "stability_op", setup.deck(title, body, op_control()),
+    # KLU ran out of memory in this deck's AC sweeps, so it keeps the default solver
+    spice.run(setup.folder, "stability_op", setup.deck(title, body, op_control(), klu=False),
               outputs=(OP_FILE, NODE_FILE))
     bias_check(setup.folder / OP_FILE)
 
@@ -254,7 +255,7 @@ def run(setup):
     # devices under test. The first run's solution is handed to them as nodesets, so each takes a
     # quarter of that.
     start = "\n".join(["* OPERATING POINT OF THE FIRST RUN", *nodesets(setup.folder / NODE_FILE)])
-    spice.run(setup.folder, "stability", setup.deck(title, body + "\n" + start, ac_control()),
+    spice.run(setup.folder, "stability", setup.deck(title, body + "\n" + start, ac_control(), klu=False),
               outputs=OUTPUTS)
     return loopgain.margins(setup.folder)
 
