@@ -240,7 +240,7 @@ make setup test
 
 `cells/caparray.sch` and its symbol are typed out by `scripts/draw_caparray.py`. The other schematics are edited in xschem.
 
-`.ci/run` installs what it uses, runs `make setup test`, builds the netlists and the layouts, runs the own rule decks, runs `signoff run` on each configuration, and prints `signoff/pending`. On a clean clone of commit 06f8f38 with `../shared` beside it and an empty HOME (`CI=true`) it took 2198 s on 8 cores (2026-12-26): 703 tests passed, core ended SIGNOFF PASS, and mintrio ended SIGNOFF OPEN with only the pending row tail_code0 failing (spec stage 1441 s, planted faults 556 s, 5 of 5 caught). That is over the half hour that CI aims at. The same benches took 1114 s in the spec stage on a clean clone of commit c108877 (2026-12-25), and the only work added since is one operating point in each trim run, so the difference was not traced to the project.
+`.ci/run` installs what it uses, runs `make setup test`, builds the netlists and the layouts, runs the own rule decks, runs `signoff run` on each configuration, and prints `signoff/pending`. On a clean clone of commit dd6d558 with `../shared` beside it and an empty HOME (`CI=true`) it took 1675 s on 8 cores (2026-12-26): 704 tests passed, core ended SIGNOFF PASS, and mintrio ended SIGNOFF OPEN with only the pending row tail_code0 failing (spec stage 1075 s, planted faults 465 s, 5 of 5 caught). The command benches solve with KLU, except the noise decks, which need the default solver, and the stability bench, whose AC sweeps ran out of memory under KLU.
 
 ## Layout of the project
 

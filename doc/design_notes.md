@@ -232,3 +232,10 @@ The copies' drain voltages rise with the code, so every step is largest at code 
 - A diode-connected cascode in series with the reference units on the iref path was also tried: the iref pin then sits near 1.9 V at ss_cold, the bench's reference mirror leaves saturation, and the least tail fell to 47.9 uA there.
 
 The nearest to a fix is attempt 2 with the bypass: its three cascodes remove the cause, and what is left is the track-mode start-up run at tt, which must run to its end before the cascodes can stay.
+
+## CI past its half hour
+
+A clean-clone CI run of commit 06f8f38 took 2198 s on 8 cores, past the half hour, with a spec stage of 1441 s against 1114 s for the same benches at commit c108877 the day before. The only work added was one operating point in each trim run, so the machine was slower than on that day. Runs of one deck alone showed where the time goes in an AC run of the whole IP: about 1 s to load, 6 s for the operating point and 6 s for the AC sweep with its own operating point.
+
+- Fix: the command benches solve with KLU. One AC run then took 11 s against 15 s, and the THD transient 135 s against 152 s, with the same response to 1e-8 and the same THD to six digits. KLU also found, by plain iteration, the operating points of the ff_cold mismatch samples that the default solver had needed its transient start for. The noise decks keep the default solver, since KLU breaks .noise, and so does the stability bench, whose AC sweeps stopped with "out of memory" under KLU. The clean-clone run of commit dd6d558 then took 1675 s (spec stage 1075 s, faults 465 s), and `signoff sim` of psrr, model and budget at tt gave the same figures as before (0.988 nA/mV, 0.65%, 1.46%).
+
