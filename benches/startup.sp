@@ -52,7 +52,11 @@ Xdut iin iout iref trim0 trim1 trim2 trim3 trim4 trim5 track pd vdd 0 mintrio
 .include $ROOT/spice/filter.spice
 .include $ROOT/spice/mintrio.spice
 
-.options method=gear reltol=1e-4
+* KLU and 1e12 Ohm from every node to ground, at most 3.6 pA each: with the default solver the
+* track-mode run at tt and the late-iref run at ss_cold stalled on iref_g with a timestep too small
+* as the OTAs came up; KLU alone left the second stalled, the shunts alone stalled the track-mode
+* run at ss_cold
+.options method=gear reltol=1e-4 klu rshunt=1e12
 
 .control
 save time i(vdd) v(xdut.vbn) v(xdut.vbnc) v(xdut.vbpc) v(xdut.vbpair) v(xdut.vcm) v(xdut.vrnc) v(xdut.itail) @n.xdut.xbias.xms1.nsg13_hv_nmos[ids]

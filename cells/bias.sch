@@ -59,12 +59,16 @@ light can't pull it below
 ground, about 0.5 kOhm} 2680 3476 0 0 0.25 0.25 {layer=8}
 T {diode for the trimmed current,
 same unit as every itail copy} 270 -24 0 1 0.25 0.25 {layer=8}
+T {cascode on vbpc, holds MI at
+the copies' drain voltage} 270 136 0 1 0.25 0.25 {layer=8}
 T {1:1 copy of itail,
 long for mirror matching} 1030 -24 0 0 0.25 0.25 {layer=8}
 T {cascode on vbpc,
 same as the OTA cascode} 1030 136 0 0 0.25 0.25 {layer=8}
+T {a pair device on vraw at its density,
+holds MNB at the tails' drain} 1030 296 0 0 0.25 0.25 {layer=8}
 T {a quarter of the OTA tail,
-so every tail carries 4 x itail} 1030 296 0 0 0.25 0.25 {layer=8}
+so every tail carries 4 x itail} 1030 456 0 0 0.25 0.25 {layer=8}
 T {1:1 copy of itail,
 long for mirror matching} 1530 -24 0 0 0.25 0.25 {layer=8}
 T {cascode on vbpc,
@@ -77,9 +81,10 @@ T {1:1 copy of itail,
 long for mirror matching} 2030 -24 0 0 0.25 0.25 {layer=8}
 T {cascode on vbpc,
 same as the OTA cascode} 2030 136 0 0 0.25 0.25 {layer=8}
-T {strong inversion at itail lifts
-vrnc clear of the DAC unit
-and switch drops} 2030 296 0 0 0.25 0.25 {layer=8}
+T {replica of the DAC base cascode,
+at a unit's density} 2030 296 0 0 0.25 0.25 {layer=8}
+T {21 reference units: the DAC units
+sit at the reference's drain voltage} 2030 456 0 0 0.25 0.25 {layer=8}
 T {a third of the OTA copy in W/L,
 leaves the copies their Vsd margin} 2530 -24 0 0 0.25 0.25 {layer=8}
 T {same as the OTA PMOS cascode,
@@ -141,12 +146,13 @@ against the cascodes' overlap} 3260 366 0 0 0.25 0.25 {layer=8}
 T {pair cascode line off} 3000 3476 0 0 0.25 0.25 {layer=8}
 N 340 0 380 0 {lab=vdd}
 N 380 -100 380 -30 {lab=vdd}
-N 380 30 380 60 {lab=itail}
-N 380 60 380 120 {lab=itail}
-N 320 120 380 120 {lab=itail}
+N 380 30 380 130 {lab=pi}
+N 380 190 380 240 {lab=itail}
+N 320 240 380 240 {lab=itail}
 N 420 0 440 0 {lab=itail}
 N 440 0 440 60 {lab=itail}
-N 380 60 440 60 {lab=itail}
+N 340 160 380 160 {lab=vdd}
+N 420 160 480 160 {lab=vbpc}
 N 920 0 960 0 {lab=vdd}
 N 920 160 960 160 {lab=vdd}
 N 920 320 960 320 {lab=vss}
@@ -155,11 +161,14 @@ N 920 30 920 130 {lab=pb}
 N 920 190 920 220 {lab=vbn}
 N 920 220 920 260 {lab=vbn}
 N 920 260 920 290 {lab=vbn}
-N 920 350 920 580 {lab=vss}
+N 920 350 920 450 {lab=nb}
+N 920 510 920 580 {lab=vss}
+N 920 480 960 480 {lab=vss}
 N 920 220 980 220 {lab=vbn}
-N 860 320 880 320 {lab=vbn}
-N 860 260 860 320 {lab=vbn}
-N 860 260 920 260 {lab=vbn}
+N 860 320 880 320 {lab=vraw}
+N 840 260 840 480 {lab=vbn}
+N 840 480 880 480 {lab=vbn}
+N 840 260 920 260 {lab=vbn}
 N 800 160 880 160 {lab=vbpc}
 N 1420 0 1460 0 {lab=vdd}
 N 1420 160 1460 160 {lab=vdd}
@@ -187,7 +196,12 @@ N 1920 30 1920 130 {lab=pdc}
 N 1920 190 1920 220 {lab=vrnc}
 N 1920 220 1920 260 {lab=vrnc}
 N 1920 260 1920 290 {lab=vrnc}
-N 1920 350 1920 580 {lab=vss}
+N 1920 350 1920 450 {lab=ndx}
+N 1920 510 1920 580 {lab=vss}
+N 1920 480 1960 480 {lab=vss}
+N 1860 420 1920 420 {lab=ndx}
+N 1860 420 1860 480 {lab=ndx}
+N 1860 480 1880 480 {lab=ndx}
 N 1920 220 1980 220 {lab=vrnc}
 N 1860 160 1880 160 {lab=vbpc}
 N 1860 320 1880 320 {lab=vrnc}
@@ -339,7 +353,19 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 160 0 1 {name=MIc
+l=0.6u
+w=24u
+ng=8
+m=1
+model=sg13_hv_pmos
+spiceprefix=X
+}
 C {devices/lab_pin.sym} 340 0 0 0 {name=p1 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 340 160 0 0 {name=p403 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 480 160 0 1 {name=p404 sig_type=std_logic lab=vbpc}
+C {devices/lab_pin.sym} 440 60 0 1 {name=p405 sig_type=std_logic lab=itail}
+C {devices/lab_pin.sym} 380 100 0 0 {name=p406 sig_type=std_logic lab=pi}
 C {sg13g2_pr/sg13_hv_pmos.sym} 900 0 0 0 {name=MB
 l=1.2u
 w=12u
@@ -356,7 +382,15 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 320 0 0 {name=MNB
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 320 0 0 {name=MNBc
+l=0.5u
+w=26u
+ng=4
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 900 480 0 0 {name=MNB
 l=2u
 w=10u
 ng=1
@@ -367,6 +401,9 @@ spiceprefix=X
 C {devices/lab_pin.sym} 960 0 0 1 {name=p3 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 960 160 0 1 {name=p4 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 960 320 0 1 {name=p5 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 960 480 0 1 {name=p400 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 860 320 0 0 {name=p401 sig_type=std_logic lab=vraw}
+C {devices/lab_pin.sym} 920 420 0 1 {name=p402 sig_type=std_logic lab=nb}
 C {devices/lab_pin.sym} 920 100 0 1 {name=p6 sig_type=std_logic lab=pb}
 C {devices/lab_pin.sym} 800 160 0 0 {name=p8 sig_type=std_logic lab=vbpc}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 0 0 0 {name=MC
@@ -425,9 +462,17 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 1900 320 0 0 {name=MND
-l=2u
-w=2u
+l=1u
+w=21u
 ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1900 480 0 0 {name=MNDu
+l=4u
+w=21u
+ng=21
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
@@ -435,6 +480,8 @@ spiceprefix=X
 C {devices/lab_pin.sym} 1960 0 0 1 {name=p19 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1960 160 0 1 {name=p20 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1960 320 0 1 {name=p21 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1960 480 0 1 {name=p411 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1920 400 0 1 {name=p412 sig_type=std_logic lab=ndx}
 C {devices/lab_pin.sym} 1920 100 0 1 {name=p22 sig_type=std_logic lab=pdc}
 C {devices/lab_pin.sym} 1860 160 0 0 {name=p24 sig_type=std_logic lab=vbpc}
 C {sg13g2_pr/sg13_hv_pmos.sym} 2400 0 0 0 {name=MPA
@@ -607,7 +654,7 @@ C {devices/lab_wire.sym} 3080 1220 0 1 {name=p59 sig_type=std_logic lab=vraw}
 C {devices/lab_pin.sym} 740 900 0 0 {name=p61 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1180 1580 0 0 {name=p62 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1680 1090 0 0 {name=p48 sig_type=std_logic lab=ir}
-C {devices/iopin.sym} 320 120 0 1 {name=p2 lab=itail}
+C {devices/iopin.sym} 320 240 0 1 {name=p2 lab=itail}
 C {devices/opin.sym} 2200 1300 0 0 {name=p50 lab=vrn}
 C {devices/opin.sym} 1980 220 0 0 {name=p23 lab=vrnc}
 C {devices/opin.sym} 980 220 0 0 {name=p7 lab=vbn}

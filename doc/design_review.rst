@@ -46,7 +46,7 @@ This table keeps the faults that the review found in the Mintrio plan before des
      - Neither iref case of the start-up could be met, and neither was simulated. A start-up that senses only the loop stays on with iref at zero, so the IP draws more than leakage, and the start-up bench ramped vdd with iref already flowing.
      - minor
      - The start-up is enabled only while iref is present and the bias loop has not started.
-     - ``make startup-cases`` runs iref arriving 20 us after vdd and iref held at zero at ff_cold and ss_hot, and records the supply and start-up currents after settling in ``doc/startup_cases.md``. The ``startup`` row (``startup.settle_us``) at each corner. The self-biased vbn-vbpc loop in bias is broken at its probe by the stability bench, and the own row ``bias_loop_gain`` holds its loop gain below -6 dB at every frequency. The own row ``startup_iref_late`` holds the settling with iref 20 us late, and the planted fault ``tests/faults/startup_gate_on_vss.patch`` (the start-up gate on vss) must fail it.
+     - ``make startup-cases`` runs iref arriving 20 us after vdd and iref held at zero at ff_cold and ss_hot, and records the supply and start-up currents after settling in ``doc/startup_cases.md``. The ``startup`` row (``startup.settle_us``) at each corner. The self-biased vbn-vbpc loop in bias is broken at its probe by the stability bench, and the own row ``bias_loop_gain`` holds its loop gain below -6 dB at every frequency. The own row ``startup_iref_late`` holds the settling with iref 20 us late, and the planted fault ``tests/faults/startup_gate_on_vss.patch`` (the start-up gate on vss) must fail the ``startup`` row.
    * - 8
      - A 2Id/gm floor of 0.2 V cannot hold at ff_cold, where the trim sets the tails near 65 uA and 2Id/gm falls to 0.13 to 0.15 V whatever the sizing. The THD there is still estimated at 0.2%.
      - minor
@@ -128,7 +128,7 @@ This table keeps the faults that the review found in the Mintrio plan before des
      - n1, n2 and n3 are stars at their capacitor's bus: each OTA output on its own force line (1 um Metal4 on n1 and n2), each group of inputs on its own wire to its own stack on the bus. The bottom-plate sheet joins the vss strap through three Metal5 strips with TopVia1 and TopVia2 arrays. ``signoff/core.toml`` extracts the filter with resistance. Budget: at most 3 Ohm shared between a sense gate and its capacitor, at most 1 Ohm from the bottom plates to the vss pin.
      - The own rows ``n1_sense``, ``n2_sense``, ``n3_sense`` and ``bottom_plates`` (bench ``wiring``) and ``filter_rc_q`` (Q within 2.55 to 3.45 at tt and code 21) of ``signoff/core.toml``, and the planted fault ``tests/faults/n1_thin_trunk.patch``, which draws n1 as one thin trunk again and fails ``n1_sense``. ``doc/rc_record.md`` and ``doc/rc_record_063ffff.md`` record the trim and one_code benches with both extractions after and before the redraw.
    * - 24
-     - Tails at code 0 were 54 to 56 uA, below 60 uA, since diodes and copies sat at different drain voltages.
+     - Code-0 tails were 54 to 56 uA, under 60 uA: diodes and copies sat at different drain voltages.
      - minor
-     - None yet. Three cascode attempts reached 60 uA but broke start-up or power-down runs.
-     - Own row ``tail_code0``, pending.
+     - MI, MNB cascoded like their copies; vrnc from a DAC base-cell replica.
+     - Own row ``tail_code0``, each corner.

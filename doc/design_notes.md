@@ -224,14 +224,14 @@ With track = 0 the least tail at code 0 is 55.3 uA at tt against the specificati
 - MB's copy of itail is 1.8% low. The diode MI sits at 0.95 V source-drain and its copies at 0.31 V under their cascodes on vbpc.
 - Each tail carries 3.85 times MNB's current instead of 4. MNB sits at 0.84 V and the tails' drains at 0.32 V.
 
-The copies' drain voltages rise with the code, so every step is largest at code 0. The row stays in `signoff/pending`: three ways of holding the diodes at their copies' drain voltages reached 60 uA, and each broke rows that pass with the bias as it is.
+The copies' drain voltages rise with the code, so every step is largest at code 0. Three ways of holding the diodes at their copies' drain voltages reached 60 uA, and each broke rows that passed with the bias as it was; the fourth is the design now.
 
 - Attempt 1 (commit c24e00d, `make record-signoff`, SIGNOFF FAIL): MNB under MNBc, a replica of half a pair device with its gate on vcm, MI under a cascode on vbpc, and the 14 reference units under a cascode on vrnc. The trim bench gave 60.06 to 60.29 uA at code 0, 120.2 to 120.5 uA at code 21 and 240.3 to 240.9 uA at code 63, with the trim at codes 17, 16, 32 and 5 at tt, ss_cold, ss_hot and ff_cold. The run's startup and track_startup rows at tt stopped with "Timestep too small" on iref_g and on iref. vcm rises through its RC filter well after itail, so during the ramp MNBc was still off, vbn overshot to 2.1 V and vbpc fell to 0.07 V. With the reference cascode, ir has no path while vrnc is at zero, and the bias came up without its start-up: the planted fault with MS1's gate on vss passed startup_iref_late (34.1 to 37.7 us against 40 at tt, ss_cold and ss_hot), although after power-down it still kept the bias off. The first operating point also failed for 2 of 10 mismatch samples at ff_cold until `rshunt=1e12` was added. The psrr rows then failed the bench's own check of the injected current, which those shunts moved by about 1e-9.
 - Attempt 2 (`signoff sim` of startup and pd on a copy): the same with MNBc's gate on vraw, ahead of the vcm filter. The start-up runs then passed at the four corners (12.9 to 16.6 us), but the pd runs at tt and ff_cold stopped on iref_g about 1.8 us after pd fell, with the bias already settled. A bypass across the reference cascode while the start-up acts (a 1u/1u NMOS from ir to the units' drains, gate on sense) let both pd runs reach their ends (8.0 and 8.4 us) and kept the faulted bias off after power-down at tt, but the track-mode start-up run at tt then stopped on iref_g at 5.3 us.
 - Attempt 3 (`signoff sim` of startup and pd on a copy): vrnc from a replica stack of a unit-density cascode over four reference units, fed by four units on vrn through a PMOS mirror, in place of the copy of itail. The tails were 60.01 to 60.18 uA at code 0, but the bias then came up from both a supply ramp and power-down without its start-up, so the planted fault with MS1's gate on vss changed no row at ss_cold or ff_cold, and the pd run at ff_cold (without the capacitors of attempt 1's pd deck) stopped on iref_g.
 - A diode-connected cascode in series with the reference units on the iref path was also tried: the iref pin then sits near 1.9 V at ss_cold, the bench's reference mirror leaves saturation, and the least tail fell to 47.9 uA there.
 
-The nearest to a fix is attempt 2 with the bypass: its three cascodes remove the cause, and what is left is the track-mode start-up run at tt, which must run to its end before the cascodes can stay.
+- Fix (`signoff sim` of trim, startup and pd on a copy at each corner): MI under MIc on vbpc and MNB under MNBc on vraw, as in attempt 2, and vrnc from a replica of the DAC's base cell in place of the single diode MND: MND is now the base cell's cascode (21u/1u) over MNDu, 21 reference units as one 21u/4u device of 21 fingers, both on the copy of itail. At code 0 the DAC units' drains then sit within 4 mV of the reference diode ir, and nothing stands between ir and its units, so the reference path and its start-up stay as they were. Operating points at the four corners gave 60.01 to 60.17 uA at code 0, 120.7 to 121.0 uA at code 21 and 242.7 to 243.4 uA at code 63, and the trim bench at tt gave 60.11, 120.86 and 243.12 uA with the trim at code 17. The pd runs woke in 7.7 to 11.6 us. The start-up deck now solves with KLU and 1e12 Ohm shunts: with the default solver the track-mode run at tt and the late-iref run at ss_cold stalled on iref_g with a timestep too small, KLU alone left the second stalled, and the shunts alone stalled the track-mode run at ss_cold on iref. With both, the twelve start-up runs settle in 13.2 to 16.9 us from the supply ramp, 33.2 to 36.2 us with iref late and 9.9 to 14.8 us in track mode. The supply ramp leaves vrnc at 0.74 to 0.96 V across the replica's two diodes while no current flows, so a late iref turns the DAC's cascodes on and the bias comes up without its start-up: the planted fault with MS1's gate on vss leaves startup_iref_late as it was (33.2 to 36.2 us) and is now judged on the startup row, which it fails at ss_cold (24.3 us against 16.9). The fault that holds the start-up off after power-down still keeps the bias off at every corner.
 
 ## CI past its half hour
 
