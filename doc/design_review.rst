@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table keeps the faults that the review found in the Mintrio plan before design work, followed by cases found after the plan was fixed (rows 9 and 10), the findings of the review of the revised OTA (rows 11 to 13) one case found while building the OTA model (row 14), the findings of the review of the modes beyond the specification (rows 15 to 18), the findings on supply rejection of the review of the OTA's second revision (rows 19 to 21), and the findings on wiring resistance of the review of the plan for drawing the whole macro (rows 22 and 23). That review's findings on the programmable Q are not built yet. Each row gives the failing case, its severity, the fix or the reason there is none yet, and the test or run that covers it. Rows of ``signoff run signoff/mintrio.toml`` are judged at tt, ss_cold, ss_hot and ff_cold, and "each corner" below means those four. The rows, goals and planted faults named below were last judged in the sign-off run recorded in ``doc/runs/signoff_mintrio.csv`` (``make record-signoff`` at commit 8618b90 on 2026-12-25, SIGNOFF PASS), and the records named below give their own runs.
+This table keeps the faults that the review found in the Mintrio plan before design work, followed by cases found after the plan was fixed (rows 9 and 10), the findings of the review of the revised OTA (rows 11 to 13) one case found while building the OTA model (row 14), the findings of the review of the modes beyond the specification (rows 15 to 18), the findings on supply rejection of the review of the OTA's second revision (rows 19 to 21), and the findings on wiring resistance of the review of the plan for drawing the whole macro (rows 22 and 23). That review's findings on the programmable Q are not built yet. Each row gives the failing case, its severity, the fix or the reason there is none yet, and the test or run that covers it. Rows of ``signoff run signoff/mintrio.toml`` are judged at tt, ss_cold, ss_hot and ff_cold, and "each corner" below means those four. The rows, goals and planted faults named below were last judged in the sign-off run recorded in ``doc/runs/signoff_mintrio.csv`` (``make record-signoff`` at commit 958d74e on 2026-12-26, SIGNOFF PASS), and the records named below give their own runs.
 
 .. list-table::
    :header-rows: 1

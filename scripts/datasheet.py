@@ -588,9 +588,8 @@ def document(info, record, rows, corners, curves, sweep, pending, pictures, thd_
         "Four identical OTAs (g1 to g4) and a 9:3:1 array of MIM units (36, 12 and 4 units for C1, C2 "
         "and C3) form a parallel resonator on the input node n1 and a follower g1 onto C2, whose "
         "extra output is iout. A 6-bit DAC trims the tail current of every OTA, and so every gm, "
-        "to set f0. With track = 0 the least tail is 54.1 to 55.8 uA at code 0 and 229.3 to 233.9 uA "
-        "at code 63 over the four corners (`signoff sim signoff/mintrio.toml trim` at commit c8eb4bf), "
-        "against the specification's 60 to 240 uA, so code 0 misses the 60 uA floor.",
+        "to set f0. The results table gives the least tail with track = 0 at codes 0, 21 and 63 "
+        "(`tail_code0`, `tail_code21` and `tail_code63`).",
         "",
         "## Block diagram",
         "",

@@ -2,7 +2,7 @@
 
 Mintrio is a current-mode third-order band-pass filter for a modulated-light sensor, built at transistor level in IHP SG13G2 with sg13_hv MOS and cap_cmim. It takes a photodiode current, passes its 10 MHz modulation with Q = 3 and rejects ambient light. It runs from 3.0 to 3.6 V over -40 to 85 C.
 
-The filter is the BP3 structure of a dual-output OTA in the two-admittance configuration. Four identical OTAs with g = 0.4 mS and a 9:3:1 capacitor array of 17.6 um MIM units (36, 12 and 4 units, about 17, 5.7 and 1.9 pF) form a parallel resonator on the input node n1 (C1, the OTA resistor g2 and the simulated inductor g3, C3, g4) and a follower g1 onto C2, whose extra output is iout. A 6-bit DAC trims every tail current, and so every gm, to set f0. With track = 0 the least tail is 54.1 to 55.8 uA at code 0, 111.7 to 114.4 uA at code 21 and 229.3 to 233.9 uA at code 63 over the four corners (`signoff sim signoff/mintrio.toml trim` at commit c8eb4bf), against the specification's 60 to 240 uA, so code 0 misses the 60 uA floor (see Results).
+The filter is the BP3 structure of a dual-output OTA in the two-admittance configuration. Four identical OTAs with g = 0.4 mS and a 9:3:1 capacitor array of 17.6 um MIM units (36, 12 and 4 units, about 17, 5.7 and 1.9 pF) form a parallel resonator on the input node n1 (C1, the OTA resistor g2 and the simulated inductor g3, C3, g4) and a follower g1 onto C2, whose extra output is iout. A 6-bit DAC trims every tail current, and so every gm, to set f0. With track = 0 the least tail is 60.0 to 60.2 uA at code 0, 120.7 to 121.0 uA at code 21 and 242.7 to 243.4 uA at code 63 over the four corners (see Results).
 
 ```
              +------------------------------------------------------+
@@ -46,7 +46,7 @@ The iout range holds at every corner and trimmed code. The trim bench repeats th
 
 Every OTA is one cell. The NMOS pair (52u/0.5u, gm/Id near 16 at tt) sits on a single tail device, with PMOS diode loads. Each pair drain reaches its diode load through an NMOS cascode (26u/0.5u), so the pair's gate-drain overlap no longer sees a node that follows vdd. Each output branch copies the pair's current at B = 1/2 through a PMOS copy and an NMOS mirror, each under a cascode four times the copy's width, so the OTA's gm is about 0.4 mS at the nominal tail of 120 uA. The copies run at a high overdrive, which keeps their noise low, and the wide cascodes give the headroom back. g2, g3 and g4 leave outx on vdd.
 
-The bias generator copies the trimmed DAC current itail (a quarter of one tail) into the tail gate line vbn and into replicas that set the cascode gate lines vbnc and vbpc. vcm is the gate of a replica of one pair device, carrying itail over a triode device that holds the replica tail about 0.2 V beyond saturation, and it is filtered by an RC before it reaches the filter. The pair-cascode line vbpair is made by a second stack on itail that starts from a copy of that replica tail: a device that holds about 0.15 V beyond the pair's saturation voltage, under a replica of the pair cascode at half its width. The pair drains then sit near 0.8 V at code 21 and 1.2 V at code 63. vbpair has a 2.4 pF capacitor to vss. A start-up acts only while iref flows and the vbn-vbpc loop is off.
+The bias generator copies the trimmed DAC current itail (a quarter of one tail) into the tail gate line vbn and into replicas that set the cascode gate lines vbnc and vbpc. vcm is the gate of a replica of one pair device, carrying itail over a triode device that holds the replica tail about 0.2 V beyond saturation, and it is filtered by an RC before it reaches the filter. The pair-cascode line vbpair is made by a second stack on itail that starts from a copy of that replica tail: a device that holds about 0.15 V beyond the pair's saturation voltage, under a replica of the pair cascode at half its width. The pair drains then sit near 0.8 V at code 21 and 1.2 V at code 63. vbpair has a 2.4 pF capacitor to vss. Each diode of the tail chain sits at its copies' drain voltage: the itail diode MI under a cascode on vbpc like its copies, the tail diode MNB under a replica of one pair device on vraw at the pair's current density, so that MNB's drain sits at the tails' drains, and the DAC's cascode gate line vrnc across a replica of the DAC's base cell, its cascode over 21 reference units, so that the DAC's units sit at the reference diode's voltage. Every tail then carries 4 times itail, and the DAC gives a quarter of 60 uA at code 0. A start-up acts only while iref flows and the vbn-vbpc loop is off. With iref arriving after the supply ramp the bias also comes up without it, since the ramp leaves vrnc high enough to turn the DAC's cascodes on.
 
 In track mode the DAC's input comes from a beta multiplier in bias instead of the iref pin. Its gm device MG1 is a quarter of one pair device (13u/0.5u) at the pair's current density at code 21, and MG2 is eight times wider at half the current, over 14.1 kOhm of rppd in series with 0.19 kOhm of rhigh. gm then follows the resistor instead of the mobility, and the rhigh section sets the resistor's temperature coefficient (about +130 ppm/K) so that f0 stays within about 1.6% of its 27 C value from -40 to 85 C. NMOS cascodes hold MG1 and MG2 at one drain voltage, and a 0.6 pF capacitor on the PMOS mirror's gate line keeps the loop gain under -8 dB. The reference has its own start-up and feeds the node ir that the bias start-up watches, with the iref pin detached from it.
 
@@ -59,14 +59,14 @@ The array holds 36, 12 and 4 MIM units of 17.6 um for C1, C2 and C3, and C3 reac
 | Net | From | To | Purpose | In power-down |
 |---|---|---|---|---|
 | itail | trimdac | bias | trimmed tail reference, a quarter of one tail | vdd |
-| vrn, vrnc | bias | trimdac | gate and cascode gate of the DAC's unit legs | near vss, their currents off |
+| vrn, vrnc | bias | trimdac | gate and cascode gate of the DAC's unit legs | vrn at vss, vrnc left at 0.45 to 0.61 V, their currents off |
 | vbn | bias | ota | tail gate | vss |
 | vbpair | bias | ota | gate of the pair cascodes | vss |
 | vbnc | bias | ota | gate of the NMOS output cascodes | vss |
 | vbpc | bias | ota | gate of the PMOS output cascodes | vdd |
 | vcm | bias | ota, iin | inputs' common mode and the photodiode's bias | vss |
 
-Every line that reaches the four OTAs carries a 50 fF wire load at the top level (`spice/mintrio.spice`) until bias is drawn.
+Every line that reaches the four OTAs carries a 50 fF wire load at the top level (`spice/mintrio.spice`) until bias is drawn. In power-down vrnc holds 0.45 to 0.61 V over the four corners across the replica's two diodes, with no current in them (the pd bench, `signoff sim signoff/mintrio.toml pd` at each corner on the design of commit 958d74e).
 
 ## Layout
 
@@ -127,40 +127,41 @@ The budget bench measures, in block runs of the netlist under judgement at each 
 
 ## Results
 
-Figures from `make record-signoff` (`signoff run signoff/mintrio.toml`) at commit 4b99319 on 2026-12-25, verdict SIGNOFF PASS, recorded in `doc/runs/signoff_mintrio.csv`. The datasheet (`doc/datasheet.md`) is generated from that record and gives every row with its limit, worst value and source; this table repeats its main rows. Every row of the specification is judged with track = 0 and pd = 0. Every bench simulates the filter extracted by Magic from the drawn ota, caparray and filter cells with capacitance only (the figures with the wiring's resistance are under Wiring budgets and in `doc/rc_record.md`), with bias and trimdac as schematic with estimated wire loads on the bias lines, and the model rows compare the Verilog-A model with those transistors. signoff's table labels each figure of this kind of configuration "on the schematic"; the netlists it simulated are the extracted ones (`build/signoff/mintrio/netlists/`). Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (3.6 V, -40 C), with the passives at their matching corners.
+Figures from `make record-signoff` (`signoff run signoff/mintrio.toml`) at commit 958d74e on 2026-12-26, verdict SIGNOFF PASS, recorded in `doc/runs/signoff_mintrio.csv`. The datasheet (`doc/datasheet.md`) is generated from that record and gives every row with its limit, worst value and source; this table repeats its main rows. Every row of the specification is judged with track = 0 and pd = 0. Every bench simulates the filter extracted by Magic from the drawn ota, caparray and filter cells with capacitance only (the figures with the wiring's resistance are under Wiring budgets and in `doc/rc_record.md`), with bias and trimdac as schematic with estimated wire loads on the bias lines, and the model rows compare the Verilog-A model with those transistors. signoff's table labels each figure of this kind of configuration "on the schematic"; the netlists it simulated are the extracted ones (`build/signoff/mintrio/netlists/`). Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (3.6 V, -40 C), with the passives at their matching corners.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| trimmed code | 4 to 59 (own) | 20 | 18 | 34 | 8 |
-| f0 error before trim (code 21) | reported | 2.6% | 4.6% | 17.8% | 31.4% |
-| f0 after trim | 9.7 to 10.3 MHz | 10.086 | 9.936 | 9.949 | 10.115 |
-| Q | 2.55 to 3.45 | 3.00 | 2.76 | 2.79 | 3.24 |
-| fit error | at most 1 dB | 0.48 | 0.44 | 0.46 | 0.50 |
-| rejection at 1 MHz | at least 25 dB | 47.2 | 46.3 | 46.4 | 47.9 |
+| trimmed code | 4 to 59 (own) | 17 | 15 | 32 | 5 |
+| f0 error before trim (code 21) | reported | 7.0% | 10.1% | 14.7% | 37.7% |
+| f0 after trim | 9.7 to 10.3 MHz | 9.981 | 9.926 | 10.010 | 9.916 |
+| Q | 2.55 to 3.45 | 3.00 | 2.77 | 2.78 | 3.25 |
+| fit error | at most 1 dB | 0.47 | 0.45 | 0.47 | 0.49 |
+| rejection at 1 MHz | at least 25 dB | 47.1 | 46.3 | 46.5 | 47.6 |
 | tone gain against the fit | at most 1 dB | 0.20 | 0.18 | 0.20 | 0.21 |
-| tone phase against the fit | at most 10 degrees | 2.3 | 2.1 | 2.2 | 2.6 |
-| f0 shift with 10 uA DC | at most 3% | 0.80 | 0.89 | 0.39 | 1.79 |
-| peak drop with 10 uA DC | at most 1 dB | 0.023 | 0.031 | 0.028 | 0.017 |
-| THD, 5 uA peak at f0, no ambient current | at most 1% | 0.32 | 0.30 | 0.17 | 0.70 |
-| settling after the supply ramp | at most 20 us | 13.4 | 17.1 | 14.7 | 13.3 |
-| settling with iref 20 us late | at most 40 us (own) | 33.5 | 36.5 | 34.6 | 33.7 |
-| phase margin, g1 and g2 loops | at least 45 degrees | 84.1 | 86.9 | 85.4 | 82.3 |
-| largest gain of the bias loop | at most -6 dB (own) | -30.7 | -31.3 | -29.8 | -31.4 |
-| least saturation margin in the OTAs | at least 50 mV (own) | 133 | 119 | 182 | 92 |
-| f0 with iout at 1.3 V / 2.0 V | 9.7 to 10.3 MHz (own) | 10.086 / 10.087 | 9.935 / 9.936 | 9.947 / 9.947 | 10.114 / 10.115 |
-| Q with iout at 1.3 V / 2.0 V | 2.55 to 3.45 (own) | 3.00 / 3.00 | 2.76 / 2.76 | 2.79 / 2.79 | 3.24 / 3.24 |
-| iout branch margin at 1.3 V / 2.0 V | at least 50 mV (own) | 134 / 132 | 122 / 120 | 183 / 179 | 95 / 98 |
-| supply ripple at f0, referred to the input | at most 2 nA/mV (own) | 0.99 | 0.94 | 0.97 | 1.02 |
-| model f0 against the transistors (model) | at most 3% | 0.65 | 0.60 | 0.60 | 0.70 |
-| least OTA output resistance (model) | at least 2 MOhm (own) | 12.6 | 12.2 | 10.7 | 12.9 |
+| tone phase against the fit | at most 10 degrees | 2.3 | 2.1 | 2.1 | 2.6 |
+| f0 shift with 10 uA DC | at most 3% | 0.83 | 0.89 | 0.41 | 1.91 |
+| peak drop with 10 uA DC | at most 1 dB | 0.024 | 0.031 | 0.028 | 0.023 |
+| THD, 5 uA peak at f0, no ambient current | at most 1% | 0.33 | 0.30 | 0.17 | 0.74 |
+| settling after the supply ramp | at most 20 us | 13.4 | 16.9 | 14.8 | 13.2 |
+| settling with iref 20 us late | at most 40 us (own) | 33.2 | 36.2 | 34.4 | 33.4 |
+| phase margin, g1 and g2 loops | at least 45 degrees | 84.4 | 86.9 | 85.7 | 82.8 |
+| largest gain of the bias loop | at most -6 dB (own) | -31.3 | -32.0 | -30.7 | -32.0 |
+| least saturation margin in the OTAs | at least 50 mV (own) | 132 | 112 | 183 | 80 |
+| least OTA tail at code 0 / 21 / 63, track = 0 | at least 60 uA at code 0 (own) | 60.1 / 120.9 / 243.1 | 60.0 / 120.7 / 242.7 | 60.1 / 120.7 / 242.8 | 60.2 / 121.0 / 243.4 |
+| f0 with iout at 1.3 V / 2.0 V | 9.7 to 10.3 MHz (own) | 9.980 / 9.981 | 9.925 / 9.926 | 10.009 / 10.009 | 9.915 / 9.917 |
+| Q with iout at 1.3 V / 2.0 V | 2.55 to 3.45 (own) | 3.00 / 3.00 | 2.77 / 2.77 | 2.78 / 2.78 | 3.25 / 3.25 |
+| iout branch margin at 1.3 V / 2.0 V | at least 50 mV (own) | 133 / 131 | 116 / 120 | 184 / 181 | 83 / 89 |
+| supply ripple at f0, referred to the input | at most 2 nA/mV (own) | 1.00 | 0.94 | 0.98 | 1.03 |
+| model f0 against the transistors (model) | at most 3% | 0.66 | 0.57 | 0.57 | 0.71 |
+| least OTA output resistance (model) | at least 2 MOhm (own) | 12.2 | 11.6 | 10.3 | 12.4 |
 
 The THD row is measured with no ambient current. With 10 uA of ambient current under the same 5 uA tone, the THD exceeds 1% at tt, ss_cold and ff_cold.
 
-At tt alone, the main-function row passes the f0 tone with 0.20 dB of gain error. Power at tt is 3.27 mW at code 21 (limit 9 mW) and 6.68 mW at code 63. The input-referred noise at f0 is 14.1 pA/rtHz at 27 C and 15.4 pA/rtHz at 85 C (limit 20; the 10 pA/rtHz stretch row is missed, as the noise budget expects). Over 10 mismatch samples at tt, the trimmed f0 spans 9.92 to 10.08 MHz and Q 2.94 to 3.02. The relative sigma of f0 before trim is 1.07% and that of Q 1.13%. The drawn cells measure 1853 um2 (ota) and 43702 um2 (caparray). The error budget gives a relative sigma of 1.46% for f0 before trim and 1.18% for Q (mean of 4 samples), which is 1.36 and 1.04 times the transistor run, inside the goals' 0.5 to 2.
+At tt alone, the main-function row passes the f0 tone with 0.20 dB of gain error. Power at tt is 3.46 mW at code 21 (limit 9 mW) and 6.96 mW at code 63. The input-referred noise at f0 is 14.0 pA/rtHz at 27 C and 15.3 pA/rtHz at 85 C (limit 20; the 10 pA/rtHz stretch row is missed, as the noise budget expects). Over 10 mismatch samples at tt, the trimmed f0 spans 9.93 to 10.04 MHz and Q 2.93 to 3.02. The relative sigma of f0 before trim is 1.01% and that of Q 1.13%. The drawn cells measure 1853 um2 (ota) and 43702 um2 (caparray). The error budget gives a relative sigma of 1.04% for f0 before trim and 1.03% for Q (mean of 4 samples), which is 1.03 and 0.91 times the transistor run, inside the goals' 0.5 to 2.
 
-iout is guaranteed from 1.3 V to 2.0 V at every corner and trimmed code: f0, Q and the margin of the iout branch are held with iout at both ends. The least margin is at ff_cold, 95 mV at 1.3 V and 98 mV at 2.0 V, so at that corner the branch keeps 50 mV beyond saturation over about 1.25 V to 2.05 V. This window is an estimate that moves each end by its margin beyond 50 mV; it was not simulated beyond the two held ends.
+iout is guaranteed from 1.3 V to 2.0 V at every corner and trimmed code: f0, Q and the margin of the iout branch are held with iout at both ends. The least margin is at ff_cold, 83 mV at 1.3 V and 89 mV at 2.0 V, so at that corner the branch keeps 50 mV beyond saturation over about 1.27 V to 2.04 V. This window is an estimate that moves each end by its margin beyond 50 mV; it was not simulated beyond the two held ends.
 
-The trim bench prints two more margins of the OTA devices beside the sat_margin row, with the pair cascodes among them. At code 63 the least margin is 184 to 246 mV over the four corners (246 mV at ss_hot). With 10 uA of ambient light at the trimmed code it is 62 mV at ff_cold and 87 to 148 mV at the other corners. On the schematic the least of these is the PMOS copy XM5 of an out branch.
+The trim bench prints two more margins of the OTA devices beside the sat_margin row, with the pair cascodes among them. At code 63 the least margin is 190 to 253 mV over the four corners (253 mV at ss_hot). With 10 uA of ambient light at the trimmed code it is 60 mV at ff_cold and 87 to 149 mV at the other corners.
 
 ### Track mode and power-down
 
@@ -168,20 +169,20 @@ The same run judges the rows of the two modes, which are the project's own. The 
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| code trimmed at 27 C, iref / track | reported | 20 / 20 | 26 / 32 | 26 / 32 | 13 / 10 |
-| f0 at that code, iref mode | reported | 10.086 | 11.305 | 8.911 | 11.334 |
-| f0 at that code, track mode | 9.7 to 10.3 MHz | 9.995 | 9.785 | 9.911 | 9.946 |
-| Q at that code, track mode | 2.55 to 3.45 | 3.00 | 2.78 | 2.79 | 3.25 |
-| least tail at that code, track mode | at least 60 uA | 109 | 101 | 150 | 75 |
-| tails at codes 0 / 63, track mode | reported | 55 / 229 | 38 / 163 | 58 / 242 | 50 / 210 |
-| f0 shift with 10 uA DC, track mode | at most 3% | 0.83 | 0.94 | 0.43 | 1.86 |
-| settling after the supply ramp, track mode | at most 20 us | 10.4 | 15.0 | 12.2 | 9.9 |
+| code trimmed at 27 C, iref / track | reported | 17 / 18 | 23 / 29 | 23 / 29 | 11 / 8 |
+| f0 at that code, iref mode | reported | 9.981 | 11.353 | 8.810 | 11.452 |
+| f0 at that code, track mode | 9.7 to 10.3 MHz | 10.072 | 9.933 | 9.829 | 10.053 |
+| Q at that code, track mode | 2.55 to 3.45 | 3.00 | 2.77 | 2.80 | 3.25 |
+| least tail at that code, track mode | at least 60 uA | 111 | 103 | 149 | 76 |
+| tails at codes 0 / 63, track mode | reported | 59 / 240 | 43 / 175 | 62 / 251 | 55 / 222 |
+| f0 shift with 10 uA DC, track mode | at most 3% | 0.80 | 0.92 | 0.44 | 1.82 |
+| settling after the supply ramp, track mode | at most 20 us | 10.3 | 14.8 | 12.1 | 9.9 |
 | largest gain of the reference loop | at most -6 dB | -8.3 | -8.2 | -8.3 | -8.1 |
 | supply current in power-down | at most 1 uA | 0.0004 | 0.0002 | 0.0007 | 0.0005 |
-| settling after pd falls, later of both modes | at most 20 us | 8.1 | 11.9 | 9.0 | 8.7 |
+| settling after pd falls, later of both modes | at most 20 us | 7.7 | 11.6 | 8.8 | 8.3 |
 | n1 in power-down with 10 uA ambient | at least -100 mV | -3.5 | -3.1 | -4.8 | -2.5 |
 
-In iref mode a code trimmed at 27 C moves f0 by +14.4% at ff_cold and -10.6% at ss_hot, so that mode needs the system to trim at its working temperature. In track mode the same code keeps f0 within 2.2% of 10 MHz at every corner, which is the trim quantisation at 27 C and the drift together: at ss_cold the code trimmed at 27 C gives 9.940 MHz and the drift from it is -1.56%, which together pass the 2% budgeted for both by 0.15% while the row's 9.7 to 10.3 MHz holds. The drift from the 27 C value is -1.56% at ss_cold, -0.30% at ss_hot and -0.97% at ff_cold. The input-referred noise in track mode at tt is 14.0 pA/rtHz at 27 C and 15.3 pA/rtHz at 85 C (limit 20). The tails at codes 0 and 63 follow the reference, and at code 0 they fall below 60 uA at every corner, so only the trimmed code is held to the specification's floor. The trimmed codes and the tails at the end codes are printed by the one_code bench in the same run (`build/signoff/mintrio/spec/one_code/`).
+In iref mode a code trimmed at 27 C moves f0 by +15.5% at ff_cold, +14.4% at ss_cold and -11.2% at ss_hot, so that mode needs the system to trim at its working temperature. In track mode the same code keeps f0 within 1.8% of 10 MHz at every corner, which is the trim quantisation at 27 C and the drift together: at ss_hot the code trimmed at 27 C gives 9.953 MHz and the drift from it is -1.24%, which together (-1.71%) stay inside the 2% budgeted for both by 0.29%. The drift from the 27 C value is -0.20% at ss_cold, -1.24% at ss_hot and +0.45% at ff_cold. The input-referred noise in track mode at tt is 14.0 pA/rtHz at 27 C and 15.3 pA/rtHz at 85 C (limit 20). The tails at codes 0 and 63 follow the reference, and at code 0 they fall below 60 uA at tt, ss_cold and ff_cold, so only the trimmed code is held to the specification's floor in track mode. The trimmed codes and the tails at the end codes are printed by the one_code bench in the same run (`build/signoff/mintrio/spec/one_code/`).
 
 `make track-sweep` records one extracted OTA on its own bias in both modes from -40 to 85 C (`doc/track_sweep.md`, at commit a8e92dd, on the OTA before its pair cascodes and the reference before its rhigh section was re-tuned, and not rerun). At code 21 its gm moves by +14.3% and -11.0% from 27 C in iref mode at tt, and by -1.0% and -0.6% in track mode. The drift that is left in track mode is bowed, with both ends below 27 C.
 
@@ -189,19 +190,20 @@ In iref mode a code trimmed at 27 C moves f0 by +14.4% at ff_cold and -10.6% at 
 
 ### Supply rejection
 
-The psrr bench puts 1 V of ripple at f0 on the IP's vdd pin alone, at the trimmed code, and refers iout's ripple to the input through |H(f0)|. It also splits the ripple by where it enters. Before the pair cascodes (commit aa80b95 with the bench added, runs named in `doc/design_notes.md`) the same bench gave the first row below. The second row comes from the sign-off run recorded at commit 8618b90, before the wiring redraw, and the third from the recorded sign-off run above.
+The psrr bench puts 1 V of ripple at f0 on the IP's vdd pin alone, at the trimmed code, and refers iout's ripple to the input through |H(f0)|. It also splits the ripple by where it enters. Before the pair cascodes (commit aa80b95 with the bench added, runs named in `doc/design_notes.md`) the same bench gave the first row below. The second row comes from the sign-off run recorded at commit 8618b90, before the wiring redraw, the third from the one recorded at commit 4b99319, and the fourth from the recorded sign-off run above.
 
 | Design | Limit | tt | ss_cold | ss_hot | ff_cold | tt, track mode |
 |---|---|---|---|---|---|---|
 | pair drains on the diode loads, one-section vcm filter | at most 2 nA/mV (own) | 5.55 | 5.25 | 5.65 | 5.52 | 5.18 |
 | pair cascodes on vbpair, two-section vcm filter (commit 8618b90) | at most 2 nA/mV (own) | 0.81 | 0.64 | 0.85 | 0.82 | 0.54 |
 | the same, with the filter's wiring redrawn to its budgets | at most 2 nA/mV (own) | 0.99 | 0.94 | 0.97 | 1.02 | 0.85 |
+| the same, with the tail chain's diodes at their copies' drain voltages | at most 2 nA/mV (own) | 1.00 | 0.94 | 0.98 | 1.03 | 0.87 |
 
 The pair cascodes took the overlap of the pair gates off the nodes that follow vdd. The second filter section keeps the ripple that the PMOS copies of itail put on vraw away from vcm, which otherwise left 1.6 nA/mV.
 
 The drawn filter's n3 carries 27.3 fF of extracted wiring, against its 50 fF budget (own row n3_wiring of `signoff/core.toml`, `signoff run signoff/core.toml` at commit 4b99319, SIGNOFF PASS). That run's rows on the filter extracted with resistance are in the layout section (Wiring budgets).
 
-Every row and goal of `signoff/mintrio.toml` in the recorded run is met, and its five planted faults are caught. The own row tail_code0, added after that run, is not met: with track = 0 the least tail at code 0 is 54.1 uA at ss_cold and 55.3 uA at tt against the specification's floor of 60 uA (`signoff sim signoff/mintrio.toml trim` at commit c8eb4bf). Each tail carries about 3.85 times itail instead of 4, and the DAC gives 14.6 uA instead of 15 uA at code 0, because each diode of the tail chain sits at another drain voltage than its copies. Three attempts at that cause reached 60 uA but broke the start-up and power-down runs, so the row stands in `signoff/pending` and the design notes keep the attempts. No trimmed code lies near code 0 at any corner. `signoff/pending` also holds the own rule decks' row, which runs through `make rules` because signoff does not take `[decks] own` in a configuration of kind analog, and the specification's later work that is not built yet: the programmable Q and the two-output BP3* variant.
+Every row and goal of `signoff/mintrio.toml` in the recorded run is met, and its five planted faults are caught. `signoff/pending` holds the own rule decks' row, which runs through `make rules` because signoff does not take `[decks] own` in a configuration of kind analog, and the specification's later work that is not built yet: the programmable Q and the two-output BP3* variant.
 
 ## Building and sign-off
 

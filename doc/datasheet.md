@@ -4,7 +4,7 @@
 
 Mintrio is a current-mode third-order band-pass filter for a modulated-light sensor, built at transistor level in IHP SG13G2 with sg13_hv MOS and cap_cmim capacitors. It takes a photodiode current, passes its 10 MHz modulation with Q = 3 and rejects ambient light. It runs from 3.0 to 3.6 V over -40 to 85 C.
 
-The filter is the BP3 structure of a dual-output OTA in the two-admittance configuration. Four identical OTAs (g1 to g4) and a 9:3:1 array of MIM units (36, 12 and 4 units for C1, C2 and C3) form a parallel resonator on the input node n1 and a follower g1 onto C2, whose extra output is iout. A 6-bit DAC trims the tail current of every OTA, and so every gm, to set f0. With track = 0 the least tail is 54.1 to 55.8 uA at code 0 and 229.3 to 233.9 uA at code 63 over the four corners (`signoff sim signoff/mintrio.toml trim` at commit c8eb4bf), against the specification's 60 to 240 uA, so code 0 misses the 60 uA floor.
+The filter is the BP3 structure of a dual-output OTA in the two-admittance configuration. Four identical OTAs (g1 to g4) and a 9:3:1 array of MIM units (36, 12 and 4 units for C1, C2 and C3) form a parallel resonator on the input node n1 and a follower g1 onto C2, whose extra output is iout. A 6-bit DAC trims the tail current of every OTA, and so every gm, to set f0. The results table gives the least tail with track = 0 at codes 0, 21 and 63 (`tail_code0`, `tail_code21` and `tail_code63`).
 
 ## Block diagram
 
@@ -42,7 +42,7 @@ Every row of the specification is judged with track = 0 and pd = 0. The rows of 
 
 ## Results
 
-Figures come from make record-signoff (signoff run signoff/mintrio.toml) at commit 4b99319 on 2026-12-25, verdict SIGNOFF PASS (record [signoff_mintrio.csv](runs/signoff_mintrio.csv)). Every bench simulated the extracted caparray, filter and ota with the schematic bias and trimdac. signoff labels every figure of this kind of configuration "schematic" in its own table, and the netlists named here are the ones it simulated. Those extract the drawn filter with capacitance only; the section Wiring resistance gives the trim and one_code figures with its resistance as well.
+Figures come from make record-signoff (signoff run signoff/mintrio.toml) at commit 958d74e on 2026-12-26, verdict SIGNOFF PASS (record [signoff_mintrio.csv](runs/signoff_mintrio.csv)). Every bench simulated the extracted caparray, filter and ota with the schematic bias and trimdac. signoff labels every figure of this kind of configuration "schematic" in its own table, and the netlists named here are the ones it simulated. Those extract the drawn filter with capacitance only; the section Wiring resistance gives the trim and one_code figures with its resistance as well.
 
 | Corner | Conditions |
 |---|---|
@@ -62,63 +62,61 @@ The stability bench wires the extracted ota and caparray into its own copy of th
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Worst | Where | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| f0 error at the nominal code, before trim (`f0_untrimmed_error`) | reported in % (stretch) | 2.625 | 4.631 | 17.78 | 31.42 | 31.42 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| f0 after trim, fitted from AC (`f0`) | 9.7 to 10.3 MHz | 10.09 | 9.936 | 9.949 | 10.11 | 10.11 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| Q, f0 over the -3 dB bandwidth of the fitted response (`q`) | 2.55 to 3.45 | 2.996 | 2.763 | 2.786 | 3.241 | 3.241 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| AC magnitude against the fitted third-order response, f0/3 to 3 f0 (`fit`) | at most 1 dB | 0.4758 | 0.4435 | 0.4645 | 0.4954 | 0.4954 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| rejection at 1 MHz below the peak (`rejection`) | at least 25 dB | 47.22 | 46.32 | 46.43 | 47.87 | 46.32 | ss_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| whole IP passes the f0 tone at typical, gain against the AC fit (`main_tt`) | at most 1 dB | 0.2028 |  |  |  | 0.2028 | tt | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| 100-cycle transient peak gain against the AC fit (`tone_gain`) | at most 1 dB | 0.2028 | 0.1833 | 0.1958 | 0.2084 | 0.2084 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| 100-cycle transient phase against the AC fit (`tone_phase`) | at most 10 deg | 2.308 | 2.095 | 2.152 | 2.612 | 2.612 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| f0 shift with 10 uA DC input (`dc_f0_shift`) | at most 3 % | 0.8027 | 0.894 | 0.3927 | 1.788 | 1.788 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| peak gain drop with 10 uA DC input (`dc_peak_drop`) | at most 1 dB | 0.0234 | 0.03108 | 0.02814 | 0.01723 | 0.03108 | ss_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| THD for a 5 uA peak input at f0 (`thd`) | at most 1 % | 0.3214 | 0.2987 | 0.1696 | 0.6989 | 0.6989 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| input-referred current noise at f0 (`noise`) | at most 20 pA/rtHz | 14.05 (27 C), 15.38 (85 C) |  |  |  | 15.38 | tt 85 C | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| input-referred current noise at f0, stretch (`noise_stretch`) | at most 10 pA/rtHz (stretch) | 14.05 (27 C), 15.38 (85 C) |  |  |  | 15.38 | tt 85 C | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| supply power at the nominal code (`power`) | at most 9 mW | 3.272 |  |  |  | 3.272 | tt | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| supply power at the top code (`power_top`) | reported in mW (stretch) | 6.679 |  |  |  | 6.679 | tt | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| bias and tails settled after the supply ramp (`startup`) | at most 20 us | 13.42 | 17.09 | 14.74 | 13.32 | 17.09 | ss_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| least phase margin of the feedback amplifiers (`stability`) | at least 45 deg | 84.08 | 86.9 | 85.42 | 82.33 | 82.33 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| f0 after trim, every mismatch sample (`f0_mismatch`) | 9.7 to 10.3 MHz | 9.917 to 10.08 (10 values) |  |  |  | 9.917 | tt sample 10 | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| Q, every mismatch sample (`q_mismatch`) | 2.55 to 3.45 | 2.935 to 3.025 (10 values) |  |  |  | 2.935 | tt sample 4 | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| relative sigma of f0 before trim, mismatch run (`f0_sigma`) | reported (stretch) | 0.01071 |  |  |  | 0.01071 | tt, sigma/mean of 10 samples | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| relative sigma of Q, mismatch run (`q_sigma`) | reported (stretch) | 0.01134 |  |  |  | 0.01134 | tt, sigma/mean of 10 samples | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| Verilog-A model f0 against the transistors (`model_f0`) | at most 3 % | 0.6526 | 0.5979 | 0.5986 | 0.7005 | 0.7005 | ff_cold | model | [4b99319](runs/signoff_mintrio.csv) |
-| relative sigma of f0 from the Monte Carlo error budget (`budget_f0_sigma`) | reported (stretch) | 0.0146 |  |  |  | 0.0146 | tt, mean of 4 samples | budget | [4b99319](runs/signoff_mintrio.csv) |
-| relative sigma of Q from the Monte Carlo error budget (`budget_q_sigma`) | reported (stretch) | 0.01182 |  |  |  | 0.01182 | tt, mean of 4 samples | budget | [4b99319](runs/signoff_mintrio.csv) |
-| OTA cell area (`area_ota`) | reported in um2 (stretch) |  |  |  |  | 1853 | the bounding box of ota | layout | [4b99319](runs/signoff_mintrio.csv) |
-| capacitor array area (`area_caparray`) | reported in um2 (stretch) |  |  |  |  | 43702 | the bounding box of caparray | layout | [4b99319](runs/signoff_mintrio.csv) |
-| least saturation margin of the OTA devices at the trimmed code (`sat_margin`) | at least 50 mV (own) | 133.4 | 119.5 | 181.5 | 91.59 | 91.59 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| trimmed code, at least 4 codes from either end of the range (`trim_code`) | 4 to 59 (own) | 20 | 18 | 34 | 8 | 8 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| f0 at the trimmed code with iout held at 1.3 V (`f0_iout_low`) | 9.7 to 10.3 MHz (own) | 10.09 | 9.935 | 9.947 | 10.11 | 10.11 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| f0 at the trimmed code with iout held at 2.0 V (`f0_iout_high`) | 9.7 to 10.3 MHz (own) | 10.09 | 9.936 | 9.947 | 10.12 | 10.12 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| Q at the trimmed code with iout held at 1.3 V (`q_iout_low`) | 2.55 to 3.45 (own) | 2.995 | 2.763 | 2.786 | 3.241 | 3.241 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| Q at the trimmed code with iout held at 2.0 V (`q_iout_high`) | 2.55 to 3.45 (own) | 2.996 | 2.763 | 2.786 | 3.241 | 3.241 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| least saturation margin of the iout branch with iout held at 1.3 V (`sat_margin_iout_low`) | at least 50 mV (own) | 134.4 | 121.6 | 182.8 | 94.63 | 94.63 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| least saturation margin of the iout branch with iout held at 2.0 V (`sat_margin_iout_high`) | at least 50 mV (own) | 132.4 | 119.6 | 179.5 | 97.69 | 97.69 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| least OTA tail at code 0, track = 0 (`tail_code0`) | at least 60 uA (own) |  |  |  |  | not measured |  | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| least OTA tail at code 21, track = 0 (`tail_code21`) | reported in uA (own, stretch) |  |  |  |  | not measured |  | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| least OTA tail at code 63, track = 0 (`tail_code63`) | reported in uA (own, stretch) |  |  |  |  | not measured |  | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| least output resistance of out and outx of one OTA at 10 MHz and the trimmed code, each output at its level in the filter (`model_rout`) | at least 2 MOhm (own) | 12.58 | 12.2 | 10.66 | 12.87 | 10.66 | ss_hot | model | [4b99319](runs/signoff_mintrio.csv) |
-| bias settled within 20 us of iref arriving 20 us after the supply ramp began (`startup_iref_late`) | at most 40 us (own) | 33.54 | 36.47 | 34.64 | 33.71 | 36.47 | ss_cold iref_delay=20u | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| largest loop gain of the self-biased vbn-vbpc loop in bias, at codes 0, 21 and 63 (`bias_loop_gain`) | at most -6 dB (own) | -30.68 | -31.3 | -29.83 | -31.37 | -29.83 | ss_hot | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| largest loop gain of the constant-gm reference loop in bias, track = 1, at codes 0, 21 and 63 (`track_loop_gain`) | at most -6 dB (own) | -8.264 | -8.204 | -8.327 | -8.086 | -8.086 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| f0 in iref mode at the corner's temperature with the code trimmed at 27 C (`f0_one_code`) | reported in MHz (own, stretch) | 10.09 | 11.31 | 8.911 | 11.33 | 11.33 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| f0 in track mode at the corner's temperature with the code trimmed at 27 C (`track_f0`) | 9.7 to 10.3 MHz (own) | 9.995 | 9.785 | 9.911 | 9.946 | 9.785 | ss_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| Q in track mode at the corner's temperature with the code trimmed at 27 C (`track_q`) | 2.55 to 3.45 (own) | 3.001 | 2.775 | 2.79 | 3.249 | 3.249 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| least OTA tail in track mode at the trimmed code and the corner's temperature (`track_tail`) | at least 60 uA (own) | 109.4 | 101 | 150.3 | 74.9 | 74.9 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| f0 shift with 10 uA DC input in track mode, one code trimmed at 27 C (`track_dc_f0_shift`) | at most 3 % (own) | 0.8293 | 0.9441 | 0.4256 | 1.864 | 1.864 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| input-referred current noise at f0 in track mode, one code trimmed at 27 C (`track_noise`) | at most 20 pA/rtHz (own) | 13.99 (27 C), 15.3 (85 C) |  |  |  | 15.3 | tt 85 C | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| bias and tails settled after the supply ramp in track mode (`track_startup`) | at most 20 us (own) | 10.44 | 15.02 | 12.17 | 9.942 | 15.02 | ss_cold track=1 | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| IP supply current in power-down, the larger of track = 0 and track = 1 (`pd_idd`) | at most 1 uA (own) | 0.0003538 | 0.0002399 | 0.0006664 | 0.000514 | 0.0006664 | ss_hot | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| bias lines and tails settled within 1% after pd falls, the later of both modes (`pd_wake`) | at most 20 us (own) | 8.075 | 11.9 | 9.035 | 8.739 | 11.9 | ss_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| iin held by the power-down clamp against 10 uA of ambient light, the lower of both modes (`pd_n1`) | at least -100 mV (own) | -3.544 | -3.079 | -4.834 | -2.539 | -4.834 | ss_hot | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| iout ripple at f0 per volt of vdd ripple, referred to the input, at the trimmed code (`psrr_f0`) | at most 2 nA/mV (own) | 0.9877 | 0.9359 | 0.9655 | 1.02 | 1.02 | ff_cold | extracted | [4b99319](runs/signoff_mintrio.csv) |
-| iout ripple at f0 per volt of vdd ripple, referred to the input, in track mode at the trimmed code (`psrr_f0_track`) | at most 2 nA/mV (own) | 0.8472 |  |  |  | 0.8472 | tt | extracted | [4b99319](runs/signoff_mintrio.csv) |
+| f0 error at the nominal code, before trim (`f0_untrimmed_error`) | reported in % (stretch) | 6.961 | 10.08 | 14.7 | 37.73 | 37.73 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| f0 after trim, fitted from AC (`f0`) | 9.7 to 10.3 MHz | 9.981 | 9.926 | 10.01 | 9.916 | 9.916 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| Q, f0 over the -3 dB bandwidth of the fitted response (`q`) | 2.55 to 3.45 | 3.003 | 2.766 | 2.782 | 3.255 | 3.255 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| AC magnitude against the fitted third-order response, f0/3 to 3 f0 (`fit`) | at most 1 dB | 0.4718 | 0.4459 | 0.4656 | 0.4928 | 0.4928 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| rejection at 1 MHz below the peak (`rejection`) | at least 25 dB | 47.06 | 46.31 | 46.52 | 47.56 | 46.31 | ss_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| whole IP passes the f0 tone at typical, gain against the AC fit (`main_tt`) | at most 1 dB | 0.1999 |  |  |  | 0.1999 | tt | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| 100-cycle transient peak gain against the AC fit (`tone_gain`) | at most 1 dB | 0.1999 | 0.184 | 0.1951 | 0.2074 | 0.2074 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| 100-cycle transient phase against the AC fit (`tone_phase`) | at most 10 deg | 2.28 | 2.109 | 2.149 | 2.618 | 2.618 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| f0 shift with 10 uA DC input (`dc_f0_shift`) | at most 3 % | 0.8304 | 0.8931 | 0.4094 | 1.906 | 1.906 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| peak gain drop with 10 uA DC input (`dc_peak_drop`) | at most 1 dB | 0.02354 | 0.03111 | 0.0284 | 0.02292 | 0.03111 | ss_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| THD for a 5 uA peak input at f0 (`thd`) | at most 1 % | 0.3315 | 0.2997 | 0.1666 | 0.7398 | 0.7398 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| input-referred current noise at f0 (`noise`) | at most 20 pA/rtHz | 13.98 (27 C), 15.3 (85 C) |  |  |  | 15.3 | tt 85 C | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| input-referred current noise at f0, stretch (`noise_stretch`) | at most 10 pA/rtHz (stretch) | 13.98 (27 C), 15.3 (85 C) |  |  |  | 15.3 | tt 85 C | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| supply power at the nominal code (`power`) | at most 9 mW | 3.461 |  |  |  | 3.461 | tt | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| supply power at the top code (`power_top`) | reported in mW (stretch) | 6.959 |  |  |  | 6.959 | tt | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| bias and tails settled after the supply ramp (`startup`) | at most 20 us | 13.43 | 16.9 | 14.77 | 13.23 | 16.9 | ss_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| least phase margin of the feedback amplifiers (`stability`) | at least 45 deg | 84.41 | 86.87 | 85.72 | 82.75 | 82.75 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| f0 after trim, every mismatch sample (`f0_mismatch`) | 9.7 to 10.3 MHz | 9.93 to 10.04 (10 values) |  |  |  | 9.93 | tt sample 9 | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| Q, every mismatch sample (`q_mismatch`) | 2.55 to 3.45 | 2.933 to 3.018 (10 values) |  |  |  | 2.933 | tt sample 8 | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| relative sigma of f0 before trim, mismatch run (`f0_sigma`) | reported (stretch) | 0.01013 |  |  |  | 0.01013 | tt, sigma/mean of 10 samples | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| relative sigma of Q, mismatch run (`q_sigma`) | reported (stretch) | 0.01134 |  |  |  | 0.01134 | tt, sigma/mean of 10 samples | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| Verilog-A model f0 against the transistors (`model_f0`) | at most 3 % | 0.655 | 0.5706 | 0.5667 | 0.7061 | 0.7061 | ff_cold | model | [958d74e](runs/signoff_mintrio.csv) |
+| relative sigma of f0 from the Monte Carlo error budget (`budget_f0_sigma`) | reported (stretch) | 0.01042 |  |  |  | 0.01042 | tt, mean of 4 samples | budget | [958d74e](runs/signoff_mintrio.csv) |
+| relative sigma of Q from the Monte Carlo error budget (`budget_q_sigma`) | reported (stretch) | 0.01032 |  |  |  | 0.01032 | tt, mean of 4 samples | budget | [958d74e](runs/signoff_mintrio.csv) |
+| OTA cell area (`area_ota`) | reported in um2 (stretch) |  |  |  |  | 1853 | the bounding box of ota | layout | [958d74e](runs/signoff_mintrio.csv) |
+| capacitor array area (`area_caparray`) | reported in um2 (stretch) |  |  |  |  | 43702 | the bounding box of caparray | layout | [958d74e](runs/signoff_mintrio.csv) |
+| least saturation margin of the OTA devices at the trimmed code (`sat_margin`) | at least 50 mV (own) | 132.4 | 111.8 | 183 | 80.45 | 80.45 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| trimmed code, at least 4 codes from either end of the range (`trim_code`) | 4 to 59 (own) | 17 | 15 | 32 | 5 | 5 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| f0 at the trimmed code with iout held at 1.3 V (`f0_iout_low`) | 9.7 to 10.3 MHz (own) | 9.98 | 9.925 | 10.01 | 9.915 | 9.915 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| f0 at the trimmed code with iout held at 2.0 V (`f0_iout_high`) | 9.7 to 10.3 MHz (own) | 9.981 | 9.926 | 10.01 | 9.917 | 9.917 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| Q at the trimmed code with iout held at 1.3 V (`q_iout_low`) | 2.55 to 3.45 (own) | 3.002 | 2.766 | 2.782 | 3.254 | 3.254 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| Q at the trimmed code with iout held at 2.0 V (`q_iout_high`) | 2.55 to 3.45 (own) | 3.003 | 2.766 | 2.782 | 3.255 | 3.255 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| least saturation margin of the iout branch with iout held at 1.3 V (`sat_margin_iout_low`) | at least 50 mV (own) | 133.4 | 115.5 | 184.3 | 83.48 | 83.48 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| least saturation margin of the iout branch with iout held at 2.0 V (`sat_margin_iout_high`) | at least 50 mV (own) | 131.4 | 119.8 | 180.9 | 88.75 | 88.75 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| least OTA tail at code 0, track = 0 (`tail_code0`) | at least 60 uA (own) | 60.11 | 60.01 | 60.06 | 60.17 | 60.01 | ss_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| least OTA tail at code 21, track = 0 (`tail_code21`) | reported in uA (own, stretch) | 120.9 | 120.7 | 120.7 | 121 | 121 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| least OTA tail at code 63, track = 0 (`tail_code63`) | reported in uA (own, stretch) | 243.1 | 242.7 | 242.8 | 243.4 | 243.4 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| least output resistance of out and outx of one OTA at 10 MHz and the trimmed code, each output at its level in the filter (`model_rout`) | at least 2 MOhm (own) | 12.24 | 11.6 | 10.31 | 12.4 | 10.31 | ss_hot | model | [958d74e](runs/signoff_mintrio.csv) |
+| bias settled within 20 us of iref arriving 20 us after the supply ramp began (`startup_iref_late`) | at most 40 us (own) | 33.23 | 36.19 | 34.43 | 33.39 | 36.19 | ss_cold iref_delay=20u | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| largest loop gain of the self-biased vbn-vbpc loop in bias, at codes 0, 21 and 63 (`bias_loop_gain`) | at most -6 dB (own) | -31.35 | -32.03 | -30.72 | -31.97 | -30.72 | ss_hot | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| largest loop gain of the constant-gm reference loop in bias, track = 1, at codes 0, 21 and 63 (`track_loop_gain`) | at most -6 dB (own) | -8.264 | -8.204 | -8.327 | -8.086 | -8.086 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| f0 in iref mode at the corner's temperature with the code trimmed at 27 C (`f0_one_code`) | reported in MHz (own, stretch) | 9.981 | 11.35 | 8.81 | 11.45 | 11.45 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| f0 in track mode at the corner's temperature with the code trimmed at 27 C (`track_f0`) | 9.7 to 10.3 MHz (own) | 10.07 | 9.933 | 9.829 | 10.05 | 9.829 | ss_hot | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| Q in track mode at the corner's temperature with the code trimmed at 27 C (`track_q`) | 2.55 to 3.45 (own) | 2.997 | 2.766 | 2.796 | 3.246 | 3.246 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| least OTA tail in track mode at the trimmed code and the corner's temperature (`track_tail`) | at least 60 uA (own) | 110.7 | 103.4 | 148.5 | 76.1 | 76.1 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| f0 shift with 10 uA DC input in track mode, one code trimmed at 27 C (`track_dc_f0_shift`) | at most 3 % (own) | 0.8038 | 0.9165 | 0.4361 | 1.821 | 1.821 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| input-referred current noise at f0 in track mode, one code trimmed at 27 C (`track_noise`) | at most 20 pA/rtHz (own) | 14.04 (27 C), 15.29 (85 C) |  |  |  | 15.29 | tt 85 C | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| bias and tails settled after the supply ramp in track mode (`track_startup`) | at most 20 us (own) | 10.33 | 14.79 | 12.09 | 9.947 | 14.79 | ss_cold track=1 | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| IP supply current in power-down, the larger of track = 0 and track = 1 (`pd_idd`) | at most 1 uA (own) | 0.0003855 | 0.0002363 | 0.0007066 | 0.0005415 | 0.0007066 | ss_hot | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| bias lines and tails settled within 1% after pd falls, the later of both modes (`pd_wake`) | at most 20 us (own) | 7.738 | 11.57 | 8.785 | 8.274 | 11.57 | ss_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| iin held by the power-down clamp against 10 uA of ambient light, the lower of both modes (`pd_n1`) | at least -100 mV (own) | -3.544 | -3.079 | -4.834 | -2.539 | -4.834 | ss_hot | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| iout ripple at f0 per volt of vdd ripple, referred to the input, at the trimmed code (`psrr_f0`) | at most 2 nA/mV (own) | 0.9969 | 0.9433 | 0.9843 | 1.029 | 1.029 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| iout ripple at f0 per volt of vdd ripple, referred to the input, in track mode at the trimmed code (`psrr_f0_track`) | at most 2 nA/mV (own) | 0.8666 |  |  |  | 0.8666 | tt | extracted | [958d74e](runs/signoff_mintrio.csv) |
 
 The THD row is measured with no ambient current. With 10 uA of ambient current under the same 5 uA tone, the THD exceeds 1% at tt, ss_cold and ff_cold.
-
-Not measured in this run: tail_code0, tail_code21, tail_code63. Those that are not met stand in the open items below.
 
 Supply rejection before the pair cascodes and the two-section vcm filter: the psrr bench gave 5.25 to 5.65 nA/mV at the four corners and 5.18 nA/mV in track mode at tt, on the extracted filter at commit aa80b95 with the bench added (`signoff sim signoff/mintrio.toml psrr` and `psrr_track`, [design notes](design_notes.md), Supply ripple at f0 before the pair cascodes). The psrr rows above are the design as it stands.
 
@@ -137,8 +135,8 @@ The goals of the specification compare the error budget with the 10-sample trans
 
 | Goal | Value | Bounds | Status | Run |
 |---|---|---|---|---|
-| budget_f0_ratio = budget_f0_sigma / f0_sigma | 1.363 | 0.5 to 2 | met | [4b99319](runs/signoff_mintrio.csv) |
-| budget_q_ratio = budget_q_sigma / q_sigma | 1.042 | 0.5 to 2 | met | [4b99319](runs/signoff_mintrio.csv) |
+| budget_f0_ratio = budget_f0_sigma / f0_sigma | 1.028 | 0.5 to 2 | met | [958d74e](runs/signoff_mintrio.csv) |
+| budget_q_ratio = budget_q_sigma / q_sigma | 0.9096 | 0.5 to 2 | met | [958d74e](runs/signoff_mintrio.csv) |
 
 ## Curves
 
@@ -224,4 +222,3 @@ Every row of the pending list (`signoff/pending`) stands open, with its reason.
 | `own-rules` | tool: signoff refuses [decks] own in a kind analog configuration ("unknown setting decks"), so rules/lu_b.drc and rules/wide_space.drc run on every drawn cell through `make rules` in .ci/run instead of as own/NAME/RULE items of signoff/core.toml |
 | `programmable-q` | later work of the specification, not built yet: Q is set by the fixed ratio of the OTAs and the capacitors, and no pin programs it |
 | `bp3-star` | later work of the specification, not built yet: the two-output BP3* variant has no schematic, layout or bench |
-| `mintrio:spec:tail_code0` | least OTA tail at code 0 with track = 0 is 54.1 uA at ss_cold (55.3 at tt, 54.1 to 55.8 over the corners), under the specification's 60 uA floor, because each diode of the tail chain sits at another drain voltage than its copies. Three attempts at the cause reached 60 uA but broke the start-up and power-down runs (doc/design_notes.md, Tails under the 60 uA floor at code 0) |

@@ -231,7 +231,7 @@ The copies' drain voltages rise with the code, so every step is largest at code 
 - Attempt 3 (`signoff sim` of startup and pd on a copy): vrnc from a replica stack of a unit-density cascode over four reference units, fed by four units on vrn through a PMOS mirror, in place of the copy of itail. The tails were 60.01 to 60.18 uA at code 0, but the bias then came up from both a supply ramp and power-down without its start-up, so the planted fault with MS1's gate on vss changed no row at ss_cold or ff_cold, and the pd run at ff_cold (without the capacitors of attempt 1's pd deck) stopped on iref_g.
 - A diode-connected cascode in series with the reference units on the iref path was also tried: the iref pin then sits near 1.9 V at ss_cold, the bench's reference mirror leaves saturation, and the least tail fell to 47.9 uA there.
 
-- Fix (`signoff sim` of trim, startup and pd on a copy at each corner): MI under MIc on vbpc and MNB under MNBc on vraw, as in attempt 2, and vrnc from a replica of the DAC's base cell in place of the single diode MND: MND is now the base cell's cascode (21u/1u) over MNDu, 21 reference units as one 21u/4u device of 21 fingers, both on the copy of itail. At code 0 the DAC units' drains then sit within 4 mV of the reference diode ir, and nothing stands between ir and its units, so the reference path and its start-up stay as they were. Operating points at the four corners gave 60.01 to 60.17 uA at code 0, 120.7 to 121.0 uA at code 21 and 242.7 to 243.4 uA at code 63, and the trim bench at tt gave 60.11, 120.86 and 243.12 uA with the trim at code 17. The pd runs woke in 7.7 to 11.6 us. The start-up deck now solves with KLU and 1e12 Ohm shunts: with the default solver the track-mode run at tt and the late-iref run at ss_cold stalled on iref_g with a timestep too small, KLU alone left the second stalled, and the shunts alone stalled the track-mode run at ss_cold on iref. With both, the twelve start-up runs settle in 13.2 to 16.9 us from the supply ramp, 33.2 to 36.2 us with iref late and 9.9 to 14.8 us in track mode. The supply ramp leaves vrnc at 0.74 to 0.96 V across the replica's two diodes while no current flows, so a late iref turns the DAC's cascodes on and the bias comes up without its start-up: the planted fault with MS1's gate on vss leaves startup_iref_late as it was (33.2 to 36.2 us) and is now judged on the startup row, which it fails at ss_cold (24.3 us against 16.9). The fault that holds the start-up off after power-down still keeps the bias off at every corner.
+- Fix (`signoff sim` of trim, startup and pd on a copy at each corner): MI under MIc on vbpc and MNB under MNBc on vraw, as in attempt 2, and vrnc from a replica of the DAC's base cell in place of the single diode MND: MND is now the base cell's cascode (21u/1u) over MNDu, 21 reference units as one 21u/4u device of 21 fingers, both on the copy of itail. At code 0 the DAC units' drains then sit within 4 mV of the reference diode ir, and nothing stands between ir and its units, so the reference path and its start-up stay as they were. Operating points at the four corners gave 60.01 to 60.17 uA at code 0, 120.7 to 121.0 uA at code 21 and 242.7 to 243.4 uA at code 63, and the trim bench at tt gave 60.11, 120.86 and 243.12 uA with the trim at code 17. The pd runs woke in 7.7 to 11.6 us. The start-up deck now solves with KLU and 1e12 Ohm shunts: with the default solver the track-mode run at tt and the late-iref run at ss_cold stalled on iref_g with a timestep too small, KLU alone left the second stalled, and the shunts alone stalled the track-mode run at ss_cold on iref. With both, the twelve start-up runs settle in 13.2 to 16.9 us from the supply ramp, 33.2 to 36.2 us with iref late and 9.9 to 14.8 us in track mode. The supply ramp leaves vrnc at 0.74 to 0.96 V across the replica's two diodes while no current flows, so a late iref turns the DAC's cascodes on and the bias comes up without its start-up: the planted fault with MS1's gate on vss leaves startup_iref_late as it was (33.2 to 36.2 us) and is now judged on the startup row, which it fails at ss_cold (24.3 us against 16.9). The fault that holds the start-up off after power-down still keeps the bias off at every corner. The sign-off run of commit 958d74e (`make record-signoff`, 2026-12-26, SIGNOFF PASS, spec stage 1087 s, 5 of 5 planted faults caught in 497 s) gave the tails above at every corner, with the trim at codes 17, 15, 32 and 5 at tt, ss_cold, ss_hot and ff_cold. At code 21 the tails are now about 6% larger, so f0 there is higher and the trim lands lower: at ff_cold it moved from code 8 to code 5, one code inside the own row's bound of 4.
 
 ## CI past its half hour
 
