@@ -65,7 +65,7 @@ T {1:1 copy of itail,
 long for mirror matching} 1030 -24 0 0 0.25 0.25 {layer=8}
 T {cascode on vbpc,
 same as the OTA cascode} 1030 136 0 0 0.25 0.25 {layer=8}
-T {a pair device on vraw at its density,
+T {half a pair device on vraw, the pair's density,
 holds MNB at the tails' drain} 1030 296 0 0 0.25 0.25 {layer=8}
 T {a quarter of the OTA tail,
 so every tail carries 4 x itail} 1030 456 0 0 0.25 0.25 {layer=8}
