@@ -21,6 +21,12 @@ BIAS = {
     TOP_CODE: (1.0902, 1.9847, 1.5210, 2.0967, 1.4988),
 }
 SUPPLY_LEVEL = {"vdd": "v(vdd)", "vss": "v(vss)"}
+# The default solver: on this netlist KLU reports a singular matrix (at a noise node of a device
+# or at a wiring node) and falls back on gmin stepping. Where that and source stepping fail too,
+# as with vbn 0.5 mV lower or with 1e12 Ohm shunts, it runs on in its transient start: over 6
+# minutes on such copies of the operating point at code 21, where the default solver took 20 to
+# 28 s.
+KLU = False
 
 
 def body(code):
@@ -55,7 +61,8 @@ def drops(setup, terminals):
     names = sorted(set(vectors.values()))
     for start in range(0, len(names), 8):
         lines.append(f"print {' '.join(names[start:start + 8])} >> {name}.op")
-    text = setup.deck(f"Filter supply drop at code {TOP_CODE}", body(TOP_CODE), "\n".join(lines))
+    text = setup.deck(f"Filter supply drop at code {TOP_CODE}", body(TOP_CODE), "\n".join(lines),
+                      klu=KLU)
     spice.run(setup.folder, name, text, outputs=(f"{name}.op",))
     path = setup.folder / f"{name}.op"
     values = spice.read_prints(path)
@@ -78,7 +85,8 @@ def response(setup):
     control = "\n".join(["op", f"print -i(vdd) > {name}.op",
                          f"ac dec {bench.AC_POINTS} {bench.AC_START:g} {bench.AC_STOP:g}",
                          "set filetype=ascii", f"write {name}.raw i(vmeas)"])
-    text = setup.deck(f"Filter response at code {NOMINAL_CODE}", body(NOMINAL_CODE), control)
+    text = setup.deck(f"Filter response at code {NOMINAL_CODE}", body(NOMINAL_CODE), control,
+                      klu=KLU)
     spice.run(setup.folder, name, text, outputs=(f"{name}.op", f"{name}.raw"))
     path = setup.folder / f"{name}.op"
     idd = printed(spice.read_prints(path), "-i(vdd)", path)

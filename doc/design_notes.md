@@ -239,3 +239,9 @@ A clean-clone CI run of commit 06f8f38 took 2198 s on 8 cores, past the half hou
 
 - Fix: the command benches solve with KLU. One AC run then took 11 s against 15 s, and the THD transient 135 s against 152 s, with the same response to 1e-8 and the same THD to six digits. KLU also found, by plain iteration, the operating points of the ff_cold mismatch samples that the default solver had needed its transient start for. The noise decks keep the default solver, since KLU breaks .noise, and so does the stability bench, whose AC sweeps stopped with "out of memory" under KLU. The clean-clone run of commit dd6d558 then took 1675 s (spec stage 1075 s, faults 465 s), and `signoff sim` of psrr, model and budget at tt gave the same figures as before (0.988 nA/mV, 0.65%, 1.46%).
 
+
+## Extracted filter bench that did not end in CI
+
+A CI run of commit 5e64e9e failed in core's spec stage: the filter_rc bench at tt had not finished after signoff's 30-minute time-out, where a clean-clone run of 75bc3fb on an 8-core machine, with the same extracted netlist and decks, had finished it in 68 s. Both of its decks solved with KLU, which on the extracted filter reports a singular matrix at the first Newton step (at a noise node of a device or at a wiring node) and finds the operating point only by gmin stepping. Copies of the code-21 operating point with one change each, run with KLU: vbn 0.5 mV higher, vcm 1 mV higher and reltol 5e-5 ended in 5 to 10 s, but vbn 0.5 mV lower and 1e12 Ohm shunts failed gmin and source stepping and ran on in the transient start past 400 s, so the solver's path hangs on the last digits of the arithmetic. The same six copies with the default solver all ended in 20 to 28 s. Copies of the whole IP's operating point at code 21 (capacitance-only extraction, eight such changes) all ended in about 4 s under KLU.
+
+- Fix: the filter_rc decks solve with the default solver. `signoff sim signoff/core.toml filter_rc --corner tt` then took 64 s and gave the same figures as before (f0 10.349 MHz, Q 3.1065, drops 0.465 mV on vdd and 0.708 mV on vss).
