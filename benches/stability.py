@@ -246,14 +246,14 @@ def nodesets(path):
 def run(setup):
     title = "Mintrio loop gain of the g1 and g2 follower loops and the bias loops"
     body = testbench(setup.netlist)
-    # KLU ran out of memory in this deck's AC sweeps, so it keeps the default solver
-    spice.run(setup.folder, "stability_op", setup.deck(title, body, op_control(), klu=False),
+    spice.run(setup.folder, "stability_op", setup.deck(title, body, op_control()),
               outputs=(OP_FILE, NODE_FILE))
     bias_check(setup.folder / OP_FILE)
 
     # Every AC run solves its own operating point, which takes nearly a minute from nothing with six
     # devices under test. The first run's solution is handed to them as nodesets, so each takes a
-    # quarter of that.
+    # quarter of that. KLU cannot place these nodesets in its matrix and stops each AC run with "out
+    # of memory", so this deck keeps the default solver.
     start = "\n".join(["* OPERATING POINT OF THE FIRST RUN", *nodesets(setup.folder / NODE_FILE)])
     spice.run(setup.folder, "stability", setup.deck(title, body + "\n" + start, ac_control(), klu=False),
               outputs=OUTPUTS)

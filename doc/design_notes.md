@@ -245,3 +245,9 @@ A clean-clone CI run of commit 06f8f38 took 2198 s on 8 cores, past the half hou
 A CI run of commit 5e64e9e failed in core's spec stage: the filter_rc bench at tt had not finished after signoff's 30-minute time-out, where a clean-clone run of 75bc3fb on an 8-core machine, with the same extracted netlist and decks, had finished it in 68 s. Both of its decks solved with KLU, which on the extracted filter reports a singular matrix at the first Newton step (at a noise node of a device or at a wiring node) and finds the operating point only by gmin stepping. Copies of the code-21 operating point with one change each, run with KLU: vbn 0.5 mV higher, vcm 1 mV higher and reltol 5e-5 ended in 5 to 10 s, but vbn 0.5 mV lower and 1e12 Ohm shunts failed gmin and source stepping and ran on in the transient start past 400 s, so the solver's path hangs on the last digits of the arithmetic. The same six copies with the default solver all ended in 20 to 28 s. Copies of the whole IP's operating point at code 21 (capacitance-only extraction, eight such changes) all ended in about 4 s under KLU.
 
 - Fix: the filter_rc decks solve with the default solver. `signoff sim signoff/core.toml filter_rc --corner tt` then took 64 s and gave the same figures as before (f0 10.349 MHz, Q 3.1065, drops 0.465 mV on vdd and 0.708 mV on vss).
+
+## CI past its half hour, again
+
+With filter_rc on the default solver, a clean-clone CI run of commit 4ed90f8 passed but took 1867 s on 8 cores: mintrio's spec stage 1121 s and its planted faults 531 s, against 1052 s and 412 s for the same benches at commit 75bc3fb the day before. The fault stage runs each fault's corners one after another, so it lasts as long as the fault that holds the start-up off after power-down, whose four pd runs took 528 s; the spec stage is bound by its total work, of which the stability bench's four runs took 1963 s. Two of those decks solved with the default solver. The pd deck starts from uic and solves no operating point, so KLU's stall at an operating point cannot reach it. The stability bench had kept the default solver in both its decks because its AC sweeps stopped with "out of memory" under KLU; a copy of its AC deck with KLU shows why: KLU cannot place the nodesets that hand the first run's operating point to the AC runs ("the needed element doesn't exist in the matrix"), and ngspice then aborts each sweep with that message. Its operating-point deck holds no nodesets.
+
+- Fix: the pd deck and the stability bench's operating-point deck solve with KLU; the stability AC deck keeps the default solver. On copies of the pd runs of that CI run, KLU took 116 s against 152 s at ss_cold and 127 s against 144 s at tt, with the same wake times to 10 ns and the same power-down current to 0.01%. The stability operating point at ss_cold took 52 s against 132 s, with every node within 13 uV. `signoff sim` of stability at tt then gave the same figures as that CI run (phase margin 84.41 deg, bias loop gain -31.35 dB, track loop gain -8.26 dB), and of pd at tt a wake of 7.73 us against 7.74.
