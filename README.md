@@ -242,7 +242,7 @@ make setup test
 
 `cells/caparray.sch` and its symbol are typed out by `scripts/draw_caparray.py`. The other schematics are edited in xschem.
 
-`.ci/run` installs what it uses, runs `make setup test`, builds the netlists and the layouts, runs the own rule decks, runs `signoff run` on each configuration, and prints `signoff/pending`. On a clean clone of commit 75bc3fb with `../shared` beside it and an empty HOME (`CI=true`) it took 1652 s on 8 cores (2026-12-26): 704 tests passed, and core and mintrio both ended SIGNOFF PASS (mintrio's spec stage 1052 s, planted faults 412 s, 5 of 5 caught). The command benches and the start-up and power-down decks solve with KLU, except the noise decks, which need the default solver, the AC deck of the stability bench, whose nodesets KLU cannot place, and filter_rc, whose operating point on the netlist extracted with resistance can stall in KLU's transient start.
+`.ci/run` installs what it uses, runs `make setup test`, builds the netlists and the layouts, runs the own rule decks, runs `signoff run` on each configuration, and prints `signoff/pending`. On a clean clone of commit bf4e555 with `../shared` beside it and an empty HOME (`CI=true`) it took 1653 s on 8 cores (2026-12-26): 704 tests passed, and core and mintrio both ended SIGNOFF PASS (mintrio's spec stage 1024 s, planted faults 448 s, 5 of 5 caught). The command benches and the start-up and power-down decks solve with KLU, except the noise decks, which need the default solver, the AC deck of the stability bench, whose nodesets KLU cannot place, and filter_rc, whose operating point on the netlist extracted with resistance can stall in KLU's transient start.
 
 ## Layout of the project
 
