@@ -250,4 +250,4 @@ A CI run of commit 5e64e9e failed in core's spec stage: the filter_rc bench at t
 
 With filter_rc on the default solver, a clean-clone CI run of commit 4ed90f8 passed but took 1867 s on 8 cores: mintrio's spec stage 1121 s and its planted faults 531 s, against 1052 s and 412 s for the same benches at commit 75bc3fb the day before. The fault stage runs each fault's corners one after another, so it lasts as long as the fault that holds the start-up off after power-down, whose four pd runs took 528 s; the spec stage is bound by its total work, of which the stability bench's four runs took 1963 s. Two of those decks solved with the default solver. The pd deck starts from uic and solves no operating point, so KLU's stall at an operating point cannot reach it. The stability bench had kept the default solver in both its decks because its AC sweeps stopped with "out of memory" under KLU; a copy of its AC deck with KLU shows why: KLU cannot place the nodesets that hand the first run's operating point to the AC runs ("the needed element doesn't exist in the matrix"), and ngspice then aborts each sweep with that message. Its operating-point deck holds no nodesets.
 
-- Fix: the pd deck and the stability bench's operating-point deck solve with KLU; the stability AC deck keeps the default solver. On copies of the pd runs of that CI run, KLU took 116 s against 152 s at ss_cold and 127 s against 144 s at tt, with the same wake times to 10 ns and the same power-down current to 0.01%. The stability operating point at ss_cold took 52 s against 132 s, with every node within 13 uV. `signoff sim` of stability at tt then gave the same figures as that CI run (phase margin 84.41 deg, bias loop gain -31.35 dB, track loop gain -8.26 dB), and of pd at tt a wake of 7.73 us against 7.74. The clean-clone CI run of commit bf4e555 then took 1653 s (spec stage 1024 s, faults 448 s), with the stability and power-down rows at every corner as in the sign-off record of commit 958d74e.
+- Fix: the pd deck and the stability bench's operating-point deck solve with KLU; the stability AC deck keeps the default solver. On copies of the pd runs of that CI run, KLU took 116 s against 152 s at ss_cold and 127 s against 144 s at tt, with the same wake times to 10 ns and the same power-down current to 0.01%. The stability operating point at ss_cold took 52 s against 132 s, with every node within 13 uV. `signoff sim` of stability at tt then gave the same figures as that CI run (phase margin 84.41 deg, bias loop gain -31.35 dB, track loop gain -8.26 dB), and of pd at tt a wake of 7.73 us against 7.74. The clean-clone CI run of commit bf4e555 then took 1653 s (spec stage 1024 s, faults 448 s), with the stability rows at every corner as in the sign-off record of commit 958d74e, and the power-down rows within 10 ns on the wake and 0.01% on the current.
