@@ -1,41 +1,34 @@
-"""The drawn filter alone, extracted with its wiring's resistance, on bias lines from sources.
+"""The whole IP with its drawn filter extracted with the wiring's resistance.
 
 At code 63 an operating point gives the drop on vdd and vss at each OTA's supply terminals. At
 code 21 an AC run with the benches' photodiode and load gives f0 and Q through the project's fit.
-The bias lines and vcm come from ideal sources at their values at tt, taken from the operating
-point of the whole IP at tt and each code (bias and trimdac as schematic, the filter extracted
-with capacitance only), as ota_gm takes its own.
+The bias generator and the trim DAC are their schematics' netlists, so the bias lines follow
+the circuit that the IP holds.
 """
-import os
 import sys
 
 from mintrio import bench, network, spice
 from mintrio.fit import fit_bp3
-from mintrio.fixture import NOMINAL_CODE, photodiode_and_load, supplies
+from mintrio.fixture import NOMINAL_CODE, fixture
 
 TOP_CODE = 63
-CORNER = "tt"
-LINES = ("vbn", "vbnc", "vbpc", "vbpair", "vcm")
-BIAS = {
-    NOMINAL_CODE: (0.9456, 1.5596, 1.8726, 1.6808, 1.2441),
-    TOP_CODE: (1.0902, 1.9847, 1.5210, 2.0967, 1.4988),
-}
+SCHEMATICS = (bench.ROOT / "build" / "netlist" / "bias.spice",
+              bench.ROOT / "build" / "netlist" / "trimdac.spice")
 SUPPLY_LEVEL = {"vdd": "v(vdd)", "vss": "v(vss)"}
-# The default solver: on this netlist KLU reports a singular matrix (at a noise node of a device
-# or at a wiring node) and falls back on gmin stepping. Where that and source stepping fail too,
-# as with vbn 0.5 mV lower or with 1e12 Ohm shunts, it runs on in its transient start: over 6
-# minutes on such copies of the operating point at code 21, where the default solver took 20 to
-# 28 s.
+FILTER = "xdut.xfilter"
+# The default solver. KLU reports a singular matrix on this netlist and finds the operating point
+# by gmin stepping alone. When the bias lines came from ideal sources, that stepping failed on
+# copies with one small change (vbn 0.5 mV lower, 1e12 Ohm shunts) and KLU's transient start ran
+# past 6 minutes, where the default solver found every copy's operating point in 20 to 28 s.
 KLU = False
 
 
-def body(code):
-    """Supplies, photodiode, load, the bias sources at CODE, and the filter as Xdut."""
-    sources = [f"V{line} {line} 0 {value:g}" for line, value in zip(LINES, BIAS[code])]
-    lines = (supplies() + [""] + photodiode_and_load(ac=1.0)
-             + ["", f"* BIAS LINES AT CODE {code}, TT", *sources]
-             + ["", "* DEVICE UNDER TEST", "Xdut iin iout vcm vdd vss vbn vbnc vbpc vbpair filter"])
-    return "\n".join(lines) + "\n"
+def body(code, ac=0.0):
+    """The benches' fixture around the IP at CODE, with the bias and DAC schematics."""
+    for path in SCHEMATICS:
+        if not path.is_file():
+            raise bench.BenchError(f"missing netlist {path}: run make netlist")
+    return "\n".join(f".include {path}" for path in SCHEMATICS) + "\n\n" + fixture(code, ac=ac)
 
 
 def printed(values, vector, path):
@@ -46,8 +39,8 @@ def printed(values, vector, path):
 
 
 def node(name):
-    """The deck's name of a node of the filter: the pins are the bench's own nets."""
-    return name if "__" not in name else f"xdut.{name}"
+    """The deck's name of a node of the filter: its supply pins are the IP's and the bench's."""
+    return name if "__" not in name else f"{FILTER}.{name}"
 
 
 def drops(setup, terminals):
@@ -85,8 +78,8 @@ def response(setup):
     control = "\n".join(["op", f"print -i(vdd) > {name}.op",
                          f"ac dec {bench.AC_POINTS} {bench.AC_START:g} {bench.AC_STOP:g}",
                          "set filetype=ascii", f"write {name}.raw i(vmeas)"])
-    text = setup.deck(f"Filter response at code {NOMINAL_CODE}", body(NOMINAL_CODE), control,
-                      klu=KLU)
+    text = setup.deck(f"Filter response at code {NOMINAL_CODE}", body(NOMINAL_CODE, ac=1.0),
+                      control, klu=KLU)
     spice.run(setup.folder, name, text, outputs=(f"{name}.op", f"{name}.raw"))
     path = setup.folder / f"{name}.op"
     idd = printed(spice.read_prints(path), "-i(vdd)", path)
@@ -96,9 +89,6 @@ def response(setup):
 
 
 def run(setup):
-    corner = os.environ.get("SIGNOFF_CORNER")
-    if corner != CORNER:
-        raise bench.BenchError(f"the bias sources hold their values at {CORNER}, not at {corner}")
     try:
         flat = network.read_flat(setup.netlist, "filter")
         terminals = {supply: network.supply_terminals(flat, supply) for supply in SUPPLY_LEVEL}

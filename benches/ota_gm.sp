@@ -1,20 +1,21 @@
 OTA transconductance at 10 MHz with both outputs held
 
 * SUPPLY AND BIAS
-* bias lines at their values for the nominal code at tt
+* bias lines and the common mode at their values for the nominal code at tt, from an operating
+* point of the whole IP (design notes, Extracted filter on stale bias lines)
 Vdd vdd 0 {vdd}
-Vbn vbn 0 0.946
-Vbnc vbnc 0 1.69
-Vbpc vbpc 0 1.873
-Vbpair vbpair 0 1.68
+Vbn vbn 0 0.9565
+Vbnc vbnc 0 1.5768
+Vbpc vbpc 0 1.8473
+Vbpair vbpair 0 1.6982
 
 * INPUTS
-Vinp inp 0 DC 1.24 AC 1
-Vinn inn 0 DC 1.24
+Vinp inp 0 DC 1.2558 AC 1
+Vinn inn 0 DC 1.2558
 
 * OUTPUTS
-Vout out 0 DC 1.24
-Voutx outx 0 DC 1.24
+Vout out 0 DC 1.2558
+Voutx outx 0 DC 1.2558
 
 * DEVICE UNDER TEST
 Xdut inp inn out outx vdd 0 vbn vbnc vbpc vbpair ota

@@ -121,7 +121,7 @@ This table keeps the faults that the review found in the Mintrio plan before des
      - The filter's supply wiring sets the OTA tails, and no bench saw it. g1 and g3 took vdd and vss through one 0.3 um Metal3 riser fed from pins at the filter's left end, so at code 21 each OTA's vss sat 10 to 25 mV above the filter's vss pin by the review's estimate, and twice that at code 63. The tails copy vbn, which bias makes against its own ground, so g1's tail would run about 18% low and g3's 8%. The capacitance-only extraction puts the four OTA grounds on one node.
      - serious
      - vdd and vss run as TopMetal2 straps (29.5 um and 22 um wide) from the pins at the filter's left edge, where bias will join them, over each OTA's rails, with a stack of via arrays on two stretches of each rail. Budget: at most 1 mV from each pin to each OTA's supply terminals at code 63, within the kit's current densities (the README's layout section). The ground branch of bias and the trim DAC is not drawn yet, and comes with their layout.
-     - The own rows ``vdd_drop`` and ``vss_drop`` of ``signoff/core.toml`` (bench ``filter_rc``, an operating point at code 63 of the filter extracted with resistance, its bias lines from sources at tt). The trim and one_code benches at the four corners with both extractions, recorded by ``make rc-record`` in ``doc/rc_record.md``.
+     - The own rows ``vdd_drop`` and ``vss_drop`` of ``signoff/core.toml`` (bench ``filter_rc``, an operating point at code 63 at tt of the whole IP with the filter extracted with resistance). The trim and one_code benches at the four corners with both extractions, recorded by ``make rc-record`` in ``doc/rc_record.md``.
    * - 23
      - The drawn filter's wiring resistance broke Q, and the capacitance-only sign-off could not see it. With the filter as drawn at commit 063ffff extracted with resistance, the trim bench at tt and code 21 gave f0 8.95 MHz and Q 2.02 against 10.30 MHz and 2.98 (``doc/rc_record_063ffff.md``). n1 reached C1 from g2's and g4's outputs through about 100 Ohm of 0.3 um wire, which carries the simulated inductor's current while g2 and g3 sense n1 beyond it, a series loss in the inductor. The supplies reached the tails through 35 to 90 Ohm and the array's bottom plates through 40 Ohm.
      - serious

@@ -93,7 +93,7 @@ A capacitance-only extraction shorts every net, so a thin wire that carries sign
 | the array's bottom plates to the vss pin | 1 Ohm | it is in series with each capacitor: against C1's 940 Ohm at 10 MHz, 1 Ohm is a loss of 0.1% | `bottom_plates` (bench `wiring`) |
 | current density on every supply path at code 63 and 85 C | the kit's | SG13G2 Process Specification, section 2.15 (Maximum Current Densities, 11 years at 105 C) | the written budget below |
 
-The wiring bench reads the extracted resistors of each net, injects a unit current at the net's OTA outputs (half on the PMOS side, half on the NMOS side) and draws it out evenly at the capacitor's terminals (the MIM top plates, or the C3 resistor's end), and prints the worst of the mean voltage on an input's gates against the capacitor's, with the OTAs at both ends numbered. For the bottom plates the unit current leaves evenly through each capacitor's bottom plates into the vss pin. The filter_rc bench runs the filter alone on ideal bias sources at their values at tt (from the operating point of the whole IP at codes 21 and 63): an operating point at code 63 gives the drops, and an AC run at code 21 with the benches' photodiode and load gives f0 and Q (own row `filter_rc_q`, 2.55 to 3.45).
+The wiring bench reads the extracted resistors of each net, injects a unit current at the net's OTA outputs (half on the PMOS side, half on the NMOS side) and draws it out evenly at the capacitor's terminals (the MIM top plates, or the C3 resistor's end), and prints the worst of the mean voltage on an input's gates against the capacitor's, with the OTAs at both ends numbered. For the bottom plates the unit current leaves evenly through each capacitor's bottom plates into the vss pin. The filter_rc bench runs the whole IP at tt with the filter extracted with resistance, and bias and the trim DAC from their schematics: an operating point at code 63 gives the drops, and an AC run at code 21 with the benches' photodiode and load gives f0 and Q (own row `filter_rc_q`, 2.55 to 3.45).
 
 Figures from `signoff run signoff/core.toml` at commit 4b99319 on 2026-12-25 (SIGNOFF PASS), on the filter extracted with resistance:
 

@@ -251,3 +251,9 @@ A CI run of commit 5e64e9e failed in core's spec stage: the filter_rc bench at t
 With filter_rc on the default solver, a clean-clone CI run of commit 4ed90f8 passed but took 1867 s on 8 cores: mintrio's spec stage 1121 s and its planted faults 531 s, against 1052 s and 412 s for the same benches at commit 75bc3fb the day before. The fault stage runs each fault's corners one after another, so it lasts as long as the fault that holds the start-up off after power-down, whose four pd runs took 528 s; the spec stage is bound by its total work, of which the stability bench's four runs took 1963 s. Two of those decks solved with the default solver. The pd deck starts from uic and solves no operating point, so KLU's stall at an operating point cannot reach it. The stability bench had kept the default solver in both its decks because its AC sweeps stopped with "out of memory" under KLU; a copy of its AC deck with KLU shows why: KLU cannot place the nodesets that hand the first run's operating point to the AC runs ("the needed element doesn't exist in the matrix"), and ngspice then aborts each sweep with that message. Its operating-point deck holds no nodesets.
 
 - Fix: the pd deck and the stability bench's operating-point deck solve with KLU; the stability AC deck keeps the default solver. On copies of the pd runs of that CI run, KLU took 116 s against 152 s at ss_cold and 127 s against 144 s at tt, with the same wake times to 10 ns and the same power-down current to 0.01%. The stability operating point at ss_cold took 52 s against 132 s, with every node within 13 uV. `signoff sim` of stability at tt then gave the same figures as that CI run (phase margin 84.41 deg, bias loop gain -31.35 dB, track loop gain -8.26 dB), and of pd at tt a wake of 7.73 us against 7.74. The clean-clone CI run of commit bf4e555 then took 1653 s (spec stage 1024 s, faults 448 s), with the stability rows at every corner as in the sign-off record of commit 958d74e, and the power-down rows within 10 ns on the wake and 0.01% on the current.
+
+## Extracted filter on stale bias lines
+
+The filter_rc bench of `signoff/core.toml` ran the extracted filter alone on ideal sources for vbn, vbnc, vbpc, vbpair and vcm, typed in from an operating point of the whole IP at tt, and ota_gm does the same for one OTA. Neither followed the bias generator when it changed: after the replica diodes of commit 958d74e, an operating point of the whole IP at tt (capacitance-only extraction, netlists of commit bf4e555) gave vbn 0.9565, vbnc 1.5768, vbpc 1.8473, vbpair 1.6982 and vcm 1.2558 V at code 21, against the bench's 0.9456, 1.5596, 1.8726, 1.6808 and 1.2441 V. ota_gm still held vbnc at 1.69 V. So filter_rc judged Q 3.107 at tt and code 21, where the whole IP with the same extraction gives 2.952 (below) and with the capacitance-only one 2.954 (the model bench's AC run in the clean-clone CI run of bf4e555), and ota_gm judged gm 0.4035 mS on bias lines that the IP no longer makes.
+
+- Fix: filter_rc simulates the whole IP through the benches' fixture, with the bias generator and the trim DAC from their schematics' netlists, so its bias lines are derived and cannot go stale. `signoff sim signoff/core.toml filter_rc` then gave f0 10.661 MHz and Q 2.952 at tt, so the wiring's resistance moves f0 by -0.3% and Q by -0.1% against that capacitance-only run (10.696 MHz), and drops of 0.486 mV on vdd and 0.741 mV on vss. At ss_cold and ff_cold the drops were 0.485 and 0.487 mV on vdd and 0.738 and 0.741 mV on vss, since the currents follow iref, so the drop rows stay at tt. KLU converged on eight copies of this bench's operating point with one small change each (about 10 s each, against 20 to 28 s with the default solver), but the bench keeps the default solver, which never stalled. ota_gm, a plain deck of one OTA, now holds the values above, and gave 0.4203 mS (limit 0.36 to 0.44) and -2.52 deg at tt.
