@@ -59,7 +59,7 @@ Xdut1 iin1 iout1 iref1 trim0 trim1 trim2 trim3 trim4 trim5 track1 pd1 vdd1 0 min
 .include $ROOT/spice/filter.spice
 .include $ROOT/spice/mintrio.spice
 
-* KLU: the run starts from uic and solves no operating point; it ran 11 to 23% faster, same figures
+* KLU: the run starts from uic and solves no operating point; 11 to 23% faster, wake within 10 ns
 .options method=gear reltol=1e-4 klu
 
 .control

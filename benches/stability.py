@@ -250,10 +250,10 @@ def run(setup):
               outputs=(OP_FILE, NODE_FILE))
     bias_check(setup.folder / OP_FILE)
 
-    # Every AC run solves its own operating point, which takes nearly a minute from nothing with six
-    # devices under test. The first run's solution is handed to them as nodesets, so each takes a
-    # quarter of that. KLU cannot place these nodesets in its matrix and stops each AC run with "out
-    # of memory", so this deck keeps the default solver.
+    # Every AC run solves its own operating point, which takes one to two minutes from nothing with
+    # six devices under test on the default solver. The first run's solution is handed to them as
+    # nodesets, so each takes a quarter of that. KLU cannot place these nodesets in its matrix and
+    # stops each AC run with "out of memory", so this deck keeps the default solver.
     start = "\n".join(["* OPERATING POINT OF THE FIRST RUN", *nodesets(setup.folder / NODE_FILE)])
     spice.run(setup.folder, "stability", setup.deck(title, body + "\n" + start, ac_control(), klu=False),
               outputs=OUTPUTS)
