@@ -95,7 +95,7 @@ A capacitance-only extraction shorts every net, so a thin wire that carries sign
 
 The wiring bench reads the extracted resistors of each net, injects a unit current at the net's OTA outputs (half on the PMOS side, half on the NMOS side) and draws it out evenly at the capacitor's terminals (the MIM top plates, or the C3 resistor's end), and prints the worst of the mean voltage on an input's gates against the capacitor's, with the OTAs at both ends numbered. For the bottom plates the unit current leaves evenly through each capacitor's bottom plates into the vss pin. The filter_rc bench runs the whole IP at tt with the filter extracted with resistance, and bias and the trim DAC from their schematics: an operating point at code 63 gives the drops, and an AC run at code 21 with the benches' photodiode and load gives f0 and Q (own row `filter_rc_q`, 2.55 to 3.45).
 
-Figures from `signoff run signoff/core.toml` at commit 4b99319 on 2026-12-25 (SIGNOFF PASS), on the filter extracted with resistance:
+Figures from `signoff run signoff/core.toml` in the clean-clone CI run of commit ba63695 on 2026-12-26 (SIGNOFF PASS), on the filter extracted with resistance:
 
 | Row | Limit | Figure | Worst at |
 |---|---|---|---|
@@ -103,17 +103,17 @@ Figures from `signoff run signoff/core.toml` at commit 4b99319 on 2026-12-25 (SI
 | n2_sense | at most 3 Ohm | 0.09 Ohm | g1's output to g1's input |
 | n3_sense | at most 3 Ohm | 2.53 Ohm | g3's output to g4's input |
 | bottom_plates | at most 1 Ohm | 0.18 Ohm | C3 |
-| vdd_drop (tt, code 63) | at most 1 mV | 0.47 mV | g2 |
-| vss_drop (tt, code 63) | at most 1 mV | 0.71 mV | g2 |
-| filter_rc_q (tt, code 21) | 2.55 to 3.45 | 3.107 | |
-| filter_rc_f0 (tt, code 21) | stretch | 10.349 MHz | |
+| vdd_drop (tt, code 63) | at most 1 mV | 0.49 mV | g2 |
+| vss_drop (tt, code 63) | at most 1 mV | 0.74 mV | g2 |
+| filter_rc_q (tt, code 21) | 2.55 to 3.45 | 2.952 | |
+| filter_rc_f0 (tt, code 21) | stretch | 10.661 MHz | |
 | n3_wiring | at most 50 fF | 27.3 fF | |
 
-The same bench on a copy of `signoff/core.toml` without `parasitics = "rc"` gave f0 10.383 MHz and Q 3.109 (`signoff sim` at tt on the tree that became commit 537c997), so the wiring's resistance moves them by -0.3% and -0.1%. Nearly all of n3's 2.53 Ohm is the one extracted resistor between the C3 resistor's terminal and its Metal1 pad, which both of n3's wires share. Of the 0.71 mV on vss at g2, about 0.3 mV lies inside the OTA cell, between its tail sources and its rail (the same operating point read node by node on the extraction's coordinates, outside CI).
+In the same CI run the model bench's AC run of the whole IP at tt and code 21, with the capacitance-only extraction, gave f0 10.696 MHz and Q 2.954, so the wiring's resistance moves them by -0.3% and -0.1%. Nearly all of n3's 2.53 Ohm is the one extracted resistor between the C3 resistor's terminal and its Metal1 pad, which both of n3's wires share. Of the 0.71 mV on vss at g2 at commit 4b99319, about 0.3 mV lay inside the OTA cell, between its tail sources and its rail (the same operating point read node by node on the extraction's coordinates, outside CI).
 
 The trim and one_code benches with both extractions are recorded at the four corners by `make rc-record` in `doc/rc_record.md` (design at commit 537c997; since then the supply landings follow the OTA's rails as drawn and hold more rows of vias, and the record was not rerun). At code 21 the wiring's resistance moves f0 by -0.28 to -0.34% and Q by -0.13 to +0.07%, and every trimmed code stays within one step. The filter as drawn before (commit 063ffff, recorded in `doc/rc_record_063ffff.md`) lost 12 to 15% of f0 and 29 to 36% of Q there (`doc/design_notes.md`, Wiring resistance of the drawn filter).
 
-Current density: the four OTAs draw 1.60 mA at code 63 and tt (filter_rc's operating point), a tail at most 240 uA. Allowing for 3 mA at 85 C, the straps (22 and 29.5 um of TopMetal2, 16 mA/um) carry under 1% of their limit. Each OTA's rail lands on its strap through two stacks, each of 100 Via2, 100 Via3 and 100 Via4 (0.4 mA each), 30 TopVia1 (1.4 mA each) and 8 TopVia2 (10 mA each), so one stack's 0.4 mA at most is under 2% of any layer's limit. Inside the OTA cell, which this work leaves unchanged, each tail source strip carries at most a quarter of the tail, about 60 uA at code 63 and 27 C, on a 0.26 um Metal1 stub whose limit is 0.26 mA (1 mA/um).
+Current density: the whole IP draws 2.10 mA at code 63 and tt in filter_rc's operating point (same CI run), most of it in the four OTAs, each tail about 243 uA. Allowing for 3 mA at 85 C, the straps (22 and 29.5 um of TopMetal2, 16 mA/um) carry under 1% of their limit. Each OTA's rail lands on its strap through two stacks, each of 100 Via2, 100 Via3 and 100 Via4 (0.4 mA each), 30 TopVia1 (1.4 mA each) and 8 TopVia2 (10 mA each), so one stack's 0.4 mA at most is under 2% of any layer's limit. Inside the OTA cell, which this work leaves unchanged, each tail source strip carries at most a quarter of the tail, about 60 uA at code 63 and 27 C, on a 0.26 um Metal1 stub whose limit is 0.26 mA (1 mA/um).
 
 ## Model
 
@@ -242,7 +242,7 @@ make setup test
 
 `cells/caparray.sch` and its symbol are typed out by `scripts/draw_caparray.py`. The other schematics are edited in xschem.
 
-`.ci/run` installs what it uses, runs `make setup test`, builds the netlists and the layouts, runs the own rule decks, runs `signoff run` on each configuration, and prints `signoff/pending`. On a clean clone of commit bf4e555 with `../shared` beside it and an empty HOME (`CI=true`) it took 1653 s on 8 cores (2026-12-26): 704 tests passed, and core and mintrio both ended SIGNOFF PASS (mintrio's spec stage 1024 s, planted faults 448 s, 5 of 5 caught). The command benches and the start-up and power-down decks solve with KLU, except the noise decks, which need the default solver, the AC deck of the stability bench, whose nodesets KLU cannot place, and filter_rc, whose operating point on the netlist extracted with resistance can stall in KLU's transient start.
+`.ci/run` installs what it uses, runs `make setup test`, builds the netlists and the layouts, runs the own rule decks, runs `signoff run` on each configuration, and prints `signoff/pending`. On a clean clone of commit ba63695 with `../shared` beside it and an empty HOME (`CI=true`) it took 1519 s on 8 cores (2026-12-26): 704 tests passed, and core and mintrio both ended SIGNOFF PASS (mintrio's spec stage 960 s, planted faults 375 s, 5 of 5 caught). The command benches and the start-up and power-down decks solve with KLU, except the noise decks, which need the default solver, the AC deck of the stability bench, whose nodesets KLU cannot place, and filter_rc, whose operating point on the netlist extracted with resistance can stall in KLU's transient start.
 
 ## Layout of the project
 
