@@ -34,11 +34,11 @@ def run(setup):
     _, lit = bench.operating_point(setup, result.code, idc=AMBIENT)
     figures["sat_margin_ambient_mv"] = measure.saturation_margin(lit)[0] * 1e3
 
-    # tails at both ends of the range and at the nominal code
-    _, floor = bench.operating_point(setup, 0)
-    figures["tail_code0_ua"] = bench.least_tail(setup, floor) * 1e6
-    figures[f"tail_code{NOMINAL_CODE}_ua"] = bench.least_tail(setup, result.runs[NOMINAL_CODE].op) * 1e6
-    figures[f"tail_code{TOP_CODE}_ua"] = bench.least_tail(setup, top) * 1e6
+    # tails at both ends of the range and at the nominal code, with exactly the documented
+    # reference current into iref: the bench mirror sources a little more
+    for code in (0, NOMINAL_CODE, TOP_CODE):
+        _, table = bench.operating_point(setup, code, exact_iref=True)
+        figures[f"tail_code{code}_ua"] = bench.least_tail(setup, table) * 1e6
 
     # iout held at both ends of its range, at the same code
     for end, viout in zip(("low", "high"), VIOUT_RANGE):

@@ -204,13 +204,15 @@ def ac_response(setup, code, viout=VIOUT, idc=0.0, name=None, track=0, temp=None
                     margin_device=device, op=table)
 
 
-def operating_point(setup, code, track=0, temp=None, name=None, idc=0.0):
-    """Supply current and the operating point of every OTA device at a trim code."""
-    name = name or f"op_{code}_{idc:g}".replace(".", "p") + mode_suffix(track, temp)
+def operating_point(setup, code, track=0, temp=None, name=None, idc=0.0, exact_iref=False):
+    """Supply current and the operating point of every OTA device at a trim code. EXACT_IREF puts
+    exactly the documented reference current into iref in place of the bench mirror."""
+    name = name or (f"op_{code}_{idc:g}".replace(".", "p") + mode_suffix(track, temp)
+                    + ("_exact" if exact_iref else ""))
     devices = setup.ota_devices
     text = setup.deck(f"Mintrio operating point at code {code}",
-                      fixture(code, idc=idc, track=track), op_control(devices, f"{name}.op"),
-                      temp=temp)
+                      fixture(code, idc=idc, track=track, exact_iref=exact_iref),
+                      op_control(devices, f"{name}.op"), temp=temp)
     log = spice.run(setup.folder, name, text, outputs=(f"{name}.op",))
     if temp is not None:
         temperature_check(log, temp, name)

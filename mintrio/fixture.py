@@ -48,6 +48,20 @@ def reference_mirror(suffix=""):
     ]
 
 
+def exact_reference(suffix=""):
+    """Exactly IREF into node iref from an ideal source, each name followed by SUFFIX.
+
+    The bench mirror stays in the deck with its drain parked on a source of its own, so that the
+    deck keeps the same devices in the same order as one with the mirror on iref."""
+    return [
+        f"Iiref{suffix} iref_g{suffix} 0 {IREF:g}",
+        f"XMirefd{suffix} iref_g{suffix} iref_g{suffix} vbench vbench sg13_hv_pmos w=4u l=4u",
+        f"XMiref{suffix} iref_park{suffix} iref_g{suffix} vbench vbench sg13_hv_pmos w=4u l=4u",
+        f"Vpark{suffix} iref_park{suffix} 0 1",
+        f"Iexact{suffix} vbench iref{suffix} {IREF:g}",
+    ]
+
+
 def trim_sources(code):
     lines = []
     for index, level in enumerate(trim_levels(code)):
@@ -67,9 +81,11 @@ def mode_sources(track=0, pd=0):
     return lines
 
 
-def supplies_and_trim(code, track=0, vdd_ac=0.0):
-    """Supplies, the reference current through a bench mirror, the trim bits and the mode pins."""
-    return (supplies(vdd_ac) + ["", "* REFERENCE CURRENT"] + reference_mirror()
+def supplies_and_trim(code, track=0, vdd_ac=0.0, exact_iref=False):
+    """Supplies, the reference current through the bench mirror (or exactly IREF from an ideal
+    source with EXACT_IREF), the trim bits and the mode pins."""
+    reference = exact_reference() if exact_iref else reference_mirror()
+    return (supplies(vdd_ac) + ["", "* REFERENCE CURRENT"] + reference
             + ["", "* TRIM CODE"] + trim_sources(code)
             + ["", "* MODE"] + mode_sources(track))
 
@@ -133,9 +149,9 @@ def photodiode_and_load(idc=0.0, ac=0.0, tone=None, viout=VIOUT):
     ]
 
 
-def fixture(code, idc=0.0, ac=0.0, tone=None, viout=VIOUT, track=0, vdd_ac=0.0):
+def fixture(code, idc=0.0, ac=0.0, tone=None, viout=VIOUT, track=0, vdd_ac=0.0, exact_iref=False):
     """Testbench around Xdut. Every variant has the same devices in the same order."""
-    lines = supplies_and_trim(code, track, vdd_ac)
+    lines = supplies_and_trim(code, track, vdd_ac, exact_iref)
     lines += [""] + photodiode_and_load(idc, ac, tone, viout) + [
         "",
         "* DEVICE UNDER TEST",

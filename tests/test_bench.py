@@ -145,3 +145,35 @@ def test_wire_loads_of_a_written_level(tmp_path, text, words):
     else:
         with pytest.raises(SimulationError, match=words):
             fixture.wire_loads(path)
+
+
+def instances(deck):
+    return [line.split()[0] for line in deck.splitlines() if line[:1] in ("X", "x")]
+
+
+def test_exact_reference_sources_iref_and_keeps_the_devices():
+    mirror = fixture.fixture(0)
+    exact = fixture.fixture(0, exact_iref=True)
+    assert "Iexact vbench iref 1e-05" in exact.splitlines()
+    assert "Iexact" not in mirror
+    # the bench mirror's copy no longer drives iref, but every device keeps its place
+    assert "XMiref iref iref_g vbench vbench sg13_hv_pmos w=4u l=4u" in mirror.splitlines()
+    assert not [line for line in exact.splitlines() if line.startswith("XMiref ") and " iref " in line]
+    assert instances(exact) == instances(mirror)
+
+
+def test_exact_reference_names_its_run(monkeypatch, tmp_path):
+    decks = {}
+
+    def run(folder, name, text, outputs):
+        decks[name] = text
+        raise SimulationError("stopped here")
+
+    monkeypatch.setattr(spice, "run", run)
+    monkeypatch.setattr(bench.Setup, "ota_devices", [])
+    setup = bench.Setup(tmp_path, tmp_path / "header.spice", tmp_path / "cells.spice")
+    for exact in (False, True):
+        with pytest.raises(SimulationError):
+            bench.operating_point(setup, 0, exact_iref=exact)
+    assert set(decks) == {"op_0_0", "op_0_0_exact"}
+    assert "Iexact" in decks["op_0_0_exact"] and "Iexact" not in decks["op_0_0"]
