@@ -84,7 +84,9 @@ same as the OTA cascode} 2030 136 0 0 0.25 0.25 {layer=8}
 T {replica of the DAC base cascode,
 at a unit's density} 2030 296 0 0 0.25 0.25 {layer=8}
 T {21 reference units: the DAC units
-sit at the reference's drain voltage} 2030 456 0 0 0.25 0.25 {layer=8}
+sit at the reference's drain voltage;
+the base's quarter unit, left out,
+moves the tails by under 0.01%} 2030 456 0 0 0.25 0.25 {layer=8}
 T {a third of the OTA copy in W/L,
 leaves the copies their Vsd margin} 2530 -24 0 0 0.25 0.25 {layer=8}
 T {same as the OTA PMOS cascode,

@@ -14,9 +14,12 @@ T {BIT 5} 3200 -180 0 0 0.4 0.4 {layer=4}
 T {cascode on vrnc, 1u per
 unit, holds the unit
 drains equal} 430 -24 0 0 0.25 0.25 {layer=8}
-T {21 units of 1u/4u set the
-60 uA tail at code 0, long for
-matching, one mismatch draw each} 430 136 0 0 0.25 0.25 {layer=8}
+T {21 units of 1u/4u and the quarter
+unit below set the tail at code 0,
+long for matching, one draw each} 430 136 0 0 0.25 0.25 {layer=8}
+T {quarter unit, 1u/16u: lifts code 0
+1% over the 60 uA floor, so the tail
+mirror's 0.1% loss stays above it} 430 536 0 0 0.25 0.25 {layer=8}
 T {always-on replica of a bit switch,
 2u per unit at l = 0.45u keeps
 the triode drop under 50 mV} 430 296 0 0 0.25 0.25 {layer=8}
@@ -69,6 +72,8 @@ N 320 -80 320 -30 {lab=itail}
 N 320 30 320 130 {lab=db}
 N 320 190 320 290 {lab=sb}
 N 320 350 320 420 {lab=vss}
+N 320 560 360 560 {lab=vss}
+N 280 560 240 560 {lab=vrn}
 N 240 0 280 0 {lab=vrnc}
 N 240 160 280 160 {lab=vrn}
 N 240 320 280 320 {lab=vdd}
@@ -175,6 +180,18 @@ C {devices/lab_pin.sym} 360 160 0 1 {name=p2 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 360 320 0 1 {name=p3 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 320 100 0 1 {name=p4 sig_type=std_logic lab=db}
 C {devices/lab_pin.sym} 320 260 0 1 {name=p5 sig_type=std_logic lab=sb}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 560 0 0 {name=MUq
+l=16u
+w=1u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 320 530 0 1 {name=p59 sig_type=std_logic lab=db}
+C {devices/lab_pin.sym} 320 590 0 1 {name=p60 sig_type=std_logic lab=sb}
+C {devices/lab_pin.sym} 360 560 0 1 {name=p61 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 240 560 0 0 {name=p62 sig_type=std_logic lab=vrn}
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 0 0 0 {name=MC0
 l=1u
 w=1u

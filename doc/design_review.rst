@@ -132,3 +132,8 @@ This table keeps the faults that the review found in the Mintrio plan before des
      - minor
      - MI, MNB cascoded like their copies; vrnc from a DAC base-cell replica.
      - Own row ``tail_code0``, each corner.
+   * - 25
+     - Code-0 tails were 59.94 to 60.01 uA, under 60 uA, with exactly 10 uA into iref; the bench mirror sourced 0.1 to 0.3% more.
+     - minor
+     - A quarter unit (1u/16u) in the DAC base.
+     - ``tail_code0`` with exactly 10 uA into iref.

@@ -3,7 +3,7 @@ from dataclasses import dataclass
 
 from .fit import FitError
 
-# Tail current is 60 uA x (1 + code/21), and gm goes roughly as its power 0.5 to 1
+# Tail current is about 60 uA x (1 + code/21), and gm goes roughly as its power 0.5 to 1
 TAIL_CODE = 21
 EXPONENT_GUESS = 0.75   # first step only
 

@@ -46,7 +46,7 @@ The iout range holds at every corner and trimmed code. The trim bench repeats th
 
 Every OTA is one cell. The NMOS pair (52u/0.5u, gm/Id near 16 at tt) sits on a single tail device, with PMOS diode loads. Each pair drain reaches its diode load through an NMOS cascode (26u/0.5u), so the pair's gate-drain overlap no longer sees a node that follows vdd. Each output branch copies the pair's current at B = 1/2 through a PMOS copy and an NMOS mirror, each under a cascode four times the copy's width, so the OTA's gm is about 0.4 mS at the nominal tail of 120 uA. The copies run at a high overdrive, which keeps their noise low, and the wide cascodes give the headroom back. g2, g3 and g4 leave outx on vdd.
 
-The bias generator copies the trimmed DAC current itail (a quarter of one tail) into the tail gate line vbn and into replicas that set the cascode gate lines vbnc and vbpc. vcm is the gate of a replica of one pair device, carrying itail over a triode device that holds the replica tail about 0.2 V beyond saturation, and it is filtered by an RC before it reaches the filter. The pair-cascode line vbpair is made by a second stack on itail that starts from a copy of that replica tail: a device that holds about 0.15 V beyond the pair's saturation voltage, under a replica of the pair cascode at half its width. The pair drains then sit near 0.8 V at code 21 and 1.2 V at code 63. vbpair has a 2.4 pF capacitor to vss. Each diode of the tail chain sits at its copies' drain voltage: the itail diode MI under a cascode on vbpc like its copies, the tail diode MNB under half a pair device (26u/0.5u) on vraw at the pair's current density, so that MNB's drain sits at the tails' drains, and the DAC's cascode gate line vrnc across a replica of the DAC's base cell, its cascode over 21 reference units, so that the DAC's units sit at the reference diode's voltage. Every tail then carries 4 times itail, and the DAC gives a quarter of 60 uA at code 0. A start-up acts only while iref flows and the vbn-vbpc loop is off. With iref arriving after the supply ramp the bias also comes up without it, since the ramp leaves vrnc high enough to turn the DAC's cascodes on.
+The bias generator copies the trimmed DAC current itail (a quarter of one tail) into the tail gate line vbn and into replicas that set the cascode gate lines vbnc and vbpc. vcm is the gate of a replica of one pair device, carrying itail over a triode device that holds the replica tail about 0.2 V beyond saturation, and it is filtered by an RC before it reaches the filter. The pair-cascode line vbpair is made by a second stack on itail that starts from a copy of that replica tail: a device that holds about 0.15 V beyond the pair's saturation voltage, under a replica of the pair cascode at half its width. The pair drains then sit near 0.8 V at code 21 and 1.2 V at code 63. vbpair has a 2.4 pF capacitor to vss. Each diode of the tail chain sits at its copies' drain voltage: the itail diode MI under a cascode on vbpc like its copies, the tail diode MNB under half a pair device (26u/0.5u) on vraw at the pair's current density, so that MNB's drain sits at the tails' drains, and the DAC's cascode gate line vrnc across a replica of the DAC's base cell, its cascode over 21 reference units (the base's quarter unit, left out, moves the tails by under 0.01%), so that the DAC's units sit at the reference diode's voltage. Every tail then carries 4 times itail. The DAC's base is 21 units of 1u/4u and a quarter unit (1u/16u) against the 14 units of the reference diode, so with exactly 10 uA into iref it gives a quarter of about 60.6 uA at code 0, 1% over the specification's floor, and each code step adds one unit, about 2.86 uA of tail. A start-up acts only while iref flows and the vbn-vbpc loop is off. With iref arriving after the supply ramp the bias also comes up without it, since the ramp leaves vrnc high enough to turn the DAC's cascodes on.
 
 In track mode the DAC's input comes from a beta multiplier in bias instead of the iref pin. Its gm device MG1 is a quarter of one pair device (13u/0.5u) at the pair's current density at code 21, and MG2 is eight times wider at half the current, over 14.1 kOhm of rppd in series with 0.19 kOhm of rhigh. gm then follows the resistor instead of the mobility, and the rhigh section sets the resistor's temperature coefficient (about +130 ppm/K) so that f0 stays within about 1.6% of its 27 C value from -40 to 85 C. NMOS cascodes hold MG1 and MG2 at one drain voltage, and a 0.6 pF capacitor on the PMOS mirror's gate line keeps the loop gain under -8 dB. The reference has its own start-up and feeds the node ir that the bias start-up watches, with the iref pin detached from it.
 

@@ -257,3 +257,10 @@ With filter_rc on the default solver, a clean-clone CI run of commit 4ed90f8 pas
 The filter_rc bench of `signoff/core.toml` ran the extracted filter alone on ideal sources for vbn, vbnc, vbpc, vbpair and vcm, typed in from an operating point of the whole IP at tt, and ota_gm does the same for one OTA. Neither followed the bias generator when it changed: after the replica diodes of commit 958d74e, an operating point of the whole IP at tt (capacitance-only extraction, netlists of commit bf4e555) gave vbn 0.9565, vbnc 1.5768, vbpc 1.8473, vbpair 1.6982 and vcm 1.2558 V at code 21, against the bench's 0.9456, 1.5596, 1.8726, 1.6808 and 1.2441 V. ota_gm still held vbnc at 1.69 V. So filter_rc judged Q 3.107 at tt and code 21, where the whole IP with the same extraction gives 2.952 (below) and with the capacitance-only one 2.954 (the model bench's AC run in the clean-clone CI run of bf4e555), and ota_gm judged gm 0.4035 mS on bias lines that the IP no longer makes.
 
 - Fix: filter_rc simulates the whole IP through the benches' fixture, with the bias generator and the trim DAC from their schematics' netlists, so its bias lines are derived and cannot go stale. `signoff sim signoff/core.toml filter_rc` then gave f0 10.661 MHz and Q 2.952 at tt, so the wiring's resistance moves f0 by -0.3% and Q by -0.1% against that capacitance-only run (10.696 MHz), and drops of 0.486 mV on vdd and 0.741 mV on vss. At ss_cold and ff_cold the drops were 0.485 and 0.487 mV on vdd and 0.738 and 0.741 mV on vss, since the currents follow iref, so the drop rows stay at tt. KLU converged on eight copies of this bench's operating point with one small change each (about 10 s each, against 20 to 28 s with the default solver), but the bench keeps the default solver, which never stalled. ota_gm, a plain deck of one OTA, now holds the values above, and gave 0.4203 mS (limit 0.36 to 0.44) and -2.52 deg at tt.
+
+## Code-0 tails on the 60 uA floor with exactly 10 uA into iref
+
+The repair of the tail chain above put code 0 exactly on the floor: the DAC gave 15.00 uA there and every tail 3.996 to 4.000 times that, so the tails held 60 uA only because the benches' reference mirror, a plain 4u/4u PMOS pair with its output at 0.82 to 0.92 V, sources 10.012 to 10.028 uA into iref. The trim bench now takes the tails' operating points at codes 0, 21 and 63 with an ideal 10 uA source into iref, the bench mirror parked on a source of its own so that the deck keeps its devices in order. `signoff sim signoff/mintrio.toml trim --corner ss_cold --samples 0` at commit 675819a gave 59.935 uA at code 0, under the floor, and operating points of the whole IP with that deck gave 59.99, 59.98 and 60.01 uA at tt, ss_hot and ff_cold.
+
+- Fix (attempt 1): a quarter unit, one 1u/16u device beside the base's 21 units of 1u/4u under the base cascode, so that code 0 sits about 1% over the floor. Operating points of the whole IP with exactly 10 uA into iref gave 60.67, 60.58, 60.68 and 60.66 uA at code 0 at tt, ss_cold, ss_hot and ff_cold, 121.2 to 121.3 uA at code 21 and 243.0 to 243.4 uA at code 63; the quarter unit carries 0.23 to 0.25 of a unit's current. Adding the same quarter unit to the vrnc replica in bias moved the tails at ss_cold by 3 to 15 nA (under 0.01%), so the replica keeps its 21 units. `signoff sim` of trim at ss_cold then gave 60.58 uA at code 0 with the trim still at code 15 (f0 9.966 MHz against 9.926).
+- The floor is judged at the four corners without mismatch; no mismatch sample is run on the tails, and the 1% margin is not sized for it.
