@@ -588,8 +588,8 @@ def document(info, record, rows, corners, curves, sweep, pending, pictures, thd_
         "Four identical OTAs (g1 to g4) and a 9:3:1 array of MIM units (36, 12 and 4 units for C1, C2 "
         "and C3) form a parallel resonator on the input node n1 and a follower g1 onto C2, whose "
         "extra output is iout. A 6-bit DAC trims the tail current of every OTA, and so every gm, "
-        "to set f0. The results table gives the least tail with track = 0 at codes 0, 21 and 63 "
-        "(`tail_code0`, `tail_code21` and `tail_code63`).",
+        "to set f0. The results table gives the least tail with track = 0 and exactly 10 uA into "
+        "iref at codes 0, 21 and 63 (`tail_code0`, `tail_code21` and `tail_code63`).",
         "",
         "## Block diagram",
         "",

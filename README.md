@@ -2,7 +2,7 @@
 
 Mintrio is a current-mode third-order band-pass filter for a modulated-light sensor, built at transistor level in IHP SG13G2 with sg13_hv MOS and cap_cmim. It takes a photodiode current, passes its 10 MHz modulation with Q = 3 and rejects ambient light. It runs from 3.0 to 3.6 V over -40 to 85 C.
 
-The filter is the BP3 structure of a dual-output OTA in the two-admittance configuration. Four identical OTAs with g = 0.4 mS and a 9:3:1 capacitor array of 17.6 um MIM units (36, 12 and 4 units, about 17, 5.7 and 1.9 pF) form a parallel resonator on the input node n1 (C1, the OTA resistor g2 and the simulated inductor g3, C3, g4) and a follower g1 onto C2, whose extra output is iout. A 6-bit DAC trims every tail current, and so every gm, to set f0. With track = 0 the least tail is 60.0 to 60.2 uA at code 0, 120.7 to 121.0 uA at code 21 and 242.7 to 243.4 uA at code 63 over the four corners (see Results).
+The filter is the BP3 structure of a dual-output OTA in the two-admittance configuration. Four identical OTAs with g = 0.4 mS and a 9:3:1 capacitor array of 17.6 um MIM units (36, 12 and 4 units, about 17, 5.7 and 1.9 pF) form a parallel resonator on the input node n1 (C1, the OTA resistor g2 and the simulated inductor g3, C3, g4) and a follower g1 onto C2, whose extra output is iout. A 6-bit DAC trims every tail current, and so every gm, to set f0. With track = 0 and exactly 10 uA into iref the least tail is 60.6 to 60.7 uA at code 0, 121.2 to 121.3 uA at code 21 and 243.0 to 243.4 uA at code 63 over the four corners (see Results).
 
 ```
              +------------------------------------------------------+
@@ -127,41 +127,41 @@ The budget bench measures, in block runs of the netlist under judgement at each 
 
 ## Results
 
-Figures from `make record-signoff` (`signoff run signoff/mintrio.toml`) at commit 958d74e on 2026-12-26, verdict SIGNOFF PASS, recorded in `doc/runs/signoff_mintrio.csv`. The datasheet (`doc/datasheet.md`) is generated from that record and gives every row with its limit, worst value and source; this table repeats its main rows. Every row of the specification is judged with track = 0 and pd = 0. Every bench simulates the filter extracted by Magic from the drawn ota, caparray and filter cells with capacitance only (the figures with the wiring's resistance are under Wiring budgets and in `doc/rc_record.md`), with bias and trimdac as schematic with estimated wire loads on the bias lines, and the model rows compare the Verilog-A model with those transistors. signoff's table labels each figure of this kind of configuration "on the schematic"; the netlists it simulated are the extracted ones (`build/signoff/mintrio/netlists/`). Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (3.6 V, -40 C), with the passives at their matching corners.
+Figures from `make record-signoff` (`signoff run signoff/mintrio.toml`) at commit ab8b1f5 on 2026-12-26, verdict SIGNOFF PASS, recorded in `doc/runs/signoff_mintrio.csv`. The datasheet (`doc/datasheet.md`) is generated from that record and gives every row with its limit, worst value and source; this table repeats its main rows. Every row of the specification is judged with track = 0 and pd = 0. The benches source iref through a 4u/4u PMOS mirror, which gives 10.012 to 10.027 uA with the pin at 0.82 to 0.92 V; the tail rows take exactly 10 uA from an ideal source instead. Every bench simulates the filter extracted by Magic from the drawn ota, caparray and filter cells with capacitance only (the figures with the wiring's resistance are under Wiring budgets and in `doc/rc_record.md`), with bias and trimdac as schematic with estimated wire loads on the bias lines, and the model rows compare the Verilog-A model with those transistors. signoff's table labels each figure of this kind of configuration "on the schematic"; the netlists it simulated are the extracted ones (`build/signoff/mintrio/netlists/`). Corners are tt (3.3 V, 27 C), ss_cold (3.0 V, -40 C), ss_hot (3.0 V, 85 C) and ff_cold (3.6 V, -40 C), with the passives at their matching corners.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
 | trimmed code | 4 to 59 (own) | 17 | 15 | 32 | 5 |
-| f0 error before trim (code 21) | reported | 7.0% | 10.1% | 14.7% | 37.7% |
-| f0 after trim | 9.7 to 10.3 MHz | 9.981 | 9.926 | 10.010 | 9.916 |
-| Q | 2.55 to 3.45 | 3.00 | 2.77 | 2.78 | 3.25 |
-| fit error | at most 1 dB | 0.47 | 0.45 | 0.47 | 0.49 |
-| rejection at 1 MHz | at least 25 dB | 47.1 | 46.3 | 46.5 | 47.6 |
-| tone gain against the fit | at most 1 dB | 0.20 | 0.18 | 0.20 | 0.21 |
+| f0 error before trim (code 21) | reported | 7.4% | 10.4% | 14.4% | 38.2% |
+| f0 after trim | 9.7 to 10.3 MHz | 10.025 | 9.966 | 10.042 | 9.975 |
+| Q | 2.55 to 3.45 | 3.00 | 2.76 | 2.78 | 3.25 |
+| fit error | at most 1 dB | 0.47 | 0.44 | 0.47 | 0.49 |
+| rejection at 1 MHz | at least 25 dB | 47.1 | 46.4 | 46.6 | 47.7 |
+| tone gain against the fit | at most 1 dB | 0.20 | 0.18 | 0.19 | 0.21 |
 | tone phase against the fit | at most 10 degrees | 2.3 | 2.1 | 2.1 | 2.6 |
-| f0 shift with 10 uA DC | at most 3% | 0.83 | 0.89 | 0.41 | 1.91 |
-| peak drop with 10 uA DC | at most 1 dB | 0.024 | 0.031 | 0.028 | 0.023 |
-| THD, 5 uA peak at f0, no ambient current | at most 1% | 0.33 | 0.30 | 0.17 | 0.74 |
+| f0 shift with 10 uA DC | at most 3% | 0.85 | 0.88 | 0.40 | 1.84 |
+| peak drop with 10 uA DC | at most 1 dB | 0.022 | 0.031 | 0.029 | 0.023 |
+| THD, 5 uA peak at f0, no ambient current | at most 1% | 0.33 | 0.30 | 0.17 | 0.73 |
 | settling after the supply ramp | at most 20 us | 13.4 | 16.9 | 14.8 | 13.2 |
 | settling with iref 20 us late | at most 40 us (own) | 33.2 | 36.2 | 34.4 | 33.4 |
-| phase margin, g1 and g2 loops | at least 45 degrees | 84.4 | 86.9 | 85.7 | 82.8 |
+| phase margin, g1 and g2 loops | at least 45 degrees | 84.4 | 86.9 | 85.8 | 82.8 |
 | largest gain of the bias loop | at most -6 dB (own) | -31.3 | -32.0 | -30.7 | -32.0 |
-| least saturation margin in the OTAs | at least 50 mV (own) | 132 | 112 | 183 | 80 |
-| least OTA tail at code 0 / 21 / 63, track = 0 | at least 60 uA at code 0 (own) | 60.1 / 120.9 / 243.1 | 60.0 / 120.7 / 242.7 | 60.1 / 120.7 / 242.8 | 60.2 / 121.0 / 243.4 |
-| f0 with iout at 1.3 V / 2.0 V | 9.7 to 10.3 MHz (own) | 9.980 / 9.981 | 9.925 / 9.926 | 10.009 / 10.009 | 9.915 / 9.917 |
-| Q with iout at 1.3 V / 2.0 V | 2.55 to 3.45 (own) | 3.00 / 3.00 | 2.77 / 2.77 | 2.78 / 2.78 | 3.25 / 3.25 |
-| iout branch margin at 1.3 V / 2.0 V | at least 50 mV (own) | 133 / 131 | 116 / 120 | 184 / 181 | 83 / 89 |
-| supply ripple at f0, referred to the input | at most 2 nA/mV (own) | 1.00 | 0.94 | 0.98 | 1.03 |
-| model f0 against the transistors (model) | at most 3% | 0.66 | 0.57 | 0.57 | 0.71 |
-| least OTA output resistance (model) | at least 2 MOhm (own) | 12.2 | 11.6 | 10.3 | 12.4 |
+| least saturation margin in the OTAs | at least 50 mV (own) | 133 | 112 | 184 | 81 |
+| least OTA tail at code 0 / 21 / 63, track = 0, exactly 10 uA into iref | at least 60 uA at code 0 (own) | 60.7 / 121.3 / 243.3 | 60.6 / 121.2 / 243.0 | 60.7 / 121.3 / 243.2 | 60.7 / 121.3 / 243.4 |
+| f0 with iout at 1.3 V / 2.0 V | 9.7 to 10.3 MHz (own) | 10.024 / 10.025 | 9.965 / 9.966 | 10.040 / 10.040 | 9.975 / 9.976 |
+| Q with iout at 1.3 V / 2.0 V | 2.55 to 3.45 (own) | 3.00 / 3.00 | 2.76 / 2.76 | 2.78 / 2.78 | 3.25 / 3.25 |
+| iout branch margin at 1.3 V / 2.0 V | at least 50 mV (own) | 134 / 132 | 116 / 120 | 185 / 181 | 84 / 89 |
+| supply ripple at f0, referred to the input | at most 2 nA/mV (own) | 1.00 | 0.95 | 0.99 | 1.03 |
+| model f0 against the transistors (model) | at most 3% | 0.62 | 0.59 | 0.57 | 0.73 |
+| least OTA output resistance (model) | at least 2 MOhm (own) | 12.2 | 11.6 | 10.3 | 12.3 |
 
 The THD row is measured with no ambient current. With 10 uA of ambient current under the same 5 uA tone, the THD exceeds 1% at tt, ss_cold and ff_cold.
 
-At tt alone, the main-function row passes the f0 tone with 0.20 dB of gain error. Power at tt is 3.46 mW at code 21 (limit 9 mW) and 6.96 mW at code 63. The input-referred noise at f0 is 14.0 pA/rtHz at 27 C and 15.3 pA/rtHz at 85 C (limit 20; the 10 pA/rtHz stretch row is missed, as the noise budget expects). Over 10 mismatch samples at tt, the trimmed f0 spans 9.93 to 10.04 MHz and Q 2.93 to 3.02. The relative sigma of f0 before trim is 1.01% and that of Q 1.13%. The drawn cells measure 1853 um2 (ota) and 43702 um2 (caparray). The error budget gives a relative sigma of 1.04% for f0 before trim and 1.03% for Q (mean of 4 samples), which is 1.03 and 0.91 times the transistor run, inside the goals' 0.5 to 2.
+At tt alone, the main-function row passes the f0 tone with 0.20 dB of gain error. Power at tt is 3.48 mW at code 21 (limit 9 mW) and 6.98 mW at code 63. The input-referred noise at f0 is 14.0 pA/rtHz at 27 C and 15.3 pA/rtHz at 85 C (limit 20; the 10 pA/rtHz stretch row is missed, as the noise budget expects). Over 10 mismatch samples at tt, the trimmed f0 spans 9.97 to 10.08 MHz and Q 2.93 to 3.02. The relative sigma of f0 before trim is 0.95% and that of Q 1.12%. The drawn cells measure 1853 um2 (ota) and 43702 um2 (caparray). The error budget gives a relative sigma of 1.20% for f0 before trim and 0.85% for Q (mean of 4 samples), which is 1.26 and 0.76 times the transistor run, inside the goals' 0.5 to 2.
 
-iout is guaranteed from 1.3 V to 2.0 V at every corner and trimmed code: f0, Q and the margin of the iout branch are held with iout at both ends. The least margin is at ff_cold, 83 mV at 1.3 V and 89 mV at 2.0 V, so at that corner the branch keeps 50 mV beyond saturation over about 1.27 V to 2.04 V. This window is an estimate that moves each end by its margin beyond 50 mV; it was not simulated beyond the two held ends.
+iout is guaranteed from 1.3 V to 2.0 V at every corner and trimmed code: f0, Q and the margin of the iout branch are held with iout at both ends. The least margin is at ff_cold, 84 mV at 1.3 V and 89 mV at 2.0 V, so at that corner the branch keeps 50 mV beyond saturation over about 1.27 V to 2.04 V. This window is an estimate that moves each end by its margin beyond 50 mV; it was not simulated beyond the two held ends.
 
-The trim bench prints two more margins of the OTA devices beside the sat_margin row, with the pair cascodes among them. At code 63 the least margin is 190 to 253 mV over the four corners (253 mV at ss_hot). With 10 uA of ambient light at the trimmed code it is 60 mV at ff_cold and 87 to 149 mV at the other corners.
+The trim bench prints two more margins of the OTA devices beside the sat_margin row, with the pair cascodes among them. At code 63 the least margin is 190 to 253 mV over the four corners (253 mV at ss_hot). With 10 uA of ambient light at the trimmed code it is 61 mV at ff_cold and 88 to 150 mV at the other corners.
 
 ### Track mode and power-down
 
@@ -169,20 +169,20 @@ The same run judges the rows of the two modes, which are the project's own. The 
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| code trimmed at 27 C, iref / track | reported | 17 / 18 | 23 / 29 | 23 / 29 | 11 / 8 |
-| f0 at that code, iref mode | reported | 9.981 | 11.353 | 8.810 | 11.452 |
-| f0 at that code, track mode | 9.7 to 10.3 MHz | 10.072 | 9.933 | 9.829 | 10.053 |
-| Q at that code, track mode | 2.55 to 3.45 | 3.00 | 2.77 | 2.80 | 3.25 |
-| least tail at that code, track mode | at least 60 uA | 111 | 103 | 149 | 76 |
-| tails at codes 0 / 63, track mode | reported | 59 / 240 | 43 / 175 | 62 / 251 | 55 / 222 |
-| f0 shift with 10 uA DC, track mode | at most 3% | 0.80 | 0.92 | 0.44 | 1.82 |
-| settling after the supply ramp, track mode | at most 20 us | 10.3 | 14.8 | 12.1 | 9.9 |
+| code trimmed at 27 C, iref / track | reported | 17 / 17 | 23 / 29 | 23 / 29 | 11 / 8 |
+| f0 at that code, iref mode | reported | 10.025 | 11.392 | 8.844 | 11.509 |
+| f0 at that code, track mode | 9.7 to 10.3 MHz | 9.937 | 9.961 | 9.860 | 10.107 |
+| Q at that code, track mode | 2.55 to 3.45 | 3.01 | 2.76 | 2.79 | 3.24 |
+| least tail at that code, track mode | at least 60 uA | 109 | 104 | 149 | 77 |
+| tails at codes 0 / 63, track mode | reported | 60 / 241 | 44 / 175 | 63 / 251 | 56 / 223 |
+| f0 shift with 10 uA DC, track mode | at most 3% | 0.87 | 0.88 | 0.40 | 1.76 |
+| settling after the supply ramp, track mode | at most 20 us | 10.3 | 14.8 | 12.1 | 10.0 |
 | largest gain of the reference loop | at most -6 dB | -8.3 | -8.2 | -8.3 | -8.1 |
 | supply current in power-down | at most 1 uA | 0.0004 | 0.0002 | 0.0007 | 0.0005 |
 | settling after pd falls, later of both modes | at most 20 us | 7.7 | 11.6 | 8.8 | 8.3 |
 | n1 in power-down with 10 uA ambient | at least -100 mV | -3.5 | -3.1 | -4.8 | -2.5 |
 
-In iref mode a code trimmed at 27 C moves f0 by +15.5% at ff_cold, +14.4% at ss_cold and -11.2% at ss_hot, so that mode needs the system to trim at its working temperature. In track mode the same code keeps f0 within 1.8% of 10 MHz at every corner, which is the trim quantisation at 27 C and the drift together: at ss_hot the code trimmed at 27 C gives 9.953 MHz and the drift from it is -1.24%, which together (-1.71%) stay inside the 2% budgeted for both by 0.29%. The drift from the 27 C value is -0.20% at ss_cold, -1.24% at ss_hot and +0.45% at ff_cold. The input-referred noise in track mode at tt is 14.0 pA/rtHz at 27 C and 15.3 pA/rtHz at 85 C (limit 20). The tails at codes 0 and 63 follow the reference, and at code 0 they fall below 60 uA at tt, ss_cold and ff_cold, so only the trimmed code is held to the specification's floor in track mode. The trimmed codes and the tails at the end codes are printed by the one_code bench in the same run (`build/signoff/mintrio/spec/one_code/`).
+In iref mode a code trimmed at 27 C moves f0 by +15.5% at ff_cold, +14.4% at ss_cold and -11.2% at ss_hot, so that mode needs the system to trim at its working temperature. In track mode the same code keeps f0 within 1.4% of 10 MHz at every corner, which is the trim quantisation at 27 C and the drift together: at ss_hot the code trimmed at 27 C gives 9.986 MHz and the drift from it is -1.26%, which together (-1.40%) stay inside the 2% budgeted for both by 0.60%. The drift from the 27 C value is -0.25% at ss_cold, -1.26% at ss_hot and +0.39% at ff_cold. The input-referred noise in track mode at tt is 13.9 pA/rtHz at 27 C and 15.2 pA/rtHz at 85 C (limit 20). The tails at codes 0 and 63 follow the reference, and at code 0 they fall below 60 uA at ss_cold and ff_cold, so only the trimmed code is held to the specification's floor in track mode. The trimmed codes and the tails at the end codes are printed by the one_code bench in the same run (`build/signoff/mintrio/spec/one_code/`).
 
 `make track-sweep` records one extracted OTA on its own bias in both modes from -40 to 85 C (`doc/track_sweep.md`, at commit a8e92dd, on the OTA before its pair cascodes and the reference before its rhigh section was re-tuned, and not rerun). At code 21 its gm moves by +14.3% and -11.0% from 27 C in iref mode at tt, and by -1.0% and -0.6% in track mode. The drift that is left in track mode is bowed, with both ends below 27 C.
 
@@ -190,7 +190,7 @@ In iref mode a code trimmed at 27 C moves f0 by +15.5% at ff_cold, +14.4% at ss_
 
 ### Supply rejection
 
-The psrr bench puts 1 V of ripple at f0 on the IP's vdd pin alone, at the trimmed code, and refers iout's ripple to the input through |H(f0)|. It also splits the ripple by where it enters. Before the pair cascodes (commit aa80b95 with the bench added, runs named in `doc/design_notes.md`) the same bench gave the first row below. The second row comes from the sign-off run recorded at commit 8618b90, before the wiring redraw, the third from the one recorded at commit 4b99319, and the fourth from the recorded sign-off run above.
+The psrr bench puts 1 V of ripple at f0 on the IP's vdd pin alone, at the trimmed code, and refers iout's ripple to the input through |H(f0)|. It also splits the ripple by where it enters. Before the pair cascodes (commit aa80b95 with the bench added, runs named in `doc/design_notes.md`) the same bench gave the first row below. The second row comes from the sign-off run recorded at commit 8618b90, before the wiring redraw, the third from the one recorded at commit 4b99319, and the fourth from the one recorded at commit 958d74e.
 
 | Design | Limit | tt | ss_cold | ss_hot | ff_cold | tt, track mode |
 |---|---|---|---|---|---|---|

@@ -4,7 +4,7 @@
 
 Mintrio is a current-mode third-order band-pass filter for a modulated-light sensor, built at transistor level in IHP SG13G2 with sg13_hv MOS and cap_cmim capacitors. It takes a photodiode current, passes its 10 MHz modulation with Q = 3 and rejects ambient light. It runs from 3.0 to 3.6 V over -40 to 85 C.
 
-The filter is the BP3 structure of a dual-output OTA in the two-admittance configuration. Four identical OTAs (g1 to g4) and a 9:3:1 array of MIM units (36, 12 and 4 units for C1, C2 and C3) form a parallel resonator on the input node n1 and a follower g1 onto C2, whose extra output is iout. A 6-bit DAC trims the tail current of every OTA, and so every gm, to set f0. The results table gives the least tail with track = 0 at codes 0, 21 and 63 (`tail_code0`, `tail_code21` and `tail_code63`).
+The filter is the BP3 structure of a dual-output OTA in the two-admittance configuration. Four identical OTAs (g1 to g4) and a 9:3:1 array of MIM units (36, 12 and 4 units for C1, C2 and C3) form a parallel resonator on the input node n1 and a follower g1 onto C2, whose extra output is iout. A 6-bit DAC trims the tail current of every OTA, and so every gm, to set f0. The results table gives the least tail with track = 0 and exactly 10 uA into iref at codes 0, 21 and 63 (`tail_code0`, `tail_code21` and `tail_code63`).
 
 ## Block diagram
 
@@ -42,7 +42,7 @@ Every row of the specification is judged with track = 0 and pd = 0. The rows of 
 
 ## Results
 
-Figures come from make record-signoff (signoff run signoff/mintrio.toml) at commit 958d74e on 2026-12-26, verdict SIGNOFF PASS (record [signoff_mintrio.csv](runs/signoff_mintrio.csv)). Every bench simulated the extracted caparray, filter and ota with the schematic bias and trimdac. signoff labels every figure of this kind of configuration "schematic" in its own table, and the netlists named here are the ones it simulated. Those extract the drawn filter with capacitance only; the section Wiring resistance gives the trim and one_code figures with its resistance as well.
+Figures come from make record-signoff (signoff run signoff/mintrio.toml) at commit ab8b1f5 on 2026-12-26, verdict SIGNOFF PASS (record [signoff_mintrio.csv](runs/signoff_mintrio.csv)). Every bench simulated the extracted caparray, filter and ota with the schematic bias and trimdac. signoff labels every figure of this kind of configuration "schematic" in its own table, and the netlists named here are the ones it simulated. Those extract the drawn filter with capacitance only; the section Wiring resistance gives the trim and one_code figures with its resistance as well.
 
 | Corner | Conditions |
 |---|---|
@@ -62,59 +62,59 @@ The stability bench wires the extracted ota and caparray into its own copy of th
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | Worst | Where | Source | Run |
 |---|---|---|---|---|---|---|---|---|---|
-| f0 error at the nominal code, before trim (`f0_untrimmed_error`) | reported in % (stretch) | 6.961 | 10.08 | 14.7 | 37.73 | 37.73 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| f0 after trim, fitted from AC (`f0`) | 9.7 to 10.3 MHz | 9.981 | 9.926 | 10.01 | 9.916 | 9.916 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| Q, f0 over the -3 dB bandwidth of the fitted response (`q`) | 2.55 to 3.45 | 3.003 | 2.766 | 2.782 | 3.255 | 3.255 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| AC magnitude against the fitted third-order response, f0/3 to 3 f0 (`fit`) | at most 1 dB | 0.4718 | 0.4459 | 0.4656 | 0.4928 | 0.4928 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| rejection at 1 MHz below the peak (`rejection`) | at least 25 dB | 47.06 | 46.31 | 46.52 | 47.56 | 46.31 | ss_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| whole IP passes the f0 tone at typical, gain against the AC fit (`main_tt`) | at most 1 dB | 0.1999 |  |  |  | 0.1999 | tt | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| 100-cycle transient peak gain against the AC fit (`tone_gain`) | at most 1 dB | 0.1999 | 0.184 | 0.1951 | 0.2074 | 0.2074 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| 100-cycle transient phase against the AC fit (`tone_phase`) | at most 10 deg | 2.28 | 2.109 | 2.149 | 2.618 | 2.618 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| f0 shift with 10 uA DC input (`dc_f0_shift`) | at most 3 % | 0.8304 | 0.8931 | 0.4094 | 1.906 | 1.906 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| peak gain drop with 10 uA DC input (`dc_peak_drop`) | at most 1 dB | 0.02354 | 0.03111 | 0.0284 | 0.02292 | 0.03111 | ss_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| THD for a 5 uA peak input at f0 (`thd`) | at most 1 % | 0.3315 | 0.2997 | 0.1666 | 0.7398 | 0.7398 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| input-referred current noise at f0 (`noise`) | at most 20 pA/rtHz | 13.98 (27 C), 15.3 (85 C) |  |  |  | 15.3 | tt 85 C | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| input-referred current noise at f0, stretch (`noise_stretch`) | at most 10 pA/rtHz (stretch) | 13.98 (27 C), 15.3 (85 C) |  |  |  | 15.3 | tt 85 C | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| supply power at the nominal code (`power`) | at most 9 mW | 3.461 |  |  |  | 3.461 | tt | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| supply power at the top code (`power_top`) | reported in mW (stretch) | 6.959 |  |  |  | 6.959 | tt | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| bias and tails settled after the supply ramp (`startup`) | at most 20 us | 13.43 | 16.9 | 14.77 | 13.23 | 16.9 | ss_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| least phase margin of the feedback amplifiers (`stability`) | at least 45 deg | 84.41 | 86.87 | 85.72 | 82.75 | 82.75 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| f0 after trim, every mismatch sample (`f0_mismatch`) | 9.7 to 10.3 MHz | 9.93 to 10.04 (10 values) |  |  |  | 9.93 | tt sample 9 | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| Q, every mismatch sample (`q_mismatch`) | 2.55 to 3.45 | 2.933 to 3.018 (10 values) |  |  |  | 2.933 | tt sample 8 | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| relative sigma of f0 before trim, mismatch run (`f0_sigma`) | reported (stretch) | 0.01013 |  |  |  | 0.01013 | tt, sigma/mean of 10 samples | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| relative sigma of Q, mismatch run (`q_sigma`) | reported (stretch) | 0.01134 |  |  |  | 0.01134 | tt, sigma/mean of 10 samples | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| Verilog-A model f0 against the transistors (`model_f0`) | at most 3 % | 0.655 | 0.5706 | 0.5667 | 0.7061 | 0.7061 | ff_cold | model | [958d74e](runs/signoff_mintrio.csv) |
-| relative sigma of f0 from the Monte Carlo error budget (`budget_f0_sigma`) | reported (stretch) | 0.01042 |  |  |  | 0.01042 | tt, mean of 4 samples | budget | [958d74e](runs/signoff_mintrio.csv) |
-| relative sigma of Q from the Monte Carlo error budget (`budget_q_sigma`) | reported (stretch) | 0.01032 |  |  |  | 0.01032 | tt, mean of 4 samples | budget | [958d74e](runs/signoff_mintrio.csv) |
-| OTA cell area (`area_ota`) | reported in um2 (stretch) |  |  |  |  | 1853 | the bounding box of ota | layout | [958d74e](runs/signoff_mintrio.csv) |
-| capacitor array area (`area_caparray`) | reported in um2 (stretch) |  |  |  |  | 43702 | the bounding box of caparray | layout | [958d74e](runs/signoff_mintrio.csv) |
-| least saturation margin of the OTA devices at the trimmed code (`sat_margin`) | at least 50 mV (own) | 132.4 | 111.8 | 183 | 80.45 | 80.45 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| trimmed code, at least 4 codes from either end of the range (`trim_code`) | 4 to 59 (own) | 17 | 15 | 32 | 5 | 5 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| f0 at the trimmed code with iout held at 1.3 V (`f0_iout_low`) | 9.7 to 10.3 MHz (own) | 9.98 | 9.925 | 10.01 | 9.915 | 9.915 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| f0 at the trimmed code with iout held at 2.0 V (`f0_iout_high`) | 9.7 to 10.3 MHz (own) | 9.981 | 9.926 | 10.01 | 9.917 | 9.917 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| Q at the trimmed code with iout held at 1.3 V (`q_iout_low`) | 2.55 to 3.45 (own) | 3.002 | 2.766 | 2.782 | 3.254 | 3.254 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| Q at the trimmed code with iout held at 2.0 V (`q_iout_high`) | 2.55 to 3.45 (own) | 3.003 | 2.766 | 2.782 | 3.255 | 3.255 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| least saturation margin of the iout branch with iout held at 1.3 V (`sat_margin_iout_low`) | at least 50 mV (own) | 133.4 | 115.5 | 184.3 | 83.48 | 83.48 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| least saturation margin of the iout branch with iout held at 2.0 V (`sat_margin_iout_high`) | at least 50 mV (own) | 131.4 | 119.8 | 180.9 | 88.75 | 88.75 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| least OTA tail at code 0, track = 0 (`tail_code0`) | at least 60 uA (own) | 60.11 | 60.01 | 60.06 | 60.17 | 60.01 | ss_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| least OTA tail at code 21, track = 0 (`tail_code21`) | reported in uA (own, stretch) | 120.9 | 120.7 | 120.7 | 121 | 121 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| least OTA tail at code 63, track = 0 (`tail_code63`) | reported in uA (own, stretch) | 243.1 | 242.7 | 242.8 | 243.4 | 243.4 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| least output resistance of out and outx of one OTA at 10 MHz and the trimmed code, each output at its level in the filter (`model_rout`) | at least 2 MOhm (own) | 12.24 | 11.6 | 10.31 | 12.4 | 10.31 | ss_hot | model | [958d74e](runs/signoff_mintrio.csv) |
-| bias settled within 20 us of iref arriving 20 us after the supply ramp began (`startup_iref_late`) | at most 40 us (own) | 33.23 | 36.19 | 34.43 | 33.39 | 36.19 | ss_cold iref_delay=20u | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| largest loop gain of the self-biased vbn-vbpc loop in bias, at codes 0, 21 and 63 (`bias_loop_gain`) | at most -6 dB (own) | -31.35 | -32.03 | -30.72 | -31.97 | -30.72 | ss_hot | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| largest loop gain of the constant-gm reference loop in bias, track = 1, at codes 0, 21 and 63 (`track_loop_gain`) | at most -6 dB (own) | -8.264 | -8.204 | -8.327 | -8.086 | -8.086 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| f0 in iref mode at the corner's temperature with the code trimmed at 27 C (`f0_one_code`) | reported in MHz (own, stretch) | 9.981 | 11.35 | 8.81 | 11.45 | 11.45 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| f0 in track mode at the corner's temperature with the code trimmed at 27 C (`track_f0`) | 9.7 to 10.3 MHz (own) | 10.07 | 9.933 | 9.829 | 10.05 | 9.829 | ss_hot | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| Q in track mode at the corner's temperature with the code trimmed at 27 C (`track_q`) | 2.55 to 3.45 (own) | 2.997 | 2.766 | 2.796 | 3.246 | 3.246 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| least OTA tail in track mode at the trimmed code and the corner's temperature (`track_tail`) | at least 60 uA (own) | 110.7 | 103.4 | 148.5 | 76.1 | 76.1 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| f0 shift with 10 uA DC input in track mode, one code trimmed at 27 C (`track_dc_f0_shift`) | at most 3 % (own) | 0.8038 | 0.9165 | 0.4361 | 1.821 | 1.821 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| input-referred current noise at f0 in track mode, one code trimmed at 27 C (`track_noise`) | at most 20 pA/rtHz (own) | 14.04 (27 C), 15.29 (85 C) |  |  |  | 15.29 | tt 85 C | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| bias and tails settled after the supply ramp in track mode (`track_startup`) | at most 20 us (own) | 10.33 | 14.79 | 12.09 | 9.947 | 14.79 | ss_cold track=1 | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| IP supply current in power-down, the larger of track = 0 and track = 1 (`pd_idd`) | at most 1 uA (own) | 0.0003855 | 0.0002363 | 0.0007066 | 0.0005415 | 0.0007066 | ss_hot | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| bias lines and tails settled within 1% after pd falls, the later of both modes (`pd_wake`) | at most 20 us (own) | 7.738 | 11.57 | 8.785 | 8.274 | 11.57 | ss_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| iin held by the power-down clamp against 10 uA of ambient light, the lower of both modes (`pd_n1`) | at least -100 mV (own) | -3.544 | -3.079 | -4.834 | -2.539 | -4.834 | ss_hot | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| iout ripple at f0 per volt of vdd ripple, referred to the input, at the trimmed code (`psrr_f0`) | at most 2 nA/mV (own) | 0.9969 | 0.9433 | 0.9843 | 1.029 | 1.029 | ff_cold | extracted | [958d74e](runs/signoff_mintrio.csv) |
-| iout ripple at f0 per volt of vdd ripple, referred to the input, in track mode at the trimmed code (`psrr_f0_track`) | at most 2 nA/mV (own) | 0.8666 |  |  |  | 0.8666 | tt | extracted | [958d74e](runs/signoff_mintrio.csv) |
+| f0 error at the nominal code, before trim (`f0_untrimmed_error`) | reported in % (stretch) | 7.384 | 10.45 | 14.35 | 38.24 | 38.24 | ff_cold | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| f0 after trim, fitted from AC (`f0`) | 9.7 to 10.3 MHz | 10.02 | 9.966 | 10.04 | 9.975 | 10.04 | ss_hot | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| Q, f0 over the -3 dB bandwidth of the fitted response (`q`) | 2.55 to 3.45 | 3 | 2.761 | 2.78 | 3.249 | 3.249 | ff_cold | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| AC magnitude against the fitted third-order response, f0/3 to 3 f0 (`fit`) | at most 1 dB | 0.4723 | 0.4444 | 0.466 | 0.4914 | 0.4914 | ff_cold | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| rejection at 1 MHz below the peak (`rejection`) | at least 25 dB | 47.12 | 46.37 | 46.57 | 47.65 | 46.37 | ss_cold | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| whole IP passes the f0 tone at typical, gain against the AC fit (`main_tt`) | at most 1 dB | 0.1993 |  |  |  | 0.1993 | tt | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| 100-cycle transient peak gain against the AC fit (`tone_gain`) | at most 1 dB | 0.1993 | 0.183 | 0.1948 | 0.2059 | 0.2059 | ff_cold | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| 100-cycle transient phase against the AC fit (`tone_phase`) | at most 10 deg | 2.275 | 2.095 | 2.146 | 2.597 | 2.597 | ff_cold | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| f0 shift with 10 uA DC input (`dc_f0_shift`) | at most 3 % | 0.8452 | 0.8807 | 0.405 | 1.84 | 1.84 | ff_cold | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| peak gain drop with 10 uA DC input (`dc_peak_drop`) | at most 1 dB | 0.02227 | 0.03113 | 0.02862 | 0.02307 | 0.03113 | ss_cold | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| THD for a 5 uA peak input at f0 (`thd`) | at most 1 % | 0.3272 | 0.2959 | 0.1652 | 0.7276 | 0.7276 | ff_cold | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| input-referred current noise at f0 (`noise`) | at most 20 pA/rtHz | 14.01 (27 C), 15.32 (85 C) |  |  |  | 15.32 | tt 85 C | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| input-referred current noise at f0, stretch (`noise_stretch`) | at most 10 pA/rtHz (stretch) | 14.01 (27 C), 15.32 (85 C) |  |  |  | 15.32 | tt 85 C | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| supply power at the nominal code (`power`) | at most 9 mW | 3.481 |  |  |  | 3.481 | tt | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| supply power at the top code (`power_top`) | reported in mW (stretch) | 6.979 |  |  |  | 6.979 | tt | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| bias and tails settled after the supply ramp (`startup`) | at most 20 us | 13.43 | 16.9 | 14.77 | 13.21 | 16.9 | ss_cold | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| least phase margin of the feedback amplifiers (`stability`) | at least 45 deg | 84.45 | 86.87 | 85.76 | 82.78 | 82.78 | ff_cold | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| f0 after trim, every mismatch sample (`f0_mismatch`) | 9.7 to 10.3 MHz | 9.972 to 10.08 (10 values) |  |  |  | 10.08 | tt sample 4 | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| Q, every mismatch sample (`q_mismatch`) | 2.55 to 3.45 | 2.932 to 3.016 (10 values) |  |  |  | 2.932 | tt sample 8 | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| relative sigma of f0 before trim, mismatch run (`f0_sigma`) | reported (stretch) | 0.009545 |  |  |  | 0.009545 | tt, sigma/mean of 10 samples | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| relative sigma of Q, mismatch run (`q_sigma`) | reported (stretch) | 0.01124 |  |  |  | 0.01124 | tt, sigma/mean of 10 samples | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| Verilog-A model f0 against the transistors (`model_f0`) | at most 3 % | 0.6246 | 0.5948 | 0.566 | 0.7313 | 0.7313 | ff_cold | model | [ab8b1f5](runs/signoff_mintrio.csv) |
+| relative sigma of f0 from the Monte Carlo error budget (`budget_f0_sigma`) | reported (stretch) | 0.012 |  |  |  | 0.012 | tt, mean of 4 samples | budget | [ab8b1f5](runs/signoff_mintrio.csv) |
+| relative sigma of Q from the Monte Carlo error budget (`budget_q_sigma`) | reported (stretch) | 0.008532 |  |  |  | 0.008532 | tt, mean of 4 samples | budget | [ab8b1f5](runs/signoff_mintrio.csv) |
+| OTA cell area (`area_ota`) | reported in um2 (stretch) |  |  |  |  | 1853 | the bounding box of ota | layout | [ab8b1f5](runs/signoff_mintrio.csv) |
+| capacitor array area (`area_caparray`) | reported in um2 (stretch) |  |  |  |  | 43702 | the bounding box of caparray | layout | [ab8b1f5](runs/signoff_mintrio.csv) |
+| least saturation margin of the OTA devices at the trimmed code (`sat_margin`) | at least 50 mV (own) | 132.9 | 112.2 | 183.6 | 80.99 | 80.99 | ff_cold | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| trimmed code, at least 4 codes from either end of the range (`trim_code`) | 4 to 59 (own) | 17 | 15 | 32 | 5 | 5 | ff_cold | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| f0 at the trimmed code with iout held at 1.3 V (`f0_iout_low`) | 9.7 to 10.3 MHz (own) | 10.02 | 9.965 | 10.04 | 9.975 | 10.04 | ss_hot | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| f0 at the trimmed code with iout held at 2.0 V (`f0_iout_high`) | 9.7 to 10.3 MHz (own) | 10.03 | 9.966 | 10.04 | 9.976 | 10.04 | ss_hot | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| Q at the trimmed code with iout held at 1.3 V (`q_iout_low`) | 2.55 to 3.45 (own) | 3 | 2.761 | 2.78 | 3.249 | 3.249 | ff_cold | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| Q at the trimmed code with iout held at 2.0 V (`q_iout_high`) | 2.55 to 3.45 (own) | 3 | 2.762 | 2.78 | 3.25 | 3.25 | ff_cold | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| least saturation margin of the iout branch with iout held at 1.3 V (`sat_margin_iout_low`) | at least 50 mV (own) | 133.9 | 116.1 | 184.9 | 84.01 | 84.01 | ff_cold | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| least saturation margin of the iout branch with iout held at 2.0 V (`sat_margin_iout_high`) | at least 50 mV (own) | 131.9 | 120.2 | 181.4 | 89.29 | 89.29 | ff_cold | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| least OTA tail at code 0, track = 0, exactly 10 uA into iref (`tail_code0`) | at least 60 uA (own) | 60.67 | 60.58 | 60.68 | 60.66 | 60.58 | ss_cold | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| least OTA tail at code 21, track = 0, exactly 10 uA into iref (`tail_code21`) | reported in uA (own, stretch) | 121.3 | 121.2 | 121.3 | 121.3 | 121.3 | ff_cold | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| least OTA tail at code 63, track = 0, exactly 10 uA into iref (`tail_code63`) | reported in uA (own, stretch) | 243.3 | 243 | 243.2 | 243.4 | 243.4 | ff_cold | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| least output resistance of out and outx of one OTA at 10 MHz and the trimmed code, each output at its level in the filter (`model_rout`) | at least 2 MOhm (own) | 12.19 | 11.56 | 10.27 | 12.34 | 10.27 | ss_hot | model | [ab8b1f5](runs/signoff_mintrio.csv) |
+| bias settled within 20 us of iref arriving 20 us after the supply ramp began (`startup_iref_late`) | at most 40 us (own) | 33.23 | 36.19 | 34.43 | 33.39 | 36.19 | ss_cold iref_delay=20u | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| largest loop gain of the self-biased vbn-vbpc loop in bias, at codes 0, 21 and 63 (`bias_loop_gain`) | at most -6 dB (own) | -31.35 | -32.03 | -30.72 | -31.97 | -30.72 | ss_hot | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| largest loop gain of the constant-gm reference loop in bias, track = 1, at codes 0, 21 and 63 (`track_loop_gain`) | at most -6 dB (own) | -8.264 | -8.204 | -8.327 | -8.086 | -8.086 | ff_cold | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| f0 in iref mode at the corner's temperature with the code trimmed at 27 C (`f0_one_code`) | reported in MHz (own, stretch) | 10.02 | 11.39 | 8.844 | 11.51 | 11.51 | ff_cold | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| f0 in track mode at the corner's temperature with the code trimmed at 27 C (`track_f0`) | 9.7 to 10.3 MHz (own) | 9.937 | 9.961 | 9.86 | 10.11 | 9.86 | ss_hot | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| Q in track mode at the corner's temperature with the code trimmed at 27 C (`track_q`) | 2.55 to 3.45 (own) | 3.007 | 2.762 | 2.794 | 3.243 | 3.243 | ff_cold | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| least OTA tail in track mode at the trimmed code and the corner's temperature (`track_tail`) | at least 60 uA (own) | 108.5 | 103.9 | 149.3 | 76.7 | 76.7 | ff_cold | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| f0 shift with 10 uA DC input in track mode, one code trimmed at 27 C (`track_dc_f0_shift`) | at most 3 % (own) | 0.8703 | 0.882 | 0.4036 | 1.76 | 1.76 | ff_cold | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| input-referred current noise at f0 in track mode, one code trimmed at 27 C (`track_noise`) | at most 20 pA/rtHz (own) | 13.95 (27 C), 15.19 (85 C) |  |  |  | 15.19 | tt 85 C | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| bias and tails settled after the supply ramp in track mode (`track_startup`) | at most 20 us (own) | 10.33 | 14.79 | 12.09 | 9.958 | 14.79 | ss_cold track=1 | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| IP supply current in power-down, the larger of track = 0 and track = 1 (`pd_idd`) | at most 1 uA (own) | 0.0003859 | 0.000237 | 0.0007071 | 0.0005419 | 0.0007071 | ss_hot | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| bias lines and tails settled within 1% after pd falls, the later of both modes (`pd_wake`) | at most 20 us (own) | 7.715 | 11.57 | 8.781 | 8.27 | 11.57 | ss_cold | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| iin held by the power-down clamp against 10 uA of ambient light, the lower of both modes (`pd_n1`) | at least -100 mV (own) | -3.544 | -3.079 | -4.834 | -2.539 | -4.834 | ss_hot | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| iout ripple at f0 per volt of vdd ripple, referred to the input, at the trimmed code (`psrr_f0`) | at most 2 nA/mV (own) | 0.9994 | 0.9478 | 0.9879 | 1.03 | 1.03 | ff_cold | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
+| iout ripple at f0 per volt of vdd ripple, referred to the input, in track mode at the trimmed code (`psrr_f0_track`) | at most 2 nA/mV (own) | 0.8657 |  |  |  | 0.8657 | tt | extracted | [ab8b1f5](runs/signoff_mintrio.csv) |
 
 The THD row is measured with no ambient current. With 10 uA of ambient current under the same 5 uA tone, the THD exceeds 1% at tt, ss_cold and ff_cold.
 
@@ -135,8 +135,8 @@ The goals of the specification compare the error budget with the 10-sample trans
 
 | Goal | Value | Bounds | Status | Run |
 |---|---|---|---|---|
-| budget_f0_ratio = budget_f0_sigma / f0_sigma | 1.028 | 0.5 to 2 | met | [958d74e](runs/signoff_mintrio.csv) |
-| budget_q_ratio = budget_q_sigma / q_sigma | 0.9096 | 0.5 to 2 | met | [958d74e](runs/signoff_mintrio.csv) |
+| budget_f0_ratio = budget_f0_sigma / f0_sigma | 1.257 | 0.5 to 2 | met | [ab8b1f5](runs/signoff_mintrio.csv) |
+| budget_q_ratio = budget_q_sigma / q_sigma | 0.759 | 0.5 to 2 | met | [ab8b1f5](runs/signoff_mintrio.csv) |
 
 ## Curves
 

@@ -260,7 +260,8 @@ The filter_rc bench of `signoff/core.toml` ran the extracted filter alone on ide
 
 ## Code-0 tails on the 60 uA floor with exactly 10 uA into iref
 
-The repair of the tail chain above put code 0 exactly on the floor: the DAC gave 15.00 uA there and every tail 3.996 to 4.000 times that, so the tails held 60 uA only because the benches' reference mirror, a plain 4u/4u PMOS pair with its output at 0.82 to 0.92 V, sources 10.012 to 10.028 uA into iref. The trim bench now takes the tails' operating points at codes 0, 21 and 63 with an ideal 10 uA source into iref, the bench mirror parked on a source of its own so that the deck keeps its devices in order. `signoff sim signoff/mintrio.toml trim --corner ss_cold --samples 0` at commit 675819a gave 59.935 uA at code 0, under the floor, and operating points of the whole IP with that deck gave 59.99, 59.98 and 60.01 uA at tt, ss_hot and ff_cold.
+The repair of the tail chain above put code 0 exactly on the floor: the DAC gave 15.00 uA there and every tail 3.996 to 4.000 times that, so the tails held 60 uA only because the benches' reference mirror, a plain 4u/4u PMOS pair, sources a little more than 10 uA: operating points of the whole IP at code 0 and the four corners put the iref pin at 0.82 to 0.92 V and the mirror's output at 10.012 to 10.027 uA. The trim bench now takes the tails' operating points at codes 0, 21 and 63 with an ideal 10 uA source into iref, the bench mirror parked on a source of its own so that the deck keeps its devices in order. `signoff sim signoff/mintrio.toml trim --corner ss_cold --samples 0` at commit 675819a gave 59.935 uA at code 0, under the floor, and operating points of the whole IP with that deck gave 59.99, 59.98 and 60.01 uA at tt, ss_hot and ff_cold.
 
 - Fix (attempt 1): a quarter unit, one 1u/16u device beside the base's 21 units of 1u/4u under the base cascode, so that code 0 sits about 1% over the floor. Operating points of the whole IP with exactly 10 uA into iref gave 60.67, 60.58, 60.68 and 60.66 uA at code 0 at tt, ss_cold, ss_hot and ff_cold, 121.2 to 121.3 uA at code 21 and 243.0 to 243.4 uA at code 63; the quarter unit carries 0.23 to 0.25 of a unit's current. Adding the same quarter unit to the vrnc replica in bias moved the tails at ss_cold by 3 to 15 nA (under 0.01%), so the replica keeps its 21 units. `signoff sim` of trim at ss_cold then gave 60.58 uA at code 0 with the trim still at code 15 (f0 9.966 MHz against 9.926).
 - The floor is judged at the four corners without mismatch; no mismatch sample is run on the tails, and the 1% margin is not sized for it.
+- The sign-off run of commit ab8b1f5 (`make record-signoff`, 2026-12-26, SIGNOFF PASS, spec stage 629 s, 5 of 5 planted faults caught in 336 s) gave 60.67, 60.58, 60.68 and 60.66 uA at code 0 at tt, ss_cold, ss_hot and ff_cold, 121.2 to 121.3 uA at code 21 and 243.0 to 243.4 uA at code 63. The trim stayed at codes 17, 15, 32 and 5, with f0 after trim 0.3 to 0.6% higher than at commit 958d74e, and power at tt and code 21 rose from 3.46 to 3.48 mW.
