@@ -39,12 +39,14 @@ def supplies(vdd_ac=0.0):
     ]
 
 
-def reference_mirror(suffix=""):
-    """The bench's PMOS mirror that sources IREF into node iref, each name followed by SUFFIX."""
+def reference_mirror(suffix="", drain=None):
+    """The bench's PMOS mirror that sources IREF into node iref (or DRAIN), each name followed by
+    SUFFIX."""
+    drain = drain or f"iref{suffix}"
     return [
         f"Iiref{suffix} iref_g{suffix} 0 {IREF:g}",
         f"XMirefd{suffix} iref_g{suffix} iref_g{suffix} vbench vbench sg13_hv_pmos w=4u l=4u",
-        f"XMiref{suffix} iref{suffix} iref_g{suffix} vbench vbench sg13_hv_pmos w=4u l=4u",
+        f"XMiref{suffix} {drain} iref_g{suffix} vbench vbench sg13_hv_pmos w=4u l=4u",
     ]
 
 
@@ -53,10 +55,7 @@ def exact_reference(suffix=""):
 
     The bench mirror stays in the deck with its drain parked on a source of its own, so that the
     deck keeps the same devices in the same order as one with the mirror on iref."""
-    return [
-        f"Iiref{suffix} iref_g{suffix} 0 {IREF:g}",
-        f"XMirefd{suffix} iref_g{suffix} iref_g{suffix} vbench vbench sg13_hv_pmos w=4u l=4u",
-        f"XMiref{suffix} iref_park{suffix} iref_g{suffix} vbench vbench sg13_hv_pmos w=4u l=4u",
+    return reference_mirror(suffix, drain=f"iref_park{suffix}") + [
         f"Vpark{suffix} iref_park{suffix} 0 1",
         f"Iexact{suffix} vbench iref{suffix} {IREF:g}",
     ]
