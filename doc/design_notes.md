@@ -265,3 +265,9 @@ The repair of the tail chain above put code 0 exactly on the floor: the DAC gave
 - Fix (attempt 1): a quarter unit, one 1u/16u device beside the base's 21 units of 1u/4u under the base cascode, so that code 0 sits about 1% over the floor. Operating points of the whole IP with exactly 10 uA into iref gave 60.67, 60.58, 60.68 and 60.66 uA at code 0 at tt, ss_cold, ss_hot and ff_cold, 121.2 to 121.3 uA at code 21 and 243.0 to 243.4 uA at code 63; the quarter unit carries 0.23 to 0.25 of a unit's current. Adding the same quarter unit to the vrnc replica in bias moved the tails at ss_cold by 3 to 15 nA (under 0.01%), so the replica keeps its 21 units. `signoff sim` of trim at ss_cold then gave 60.58 uA at code 0 with the trim still at code 15 (f0 9.966 MHz against 9.926).
 - The floor is judged at the four corners without mismatch; no mismatch sample is run on the tails, and the 1% margin is not sized for it.
 - The sign-off run of commit ab8b1f5 (`make record-signoff`, 2026-12-26, SIGNOFF PASS, spec stage 629 s, 5 of 5 planted faults caught in 336 s) gave 60.67, 60.58, 60.68 and 60.66 uA at code 0 at tt, ss_cold, ss_hot and ff_cold, 121.2 to 121.3 uA at code 21 and 243.0 to 243.4 uA at code 63. The trim stayed at codes 17, 15, 32 and 5, with f0 after trim 0.3 to 0.6% higher than at commit 958d74e, and power at tt and code 21 rose from 3.46 to 3.48 mW.
+
+## OTA bench on typed bias lines, stale again
+
+ota_gm held the bias lines and vcm as typed values from an operating point of the whole IP at tt and code 21. The quarter unit of commit ab8b1f5 raised the tails at code 21 by about 0.5%, and an operating point of the whole IP at tt with exactly 10 uA into iref then gave vbn 0.9572, vbnc 1.5786, vbpc 1.8458, vbpair 1.7000 and vcm 1.2559 V against the deck's 0.9565, 1.5768, 1.8473, 1.6982 and 1.2558 V, so the deck no longer held the IP's lines.
+
+- Fix: ota_gm includes the bias generator and the trim DAC from their schematics' netlists at code 21, with exactly 10 uA into iref, and buffers copy the lines and vcm to the OTA, which still sees them as stiff as from ideal sources. `signoff sim signoff/core.toml ota_gm --corner tt` gave 0.4214 mS and -2.52 degrees, against 0.4203 mS on the typed lines. The rows stay at tt, since code 21 is untrimmed.
