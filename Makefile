@@ -40,7 +40,7 @@ build/layout/filter.gds: layout/filter.py build/layout/ota.gds build/layout/capa
 doc/%_layout.png: build/layout/%.gds scripts/layout_picture.py
 	$${PYTHON_EXE:-python3} scripts/layout_picture.py $< $@
 
-# own measure of LU.b and the wide-line spacing on every drawn cell
+# own measure of LU.b, the wide-line spacing and vias wholly inside their metals on every drawn cell
 rules: layout
 	python3 -m mintrio.rules build/layout/ota.gds:ota build/layout/caparray.gds:caparray build/layout/filter.gds:filter
 

@@ -137,3 +137,8 @@ This table keeps the faults that the review found in the Mintrio plan before des
      - minor
      - A quarter unit (1u/16u) in the DAC base.
      - ``tail_code0`` with exactly 10 uA into iref.
+   * - 26
+     - Two TopVia2 of the C3 strap reached 0.3 um past its end (TV2.d), which the kit's enclosed check does not mark.
+     - minor
+     - The strap ends 0.5 um past its last TopVia2.
+     - Own deck ``rules/via_inside.drc`` (V1.c to TV2.d) in ``make rules``.

@@ -19,6 +19,7 @@ RESISTOR_LENGTH = 6.0
 STRAP = 4.0                # TopMetal2 strap width
 BUS = 4.0
 SLOTS = {"left": 2.4, "centre": 7.4, "right": 12.4}
+VIA_GROUPS = (2.0, 10.0)   # lower edges of a plate's two TopVia2 groups, from the plate's lower edge
 
 # PLACEMENT
 # Units of C1, C2 and C3 by row, top row first. The 13 x 4 block is centred on
@@ -149,11 +150,14 @@ def main():
         for net, slot in slots.items():
             x = column * PITCH + SLOTS[slot]
             rows = [row for row in range(1, ROWS - 1) if net_at(row, column) == net]
+            # Two groups of 2 x 4 TopVia2 (0.9 um at a 2 um pitch) land on each plate.
             for row in rows:
-                top.vias("TopVia2", 0.9, 1.1, x + 0.55, row * PITCH + 2.0, 2, 4)
-                top.vias("TopVia2", 0.9, 1.1, x + 0.55, row * PITCH + 10.0, 2, 4)
+                for y in VIA_GROUPS:
+                    top.vias("TopVia2", 0.9, 1.1, x + 0.55, row * PITCH + y, 2, 4)
             if net == "c3":
-                top.box("TopMetal2", x, stack_y - 1.0, x + STRAP, max(rows) * PITCH + UNIT - 1.0)
+                # The strap ends 0.5 um (TV2.d) past the last TopVia2 of its top plate.
+                last_via = max(rows) * PITCH + VIA_GROUPS[-1] + 3 * 2.0 + 0.9
+                top.box("TopMetal2", x, stack_y - 1.0, x + STRAP, last_via + 0.5)
             else:
                 top.box("TopMetal2", x, min(rows) * PITCH + 1.0, x + STRAP, bus_top[net])
             spans[net].append(x)

@@ -7,7 +7,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 RULES = Path(__file__).resolve().parents[1] / "rules"
-DECKS = ("lu_b", "wide_space")
+DECKS = ("lu_b", "wide_space", "via_inside")
 
 
 class RuleError(RuntimeError):

@@ -17,7 +17,9 @@ NSD_BLOCK = (7, 21)
 PSD = (14, 0)
 NWELL = (31, 0)
 METAL = {"M1": (8, 0), "M2": (10, 0), "M3": (30, 0), "M4": (50, 0), "M5": (67, 0), "TM1": (126, 0), "TM2": (134, 0)}
+VIA = {"Via1": (19, 0), "Via2": (29, 0), "Via3": (49, 0), "Via4": (66, 0), "TopVia1": (125, 0), "TopVia2": (133, 0)}
 
+VIA_INSIDE_RULES = ["V1.c", "V2.c", "V3.c", "V4.c", "TV1.c", "TV1.d", "TV2.c", "TV2.d"]
 WIDE_SPACE_RULES = ["M1.e", "M1.f"] + [f"M{index}.{kind}" for index in range(2, 6) for kind in "ef"] + ["TM2.bR"]
 
 
@@ -144,11 +146,6 @@ def lu_b(tmp_path_factory):
     return run_cases("lu_b", LU_CASES, tmp_path_factory.mktemp("lu_b"))
 
 
-def test_lu_b_declares_its_rule(lu_b):
-    _, markers = lu_b
-    assert list(markers) == ["LU.b"]
-
-
 @pytest.mark.parametrize("name, expected, area", [
     ("19 um", {}, None),
     ("21 um", {"LU.b": 1}, 0.25),
@@ -214,11 +211,6 @@ def wide_space(tmp_path_factory):
     return run_cases("wide_space", WIDE_CASES, tmp_path_factory.mktemp("wide_space"))
 
 
-def test_wide_space_declares_its_rules(wide_space):
-    _, markers = wide_space
-    assert sorted(markers) == sorted(WIDE_SPACE_RULES)
-
-
 @pytest.mark.parametrize("name, expected", [
     ("M1 0.31 at 0.21", {"M1.e": 1}),
     ("M1 0.31 at 0.22", {}),
@@ -251,15 +243,97 @@ def test_wide_space_marker_covers_the_gap(wide_space):
     assert found[0] == Marker(pytest.approx(0.42, abs=1e-3), pytest.approx(origin + 0.31), pytest.approx(origin + 0.52))
 
 
+# VIA CASES
+
+# via, its side, lower metal, upper metal, rule of the lower metal, rule of the upper metal or None
+VIAS = [
+    ("Via1", 0.19, "M1", "M2", "V1.c", None),
+    ("Via2", 0.19, "M2", "M3", "V2.c", None),
+    ("Via3", 0.19, "M3", "M4", "V3.c", None),
+    ("Via4", 0.19, "M4", "M5", "V4.c", None),
+    ("TopVia1", 0.42, "M5", "TM1", "TV1.c", "TV1.d"),
+    ("TopVia2", 0.9, "TM1", "TM2", "TV2.c", "TV2.d"),
+]
+
+
+def via_on_strap(via, side, lower, upper, reach, on="upper"):
+    """A via near the end of a 4 um strap on metal ON, REACH um past that end (negative: inside it);
+    the other metal covers the via with 2 um to spare."""
+    def draw(layout):
+        top = 10.0 + reach
+        layout.box(VIA[via], 1.0, top - side, 1.0 + side, top)
+        strap, cover = (upper, lower) if on == "upper" else (lower, upper)
+        layout.box(METAL[strap], 0.0, 0.0, 4.0, 10.0)
+        layout.box(METAL[cover], -1.0, -1.0, 5.0, 12.0 + side)
+    return draw
+
+
+def via_beyond_strap(layout):
+    # a TopVia2 wholly above its TopMetal2 strap, on a TopMetal1 sheet
+    layout.box(METAL["TM2"], 0.0, 0.0, 4.0, 10.0)
+    layout.box(METAL["TM1"], -1.0, -1.0, 5.0, 14.0)
+    layout.box(VIA["TopVia2"], 1.0, 11.0, 1.9, 11.9)
+
+
+VIA_CASES = {}
+for via, side, lower, upper, _, _ in VIAS:
+    VIA_CASES[f"{via} 0.3 past {upper}"] = via_on_strap(via, side, lower, upper, 0.3)
+    VIA_CASES[f"{via} 0.3 past {lower}"] = via_on_strap(via, side, lower, upper, 0.3, on="lower")
+    VIA_CASES[f"{via} flush with {upper}"] = via_on_strap(via, side, lower, upper, 0.0)
+    VIA_CASES[f"{via} 0.001 inside {upper}"] = via_on_strap(via, side, lower, upper, -0.001)
+VIA_CASES["TopVia2 beyond TM2"] = via_beyond_strap
+
+
+@pytest.fixture(scope="module")
+def via_inside(tmp_path_factory):
+    return run_cases("via_inside", VIA_CASES, tmp_path_factory.mktemp("via_inside"))
+
+
+@pytest.mark.parametrize("name, expected", [
+    case for via, _, lower, upper, lower_rule, upper_rule in VIAS for case in [
+        (f"{via} 0.3 past {upper}", {upper_rule: 1} if upper_rule else {}),
+        (f"{via} 0.3 past {lower}", {lower_rule: 1}),
+        (f"{via} flush with {upper}", {}),
+        (f"{via} 0.001 inside {upper}", {}),
+    ]
+] + [("TopVia2 beyond TM2", {"TV2.d": 1})])
+def test_via_inside(via_inside, name, expected):
+    _, markers = via_inside
+    assert broken(markers_of(markers, VIA_CASES, name)) == expected
+
+
+@pytest.mark.parametrize("name, rule, area", [
+    ("TopVia2 0.3 past TM2", "TV2.d", 0.27),
+    ("TopVia2 0.3 past TM1", "TV2.c", 0.27),
+    ("TopVia1 0.3 past TM1", "TV1.d", 0.126),
+    ("Via1 0.3 past M1", "V1.c", 0.0361),  # the whole via, which is 0.19 um wide
+    ("TopVia2 beyond TM2", "TV2.d", 0.81),
+])
+def test_via_inside_marks_the_part_outside(via_inside, name, rule, area):
+    _, markers = via_inside
+    found = markers_of(markers, VIA_CASES, name)[rule]
+    assert found[0].area == pytest.approx(area, abs=1e-3)
+
+
+
+@pytest.mark.parametrize("deck, declared", [
+    ("lu_b", ["LU.b"]),
+    ("wide_space", WIDE_SPACE_RULES),
+    ("via_inside", VIA_INSIDE_RULES),
+])
+def test_deck_declares_its_rules(request, deck, declared):
+    _, markers = request.getfixturevalue(deck)
+    assert sorted(markers) == sorted(declared)
+
 # FAILURES
 
-@pytest.mark.parametrize("deck", ["lu_b", "wide_space"])
+@pytest.mark.parametrize("deck", ["lu_b", "wide_space", "via_inside"])
 def test_missing_layout_fails(tmp_path, deck):
     with pytest.raises(RuntimeError, match="exited"):
         run_deck(deck, tmp_path / "absent.gds", tmp_path)
 
 
-@pytest.mark.parametrize("deck", ["lu_b", "wide_space"])
+@pytest.mark.parametrize("deck", ["lu_b", "wide_space", "via_inside"])
 def test_deck_without_report_path_fails(tmp_path, deck):
     layout = Layout()
     tie(layout, 0, 0)

@@ -220,7 +220,7 @@ make setup test
 |---|---|
 | `make netlist` | netlists the xschem cells into `build/netlist/` |
 | `make layout` | draws ota, caparray and filter into `build/layout/` with their KLayout scripts |
-| `make rules` | runs the own LU.b and wide-line spacing decks (`rules/`) on every drawn cell |
+| `make rules` | runs the own decks (`rules/`) for LU.b, the wide-line spacing and vias wholly inside their metals on every drawn cell |
 | `make doc/ota_layout.png` | a picture of the drawn ota cell (likewise `doc/filter_layout.png`, `doc/caparray_layout.png`) |
 | `make test` | unit tests of the fit, the measures, the trim search, the rule decks and the bench scripts |
 | `make signoff` | `signoff run` on each configuration in `signoff/` |
@@ -252,7 +252,7 @@ make setup test
 | `spice/` | the levels above, hand-written: filter and the top level mintrio |
 | `layout/` | KLayout scripts of the drawn cells: ota, caparray, filter |
 | `model/` | Verilog-A model of one OTA |
-| `rules/` | own KLayout decks for LU.b and the wide-line spacing |
+| `rules/` | own KLayout decks for LU.b, the wide-line spacing and vias wholly inside their metals (V1.c to TV2.d, where the kit's deck gives no marker for a via that reaches past its metal) |
 | `benches/` | ngspice decks (power, startup, pd, ota_gm, caparray_ratio) and the command benches (trim, tone, dc, thd, noise, model, budget, one_code, track_noise, psrr, psrr_track, stability, wiring, filter_rc) |
 | `mintrio/` | Python package: ngspice runner, third-order fit, trim search, measures, testbench |
 | `signoff/` | sign-off configurations (`mintrio.toml` for the IP, `core.toml` for the drawn cells), the locked limits and the pending list |

@@ -219,6 +219,6 @@ Every row of the pending list (`signoff/pending`) stands open, with its reason.
 
 | Item | Reason |
 |---|---|
-| `own-rules` | tool: signoff refuses [decks] own in a kind analog configuration ("unknown setting decks"), so rules/lu_b.drc and rules/wide_space.drc run on every drawn cell through `make rules` in .ci/run instead of as own/NAME/RULE items of signoff/core.toml |
+| `own-rules` | tool: signoff refuses [decks] own in a kind analog configuration ("unknown setting decks"), so rules/lu_b.drc, rules/wide_space.drc and rules/via_inside.drc run on every drawn cell through `make rules` in .ci/run instead of as own/NAME/RULE items of signoff/core.toml |
 | `programmable-q` | later work of the specification, not built yet: Q is set by the fixed ratio of the OTAs and the capacitors, and no pin programs it |
 | `bp3-star` | later work of the specification, not built yet: the two-output BP3* variant has no schematic, layout or bench |

@@ -271,3 +271,9 @@ The repair of the tail chain above put code 0 exactly on the floor: the DAC gave
 ota_gm held the bias lines and vcm as typed values from an operating point of the whole IP at tt and code 21. The quarter unit of commit ab8b1f5 raised the tails at code 21 by about 0.5%, and an operating point of the whole IP at tt with exactly 10 uA into iref then gave vbn 0.9572, vbnc 1.5786, vbpc 1.8458, vbpair 1.7000 and vcm 1.2559 V against the deck's 0.9565, 1.5768, 1.8473, 1.6982 and 1.2558 V, so the deck no longer held the IP's lines.
 
 - Fix: ota_gm includes the bias generator and the trim DAC from their schematics' netlists at code 21, with exactly 10 uA into iref, and buffers copy the lines and vcm to the OTA, which still sees them as stiff as from ideal sources. `signoff sim signoff/core.toml ota_gm --corner tt` gave 0.4214 mS and -2.52 degrees, against 0.4203 mS on the typed lines. The rows stay at tt, since code 21 is untrimmed.
+
+## TopVia2 past the end of the C3 strap
+
+The C3 strap on TopMetal2 ended 1 um under the top edge of its last plate, 0.3 um short of the top of that plate's last row of TopVia2, so two vias reached past the strap's end (at x 147 and 149 um, y 95.8 to 96.1 um) and broke TV2.d, in the capacitor array and in the filter that holds it. The kit's deck checks TV2.d with KLayout's enclosed check, which measures only the via edges inside the metal, so `signoff run signoff/core.toml --only drc` gave no marker for them.
+
+- Fix: the strap ends 0.5 um past its last TopVia2. The own deck `rules/via_inside.drc` marks each part of a via outside the metal of V1.c to TV2.d, and runs on every drawn cell in `make rules`; on the array drawn before the fix it gave the two TV2.d markers, and on the drawn cells now none. `signoff sim signoff/core.toml caparray_ratio --corner tt` gave C1/C3 8.9693 and C2/C3 3.0012 against 8.9692 and 3.0011 before, and C3's wiring 34.665 against 34.692 fF.
