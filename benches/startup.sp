@@ -52,11 +52,12 @@ Xdut iin iout iref trim0 trim1 trim2 trim3 trim4 trim5 track pd vdd 0 mintrio
 .include $ROOT/spice/filter.spice
 .include $ROOT/spice/mintrio.spice
 
-* KLU and 1e12 Ohm from every node to ground, at most 3.6 pA each: with the default solver the
-* track-mode run at tt and the late-iref run at ss_cold stalled on iref_g with a timestep too small
-* as the OTAs came up; KLU alone left the second stalled, the shunts alone stalled the track-mode
-* run at ss_cold
-.options method=gear reltol=1e-4 klu rshunt=1e12
+* KLU, 1e12 Ohm from every node to ground (at most 3.6 pA each) and a truncation-error tolerance
+* trtol of 1 in place of 7, for smaller steps as the OTAs come up: with KLU and the shunts alone,
+* runs stalled with a timestep too small, on the filter as drawn or with one of the bench's
+* capacitors 10% off; with trtol=1 as well, the twelve runs of the rows and the four of the planted
+* start-up fault all ended, as drawn and with each of four such capacitor changes
+.options method=gear reltol=1e-4 klu rshunt=1e12 trtol=1
 
 .control
 save time i(vdd) v(xdut.vbn) v(xdut.vbnc) v(xdut.vbpc) v(xdut.vbpair) v(xdut.vcm) v(xdut.vrnc) v(xdut.itail) @n.xdut.xbias.xms1.nsg13_hv_nmos[ids]

@@ -277,3 +277,9 @@ ota_gm held the bias lines and vcm as typed values from an operating point of th
 The C3 strap on TopMetal2 ended 1 um under the top edge of its last plate, 0.3 um short of the top of that plate's last row of TopVia2, so two vias reached past the strap's end (at x 147 and 149 um, y 95.8 to 96.1 um) and broke TV2.d, in the capacitor array and in the filter that holds it. The kit's deck checks TV2.d with KLayout's enclosed check, which measures only the via edges inside the metal, so `signoff run signoff/core.toml --only drc` gave no marker for them.
 
 - Fix: the strap ends 0.5 um past its last TopVia2. The own deck `rules/via_inside.drc` marks each part of a via outside the metal of V1.c to TV2.d, and runs on every drawn cell in `make rules`; on the array drawn before the fix it gave the two TV2.d markers, and on the drawn cells now none. `signoff sim signoff/core.toml caparray_ratio --corner tt` gave C1/C3 8.9693 and C2/C3 3.0012 against 8.9692 and 3.0011 before, and C3's wiring 34.665 against 34.692 fF.
+
+## Start-up deck that stalled on the planted start-up fault
+
+With the C3 strap lengthened above, the clean-clone CI run of commit 50c1e5b failed in mintrio's fault stage: the start-up deck with MS1's gate on vss stopped at ff_cold at 9.21 us, as the OTAs came up, with "Timestep too small" on iref_g, so the fault's startup row gave no value there. Copies of that run's 16 start-up decks (the twelve of the rows and the four of the fault) with one change each showed the deck balanced on the last digits: with KLU and the shunts as they were, 1 of 16 stalled on the netlist as extracted and 2 of 16 with the iref pin's 2 pF 10% higher; KLU without the shunts ended all 16, but stalled one with either the pin's or the reference gate's capacitor 10% higher; the default solver with the shunts stalled the track-mode run at ss_cold.
+
+- Fix: the deck also sets trtol=1 in place of 7, for smaller steps through the turn-on. All 16 runs ended on the netlist as extracted and with each of four capacitor changes (the iref pin's 10% higher and lower, the reference gate's and the photodiode's 10% higher), 80 runs in all, with settle times within 0.02 us of the runs that ended before, at about the same run time. A 10 ns print step also ended all 16 as extracted, at twice the run time.
