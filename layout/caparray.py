@@ -59,11 +59,14 @@ class Cell:
         self.cell.insert(db.DCellInstArray(child.cell_index(), db.DTrans(x, y)))
 
     def vias(self, layer, size, space, x1, y1, columns, rows):
+        """A COLUMNS x ROWS array of square cuts; returns the array's outline."""
         for column in range(columns):
             for row in range(rows):
                 x = x1 + column * (size + space)
                 y = y1 + row * (size + space)
                 self.box(layer, x, y, x + size, y + size)
+        pitch = size + space
+        return db.DBox(x1, y1, x1 + (columns - 1) * pitch + size, y1 + (rows - 1) * pitch + size)
 
     def pin(self, layer, net, x1, y1, x2, y2):
         self.box(layer + ".pin", x1, y1, x2, y2)
@@ -151,13 +154,13 @@ def main():
             x = column * PITCH + SLOTS[slot]
             rows = [row for row in range(1, ROWS - 1) if net_at(row, column) == net]
             # Two groups of 2 x 4 TopVia2 (0.9 um at a 2 um pitch) land on each plate.
+            cuts = db.DBox()
             for row in rows:
                 for y in VIA_GROUPS:
-                    top.vias("TopVia2", 0.9, 1.1, x + 0.55, row * PITCH + y, 2, 4)
+                    cuts += top.vias("TopVia2", 0.9, 1.1, x + 0.55, row * PITCH + y, 2, 4)
             if net == "c3":
-                # The strap ends 0.5 um (TV2.d) past the last TopVia2 of its top plate.
-                last_via = max(rows) * PITCH + VIA_GROUPS[-1] + 3 * 2.0 + 0.9
-                top.box("TopMetal2", x, stack_y - 1.0, x + STRAP, last_via + 0.5)
+                # The strap ends 0.5 um (TV2.d) past its topmost TopVia2.
+                top.box("TopMetal2", x, stack_y - 1.0, x + STRAP, cuts.top + 0.5)
             else:
                 top.box("TopMetal2", x, min(rows) * PITCH + 1.0, x + STRAP, bus_top[net])
             spans[net].append(x)
